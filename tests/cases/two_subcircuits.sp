@@ -1,0 +1,6 @@
+.subckt first in out vdd vss
+Np1 out in vdd vdd pmos_lvt l=20n nfin=2
+.ends
+.subckt second in out vdd vss
+Nn1 out in vss vss nmos_lvt l=20n nfin=2
+.ends

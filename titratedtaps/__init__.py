@@ -1,0 +1,1 @@
+"""Measurement and bench plumbing for the Titratedtaps command benches."""

@@ -1,0 +1,190 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+class Waveforms(dict):
+    """Vectors by the names that ngspice wrote. A node voltage is also found by its bare node name."""
+
+    def __missing__(self, name):
+        key = name.lower()
+        for candidate in (key, f"v({key})"):
+            if candidate in self.keys():
+                return self[candidate]
+        raise KeyError(f"no vector {name!r}; the file holds {', '.join(self.keys())}")
+
+    def __contains__(self, name):
+        try:
+            self[name]
+        except KeyError:
+            return False
+        return True
+
+
+# READING
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path}: the waveform file is empty")
+
+    names = lines[0][1]
+    if names[0] != "time":
+        raise WaveformError(f"{path}: the first column is {names[0]!r}, not time (was wr_vecnames set?)")
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: repeated vector names in the header (was wr_singlescale set?)")
+    if len(lines) < 3:
+        raise WaveformError(f"{path}: fewer than two rows of data")
+
+    numbers, rows = [], []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise WaveformError(f"{path}:{number}: {len(fields)} columns where the header names {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        numbers.append(number)
+    data = np.array(rows)
+
+    if not np.all(np.isfinite(data)):
+        row = numbers[int(np.argwhere(~np.isfinite(data))[0][0])]
+        raise WaveformError(f"{path}:{row}: NaN or infinite value")
+    steps = np.diff(data[:, 0])
+    if np.any(steps <= 0):
+        row = numbers[int(np.argmax(steps <= 0)) + 1]
+        raise WaveformError(f"{path}:{row}: time does not increase")
+    return Waveforms((name, data[:, column]) for column, name in enumerate(names))
+
+
+# EDGES
+
+def crossings(time, values, level, direction):
+    """Times at which values cross level, rising or falling, interpolated linearly."""
+    time, values = _pair(time, values)
+    before, after = values[:-1], values[1:]
+    if direction == "rise":
+        found = (before < level) & (after >= level)
+    elif direction == "fall":
+        found = (before > level) & (after <= level)
+    else:
+        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    index = np.flatnonzero(found)
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def period(time, values, level):
+    """Mean period over the rising crossings."""
+    rises = crossings(time, values, level, "rise")
+    if len(rises) < 3:
+        raise WaveformError(f"{len(rises)} rising crossings of {level:g}, and a period needs at least 3")
+    return float((rises[-1] - rises[0]) / (len(rises) - 1))
+
+
+def phase_error(time, ref, last, level, period):
+    """Offset of each rising edge of last from the ref edge one period before it, less that period.
+
+    For last edge n this is last[n] - ref[n] - T. Each last edge is paired with the ref edge
+    nearest to it, ref[n + 1], and T is taken as ref[n + 1] - ref[n], so the error reduces to
+    last[n] - ref[n + 1]. The pairing is right while every error lies within half a period.
+    A last edge with no earlier ref edge, or more than period / 2 from every ref edge (past
+    the end of the ref record), is dropped. A positive error means the line is too long.
+
+    Returns the times of the paired last edges and their errors.
+    """
+    ref_rises = crossings(time, ref, level, "rise")
+    last_rises = crossings(time, last, level, "rise")
+    if len(ref_rises) < 2 or len(last_rises) < 1:
+        raise WaveformError(f"{len(ref_rises)} reference and {len(last_rises)} last-tap rising edges, too few to pair")
+
+    following = np.clip(np.searchsorted(ref_rises, last_rises), 1, len(ref_rises) - 1)
+    earlier_nearer = last_rises - ref_rises[following - 1] < ref_rises[following] - last_rises
+    nearest = np.where(earlier_nearer, following - 1, following)
+    offsets = last_rises - ref_rises[nearest]
+    kept = (nearest >= 1) & (np.abs(offsets) <= period / 2)
+    if not np.any(kept):
+        raise WaveformError("no last-tap edge lies within half a period of a reference edge")
+    return last_rises[kept], offsets[kept]
+
+
+def duty_cycle(time, values, level):
+    """Percent of time above level, over whole cycles from rising edge to rising edge."""
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    if len(rises) < 2:
+        raise WaveformError(f"{len(rises)} rising crossings of {level:g}, and a duty cycle needs a whole cycle")
+
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if len(falls) != len(rises) - 1 or np.any(np.searchsorted(rises, falls) != np.arange(1, len(rises))):
+        raise WaveformError("the falling edges do not alternate with the rising edges")
+    high = np.sum(falls - rises[:-1])
+    return float(100 * high / (rises[-1] - rises[0]))
+
+
+# SUPPLY
+
+def average_power(time, current, vdd, start, stop):
+    """Mean power delivered by a supply over [start, stop], in watts.
+
+    ngspice gives a voltage source's current as flowing into its positive node, so a supply
+    that delivers power reads negative. The sign is turned here, and delivered power is positive.
+    """
+    time, current = _pair(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"the window {start:g} to {stop:g} s is empty or outside the record {time[0]:g} to {time[-1]:g} s")
+    power = -np.broadcast_to(np.asarray(vdd, dtype=float), time.shape) * current
+
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, power)], power[inside], [np.interp(stop, time, power)]))
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+# JUDGEMENT
+
+def judge_lock(times, errors, vctl_final, vdd, cycles=20, tolerance=1e-12, window=(0.25, 0.75)):
+    """Lock is every one of the last cycles errors within tolerance, with vctl_final in the window.
+
+    Returns (locked, worst) with locked as 1 or 0 and worst the largest error magnitude of those cycles.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(times) != len(errors):
+        raise WaveformError(f"{len(times)} edge times against {len(errors)} errors")
+    if len(errors) < cycles:
+        raise WaveformError(f"{len(errors)} paired edges, fewer than the {cycles} cycles that lock is judged on")
+    if not np.all(np.isfinite(errors[-cycles:])) or not math.isfinite(vctl_final):
+        raise WaveformError("phase error or control voltage is not finite")
+
+    worst = float(np.max(np.abs(errors[-cycles:])))
+    low, high = window
+    locked = worst <= tolerance and low * vdd <= vctl_final <= high * vdd
+    return int(locked), worst
+
+
+def worst_deviation(values, centre):
+    """The value farthest from centre, the first one on a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise WaveformError("no values to pick a worst from")
+    if not np.all(np.isfinite(values)):
+        raise WaveformError("a value to pick a worst from is not finite")
+    return float(values.flat[np.argmax(np.abs(values - centre))])
+
+
+def _pair(time, values):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise WaveformError(f"time {time.shape} and values {values.shape} must be equal vectors of two or more samples")
+    return time, values
