@@ -28,18 +28,15 @@ PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4", "ph5"]
 # the line bench at each corner; lock itself is judged from the waveform.
 CASES = {
     "tt": [
-        {"name": "low", "code": 0, "icp": 6, "vctl": 0.30},
-        {"name": "high", "code": 0, "icp": 6, "vctl": 0.56},
+        {"name": "low", "code": 1, "icp": 6, "vctl": 0.69},
+        {"name": "high", "code": 2, "icp": 6, "vctl": 0.48},
     ],
 }
 CASES["ss"] = CASES["tt"]
 CASES["ff"] = CASES["tt"]
 
 PARENTS = [ROOT / "circuits" / "delay_line.sp", ROOT / "circuits" / "dll_analog.sp"]
-STANDINS = {
-    "analog": ROOT / "model" / "standins" / "analog.sp",
-    "digital": ROOT / "model" / "standins" / "digital.sp",
-}
+STANDINS = {path.stem: path for path in sorted((ROOT / "model" / "standins").glob("*.sp"))}
 
 
 def bits(value, width=4):
@@ -62,7 +59,9 @@ def deck(conditions, case, standins):
     return "\n".join([
         f"titratedtaps loop {conditions.corner} {case['name']}",
         *includes,
-        ".option method=trap",
+        # rshunt keeps the cross-coupled line halves and dynamic nodes from leaving the
+        # operating point singular; 1 Tohm adds under 1 pA a node.
+        ".option method=trap klu rshunt=1e12 itl1=1000",
         f"Vsupply vdd 0 {vdd:g}",
         f"Vref source 0 pulse(0 {vdd:g} {2 * EDGE_S:g} {EDGE_S:g} {EDGE_S:g} {half_period - EDGE_S:g} {2 * half_period:g})",
         f"Rref source ref {SOURCE_OHMS:g}",
@@ -71,7 +70,7 @@ def deck(conditions, case, standins):
         "Xdll ref c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi q1 q2 q3 q4 vdd 0 dll_analog",
         *(f"Cl{name} {name} 0 {LOGIC_LOAD_FARADS:g}" for name in ["clk_logic", "lo", "hi", "q1", "q2", "q3", "q4"]),
         f".ic v(vctl)={case['vctl'] * vdd:g}",
-        f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
+        f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -112,7 +111,7 @@ def run_case(conditions, case, standins):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--standin", action="append", default=[], choices=sorted(STANDINS),
-                        help="replace one group of blocks with its behavioural stand-in")
+                        help="replace one block with its behavioural stand-in")
     arguments = parser.parse_args()
 
     conditions = Conditions.from_environment()

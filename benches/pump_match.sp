@@ -1,0 +1,123 @@
+pump_match: PFD reset overlap and pump up/down match at the window edges
+.option method=trap gmin=1e-15 rshunt=1e12 itl1=1000
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+ven en_src 0 pwl(0 0 0.2n 0 0.215n {vdd})
+ren en_src pfd_en 100
+vcode_hi code_hi 0 {vdd}
+vcode_lo code_lo 0 0
+
+* CLOCK
+* One 4 GHz source feeds ref and fb through equal source resistors and sampler loads
+vclk clk 0 pulse(0 {vdd} 0.05n 15p 15p 110p 250p)
+rrefl clk refl 100
+rfbl clk fbl 100
+crefl refl 0 {10f*cpas}
+cfbl fbl 0 {10f*cpas}
+rrefh clk refh 100
+rfbh clk fbh 100
+crefh refh 0 {10f*cpas}
+cfbh fbh 0 {10f*cpas}
+
+* PFD INTO PUMP, VCTL HELD AT EACH WINDOW EDGE
+xpfdl refl fbl pfd_en upl dnl vdd 0 pfd
+xcpl upl dnl code_lo code_hi code_hi code_lo code_lo vlow vdd 0 charge_pump
+vlow vlow 0 {0.25*vdd}
+xpfdh refh fbh pfd_en uph dnh vdd 0 pfd
+xcph uph dnh code_lo code_hi code_hi code_lo code_lo vhigh vdd 0 charge_pump
+vhigh vhigh 0 {0.75*vdd}
+
+* STATIC PUMP
+* Set by the sources below for each state: up only, dn only, both on
+xstat sup sdn code_lo code_hi code_hi code_lo code_lo vstat vdd 0 charge_pump
+vsup sup 0 0
+vsdn sdn 0 0
+vstat vstat 0 {0.25*vdd}
+
+.control
+op
+set supply = "$&v(vdd)"
+set edge_names = ( low high )
+set edge_shares = ( 0.25 0.75 )
+foreach share $edge_shares
+  let v_edge = $share * $supply
+  alter vstat dc = $&v_edge
+  alter vsup dc = $supply
+  alter vsdn dc = 0
+  op
+  set i_up_$share = "$&i(vstat)"
+  alter vsup dc = 0
+  alter vsdn dc = $supply
+  op
+  set i_dn_$share = "$&i(vstat)"
+  alter vsup dc = $supply
+  op
+  set i_net_$share = "$&i(vstat)"
+end
+alter vsdn dc = 0
+alter vstat dc = 0.02
+op
+set i_up_zero = "$&i(vstat)"
+let v_mid = 0.5 * $supply
+alter vstat dc = $&v_mid
+op
+set i_up_mid = "$&i(vstat)"
+
+tran 1p 3.1n 0 1p
+let t_end = time[length(time) - 1]
+if t_end < 3.09e-9
+  echo analysis_incomplete = 1
+  quit 1
+end
+
+* Widths of the sixth pulse, charge over the eight cycles after it
+let half = $supply / 2
+meas tran wul trig v(upl) val=$&half rise=6 targ v(upl) val=$&half fall=6
+meas tran wdl trig v(dnl) val=$&half rise=6 targ v(dnl) val=$&half fall=6
+meas tran wuh trig v(uph) val=$&half rise=6 targ v(uph) val=$&half fall=6
+meas tran wdh trig v(dnh) val=$&half rise=6 targ v(dnh) val=$&half fall=6
+meas tran ql integ i(vlow) from=1.05n to=3.05n
+meas tran qh integ i(vhigh) from=1.05n to=3.05n
+
+let trst = max(max(wul, wdl), max(wuh, wdh))
+let iup_l = $i_up_0.25
+let idn_l = -$i_dn_0.25
+let net_l = $i_net_0.25
+let iup_h = $i_up_0.75
+let idn_h = -$i_dn_0.75
+let net_h = $i_net_0.75
+let icp_l = (iup_l + idn_l) / 2
+let icp_h = (iup_h + idn_h) / 2
+let err_l = max(abs(iup_l - idn_l), abs(net_l))
+let err_h = max(abs(iup_h - idn_h), abs(net_h))
+let match_l = 1e12 * trst * err_l / icp_l
+let match_h = 1e12 * trst * err_h / icp_h
+let charge_l = 1e12 * ql / 8 / icp_l
+let charge_h = 1e12 * qh / 8 / icp_h
+let ratio_zero = $i_up_zero / $i_up_mid
+let trst_ps = 1e12 * trst
+let iup_l_ua = 1e6 * iup_l
+let idn_l_ua = 1e6 * idn_l
+let net_l_ua = 1e6 * net_l
+let iup_h_ua = 1e6 * iup_h
+let idn_h_ua = 1e6 * idn_h
+let net_h_ua = 1e6 * net_h
+let iup_zero_ua = 1e6 * $i_up_zero
+let iup_mid_ua = 1e6 * $i_up_mid
+echo trst_ps = $&trst_ps
+echo iup_low_ua = $&iup_l_ua
+echo idn_low_ua = $&idn_l_ua
+echo net_low_ua = $&net_l_ua
+echo iup_high_ua = $&iup_h_ua
+echo idn_high_ua = $&idn_h_ua
+echo net_high_ua = $&net_h_ua
+echo match_low_ps = $&match_l
+echo match_high_ps = $&match_h
+echo charge_low_ps = $&charge_l
+echo charge_high_ps = $&charge_h
+echo iup_zero_ua = $&iup_zero_ua
+echo iup_mid_ua = $&iup_mid_ua
+echo up_at_zero_ratio = $&ratio_zero
+.endc
+.end
