@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import pathlib
 import sys
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -21,15 +22,18 @@ LOGIC_LOAD_FARADS = 0.5e-15
 STEP_S = 1e-12
 CYCLES = 90
 JUDGED_CYCLES = 20
+HOLD_S = 1.0e-9
+START_S = 1.1e-9
 PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4", "ph5"]
 
-# Preset code and pump table for a lock point near 30% and near 70% of the
+# Preset code and pump setting for a lock point near 30% and near 70% of the
 # supply, with vctl started about 25 ps of line delay away from it. Taken from
-# the line bench at each corner; lock itself is judged from the waveform.
+# open-loop line runs at 4 GHz; lock itself is judged from the waveform. The
+# upper band has the smaller delay gain, so it gets more pump current.
 CASES = {
     "tt": [
-        {"name": "low", "code": 1, "icp": 6, "vctl": 0.69},
-        {"name": "high", "code": 2, "icp": 6, "vctl": 0.48},
+        {"name": "low", "code": 1, "icp": 6, "vctl": 0.54},
+        {"name": "high", "code": 3, "icp": 12, "vctl": 0.32},
     ],
 }
 CASES["ss"] = CASES["tt"]
@@ -69,6 +73,12 @@ def deck(conditions, case, standins):
         *statics,
         "Xdll ref c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi q1 q2 q3 q4 vdd 0 dll_analog",
         *(f"Cl{name} {name} 0 {LOGIC_LOAD_FARADS:g}" for name in ["clk_logic", "lo", "hi", "q1", "q2", "q3", "q4"]),
+        # The blocks power up from uic and kick vctl while they do, so the bench holds vctl at
+        # its preset through a low-resistance switch until HOLD_S and then lets go.
+        f"Vhold_level held 0 {case['vctl'] * vdd:g}",
+        f"Vhold hold 0 pwl(0 1 {HOLD_S:g} 1 {HOLD_S + EDGE_S:g} 0)",
+        f"Shold vctl held hold 0 bench_hold",
+        ".model bench_hold sw(vt=0.5 vh=0 ron=10 roff=1e15)",
         f".ic v(vctl)={case['vctl'] * vdd:g}",
         f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g} uic",
         ".control",
@@ -94,7 +104,7 @@ def measure(conditions, case, folder):
         "locked": locked,
         "phase_error_ps": abs(errors[-1]) * 1e12,
         "settled_error_ps": worst * 1e12,
-        "start_error_ps": errors[0] * 1e12,
+        "start_error_ps": errors[edges > START_S][0] * 1e12,
         "duty_pct": duties,
         "worst_duty_pct": worst_deviation(duties, 50.0),
         "control_pct": 100 * waves["vctl"][-1] / vdd,
@@ -104,8 +114,11 @@ def measure(conditions, case, folder):
 
 def run_case(conditions, case, standins):
     folder = conditions.folder
+    started = time.monotonic()
     run_ngspice(deck(conditions, case, standins), folder, case["name"], timeout_s=3600)
-    return measure(conditions, case, folder)
+    result = measure(conditions, case, folder)
+    result["seconds_per_ns"] = (time.monotonic() - started) / (CYCLES / REFERENCE_HZ * 1e9)
+    return result
 
 
 def main():
@@ -123,7 +136,8 @@ def main():
         results = list(pool.map(run_case, [conditions] * len(cases), cases, [arguments.standin] * len(cases)))
 
     for case, result in zip(cases, results):
-        print(f"* case {case['name']}: code {case['code']}, icp {case['icp']}, start at {case['vctl']:.2f} vdd")
+        print(f"* case {case['name']}: code {case['code']}, icp {case['icp']}, start at {case['vctl']:.2f} vdd, "
+              f"{result['seconds_per_ns']:.1f} s per simulated ns")
         for name in ["locked", "phase_error_ps", "settled_error_ps", "start_error_ps", "control_pct", "power_mw"]:
             print_figure(name, result[name])
         for value in result["duty_pct"]:

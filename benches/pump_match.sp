@@ -20,6 +20,19 @@ rfbh clk fbh 100
 crefh refh 0 {10f*cpas}
 cfbh fbh 0 {10f*cpas}
 
+* SHIFTED FEEDBACK
+* fb 3 ps late and 3 ps early, for the gain around zero error
+vlate late 0 pulse(0 {vdd} 0.053n 15p 15p 110p 250p)
+vearly early 0 pulse(0 {vdd} 0.047n 15p 15p 110p 250p)
+rrefp clk refp 100
+rfbp late fbp 100
+crefp refp 0 {10f*cpas}
+cfbp fbp 0 {10f*cpas}
+rrefm clk refm 100
+rfbm early fbm 100
+crefm refm 0 {10f*cpas}
+cfbm fbm 0 {10f*cpas}
+
 * PFD INTO PUMP, VCTL HELD AT EACH WINDOW EDGE
 xpfdl refl fbl pfd_en upl dnl vdd 0 pfd
 xcpl upl dnl code_lo code_hi code_hi code_lo code_lo vlow vdd 0 charge_pump
@@ -27,6 +40,15 @@ vlow vlow 0 {0.25*vdd}
 xpfdh refh fbh pfd_en uph dnh vdd 0 pfd
 xcph uph dnh code_lo code_hi code_hi code_lo code_lo vhigh vdd 0 charge_pump
 vhigh vhigh 0 {0.75*vdd}
+
+* PFD INTO PUMP AT MID WINDOW, FB SHIFTED
+* A pump that swallows the short pulses has no gain here
+xpfdp refp fbp pfd_en upp dnp vdd 0 pfd
+xcpp upp dnp code_lo code_hi code_hi code_lo code_lo vplus vdd 0 charge_pump
+vplus vplus 0 {0.5*vdd}
+xpfdm refm fbm pfd_en upm dnm vdd 0 pfd
+xcpm upm dnm code_lo code_hi code_hi code_lo code_lo vminus vdd 0 charge_pump
+vminus vminus 0 {0.5*vdd}
 
 * STATIC PUMP
 * Set by the sources below for each state: up only, dn only, both on
@@ -38,8 +60,7 @@ vstat vstat 0 {0.25*vdd}
 .control
 op
 set supply = "$&v(vdd)"
-set edge_names = ( low high )
-set edge_shares = ( 0.25 0.75 )
+set edge_shares = ( 0.25 0.5 0.75 )
 foreach share $edge_shares
   let v_edge = $share * $supply
   alter vstat dc = $&v_edge
@@ -79,6 +100,8 @@ meas tran wuh trig v(uph) val=$&half rise=6 targ v(uph) val=$&half fall=6
 meas tran wdh trig v(dnh) val=$&half rise=6 targ v(dnh) val=$&half fall=6
 meas tran ql integ i(vlow) from=1.05n to=3.05n
 meas tran qh integ i(vhigh) from=1.05n to=3.05n
+meas tran qp integ i(vplus) from=1.05n to=3.05n
+meas tran qm integ i(vminus) from=1.05n to=3.05n
 
 let trst = max(max(wul, wdl), max(wuh, wdh))
 let iup_l = $i_up_0.25
@@ -89,12 +112,14 @@ let idn_h = -$i_dn_0.75
 let net_h = $i_net_0.75
 let icp_l = (iup_l + idn_l) / 2
 let icp_h = (iup_h + idn_h) / 2
+let icp_m = ($i_up_0.5 - $i_dn_0.5) / 2
 let err_l = max(abs(iup_l - idn_l), abs(net_l))
 let err_h = max(abs(iup_h - idn_h), abs(net_h))
 let match_l = 1e12 * trst * err_l / icp_l
 let match_h = 1e12 * trst * err_h / icp_h
 let charge_l = 1e12 * ql / 8 / icp_l
 let charge_h = 1e12 * qh / 8 / icp_h
+let slope = (qp - qm) / 8 / (6e-12 * icp_m)
 let ratio_zero = $i_up_zero / $i_up_mid
 let trst_ps = 1e12 * trst
 let iup_l_ua = 1e6 * iup_l
@@ -119,5 +144,6 @@ echo charge_high_ps = $&charge_h
 echo iup_zero_ua = $&iup_zero_ua
 echo iup_mid_ua = $&iup_mid_ua
 echo up_at_zero_ratio = $&ratio_zero
+echo slope_ratio = $&slope
 .endc
 .end

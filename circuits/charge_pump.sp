@@ -24,34 +24,40 @@ Npm vbn pb vdd vdd pmos_lvt l=40n nfin=4
 Nnd vbn vbn vss vss nmos_lvt l=40n nfin=4
 
 * INPUT LOGIC
-* One fast inverter is the load on up and on dn. Short pulses at zero phase error
-* pass through at most two stages, which keeps their width.
-Nui1p upb up vdd vdd pmos_slvt l=20n nfin=4
-Nui1n upb up vss vss nmos_slvt l=20n nfin=4
-Nui2p upt upb vdd vdd pmos_slvt l=20n nfin=3
-Nui2n upt upb vss vss nmos_slvt l=20n nfin=3
-Ndi1p dnb dn vdd vdd pmos_slvt l=20n nfin=4
-Ndi1n dnb dn vss vss nmos_slvt l=20n nfin=4
-Ndi2p dnt dnb vdd vdd pmos_slvt l=20n nfin=4
-Ndi2n dnt dnb vss vss nmos_slvt l=20n nfin=4
+* One inverter loads up and dn, then splits into an inverter and a pass gate of the
+* same delay, so both gates of a pair cross together with equal edges.
+Nui1p upn up vdd vdd pmos_slvt l=20n nfin=4
+Nui1n upn up vss vss nmos_slvt l=20n nfin=4
+Nui2p upt upn vdd vdd pmos_slvt l=20n nfin=3
+Nui2n upt upn vss vss nmos_slvt l=20n nfin=3
+Nutp upb vss upn vdd pmos_slvt l=20n nfin=1
+Nutn upb vdd upn vss nmos_slvt l=20n nfin=1
+Ndi1p dnn dn vdd vdd pmos_slvt l=20n nfin=4
+Ndi1n dnn dn vss vss nmos_slvt l=20n nfin=4
+Ndi2p dnt dnn vdd vdd pmos_slvt l=20n nfin=3
+Ndi2n dnt dnn vss vss nmos_slvt l=20n nfin=3
+Ndtp dnb vss dnn vdd pmos_slvt l=20n nfin=1
+Ndtn dnb vdd dnn vss nmos_slvt l=20n nfin=1
 
 * MAIN PUMP
 * The up source is a fixed part of about 3/4 of the current and a part trimmed by the
 * error amplifier. Below the window the trim shuts off and the fixed part keeps up alive.
 Npf sp pb vdd vdd pmos_lvt l=40n nfin=12
 Npt sp vtrim vdd vdd pmos_lvt l=40n nfin=12
-Nps1 vctl upb sp vdd pmos_slvt l=20n nfin=4
-Nps2 vdum upt sp vdd pmos_slvt l=20n nfin=4
-Nns1 vctl dnt sn vss nmos_slvt l=20n nfin=4
-Nns2 vdum dnb sn vss nmos_slvt l=20n nfin=4
+* Wide switches keep sp and sn still on the short pulses at zero phase error.
+* The n pair is wider to balance the up and dn charge at both window edges.
+Nps1 vctl upb sp vdd pmos_slvt l=20n nfin=8
+Nps2 vdum upt sp vdd pmos_slvt l=20n nfin=8
+Nns1 vctl dnt sn vss nmos_slvt l=20n nfin=10
+Nns2 vdum dnb sn vss nmos_slvt l=20n nfin=10
 Nnsrc sn vbn vss vss nmos_lvt l=40n nfin=16
 
 * REPLICA PUMP
 * A quarter of the main pump with its switches held on
 Nrpf rp pb vdd vdd pmos_lvt l=40n nfin=3
 Nrpt rp vtrim vdd vdd pmos_lvt l=40n nfin=3
-Nrps vrep vss rp vdd pmos_slvt l=20n nfin=1
-Nrns vrep vdd rn vss nmos_slvt l=20n nfin=1
+Nrps vrep vss rp vdd pmos_slvt l=20n nfin=2
+Nrns vrep vdd rn vss nmos_slvt l=20n nfin=2 $ nearest whole fin to a quarter of the n switch
 Nrnsrc rn vbn vss vss nmos_lvt l=40n nfin=4
 
 * ERROR AMPLIFIER
@@ -102,8 +108,10 @@ Cw_nu2 nu2 vss {0.15f*wire}
 Cw_nu3 nu3 vss {0.15f*wire}
 Cw_pb pb vss {0.15f*wire}
 Cw_vbn vbn vss {0.15f*wire}
+Cw_upn upn vss {0.15f*wire}
 Cw_upb upb vss {0.15f*wire}
 Cw_upt upt vss {0.15f*wire}
+Cw_dnn dnn vss {0.15f*wire}
 Cw_dnb dnb vss {0.15f*wire}
 Cw_dnt dnt vss {0.15f*wire}
 Cw_sp sp vss {0.15f*wire}

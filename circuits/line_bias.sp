@@ -1,6 +1,6 @@
 .subckt line_bias vctl vbn vbp vdd vss
 * REFERENCE
-Rr1 vdd vref {100k*rpas} $ 2.3 uA divider, vref near vdd/3
+Rr1 vdd vref {95k*rpas} $ 2.4 uA divider, vref near 2vdd/3; sets the low band edge at 4 GHz
 Rr2 vref vss {200k*rpas}
 
 * FLOOR
@@ -9,12 +9,12 @@ Nf1 vbp vref f1 vss nmos_lvt l=20n nfin=2
 Nf2 f1 vref vss vss nmos_lvt l=20n nfin=2
 
 * LOW BRANCH
-* slvt transconductor with 20k degeneration carries the lower half of the window.
+* slvt transconductor with 19.4k degeneration carries the lower half of the window.
 * Its limiter stack, gated from vref, clamps it near mid window.
 Nla1 vbp vref la1 vss nmos_lvt l=20n nfin=1
 Nla2 la1 vref ya vss nmos_lvt l=20n nfin=1
 Nta ya vctl ta vss nmos_slvt l=20n nfin=3
-Rta ta vss {20k*rpas}
+Rta ta vss {19.4k*rpas}
 
 * HIGH BRANCH
 * rvt transconductor turns on in the upper half of the window. Its limiter, gated at vdd,
@@ -22,7 +22,7 @@ Rta ta vss {20k*rpas}
 Nlb1 vbp vdd lb1 vss nmos_lvt l=20n nfin=3
 Nlb2 lb1 vdd yb vss nmos_lvt l=20n nfin=3
 Ntb yb vctl tb vss nmos_rvt l=20n nfin=1
-Rtb tb vss {5k*rpas}
+Rtb tb vss {4k*rpas}
 
 * PMOS DIODE
 * Stacked 6-fin diode, the same as a cell's pull-up leg, so the cell current equals this branch.

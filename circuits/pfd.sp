@@ -48,14 +48,16 @@ Ndon dn yd vss vss nmos_slvt l=20n nfin=3
 
 * RESET
 * rstub = not(upr and dnr, or not armed), rstdb = not(upr and dnr, or not enabled)
-Nau1 rstub upr amu vss nmos_slvt l=20n nfin=6
-Nau2 amu dnr vss vss nmos_slvt l=20n nfin=6
+* The narrow NAND stacks stretch the reset overlap, so the pump switch gates reach
+* the rails at zero phase error and the pump gain stays linear there.
+Nau1 rstub upr amu vss nmos_slvt l=20n nfin=3
+Nau2 amu dnr vss vss nmos_slvt l=20n nfin=3
 Nau3 rstub armb vss vss nmos_lvt l=20n nfin=1
 Nau4 apu upr vdd vdd pmos_lvt l=20n nfin=1
 Nau5 apu dnr vdd vdd pmos_lvt l=20n nfin=1
 Nau6 rstub armb apu vdd pmos_lvt l=20n nfin=2
-Nad1 rstdb upr amd vss nmos_slvt l=20n nfin=6
-Nad2 amd dnr vss vss nmos_slvt l=20n nfin=6
+Nad1 rstdb upr amd vss nmos_slvt l=20n nfin=3
+Nad2 amd dnr vss vss nmos_slvt l=20n nfin=3
 Nad3 rstdb enb vss vss nmos_lvt l=20n nfin=1
 Nad4 apd upr vdd vdd pmos_lvt l=20n nfin=1
 Nad5 apd dnr vdd vdd pmos_lvt l=20n nfin=1

@@ -7,8 +7,11 @@ Each entry is a failure met while building the loop, with its cause and the fix.
 The loop was first closed with every block as a behavioural stand-in (`model/standins/`), then the blocks were swapped for transistors one at a time in the `loop` bench at tt.
 
 - **Stand-in cell parameters broke the netlist.** With the stand-in `delay_cell` and the transistor one both included, the stand-in's local `.param` turned into subcircuit parameters and ngspice failed with a parameter mismatch. The stand-in now has its values inline.
-- **Static phase error with the transistor pump.** With the transistor pump and stand-in PFD, the loop settled 2.5 ps long; with the transistor PFD as well, 1.31 ps long, against the 1 ps lock tolerance. The cause is switch charge injection, about -1.1 ps of Icp a cycle at zero phase error (`pump_match` bench, tt). See the pump entries.
+- **Static phase error with the transistor pump.** With the transistor pump and stand-in PFD, the loop settled 2.5 ps long; with the transistor PFD as well, 1.31 ps long, against the 1 ps lock tolerance. The pump delivered a net down charge of -1.1 to -1.9 ps of Icp a cycle at zero phase error (`pump_match`, every corner). See the pump entries for the cause and fix.
 - **No operating point for the whole transistor loop.** Gmin and source stepping failed once the edge blocks were transistors, while the line and the pump had converged beside stand-ins. The dynamic TSPC and latch nodes have no DC solution of their own. The loop transient now starts from `uic` with `vctl` preset, and `rshunt` of 1 Tohm holds floating nodes.
+
+- **Lock points at the window edges.** With the first bias, the transistor loop at 4 GHz locked at 34.9% of the supply on code 1, 55.2% on code 2 and 74.9% on code 3 (`loop`, tt, with the 1.3 ps pump offset). Code 3 would leave the window once the offset is removed. The bias reference divider (100 k to 95 k) and the high-branch degeneration (5 k to 4 k) make the line about 2% faster, which moves the 4 GHz lock points to about 31% (code 1) and 73% (code 3) in open-loop runs of the line with its buffers at tt.
+- **Slow settling in the upper band.** Locked near 75% with 39 uA of pump current, the error decayed with a time constant of about 12 reference cycles, because the delay gain there is near 0.10 ps/mV. The upper band takes `icp` = 12 (57 uA).
 
 ## Delay line
 
@@ -27,3 +30,19 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Reset overlap too long.** The first cut gave 20 ps at tt. Larger pull-downs in the reset gates, a stronger reset pull-up and separate internal and external output inverters bring it to 8.9 ps at tt and 11.2 ps at ss (`pump_match`).
 - **Pulse width distortion at the pump input.** A three-stage, 2-fin input chain doubled width differences between short pulses. One fast slvt inverter a input and at most two stages to the switches replaced it.
 - **No operating point at ff.** At -40 °C the operating point failed, and a dummy PMOS with every terminal on `vdd` gave a singular matrix. The dummy became a real inverter, and the pump decks set `gmin` of 1e-15 and `rshunt` of 1 Tohm.
+
+## Buffers, divider, comparator and sampler
+
+- **No operating point with the divider.** A TSPC toggle stage has no DC solution of its own, so the transient operating point failed. The benches start from `uic`, with `.ic` for the opposite start state.
+- **No operating point with the kit flip-flops.** The sampler bench failed its operating point at tt and took 21 minutes at ss. It now starts from `uic` with 1 ps steps, in under 2 minutes.
+- **`ref_p` led `ref_n` by 2.1 ps.** A low-threshold pass gate is faster than the inverter it stands in for. A regular-threshold pass gate with a 1+1-fin gate load brings the skew to at most 0.76 ps (`buffers`, ss).
+- **Reference duty of 50.74% at ss.** With 18 ps input edges the receiver tripped off mid-rail. A 5:4-fin receiver gives 49.98 to 50.05%.
+- **A weak cross-coupled pair on `ref_p` and `ref_n` split the two edges** by +1.0 and -1.6 ps at ss. It was removed.
+- **Weak phase buffer.** A 6-fin output stage gave 43 ps rise and 49.55% duty into 10 fF at tt. The output stage has 10 fins.
+
+## Pump offset
+
+- **Unequal switch drive.** The up pair's main switch was driven one stage ahead of its steering switch and the down pair's one stage behind. When `dn` turned on, both down switches were briefly off, the source node collapsed from 0.16 V to 0.04 V and then recharged from `vctl`, adding down charge. Driving the four switch gates with ideal complementary pulses gave under 0.3 ps, so the switches and sources themselves were balanced. Each input now drives one inverter that feeds an inverter and a 1+1-fin pass gate in parallel, the same for up and down.
+- **The complementary drive alone made it worse** (-1.5 ps at tt). At zero error the switch-gate pulses never reached the rails, so the PMOS switch stayed in saturation at low `vctl` and its source node soaked up charge. Wider switches (8 fins PMOS, 10 fins NMOS, with the replica scaled) and a longer reset overlap (3-fin reset pull-downs, 11.2 ps at tt and 14.1 ps at ss) fixed it. Residual offset is -0.27 to +0.09 ps (`pump_match`, every corner).
+- **A latch-based generator zeroed the figure by not firing.** It swallowed the short zero-error pulses, a dead zone. The `pump_match` bench now also prints the charge slope with `fb` 3 ps late and early, which must stay between 0.7 and 1.6 times Icp.
+- **Equal switch sizes left a spread** between window edges or corners (12 fins NMOS gave +0.73 ps at ss, 6 fins -1.30 ps at tt).
