@@ -21,6 +21,27 @@ C3 ph3 vss {10f*cpas}
 C4 ph4 vss {10f*cpas}
 C5 ph5 vss {10f*cpas}
 
+* PHASE LOAD DUMMIES
+* Every phase sees one PFD input (a 2-fin inverter into a 3-fin one, as inside pfd) and one
+* sampler input. ph0 and ph5 carry the real PFD inputs and ph0 the sampler's clock buffer.
+Ndp1a dpa1 ph1 vdd vdd pmos_lvt l=20n nfin=2
+Ndn1a dpa1 ph1 vss vss nmos_lvt l=20n nfin=2
+Ndp1b dpb1 dpa1 vdd vdd pmos_lvt l=20n nfin=3
+Ndn1b dpb1 dpa1 vss vss nmos_lvt l=20n nfin=3
+Ndp2a dpa2 ph2 vdd vdd pmos_lvt l=20n nfin=2
+Ndn2a dpa2 ph2 vss vss nmos_lvt l=20n nfin=2
+Ndp2b dpb2 dpa2 vdd vdd pmos_lvt l=20n nfin=3
+Ndn2b dpb2 dpa2 vss vss nmos_lvt l=20n nfin=3
+Ndp3a dpa3 ph3 vdd vdd pmos_lvt l=20n nfin=2
+Ndn3a dpa3 ph3 vss vss nmos_lvt l=20n nfin=2
+Ndp3b dpb3 dpa3 vdd vdd pmos_lvt l=20n nfin=3
+Ndn3b dpb3 dpa3 vss vss nmos_lvt l=20n nfin=3
+Ndp4a dpa4 ph4 vdd vdd pmos_lvt l=20n nfin=2
+Ndn4a dpa4 ph4 vss vss nmos_lvt l=20n nfin=2
+Ndp4b dpb4 dpa4 vdd vdd pmos_lvt l=20n nfin=3
+Ndn4b dpb4 dpa4 vss vss nmos_lvt l=20n nfin=3
+Xdummy_sample5 vss vdd vss ph5 dummy_qn5 DFFHQNx1_ASAP7_75t_R $ ph5's sampler-sized input, clock held low
+
 * LOOP
 Xpfd ph0 ph5 pfd_en up dn vdd vss pfd
 Xpump up dn icp0 icp1 icp2 icp3 preset vctl vdd vss charge_pump
@@ -40,4 +61,13 @@ Cw_vbp vbp vss {0.15f*wire}
 Cw_up up vss {0.15f*wire}
 Cw_dn dn vss {0.15f*wire}
 Cw_vctl vctl vss {0.15f*wire}
+Cw_dpa1 dpa1 vss {0.15f*wire}
+Cw_dpb1 dpb1 vss {0.15f*wire}
+Cw_dpa2 dpa2 vss {0.15f*wire}
+Cw_dpb2 dpb2 vss {0.15f*wire}
+Cw_dpa3 dpa3 vss {0.15f*wire}
+Cw_dpb3 dpb3 vss {0.15f*wire}
+Cw_dpa4 dpa4 vss {0.15f*wire}
+Cw_dpb4 dpb4 vss {0.15f*wire}
+Cw_dummy_qn5 dummy_qn5 vss {0.15f*wire}
 .ends
