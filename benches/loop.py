@@ -32,7 +32,7 @@ PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4", "ph5"]
 # upper band has the smaller delay gain, so it gets more pump current.
 CASES = {
     "tt": [
-        {"name": "low", "code": 1, "icp": 6, "vctl": 0.54},
+        {"name": "low", "code": 1, "icp": 6, "vctl": 0.60},
         {"name": "high", "code": 3, "icp": 12, "vctl": 0.32},
     ],
 }

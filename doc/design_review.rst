@@ -34,7 +34,7 @@ Findings of the first review
      - At 0.665 V a pump source at a window edge has 166 mV, and up and down currents part by 20 to 30%, giving 4 to 6 ps over the reset overlap.
      - blocks phase error
      - Replica pump and error amplifier. Reset overlap at most 15 ps at the slow corner, and t_rst times the current mismatch over Icp at most 1 ps at both edges.
-     - ``pump_match`` block bench at every corner at 25% and 75% of the supply, and the ``loop`` bench locked near 30% and near 70%.
+     - ``pump_match`` block bench at every corner at 25% and 75% of the supply (current match, charge at zero phase error, gain near zero error), and the ``loop`` bench locked near 30% and near 70% at tt. Lock at ss and ff is open: ``titratedtaps:spec:lock``.
    * - DR5
      - Leakage of Icp/200 gives 1.25 ps of static phase error at 4 GHz.
      - degrades phase error margin

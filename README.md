@@ -21,7 +21,29 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
 
 ## Results
 
-RESULTS_TABLE
+Figures come from the schematic transistors (no layout is extracted on ASAP7) through the benches named beside them. The loop figures are from the `loop` bench at 4.0 GHz, tt (0.70 V, 25 °C), in its two runs: code 1 with `icp` = 6, and code 3 with `icp` = 12.
+
+| row | limit | measured | run |
+|---|---|---|---|
+| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 30.9% and 71.8% of `vdd` | `loop`, tt, transistors |
+| static phase error | at most 4 ps | 0.54 and 0.57 ps | `loop`, tt, transistors |
+| duty of `ph1` to `ph5` | 47 to 53% | 49.93 to 50.14% | `loop`, tt, transistors |
+| power in lock | at most 1.5 mW | 0.42 and 0.47 mW | `loop`, tt, transistors |
+| lock at ss and ff | locked | not locked: the typical codes leave `vctl` at a rail | `loop`, ss and ff, transistors |
+
+Every other row of the specification is open, with its reason, in `signoff/pending`. The block rows of the project's own are in `signoff/blocks.toml`; their figures at every corner are printed by `make signoff`.
+
+| block figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| PFD reset overlap | 11.2 ps | 14.1 ps | 9.2 ps | `pump_match` |
+| reset overlap times current mismatch over Icp, 25% / 75% | 0.05 / 0.02 ps | 0.07 / 0.08 ps | 0.03 / 0.00 ps | `pump_match` |
+| pump charge at zero phase error over Icp, 25% / 75% | -0.27 / +0.02 ps | -0.01 / -0.34 ps | -0.06 / +0.09 ps | `pump_match` |
+| pump leakage over Icp | 4.1e-7 | 1.9e-4 | 6.8e-7 | `pump_leakage` |
+| up current at 0.02 V over mid window | 0.76 | 0.77 | 0.75 | `pump_match` |
+| tap pattern `00x1` at 47% and 53% duty, taps 6 ps early and late | read | read | read | `tap_sampler` |
+| window thresholds | 25.3 / 75.3% | 25.9 / 75.3% | 25.3 / 75.3% | `window` |
+
+The line itself was characterised at tt with `make line_char` (`line_char`, transistors, 2 GHz input). Codes 0 to 4 have a largest-to-smallest delay gain ratio of 1.33 to 1.43 in the window, and adjacent codes overlap by 13.5 to 17.2%. The same bench shows the line too slow at ss, which is why the loop does not lock there yet.
 
 ## Blocks
 
@@ -57,4 +79,4 @@ make test        # the project's own tests (pytest)
 
 ## Run time
 
-RUN_TIME
+The transistor loop at tt simulates at about 20 s per simulated nanosecond with its two runs alone on the machine, and at 25 to 27 s per nanosecond in CI, where all six runs (three corners, two runs each) share 8 cores. One run covers 90 reference cycles (22.5 ns) at a 1 ps step (`loop`, printed in each run's log). The whole CI run, tests and both sign-off configurations, took 1048 s of wall time on 8 cores, of which the `loop` bench took 615 s and the block benches 428 s.
