@@ -10,6 +10,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Static phase error with the transistor pump.** With the transistor pump and stand-in PFD, the loop settled 2.5 ps long; with the transistor PFD as well, 1.31 ps long, against the 1 ps lock tolerance. The pump delivered a net down charge of -1.1 to -1.9 ps of Icp a cycle at zero phase error (`pump_match`, every corner). See the pump entries for the cause and fix.
 - **No operating point for the whole transistor loop.** Gmin and source stepping failed once the edge blocks were transistors, while the line and the pump had converged beside stand-ins. The dynamic TSPC and latch nodes have no DC solution of their own. The loop transient now starts from `uic` with `vctl` preset, and `rshunt` of 1 Tohm holds floating nodes.
 
+- **The preset `vctl` was lost at power-up.** From `uic`, the pump and bias came up with their sources fully on and moved `vctl` by 70 to 260 mV before the first cycle, so the high case started only 6 ps from lock (`loop`, tt). The bench now holds `vctl` at its preset through a bench switch for the first nanosecond and measures the starting error after it lets go.
 - **Lock points at the window edges.** With the first bias, the transistor loop at 4 GHz locked at 34.9% of the supply on code 1, 55.2% on code 2 and 74.9% on code 3 (`loop`, tt, with the 1.3 ps pump offset). Code 3 would leave the window once the offset is removed. The bias reference divider (100 k to 95 k) and the high-branch degeneration (5 k to 4 k) make the line about 2% faster, which moves the 4 GHz lock points to about 31% (code 1) and 73% (code 3) in open-loop runs of the line with its buffers at tt.
 - **Slow settling in the upper band.** Locked near 75% with 39 uA of pump current, the error decayed with a time constant of about 12 reference cycles, because the delay gain there is near 0.10 ps/mV. The upper band takes `icp` = 12 (57 uA).
 
