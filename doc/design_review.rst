@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan by hand. The table keeps the case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the entry names its key on the open list (``signoff/pending``).
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan by reading and arithmetic, with nothing simulated. The table keeps the case, its severity, the fix, and the test or run that covers it now. Where the covering part is not built yet, the entry names its key on the open list (``signoff/pending``).
 
 Findings of the first review
 ----------------------------
