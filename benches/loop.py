@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from titratedtaps.bench import Conditions, print_figure, run_ngspice  # noqa: E402
 from titratedtaps.waveform import (  # noqa: E402
-    average_power, duty_cycle, judge_lock, period, phase_error, read_wrdata, worst_deviation)
+    average_power, duty_cycle, judge_lock, period, phase_error, read_wrdata)
 
 REFERENCE_HZ = 4.0e9
 EDGE_S = 15e-12
@@ -106,7 +106,6 @@ def measure(conditions, case, folder):
         "settled_error_ps": worst * 1e12,
         "start_error_ps": errors[edges > START_S][0] * 1e12,
         "duty_pct": duties,
-        "worst_duty_pct": worst_deviation(duties, 50.0),
         "control_pct": 100 * waves["vctl"][-1] / vdd,
         "power_mw": average_power(time, waves["i(vsupply)"], vdd, start, time[-1]) * 1e3,
     }
