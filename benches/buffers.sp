@@ -35,8 +35,23 @@ Vtap tap_src 0 pulse(0 {vdd} 100p 25p 25p 100p 250p)
 Rtap tap_src tap 200
 Xph tap ph vdd_phase 0 phase_buffer
 Cph ph 0 {10f*cpas}
+Cw_ph ph 0 {0.15f*wire}
 Xpfd 0 vdd ph 0 pfd_qn DFFHQNx1_ASAP7_75t_R
 Xsam 0 vdd 0 ph sam_qn DFFHQNx1_ASAP7_75t_R
+
+* PARENT WIRE
+Cw_ref_p ref_p 0 {0.15f*wire}
+Cw_ref_n ref_n 0 {0.15f*wire}
+Cw_ref_clk ref_clk 0 {0.15f*wire}
+Cw_div_out div_out 0 {0.15f*wire}
+Cw_fast_p fast_p 0 {0.15f*wire}
+Cw_fast_n fast_n 0 {0.15f*wire}
+Cw_fast_clk fast_clk 0 {0.15f*wire}
+Cw_fast_div fast_div 0 {0.15f*wire}
+Cw_slow_p slow_p 0 {0.15f*wire}
+Cw_slow_n slow_n 0 {0.15f*wire}
+Cw_slow_clk slow_clk 0 {0.15f*wire}
+Cw_slow_div slow_div 0 {0.15f*wire}
 
 .tran 0.5p 2.6n uic
 .meas tran finished find v(vdd) at=2.55n

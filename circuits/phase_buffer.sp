@@ -9,5 +9,4 @@ Nn2 out mid vss vss nmos_lvt l=20n nfin=10
 
 * WIRE
 Cw_mid mid vss {0.15f*wire}
-Cw_out out vss {0.15f*wire}
 .ends

@@ -34,7 +34,8 @@ Nn3d q3 q2 w3 vss nmos_lvt l=20n nfin=1
 Nn3e w3 y3 vss vss nmos_lvt l=20n nfin=1
 
 * OUTPUT DRIVER
-* Two fins into 1 fF and a kit flip-flop clock pin.
+* Two fins drive the window comparator's clock, the logic's clock pin and their wire, which the
+* divider bench stands in for with 1 fF and a kit flip-flop's clock pin.
 Npo out q3 vdd vdd pmos_lvt l=20n nfin=2
 Nno out q3 vss vss nmos_lvt l=20n nfin=2
 
@@ -57,5 +58,4 @@ Cw_y3 y3 vss {0.15f*wire}
 Cw_v3 v3 vss {0.15f*wire}
 Cw_w3 w3 vss {0.15f*wire}
 Cw_q3 q3 vss {0.15f*wire}
-Cw_out out vss {0.15f*wire}
 .ends

@@ -36,15 +36,21 @@ Nhrc hda clk vdd vdd pmos_lvt l=20n nfin=1
 Nhrd hdb clk vdd vdd pmos_lvt l=20n nfin=1
 
 * HIGH HOLD
-* NAND latch, set by hsa low and cleared by hsb low, so hi holds while the latch resets.
-Nhn1p hi hsa vdd vdd pmos_lvt l=20n nfin=1
-Nhn2p hi hib vdd vdd pmos_lvt l=20n nfin=1
-Nhn1n hi hsa hm vss nmos_lvt l=20n nfin=1
-Nhn2n hm hib vss vss nmos_lvt l=20n nfin=1
-Nhn3p hib hsb vdd vdd pmos_lvt l=20n nfin=1
-Nhn4p hib hi vdd vdd pmos_lvt l=20n nfin=1
-Nhn3n hib hsb hn vss nmos_lvt l=20n nfin=1
-Nhn4n hn hi vss vss nmos_lvt l=20n nfin=1
+* The latch drives inverters, because a hold latch on hsa and hsb loads them unevenly by its state
+* and so pulls each decision towards the last one.
+* NOR latch, set by hsan high and cleared by hsbn high, so hi holds while the latch resets.
+Nhip hsan hsa vdd vdd pmos_lvt l=20n nfin=1
+Nhin hsan hsa vss vss nmos_lvt l=20n nfin=1
+Nhjp hsbn hsb vdd vdd pmos_lvt l=20n nfin=1
+Nhjn hsbn hsb vss vss nmos_lvt l=20n nfin=1
+Nhn1n hi hsbn vss vss nmos_lvt l=20n nfin=1
+Nhn2n hi hib vss vss nmos_lvt l=20n nfin=1
+Nhn1p hi hsbn hm vdd pmos_lvt l=20n nfin=1
+Nhn2p hm hib vdd vdd pmos_lvt l=20n nfin=1
+Nhn3n hib hsan vss vss nmos_lvt l=20n nfin=1
+Nhn4n hib hi vss vss nmos_lvt l=20n nfin=1
+Nhn3p hib hsan hn vdd pmos_lvt l=20n nfin=1
+Nhn4p hn hi vdd vdd pmos_lvt l=20n nfin=1
 
 * LOW PREAMPLIFIER
 * A p-type pair, since the 25% input sits near the bottom rail.
@@ -73,15 +79,19 @@ Nlrc lda clkb vss vss nmos_lvt l=20n nfin=1
 Nlrd ldb clkb vss vss nmos_lvt l=20n nfin=1
 
 * LOW HOLD
-* NOR latch, set by lsa high and cleared by lsb high.
-Nln1n lo lsb vss vss nmos_lvt l=20n nfin=1
-Nln2n lo lob vss vss nmos_lvt l=20n nfin=1
-Nln1p lo lsb lm vdd pmos_lvt l=20n nfin=1
-Nln2p lm lob vdd vdd pmos_lvt l=20n nfin=1
-Nln3n lob lsa vss vss nmos_lvt l=20n nfin=1
-Nln4n lob lo vss vss nmos_lvt l=20n nfin=1
-Nln3p lob lsa ln vdd pmos_lvt l=20n nfin=1
-Nln4p ln lo vdd vdd pmos_lvt l=20n nfin=1
+* NAND latch behind inverters as on the high side, set by lsan low and cleared by lsbn low.
+Nlip lsan lsa vdd vdd pmos_lvt l=20n nfin=1
+Nlin lsan lsa vss vss nmos_lvt l=20n nfin=1
+Nljp lsbn lsb vdd vdd pmos_lvt l=20n nfin=1
+Nljn lsbn lsb vss vss nmos_lvt l=20n nfin=1
+Nln1p lo lsan vdd vdd pmos_lvt l=20n nfin=1
+Nln2p lo lob vdd vdd pmos_lvt l=20n nfin=1
+Nln1n lo lsan lm vss nmos_lvt l=20n nfin=1
+Nln2n lm lob vss vss nmos_lvt l=20n nfin=1
+Nln3p lob lsbn vdd vdd pmos_lvt l=20n nfin=1
+Nln4p lob lo vdd vdd pmos_lvt l=20n nfin=1
+Nln3n lob lsbn ln vss nmos_lvt l=20n nfin=1
+Nln4n ln lo vss vss nmos_lvt l=20n nfin=1
 
 * WIRE
 Cw_ref75 ref75 vss {0.15f*wire}
@@ -97,7 +107,8 @@ Cw_hda hda vss {0.15f*wire}
 Cw_hdb hdb vss {0.15f*wire}
 Cw_hsa hsa vss {0.15f*wire}
 Cw_hsb hsb vss {0.15f*wire}
-Cw_hi hi vss {0.15f*wire}
+Cw_hsan hsan vss {0.15f*wire}
+Cw_hsbn hsbn vss {0.15f*wire}
 Cw_hib hib vss {0.15f*wire}
 Cw_hm hm vss {0.15f*wire}
 Cw_hn hn vss {0.15f*wire}
@@ -110,7 +121,8 @@ Cw_lda lda vss {0.15f*wire}
 Cw_ldb ldb vss {0.15f*wire}
 Cw_lsa lsa vss {0.15f*wire}
 Cw_lsb lsb vss {0.15f*wire}
-Cw_lo lo vss {0.15f*wire}
+Cw_lsan lsan vss {0.15f*wire}
+Cw_lsbn lsbn vss {0.15f*wire}
 Cw_lob lob vss {0.15f*wire}
 Cw_lm lm vss {0.15f*wire}
 Cw_ln ln vss {0.15f*wire}
