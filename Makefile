@@ -1,28 +1,52 @@
 CONFIG := signoff/titratedtaps.toml
 BLOCKS := signoff/blocks.toml
 SWEEPS := benches/sweeps.toml
+CROSSINGS := benches/crossings.toml
 CORNER ?= tt
+PYTHON ?= python3
 SIM := signoff sim
 
 BLOCK_BENCHES := pump_match pump_leakage pfd_release tap_sampler divider window buffers
 
-.PHONY: test loop signoff line_char $(BLOCK_BENCHES)
+# Bench or corner names of a sign-off configuration
+TOML_NAMES := import sys, tomllib; print(*(entry["name"] for entry in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))
 
-test:
-	python3 -m pytest -q
+.PHONY: packages test loop signoff crossings line_char $(BLOCK_BENCHES)
+
+# PYTHON PACKAGES
+# Every target installs what the project imports first, so a fresh virtual environment
+# needs nothing typed before make.
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: packages
+	$(PYTHON) -m pytest -q
 
 # MAIN JOB: the closed transistor loop at one corner
-loop:
+loop: packages
 	$(SIM) $(CONFIG) loop --corner $(CORNER)
 
 # BLOCK BENCHES, one corner each
-$(BLOCK_BENCHES):
+$(BLOCK_BENCHES): packages
 	$(SIM) $(BLOCKS) $@ --corner $(CORNER)
 
+# CROSSINGS, outside CI
+# Every bench runs at every corner even after a failure, and make fails at the end.
+crossings: packages
+	@benches="$$($(PYTHON) -c '$(TOML_NAMES)' $(CROSSINGS) bench)" && \
+	corners="$$($(PYTHON) -c '$(TOML_NAMES)' $(CROSSINGS) corner)" && \
+	test -n "$$benches" && test -n "$$corners" || { echo "no bench or corner in $(CROSSINGS)" >&2; exit 1; }; \
+	status=0; \
+	for bench in $$benches; do for corner in $$corners; do \
+	  echo "== $$bench at $$corner"; \
+	  $(SIM) $(CROSSINGS) $$bench --corner $$corner || status=1; \
+	done; done; \
+	exit $$status
+
 # LONG SWEEPS, outside CI
-line_char:
+line_char: packages
 	$(SIM) $(SWEEPS) line --corner $(CORNER)
 
-signoff:
+signoff: packages
 	signoff run $(CONFIG)
 	signoff run $(BLOCKS)

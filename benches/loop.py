@@ -1,65 +1,118 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at one corner: preset code and vctl, settle, judge lock."""
+"""Closed transistor loop at one corner: preset code and vctl, release, settle, judge lock."""
 
 import argparse
 import concurrent.futures
 import pathlib
+import resource
 import sys
 import time
+
+import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from titratedtaps.bench import Conditions, print_figure, run_ngspice  # noqa: E402
+from titratedtaps.bench import BenchError, Conditions, print_figure, run_ngspice  # noqa: E402
 from titratedtaps.waveform import (  # noqa: E402
-    average_power, duty_cycle, judge_lock, period, phase_error, read_wrdata)
+    WaveformError, average_power, crossings, duty_cycle, edge_offsets, judge_lock, levels_at, phase_error,
+    read_wrdata)
 
 REFERENCE_HZ = 4.0e9
+PERIOD_S = 1 / REFERENCE_HZ
 EDGE_S = 15e-12
 SOURCE_OHMS = 50.0
 PAD_FARADS = 2e-15
+LOGIC_EDGE_S = 20e-12
+LOGIC_OHMS = 1e3
 LOGIC_LOAD_FARADS = 0.5e-15
 STEP_S = 1e-12
-CYCLES = 90
-JUDGED_CYCLES = 20
 HOLD_S = 1.0e-9
-START_S = 1.1e-9
+ENABLE_S = 1.1e-9
+CODE_STEP_CYCLES = 4
+JUDGED_CYCLES = 20
+SAMPLE_DELAY_S = 0.8 * PERIOD_S
 PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4", "ph5"]
+SAMPLES = ["q1", "q2", "q3", "q4", "q5"]
+JUDGED_SAMPLES = ["q1", "q2", "q4"]
 
-# Preset code and pump setting for a lock point near 30% and near 70% of the
-# supply, with vctl started about 25 ps of line delay away from it. Taken from
-# open-loop line runs at 4 GHz; lock itself is judged from the waveform. The
-# upper band has the smaller delay gain, so it gets more pump current.
-CASES = {
-    "tt": [
-        {"name": "low", "code": 1, "icp": 6, "vctl": 0.60},
-        {"name": "high", "code": 3, "icp": 12, "vctl": 0.32},
-    ],
+# PRESETS
+# Lock code, pump setting and record length of both runs at each corner. The high run holds
+# vctl at `vctl` (a fraction of vdd above the lock point, so the line starts short) and locks
+# near 70%. The low run holds vctl at 0 V on the next faster code, where the line is short,
+# and steps up to `code` once the PFD runs. The line is then long with vctl at 0 V, and the
+# pump's fixed up current lifts vctl until the loop locks near 30%. Codes come from open-loop
+# runs of the line at 4 GHz with its buffers; icp puts the loop gain per cycle near 0.2 from the
+# delay gain at the lock point, the corner's loop capacitor and 1.3 times the nominal pump current.
+PRESETS = {
+    "tt": {
+        "high": {"code": 6, "icp": 10, "vctl": 1.0, "cycles": 60},
+        "low": {"code": 4, "icp": 14, "cycles": 110},
+    },
+    "ss": {
+        "high": {"code": 3, "icp": 14, "vctl": 1.0, "cycles": 60},
+        "low": {"code": 2, "icp": 15, "cycles": 110},
+    },
+    "ff": {
+        "high": {"code": 9, "icp": 4, "vctl": 1.0, "cycles": 60},
+        "low": {"code": 8, "icp": 5, "cycles": 110},
+    },
 }
-CASES["ss"] = CASES["tt"]
-CASES["ff"] = CASES["tt"]
 
 PARENTS = [ROOT / "circuits" / "delay_line.sp", ROOT / "circuits" / "dll_analog.sp"]
 STANDINS = {path.stem: path for path in sorted((ROOT / "model" / "standins").glob("*.sp"))}
+
+
+def cases(corner):
+    """Both runs at one corner, with the start code, the code step and the start of vctl filled in."""
+    presets = PRESETS.get(corner)
+    if presets is None:
+        raise BenchError(f"loop: no preset codes for corner {corner!r} (known: {', '.join(PRESETS)})")
+    high, low = presets["high"], presets["low"]
+    if low["code"] < 1:
+        raise BenchError(f"loop: the low run at {corner} needs a faster code below {low['code']} to start from")
+    step_s = ENABLE_S + CODE_STEP_CYCLES * PERIOD_S
+    return [
+        {"name": "high", "start_code": high["code"], "code": high["code"], "step_s": None,
+         "icp": high["icp"], "vctl": high["vctl"], "cycles": high["cycles"]},
+        {"name": "low", "start_code": low["code"] - 1, "code": low["code"], "step_s": step_s,
+         "icp": low["icp"], "vctl": 0.0, "cycles": low["cycles"]},
+    ]
 
 
 def bits(value, width=4):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
+def logic_input(name, start, stop, at, vdd):
+    """A logic input driven through its source resistance, stepping from start to stop at the given time."""
+    if start == stop:
+        source = f"V{name} {name}_drive 0 {start * vdd:g}"
+    else:
+        source = (f"V{name} {name}_drive 0 pwl(0 {start * vdd:g} {at:g} {start * vdd:g} "
+                  f"{at + LOGIC_EDGE_S:g} {stop * vdd:g})")
+    return [source, f"R{name} {name}_drive {name} {LOGIC_OHMS:g}"]
+
+
 def deck(conditions, case, standins):
     vdd = conditions.vdd
-    half_period = 0.5 / REFERENCE_HZ
-    levels = {f"c{bit}": level for bit, level in enumerate(bits(case["code"]))}
-    levels |= {f"icp{bit}": level for bit, level in enumerate(bits(case["icp"]))}
-    levels |= {"preset": 0, "pfd_en": 1}
-    statics = [f"V{name} {name} 0 {level * vdd:g}" for name, level in levels.items()]
+    half_period = PERIOD_S / 2
+    step_s = case["step_s"] if case["step_s"] is not None else 0.0
+    inputs = []
+    for bit, (start, stop) in enumerate(zip(bits(case["start_code"]), bits(case["code"]))):
+        inputs += logic_input(f"c{bit}", start, stop, step_s, vdd)
+    for bit, level in enumerate(bits(case["icp"])):
+        inputs += logic_input(f"icp{bit}", level, level, 0.0, vdd)
+    inputs += logic_input("preset", 0, 0, 0.0, vdd)
+    inputs += logic_input("pfd_en", 0, 1, ENABLE_S, vdd)
+
     # Stand-ins come first, because ngspice keeps the first definition of a subcircuit.
     includes = [f'.include "{STANDINS[name]}"' for name in standins]
     includes.append(conditions.includes())
     includes += [f'.include "{path}"' for path in PARENTS]
-    outputs = " ".join(f"v({name})" for name in PHASES + ["vctl"]) + " i(vsupply)"
-    stop = CYCLES / REFERENCE_HZ
+    outputs = " ".join(f"v({name})" for name in PHASES + SAMPLES + ["vctl"]) + " i(vsupply)"
+    stop = case["cycles"] * PERIOD_S
+    held = case["vctl"] * vdd
     return "\n".join([
         f"titratedtaps loop {conditions.corner} {case['name']}",
         *includes,
@@ -67,24 +120,27 @@ def deck(conditions, case, standins):
         # operating point singular; 1 Tohm adds under 1 pA a node.
         ".option method=trap klu rshunt=1e12 itl1=1000",
         f"Vsupply vdd 0 {vdd:g}",
-        f"Vref source 0 pulse(0 {vdd:g} {2 * EDGE_S:g} {EDGE_S:g} {EDGE_S:g} {half_period - EDGE_S:g} {2 * half_period:g})",
+        f"Vref source 0 pulse(0 {vdd:g} {2 * EDGE_S:g} {EDGE_S:g} {EDGE_S:g} {half_period - EDGE_S:g} {PERIOD_S:g})",
         f"Rref source ref {SOURCE_OHMS:g}",
         f"Cpad ref 0 {PAD_FARADS:g}",
-        *statics,
-        "Xdll ref c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi q1 q2 q3 q4 vdd 0 dll_analog",
-        *(f"Cl{name} {name} 0 {LOGIC_LOAD_FARADS:g}" for name in ["clk_logic", "lo", "hi", "q1", "q2", "q3", "q4"]),
+        *inputs,
+        "Xdll ref c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi "
+        "q1 q2 q3 q4 q5 vdd 0 dll_analog",
+        *(f"Cl{name} {name} 0 {LOGIC_LOAD_FARADS:g}" for name in ["clk_logic", "lo", "hi", *SAMPLES]),
         # The blocks power up from uic and kick vctl while they do, so the bench holds vctl at
-        # its preset through a low-resistance switch until HOLD_S and then lets go.
-        f"Vhold_level held 0 {case['vctl'] * vdd:g}",
+        # its preset through a low-resistance switch until HOLD_S, with the PFD disabled.
+        f"Vhold_level held 0 {held:g}",
         f"Vhold hold 0 pwl(0 1 {HOLD_S:g} 1 {HOLD_S + EDGE_S:g} 0)",
-        f"Shold vctl held hold 0 bench_hold",
+        "Shold vctl held hold 0 bench_hold",
         ".model bench_hold sw(vt=0.5 vh=0 ron=10 roff=1e15)",
-        f".ic v(vctl)={case['vctl'] * vdd:g}",
+        f".ic v(vctl)={held:g}",
+        f".save {outputs}",
         f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage all",
         f"wrdata {case['name']}.txt {outputs}",
         ".endc",
         ".end",
@@ -95,28 +151,49 @@ def deck(conditions, case, standins):
 def measure(conditions, case, folder):
     waves = read_wrdata(folder / f"{case['name']}.txt")
     time, vdd, level = waves["time"], conditions.vdd, conditions.vdd / 2
-    reference_period = period(time, waves["ph0"], level)
-    edges, errors = phase_error(time, waves["ph0"], waves["ph5"], level, reference_period)
-    locked, worst = judge_lock(edges, errors, waves["vctl"][-1], vdd, cycles=JUDGED_CYCLES)
-    start = time[-1] - JUDGED_CYCLES * reference_period
-    duties = [duty_cycle(time[time >= start], waves[name][time >= start], level) for name in PHASES[1:]]
+
+    # JUDGED CYCLES
+    # Each judged ph0 edge has its sampler outputs read SAMPLE_DELAY_S later, inside the record.
+    ph0_rises = crossings(time, waves["ph0"], level, "rise")
+    judged = ph0_rises[ph0_rises + SAMPLE_DELAY_S <= time[-1]][-JUDGED_CYCLES:]
+    first, last = judged[0] - PERIOD_S / 2, judged[-1] + PERIOD_S / 2
+
+    edges, errors = phase_error(time, waves["ph0"], waves["ph5"], level, PERIOD_S)
+    spacing_edges, spacings = edge_offsets(time, waves["ph0"], waves["ph1"], level)
+    patterns = np.column_stack([levels_at(time, waves[name], judged + SAMPLE_DELAY_S, level) for name in SAMPLES])
+    judged_columns = [SAMPLES.index(name) for name in JUDGED_SAMPLES]
+    lock = judge_lock(errors[(edges > first) & (edges < last)],
+                      spacings[(spacing_edges > first) & (spacing_edges < last)],
+                      patterns[:, judged_columns], np.interp(judged, time, waves["vctl"]),
+                      PERIOD_S, vdd, cycles=JUDGED_CYCLES)
+
+    start = judged[0]
+    inside = time >= start
+    duties = [duty_cycle(time[inside], waves[name][inside], level) for name in PHASES[1:]]
+    released = case["step_s"] if case["step_s"] is not None else ENABLE_S
     return {
-        "locked": locked,
-        "phase_error_ps": abs(errors[-1]) * 1e12,
-        "settled_error_ps": worst * 1e12,
-        "start_error_ps": errors[edges > START_S][0] * 1e12,
-        "duty_pct": duties,
+        "locked": lock.locked,
+        "spacing_ok": lock.spacing_ok,
+        "pattern_ok": lock.pattern_ok,
+        "phase_error_ps": abs(lock.error) * 1e12,
+        "spread_ps": lock.spread * 1e12,
+        "start_error_ps": errors[edges > released + PERIOD_S][0] * 1e12,
         "control_pct": 100 * waves["vctl"][-1] / vdd,
-        "power_mw": average_power(time, waves["i(vsupply)"], vdd, start, time[-1]) * 1e3,
+        "power_mw": average_power(time, waves["i(vsupply)"], vdd, start, judged[-1]) * 1e3,
+        "duty_pct": duties,
+        "pattern": "".join(str(bit) for bit in patterns[-1]),
     }
 
 
 def run_case(conditions, case, standins):
     folder = conditions.folder
-    started = time.monotonic()
+    started, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     run_ngspice(deck(conditions, case, standins), folder, case["name"], timeout_s=3600)
+    finished, spent = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     result = measure(conditions, case, folder)
-    result["seconds_per_ns"] = (time.monotonic() - started) / (CYCLES / REFERENCE_HZ * 1e9)
+    simulated_ns = case["cycles"] * PERIOD_S * 1e9
+    result["seconds_per_ns"] = (finished - started) / simulated_ns
+    result["cpu_s"] = (spent.ru_utime - used.ru_utime) + (spent.ru_stime - used.ru_stime)
     return result
 
 
@@ -126,21 +203,37 @@ def main():
                         help="replace one block with its behavioural stand-in")
     arguments = parser.parse_args()
 
-    conditions = Conditions.from_environment()
-    cases = CASES.get(conditions.corner)
-    if cases is None:
-        raise SystemExit(f"loop: no preset for corner {conditions.corner}")
+    try:
+        conditions = Conditions.from_environment()
+        runs = cases(conditions.corner)
+    except BenchError as error:
+        raise SystemExit(str(error)) from None
 
-    with concurrent.futures.ProcessPoolExecutor(max_workers=len(cases)) as pool:
-        results = list(pool.map(run_case, [conditions] * len(cases), cases, [arguments.standin] * len(cases)))
+    with concurrent.futures.ProcessPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(run_case, conditions, case, arguments.standin) for case in runs]
 
-    for case, result in zip(cases, results):
-        print(f"* case {case['name']}: code {case['code']}, icp {case['icp']}, start at {case['vctl']:.2f} vdd, "
-              f"{result['seconds_per_ns']:.1f} s per simulated ns")
-        for name in ["locked", "phase_error_ps", "settled_error_ps", "start_error_ps", "control_pct", "power_mw"]:
+    failed = []
+    for case, future in zip(runs, futures):
+        start = f"code {case['start_code']} stepped to {case['code']}" if case["step_s"] else f"code {case['code']}"
+        print(f"* run {case['name']}: {start}, icp {case['icp']}, vctl held at {case['vctl']:.2f} vdd, "
+              f"{case['cycles']} cycles")
+        try:
+            result = future.result()
+        except (BenchError, WaveformError) as error:
+            print(f"* run {case['name']} failed: {error}")
+            failed.append(case["name"])
+            continue
+        print(f"* {result['seconds_per_ns']:.1f} s per simulated ns, {result['cpu_s']:.0f} s of CPU, "
+              f"q1 to q5 read {result['pattern']} at the end")
+        for name in ["locked", "spacing_ok", "pattern_ok", "phase_error_ps", "spread_ps", "start_error_ps",
+                     "control_pct", "power_mw"]:
             print_figure(name, result[name])
         for value in result["duty_pct"]:
             print_figure("duty_pct", value)
+    spent = sum(future.result()["cpu_s"] for future in futures if future.exception() is None)
+    print(f"* {spent / 60:.1f} core-minutes in the runs that finished")
+    if failed:
+        raise SystemExit(f"loop: run {', '.join(failed)} at {conditions.corner} gave no figures")
 
 
 if __name__ == "__main__":

@@ -23,11 +23,5 @@ Cw_p5 p5 vss {0.15f*wire}
 Cw_n5 n5 vss {0.15f*wire}
 Cw_p6 p6 vss {0.15f*wire}
 Cw_n6 n6 vss {0.15f*wire}
-Cw_tap0 tap0 vss {0.15f*wire}
-Cw_tap1 tap1 vss {0.15f*wire}
-Cw_tap2 tap2 vss {0.15f*wire}
-Cw_tap3 tap3 vss {0.15f*wire}
-Cw_tap4 tap4 vss {0.15f*wire}
-Cw_tap5 tap5 vss {0.15f*wire}
 Cw_tap6 tap6 vss {0.15f*wire}
 .ends

@@ -184,6 +184,109 @@ def _shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+GATE_LENGTH = 20e-9
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, or None."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not found:
+        return None
+    return float(found[1]) * SCALE.get(found[2], 1.0)
+
+
+def gate_length_problems(path):
+    """Every FinFET whose drawn gate is not exactly 20 nm."""
+    found = []
+    for card in read_cards(path):
+        if card.words[0][0] != "n":
+            continue
+        lengths = [word.split("=", 1)[1] for word in card.words[6:] if word.startswith("l=")]
+        value = spice_number(lengths[0]) if len(lengths) == 1 else None
+        if value is None or abs(value - GATE_LENGTH) > 1e-12 * GATE_LENGTH:
+            given = " ".join(f"l={length}" for length in lengths) or "no l"
+            found.append(f"{_shown(path)}:{card.number}: {given}, where every gate is drawn at exactly 20n "
+                         f"(a longer device is a stack of 20 nm devices)")
+    return found
+
+
+# FLATTENING
+
+class Circuit:
+    """Ports and body cards of one subcircuit file."""
+
+    def __init__(self, path):
+        cards = read_cards(path)
+        heads = [card for card in cards if card.words[0] == ".subckt"]
+        ends = [card for card in cards if card.words[0] == ".ends"]
+        if len(heads) != 1 or len(ends) != 1:
+            raise ValueError(f"{_shown(path)}: not exactly one subcircuit")
+        self.path = path
+        self.name = heads[0].words[1]
+        self.ports = [word for word in heads[0].words[2:] if "=" not in word and word != "params:"]
+        self.body = [card for card in cards if heads[0].number < card.number < ends[0].number]
+
+
+def flat_wire_loads(top, paths):
+    """Wire-load capacitors on every net of top, flattened through the subcircuits in paths.
+
+    Kit standard cells are leaves of the kit and stay whole. Returns (loads, problems), loads
+    giving the count for every net by its flat name (xline.p0).
+    """
+    library = {}
+    for path in paths:
+        circuit = Circuit(path)
+        library[circuit.name] = circuit
+    if top not in library:
+        return {}, [f"no subcircuit {top} among {', '.join(sorted(library))}"]
+
+    loads, problems = {}, []
+    for port in library[top].ports:
+        loads.setdefault(port, 0)
+
+    def visit(circuit, nets, prefix, parents):
+        def flat(node):
+            if node in nets:
+                return nets[node]
+            return node if node in ("0", "gnd") else prefix + node
+
+        for card in circuit.body:
+            kind = card.words[0][0]
+            if kind == "x" and card.words[-1] in library:
+                child = library[card.words[-1]]
+                if child.name in parents:
+                    problems.append(f"{_shown(circuit.path)}:{card.number}: {child.name} instantiates itself")
+                elif len(card.nodes) != len(child.ports):
+                    problems.append(f"{_shown(circuit.path)}:{card.number}: {len(card.nodes)} nodes where "
+                                    f"{child.name} has {len(child.ports)} ports")
+                else:
+                    visit(child, dict(zip(child.ports, map(flat, card.nodes))), f"{prefix}{card.words[0]}.",
+                          parents | {child.name})
+                continue
+            if kind == "x" and not KIT_CELL.fullmatch(card.words[-1]):
+                problems.append(f"{_shown(circuit.path)}:{card.number}: {card.words[-1]} is neither a kit cell "
+                                f"nor a subcircuit given")
+                continue
+            nodes = [flat(node) for node in card.nodes]
+            for node in nodes:
+                loads.setdefault(node, 0)
+            if kind == "c" and card.words[3:] == [WIRE_LOAD]:
+                for node in nodes:
+                    if node not in SUPPLIES:
+                        loads[node] += 1
+
+    visit(library[top], {port: port for port in library[top].ports}, "", {top})
+    return {net: count for net, count in loads.items() if net not in SUPPLIES}, problems
+
+
+def wire_load_problems(top, paths):
+    """Every net of top that carries no wire load or more than one."""
+    loads, problems = flat_wire_loads(top, paths)
+    return problems + [f"net {net} of {top} carries {count} {WIRE_LOAD} wire loads, not exactly one"
+                       for net, count in sorted(loads.items()) if count != 1]
+
+
 # FILES IN THE PROJECT
 
 def listed_cells():
@@ -227,6 +330,16 @@ def test_circuit_rules(path):
     assert not found, "\n".join(found)
 
 
+def test_every_gate_is_20nm():
+    found = [problem for path in circuit_files() for problem in gate_length_problems(path)]
+    assert not found, "\n".join(found)
+
+
+def test_every_net_of_dll_analog_carries_one_wire_load():
+    found = wire_load_problems("dll_analog", circuit_files())
+    assert not found, "\n".join(found)
+
+
 # THE CHECKER ITSELF
 
 OWN = {"phase_buffer", "delay_cell", "delay_line"}
@@ -259,3 +372,32 @@ def test_checker_rejects(case, line, message):
 def test_checker_rejects_two_subcircuits():
     found = problems(CASES / "two_subcircuits.sp", OWN)
     assert len(found) == 1 and "not exactly one subcircuit" in found[0]
+
+
+def test_gate_length_accepts_20nm():
+    assert gate_length_problems(CASES / "leaf_clean.sp") == []
+    assert spice_number("20n") == spice_number("0.02u") == spice_number("2e-8") == pytest.approx(20e-9)
+
+
+def test_gate_length_rejects_a_longer_gate():
+    found = gate_length_problems(CASES / "leaf_long_gate.sp")
+    assert len(found) == 1 and "leaf_long_gate.sp:3:" in found[0] and "l=40n" in found[0], found
+
+
+WIRE_CELLS = [CASES / "wire_cell.sp", CASES / "wire_cell_port_loaded.sp"]
+
+
+def test_flattening_accepts_one_load_a_net():
+    loads, problems = flat_wire_loads("wire_parent_clean", [*WIRE_CELLS, CASES / "wire_parent_clean.sp"])
+    assert problems == []
+    assert loads == {"in": 1, "middle": 1, "out": 1, "xfirst.inner": 1, "xsecond.inner": 1, "kit_out": 1}
+
+
+def test_flattening_finds_a_port_net_loaded_twice():
+    found = wire_load_problems("wire_parent_twice", [*WIRE_CELLS, CASES / "wire_parent_twice.sp"])
+    assert found == [f"net out of wire_parent_twice carries 2 {WIRE_LOAD} wire loads, not exactly one"]
+
+
+def test_flattening_finds_a_net_with_no_load():
+    found = wire_load_problems("wire_parent_missing", [*WIRE_CELLS, CASES / "wire_parent_missing.sp"])
+    assert found == [f"net middle of wire_parent_missing carries 0 {WIRE_LOAD} wire loads, not exactly one"]

@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from titratedtaps.bench import Conditions  # noqa: E402
+from titratedtaps.bench import BenchError, Conditions  # noqa: E402
 
 FIGURE = re.compile(r"(?m)^\s*\w+\s*=\s*\S+")
 
@@ -60,7 +60,7 @@ def test_command_bench_refuses_a_header_of_another_corner(command, tmp_path):
 
 def test_loop_deck_reads_header_and_netlist(tmp_path):
     conditions = Conditions.from_environment(environment(tmp_path, header()))
-    text = loop.deck(conditions, loop.CASES["tt"][0], [])
+    text = loop.deck(conditions, loop.cases("tt")[0], [])
     assert f'.include "{tmp_path / "header.spice"}"' in text
     assert f'.include "{tmp_path / "cells.spice"}"' in text
     assert ".temp" not in text, "the corner's temperature comes from the header alone"
@@ -69,17 +69,56 @@ def test_loop_deck_reads_header_and_netlist(tmp_path):
 def test_loop_deck_follows_the_corner_supply(tmp_path):
     variables = environment(tmp_path, header(process="SS")) | {"SIGNOFF_CORNER": "ss", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665"}
     conditions = Conditions.from_environment(variables)
-    text = loop.deck(conditions, loop.CASES["ss"][0], [])
+    text = loop.deck(conditions, loop.cases("ss")[0], [])
     assert re.search(r"(?m)^Vsupply vdd 0 0\.665$", text)
+
+
+def probe(**changes):
+    return {"name": "probe", "start_code": 0b1010, "code": 0b1010, "step_s": None, "icp": 0b0110, "vctl": 0.5,
+            "cycles": 40} | changes
 
 
 def test_loop_deck_sets_code_and_pump_levels(tmp_path):
     conditions = Conditions.from_environment(environment(tmp_path, header()))
-    case = {"name": "probe", "code": 0b1010, "icp": 0b0110, "vctl": 0.5}
-    text = loop.deck(conditions, case, [])
-    levels = dict(re.findall(r"(?m)^V(c\d|icp\d) \S+ 0 (\S+)$", text))
+    text = loop.deck(conditions, probe(), [])
+    levels = dict(re.findall(r"(?m)^V(c\d|icp\d) \1_drive 0 (\S+)$", text))
     assert levels == {"c0": "0", "c1": "0.7", "c2": "0", "c3": "0.7", "icp0": "0", "icp1": "0.7", "icp2": "0.7", "icp3": "0"}
     assert ".ic v(vctl)=0.35" in text
+    assert re.search(r"(?m)^\.tran 1e-12 1e-08 0 1e-12 uic$", text)
+
+
+def test_loop_deck_steps_the_code_with_a_real_edge(tmp_path):
+    conditions = Conditions.from_environment(environment(tmp_path, header()))
+    text = loop.deck(conditions, probe(start_code=0b0011, code=0b0100, step_s=2e-9), [])
+    steps = dict(re.findall(r"(?m)^V(c\d) \1_drive 0 (.+)$", text))
+    assert steps == {"c0": "pwl(0 0.7 2e-09 0.7 2.02e-09 0)", "c1": "pwl(0 0.7 2e-09 0.7 2.02e-09 0)",
+                     "c2": "pwl(0 0 2e-09 0 2.02e-09 0.7)", "c3": "0"}
+    assert re.search(r"(?m)^Rc2 c2_drive c2 1000$", text)
+
+
+def test_loop_deck_raises_pfd_en_after_the_hold(tmp_path):
+    conditions = Conditions.from_environment(environment(tmp_path, header()))
+    text = loop.deck(conditions, probe(), [])
+    enable = re.search(r"(?m)^Vpfd_en pfd_en_drive 0 pwl\(0 0 (\S+) 0 (\S+) 0\.7\)$", text)
+    release = re.search(r"(?m)^Vhold hold 0 pwl\(0 1 (\S+) 1 (\S+) 0\)$", text)
+    assert enable and release
+    assert float(enable[1]) > float(release[2])
+    assert float(enable[2]) - float(enable[1]) == pytest.approx(20e-12)
+    assert re.search(r"(?m)^Rpfd_en pfd_en_drive pfd_en 1000$", text)
+
+
+def test_loop_low_run_starts_one_code_faster_from_0_volts():
+    high, low = loop.cases("tt")
+    assert (high["name"], low["name"]) == ("high", "low")
+    assert high["start_code"] == high["code"] and high["step_s"] is None and high["vctl"] > 0.75
+    assert low["start_code"] == low["code"] - 1 and low["vctl"] == 0.0
+    assert loop.ENABLE_S < low["step_s"] < low["cycles"] * loop.PERIOD_S
+
+
+@pytest.mark.parametrize("corner", ["sf", "TT", ""])
+def test_loop_has_no_preset_for_an_unknown_corner(corner):
+    with pytest.raises(BenchError, match="no preset"):
+        loop.cases(corner)
 
 
 def test_loop_refuses_an_unknown_corner(tmp_path):
@@ -87,4 +126,5 @@ def test_loop_refuses_an_unknown_corner(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py")], cwd=ROOT, env=variables,
                           capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
+    assert "no preset" in done.stderr
     assert not FIGURE.search(done.stdout)

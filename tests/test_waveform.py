@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from titratedtaps.waveform import (WaveformError, average_power, crossings, duty_cycle, judge_lock, period,
-                                   phase_error, read_wrdata, worst_deviation)
+from titratedtaps.waveform import (Lock, WaveformError, average_power, crossings, duty_cycle, edge_offsets,
+                                   judge_lock, levels_at, period, phase_error, read_wrdata, worst_deviation)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
@@ -133,6 +133,37 @@ def test_phase_error_follows_a_drifting_error(time):
     np.testing.assert_allclose(errors, drift[inside], atol=1e-16)
 
 
+# SPACING AND SAMPLED LEVELS
+
+@pytest.mark.parametrize("offset", [50e-12, 100e-12])
+def test_edge_offsets_measure_the_next_tap_edge(time, offset):
+    ref = clock(time, 250e-12, 0.5, 20e-12)
+    tap = clock(time, 250e-12, 0.5, 20e-12 + offset)
+    edges, offsets = edge_offsets(time, ref, tap, LEVEL)
+    np.testing.assert_allclose(offsets, offset, atol=1e-16)
+    np.testing.assert_allclose(edges, crossings(time, ref, LEVEL, "rise")[:len(edges)], atol=1e-16)
+
+
+def test_edge_offsets_never_go_back_to_an_earlier_tap_edge(time):
+    ref = clock(time, 250e-12, 0.5, 70e-12)
+    tap = clock(time, 250e-12, 0.5, 20e-12)
+    edges, offsets = edge_offsets(time, ref, tap, LEVEL)
+    np.testing.assert_allclose(offsets, 200e-12, atol=1e-16)
+
+
+def test_edge_offsets_need_a_later_tap_edge(time):
+    ref = clock(time, 250e-12, 0.5, 20e-12)
+    with pytest.raises(WaveformError):
+        edge_offsets(time, ref, np.zeros_like(time), LEVEL)
+
+
+def test_levels_at(time):
+    values = clock(time, 250e-12, 0.5, 20e-12)
+    np.testing.assert_array_equal(levels_at(time, values, [10e-12, 80e-12, 200e-12, 330e-12], LEVEL), [0, 1, 0, 1])
+    with pytest.raises(WaveformError):
+        levels_at(time, values, [time[-1] + 1e-12], LEVEL)
+
+
 # DUTY CYCLE
 
 def test_duty_cycle(time):
@@ -176,31 +207,102 @@ def test_average_power_rejects_a_bad_window():
 
 # LOCK AND WORST VALUES
 
+PERIOD = 250e-12
+GOOD = {"errors": np.full(20, 0.5e-12), "spacings": np.full(20, PERIOD / 5), "patterns": np.tile([0, 0, 1], (20, 1)),
+        "controls": np.full(20, 0.3 * VDD)}
+
+
+def judged(**changes):
+    inputs = {name: np.array(value, dtype=float) for name, value in GOOD.items()}
+    for name, change in changes.items():
+        if callable(change):
+            change(inputs[name])
+        else:
+            inputs[name] = change
+    return judge_lock(inputs["errors"], inputs["spacings"], inputs["patterns"], inputs["controls"], PERIOD, VDD)
+
+
 def test_judge_lock_passes_a_settled_loop():
-    errors = np.concatenate([np.linspace(25e-12, 2e-12, 30), np.full(20, 0.5e-12)])
-    times = np.arange(50) * 250e-12
-    locked, worst = judge_lock(times, errors, 0.3 * VDD, VDD)
-    assert locked == 1
-    assert worst == pytest.approx(0.5e-12)
+    errors = np.concatenate([np.linspace(25e-12, 2e-12, 30), np.full(20, 1.2e-12)])
+    lock = judged(errors=errors, spacings=np.full(50, PERIOD / 5 + 1e-12))
+    assert lock == Lock(locked=1, spread=0.0, error=pytest.approx(1.2e-12), spacing_ok=1, pattern_ok=1, control_ok=1)
 
 
+@pytest.mark.parametrize("first, second, locked", [(-0.45e-12, 0.5e-12, 1), (-0.55e-12, 0.5e-12, 0),
+                                                   (0.2e-12, 0.8e-12, 1), (2.6e-12, 3.7e-12, 0)])
 @pytest.mark.parametrize("order", [1, -1])
-def test_judge_lock_reports_the_largest_magnitude(order):
-    errors = np.full(20, 0.2e-12)
-    errors[[4, 12][::order]] = [-1.5e-12, 0.9e-12]
-    locked, worst = judge_lock(np.arange(20), errors, 0.5 * VDD, VDD)
-    assert locked == 0
-    assert worst == pytest.approx(1.5e-12)
+def test_judge_lock_takes_the_spread_of_the_errors(first, second, locked, order):
+    errors = np.full(20, (first + second) / 2)
+    errors[[3, 15][::order]] = [first, second]
+    lock = judged(errors=errors)
+    assert lock.spread == pytest.approx(second - first)
+    assert lock.locked == locked
 
 
-@pytest.mark.parametrize("vctl", [0.2 * VDD, 0.8 * VDD])
-def test_judge_lock_needs_control_inside_the_window(vctl):
-    assert judge_lock(np.arange(20), np.zeros(20), vctl, VDD) == (0, 0.0)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_judge_lock_keeps_the_sign_of_the_mean_error(sign):
+    errors = sign * np.linspace(0.8e-12, 1.6e-12, 20)
+    assert judged(errors=errors).error == pytest.approx(sign * 1.2e-12)
 
 
-def test_judge_lock_needs_enough_cycles():
-    with pytest.raises(WaveformError):
-        judge_lock(np.arange(19), np.zeros(19), 0.5 * VDD, VDD)
+@pytest.mark.parametrize("spacing, ok", [(0.29, 1), (0.11, 1), (0.31, 0), (0.09, 0), (0.4, 0), (-0.2, 0)])
+@pytest.mark.parametrize("place", [0, 19])
+def test_judge_lock_needs_every_spacing_near_a_fifth(spacing, ok, place):
+    def change(spacings):
+        spacings[place] = spacing * PERIOD
+    lock = judged(spacings=change)
+    assert (lock.spacing_ok, lock.locked) == (ok, ok)
+
+
+@pytest.mark.parametrize("pattern", [(0, 1, 1), (0, 0, 0), (1, 0, 1), (1, 0, 0)])
+@pytest.mark.parametrize("place", [0, 19])
+def test_judge_lock_needs_every_pattern(pattern, place):
+    def change(patterns):
+        patterns[place] = pattern
+    lock = judged(patterns=change)
+    assert (lock.pattern_ok, lock.locked) == (0, 0)
+
+
+@pytest.mark.parametrize("control, ok", [(0.26, 1), (0.74, 1), (0.24, 0), (0.76, 0)])
+@pytest.mark.parametrize("place", [0, 19])
+def test_judge_lock_needs_control_inside_the_window(control, ok, place):
+    def change(controls):
+        controls[place] = control * VDD
+    lock = judged(controls=change)
+    assert (lock.control_ok, lock.locked) == (ok, ok)
+
+
+def test_judge_lock_reads_only_the_last_cycles():
+    lock = judged(errors=np.concatenate([[9e-12], GOOD["errors"]]), spacings=np.concatenate([[0.4 * PERIOD], GOOD["spacings"]]),
+                  patterns=np.vstack([[0, 1, 1], GOOD["patterns"]]), controls=np.concatenate([[0.9 * VDD], GOOD["controls"]]))
+    assert lock.locked == 1
+
+
+@pytest.mark.parametrize("name", list(GOOD))
+def test_judge_lock_needs_enough_cycles(name):
+    with pytest.raises(WaveformError, match="fewer than the 20"):
+        judged(**{name: GOOD[name][:19]})
+
+
+@pytest.mark.parametrize("name", list(GOOD))
+def test_judge_lock_refuses_a_value_that_is_not_finite(name):
+    def change(values):
+        values[7] = np.nan
+    with pytest.raises(WaveformError, match="not finite"):
+        judged(**{name: change})
+
+
+@pytest.mark.parametrize("patterns", [np.zeros((20, 2)), np.zeros(20), np.tile([0, 0.5, 1], (20, 1)),
+                                      np.tile([0, 0, 2], (20, 1))])
+def test_judge_lock_refuses_garbled_patterns(patterns):
+    with pytest.raises(WaveformError, match="pattern"):
+        judged(patterns=patterns)
+
+
+@pytest.mark.parametrize("period, vdd", [(0.0, VDD), (-PERIOD, VDD), (np.nan, VDD), (PERIOD, 0.0)])
+def test_judge_lock_refuses_a_bad_period_or_supply(period, vdd):
+    with pytest.raises(WaveformError, match="positive"):
+        judge_lock(GOOD["errors"], GOOD["spacings"], GOOD["patterns"], GOOD["controls"], period, vdd)
 
 
 @pytest.mark.parametrize("values, worst", [([48.0, 52.5], 52.5), ([52.5, 48.0], 52.5),

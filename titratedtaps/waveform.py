@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -132,6 +133,30 @@ def duty_cycle(time, values, level):
     return float(100 * high / (rises[-1] - rises[0]))
 
 
+def edge_offsets(time, ref, tap, level):
+    """Time from each rising edge of ref to the first rising edge of tap after it.
+
+    Returns the ref edges that have a later tap edge, and those times.
+    """
+    ref_rises = crossings(time, ref, level, "rise")
+    tap_rises = crossings(time, tap, level, "rise")
+    following = np.searchsorted(tap_rises, ref_rises, side="right")
+    kept = following < len(tap_rises)
+    if not np.any(kept):
+        raise WaveformError(f"{len(ref_rises)} reference and {len(tap_rises)} tap rising edges, "
+                            f"and no tap edge follows a reference edge")
+    return ref_rises[kept], tap_rises[following[kept]] - ref_rises[kept]
+
+
+def levels_at(time, values, moments, level):
+    """Logic levels of values at the given moments, 1 above level and 0 below."""
+    time, values = _pair(time, values)
+    moments = np.asarray(moments, dtype=float)
+    if np.any(moments < time[0]) or np.any(moments > time[-1]):
+        raise WaveformError(f"a sampling moment lies outside the record {time[0]:g} to {time[-1]:g} s")
+    return (np.interp(moments, time, values) > level).astype(int)
+
+
 # SUPPLY
 
 def average_power(time, current, vdd, start, stop):
@@ -153,23 +178,56 @@ def average_power(time, current, vdd, start, stop):
 
 # JUDGEMENT
 
-def judge_lock(times, errors, vctl_final, vdd, cycles=20, tolerance=1e-12, window=(0.25, 0.75)):
-    """Lock is every one of the last cycles errors within tolerance, with vctl_final in the window.
+@dataclasses.dataclass(frozen=True)
+class Lock:
+    """The lock verdict over the judged cycles and the figures behind it."""
 
-    Returns (locked, worst) with locked as 1 or 0 and worst the largest error magnitude of those cycles.
+    locked: int
+    spread: float  # largest minus smallest phase error, s
+    error: float  # mean phase error, s, positive for a long line
+    spacing_ok: int
+    pattern_ok: int
+    control_ok: int
+
+
+def judge_lock(errors, spacings, patterns, controls, period, vdd, cycles=20, spread=1e-12, window=(0.25, 0.75),
+               pattern=(0, 0, 1)):
+    """Lock over the last cycles of each record.
+
+    errors are ph5 - ph0 - T, spacings ph1 - ph0, patterns the rows (q1, q2, q4) read after
+    each ph0 edge and controls vctl at each ph0 edge. Lock needs a phase error spread of at
+    most spread, every spacing within T/5 +- T/10, every pattern equal to pattern (00x1)
+    and every control inside the window, in fractions of vdd.
     """
-    errors = np.asarray(errors, dtype=float)
-    if len(times) != len(errors):
-        raise WaveformError(f"{len(times)} edge times against {len(errors)} errors")
-    if len(errors) < cycles:
-        raise WaveformError(f"{len(errors)} paired edges, fewer than the {cycles} cycles that lock is judged on")
-    if not np.all(np.isfinite(errors[-cycles:])) or not math.isfinite(vctl_final):
-        raise WaveformError("phase error or control voltage is not finite")
+    if not (math.isfinite(period) and period > 0 and math.isfinite(vdd) and vdd > 0):
+        raise WaveformError(f"period {period!r} and vdd {vdd!r} must be positive numbers")
+    errors = _judged("phase errors", errors, cycles)
+    spacings = _judged("ph1 - ph0 spacings", spacings, cycles)
+    controls = _judged("control samples", controls, cycles)
+    patterns = np.asarray(patterns, dtype=float)
+    if patterns.ndim != 2 or patterns.shape[1] != len(pattern):
+        raise WaveformError(f"the sampler patterns are {patterns.shape}, not rows of {len(pattern)} bits")
+    patterns = _judged("sampler patterns", patterns, cycles)
+    if not np.all((patterns == 0) | (patterns == 1)):
+        raise WaveformError("a sampler pattern holds a value that is not 0 or 1")
 
-    worst = float(np.max(np.abs(errors[-cycles:])))
+    error_spread = float(np.max(errors) - np.min(errors))
+    spacing_ok = bool(np.all(np.abs(spacings - period / 5) <= period / 10))
+    pattern_ok = bool(np.all(patterns == np.asarray(pattern)))
     low, high = window
-    locked = worst <= tolerance and low * vdd <= vctl_final <= high * vdd
-    return int(locked), worst
+    control_ok = bool(np.all((controls >= low * vdd) & (controls <= high * vdd)))
+    locked = error_spread <= spread and spacing_ok and pattern_ok and control_ok
+    return Lock(int(locked), error_spread, float(np.mean(errors)), int(spacing_ok), int(pattern_ok), int(control_ok))
+
+
+def _judged(what, values, cycles):
+    values = np.asarray(values, dtype=float)
+    if len(values) < cycles:
+        raise WaveformError(f"{len(values)} {what}, fewer than the {cycles} cycles that lock is judged on")
+    values = values[-cycles:]
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"the {what} hold a value that is not finite")
+    return values
 
 
 def worst_deviation(values, centre):

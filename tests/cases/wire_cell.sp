@@ -1,0 +1,7 @@
+.subckt wire_cell in out vdd vss
+Np1 inner in vdd vdd pmos_lvt l=20n nfin=1
+Nn1 inner in vss vss nmos_lvt l=20n nfin=1
+Np2 out inner vdd vdd pmos_lvt l=20n nfin=2
+Nn2 out inner vss vss nmos_lvt l=20n nfin=2
+Cw_inner inner vss {0.15f*wire}
+.ends

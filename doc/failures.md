@@ -12,6 +12,9 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 
 - **The preset `vctl` was lost at power-up.** From `uic`, the pump and bias came up with their sources fully on and moved `vctl` by 70 to 260 mV before the first cycle, so the high case started only 6 ps from lock (`loop`, tt). The bench now holds `vctl` at its preset through a bench switch for the first nanosecond and measures the starting error after it lets go.
 - **Lock points at the window edges.** With the first bias, the transistor loop at 4 GHz locked at 34.9% of the supply on code 1, 55.2% on code 2 and 74.9% on code 3 (`loop`, tt, with the 1.3 ps pump offset). Code 3 would leave the window once the offset is removed. The bias reference divider (100 k to 95 k) and the high-branch degeneration (5 k to 4 k) make the line about 2% faster, which moves the 4 GHz lock points to about 31% (code 1) and 73% (code 3) in open-loop runs of the line with its buffers at tt.
+- **A static `pfd_en` armed the start-up hold at power-up (DR11).** The PFD's flip-flops reset themselves from `uic`, and that first `dn` arms the hold before any real edge. The bench raises `pfd_en` with a 20 ps edge after it lets `vctl` go.
+- **A one-period `dn` pulse at enable in the high run.** With the line only 9.6 ps short, the hold released the `up` flip-flop after the next `ph0` edge had passed, and a `dn` pulse of about 260 ps dropped `vctl` from 100% to 64% (`loop`, tt, first line). The pairing stayed right and the loop locked. At a real start (code 0 at the supply) the line is 50 ps or more short.
+- **The low run settles slowly.** `vctl` climbs from 0 to 25% in about 40 cycles on the fixed up current with 7 to 11 ps of error, and the tail near 30% decays over about 10 cycles. At 90 cycles the spread was 0.75 ps (`loop`, tt, first line), so the low run has 110 cycles.
 - **Slow settling in the upper band.** Locked near 75% with 39 uA of pump current, the error decayed with a time constant of about 12 reference cycles, because the delay gain there is near 0.10 ps/mV. The upper band takes `icp` = 12 (57 uA).
 
 ## Delay line
@@ -20,7 +23,11 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The cross-coupled pair latched the halves.** The first cut had unstacked 1-fin pairs as strong as the main legs, so tap0 had 30% duty and tap5 never toggled. The main legs became 4-fin stacks and the cross-coupling 1-fin stacks.
 - **The first bias gave a bell-shaped gain.** A PMOS-follower level shift with one transconductor gave a largest-to-smallest gain ratio of about 3.7 in the window. Two staggered, degenerated transconductors with their own limiters and a floor leg give 1.33 to 1.43 (`line_char`, tt, codes 0 to 4).
 - **The binary code was not monotonic.** Transmission-gate switches on the output added about 33 ps for every enabled bit, so code 3 was slower than code 4. The capacitors are now switched on their ground side by NMOS devices, with values set for effective weights of 0.2, 0.4, 0.8 and 1.6 fF.
-- **Open: the line is too slow at the slow corner.** Code 0 at `vctl` = `vdd` is 186 ps at tt, 261 ps at ss, and 384 ps at ss with doubled wire, against 200 ps. Wire dominates the output node, and the open capacitors still load it through their bottom plates. The proposed fix is to scale the cell legs two to three times with a matching bias mirror.
+- **The line was too slow at the slow corner and too fast at the fast one.** Code 0 at `vctl` = `vdd` was 186 ps at tt, 261 ps at ss and 384 ps at ss with doubled wire, against 200 ps, and code 15 at 25% was 417 ps at ff, against 550 ps. Wire was about half of the output node, and with equal band steps the first step's overlap capped the span near 4. Scaling every device of the old cell three times still left code 0 at 75% at 220 ps (ss, doubled wire) and its window ratio at 1.21 (open-loop runs of the whole line at 1 GHz). The cell was rebuilt around a larger inverter and transmission gate (8:6 and 5+5 fins) with lightly sized starving legs, which makes it more heavily starved: the window ratio rose to 1.35 to 1.45 at every corner, and the cell's own capacitance outweighs its wire.
+- **Equal current steps could not be near-geometric.** Binary-weighted starving legs give current levels N, N - A, N - B and N - A - B, and no choice of A and B puts them in a fixed ratio. A numerical search over binary capacitor and leg weights, on an ideal model where delay goes as capacitance over current, reached a span of only 4.3 with every step below 1.11. The larger window ratio let the code be split instead: three binary capacitors for codes 0 to 7 and one switched starving leg for c3, with the largest step 1.21 (ff, codes 7 to 8) against a smallest window ratio of 1.35.
+- **Wire on the band capacitors' bottom plates.** With 1, 2, 4 and 8 fF on 1, 2, 4 and 8-fin switches the steps at ss with doubled wire grew from 1.21 to 1.24, because an open capacitor still loads the output through its bottom plate and the wire there is a fixed part of it. The capacitors are set above 1:2:4 (0.6, 1.15 and 2.25 fF).
+- **The bias's branches move with temperature.** The low and high transconductors turn on at thresholds that fall by about 150 mV from -40 to 125 °C, while the window is a fixed fraction of `vdd`, so the gain peaks at the bottom of the window at ss and at the middle at ff. A search over the branch sizes, judged on the delay predicted from DC sweeps of the bias and transient runs of the cell at fixed current, stopped at a largest-to-smallest gain ratio near 1.4 at every corner. A bias referenced to the window's own reference voltages would remove the shift, and was not built.
+- **The cell's device count set the loop's run time.** A first near-geometric cut with thermometer-decoded starving legs had 104 devices a cell and ran the open-loop line 1.75 times slower than the old 62-device cell. The code is static in operation, so the band switches now take the code ports directly and only c3 is inverted, and the starving legs are single devices. The cell has 48 devices.
 
 ## Charge pump and PFD
 
@@ -40,6 +47,9 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Reference duty of 50.74% at ss.** With 18 ps input edges the receiver tripped off mid-rail. A 5:4-fin receiver gives 49.98 to 50.05%.
 - **A weak cross-coupled pair on `ref_p` and `ref_n` split the two edges** by +1.0 and -1.6 ps at ss. It was removed.
 - **Weak phase buffer.** A 6-fin output stage gave 43 ps rise and 49.55% duty into 10 fF at tt. The output stage has 10 fins.
+- **Window thresholds leaned towards the last decision.** The hold latches loaded the two latch outputs unevenly, depending on the state they held, so the low threshold read 25.9% with `vctl` rising and 24.0% with it falling at ss (ramps of 0.2% a clock, transistors). Inverters between each latch and its hold latch bring both directions within 0.2% of 25% and 75% at tt and ss, and `window` reads 25.1 and 75.1% at every corner.
+- **The divider's first output edge after a start from zero was 6.8 ps off** (`divider`, tt), and its position moves by whole input cycles between corners. The bench times crossings 1, 3 and 5 after 2.5 ns.
+- **The sampler bench ran 4.5 times longer on ngspice's default solver.** It needed 11830 Newton iterations against KLU's 4538 on the kit flip-flops (`tap_sampler`, tt), with the same figures. The bench sets KLU.
 
 ## Pump offset
 
