@@ -11,7 +11,7 @@ BLOCK_BENCHES := pump_match pump_leakage pfd_release tap_sampler divider window 
 # Bench or corner names of a sign-off configuration
 TOML_NAMES := import sys, tomllib; print(*(entry["name"] for entry in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))
 
-.PHONY: packages test loop signoff crossings line_char $(BLOCK_BENCHES)
+.PHONY: packages test loop line signoff crossings line_check plots $(BLOCK_BENCHES)
 
 # PYTHON PACKAGES
 # Every target installs what the project imports first, so a fresh virtual environment
@@ -25,6 +25,10 @@ test: packages
 # MAIN JOB: the closed transistor loop at one corner
 loop: packages
 	$(SIM) $(CONFIG) loop --corner $(CORNER)
+
+# LINE BENCH, one corner at wire x1 and x2
+line: packages
+	$(SIM) $(CONFIG) line --corner $(CORNER)
 
 # BLOCK BENCHES, one corner each
 $(BLOCK_BENCHES): packages
@@ -44,8 +48,12 @@ crossings: packages
 	exit $$status
 
 # LONG SWEEPS, outside CI
-line_char: packages
-	$(SIM) $(SWEEPS) line --corner $(CORNER)
+line_check: packages
+	$(SIM) $(SWEEPS) line_check --corner $(CORNER)
+
+# PLOTS from the last make signoff
+plots: packages
+	$(PYTHON) doc/plots.py build/signoff/titratedtaps
 
 signoff: packages
 	signoff run $(CONFIG)

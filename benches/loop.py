@@ -46,16 +46,25 @@ JUDGED_SAMPLES = ["q1", "q2", "q4"]
 # delay gain at the lock point, the corner's loop capacitor and 1.3 times the nominal pump current.
 PRESETS = {
     "tt": {
-        "high": {"code": 6, "icp": 10, "vctl": 1.0, "cycles": 60},
-        "low": {"code": 4, "icp": 14, "cycles": 110},
+        "high": {"code": 7, "icp": 8, "vctl": 1.0, "cycles": 60},
+        "low": {"code": 4, "icp": 13, "cycles": 110},
     },
     "ss": {
-        "high": {"code": 3, "icp": 14, "vctl": 1.0, "cycles": 60},
+        "high": {"code": 3, "icp": 12, "vctl": 1.0, "cycles": 60},
         "low": {"code": 2, "icp": 15, "cycles": 110},
     },
     "ff": {
-        "high": {"code": 9, "icp": 4, "vctl": 1.0, "cycles": 60},
-        "low": {"code": 8, "icp": 5, "cycles": 110},
+        "high": {"code": 10, "icp": 2, "vctl": 1.0, "cycles": 60},
+        "low": {"code": 8, "icp": 7, "cycles": 110},
+    },
+    # crossings, run by make crossings outside CI
+    "ss_cold": {
+        "high": {"code": 4, "icp": 12, "vctl": 1.0, "cycles": 60},
+        "low": {"code": 2, "icp": 15, "cycles": 110},
+    },
+    "ff_hot": {
+        "high": {"code": 6, "icp": 6, "vctl": 1.0, "cycles": 60},
+        "low": {"code": 5, "icp": 10, "cycles": 110},
     },
 }
 

@@ -2,7 +2,10 @@ pfd_release: first correction after release from reset at 2.0 GHz and minimum li
 .option method=trap gmin=1e-15 rshunt=1e12 itl1=1000
 
 * SUPPLY
+* The PFDs run from vddp, which is 0 V at the operating point and rises long before the
+* release, so the operating point needs no PFD state.
 vdd vdd 0 {vdd}
+vddp vddp 0 pwl(0 0 20p 0 50p {vdd})
 vcode_hi code_hi 0 {vdd}
 vcode_lo code_lo 0 0
 
@@ -23,7 +26,7 @@ rfb1 fb1_src fb1 100
 ren1 en_hi_src en1 100
 cref1 ref1 0 {10f*cpas}
 cfb1 fb1 0 {10f*cpas}
-xpfd1 ref1 fb1 en1 up1 dn1 vdd 0 pfd
+xpfd1 ref1 fb1 en1 up1 dn1 vddp 0 pfd
 xcp1 up1 dn1 code_lo code_hi code_hi code_lo code_lo vc1 vdd 0 charge_pump
 vc1 vc1 0 {0.5*vdd}
 
@@ -32,7 +35,7 @@ rfb2 fb1_src fb2 100
 ren2 en_lo_src en2 100
 cref2 ref2 0 {10f*cpas}
 cfb2 fb2 0 {10f*cpas}
-xpfd2 ref2 fb2 en2 up2 dn2 vdd 0 pfd
+xpfd2 ref2 fb2 en2 up2 dn2 vddp 0 pfd
 xcp2 up2 dn2 code_lo code_hi code_hi code_lo code_lo vc2 vdd 0 charge_pump
 vc2 vc2 0 {0.5*vdd}
 
@@ -41,7 +44,7 @@ rfb3 fb2_src fb3 100
 ren3 en_hi_src en3 100
 cref3 ref3 0 {10f*cpas}
 cfb3 fb3 0 {10f*cpas}
-xpfd3 ref3 fb3 en3 up3 dn3 vdd 0 pfd
+xpfd3 ref3 fb3 en3 up3 dn3 vddp 0 pfd
 xcp3 up3 dn3 code_lo code_hi code_hi code_lo code_lo vc3 vdd 0 charge_pump
 vc3 vc3 0 {0.5*vdd}
 
@@ -50,13 +53,23 @@ rfb4 fb2_src fb4 100
 ren4 en_lo_src en4 100
 cref4 ref4 0 {10f*cpas}
 cfb4 fb4 0 {10f*cpas}
-xpfd4 ref4 fb4 en4 up4 dn4 vdd 0 pfd
+xpfd4 ref4 fb4 en4 up4 dn4 vddp 0 pfd
 xcp4 up4 dn4 code_lo code_hi code_hi code_lo code_lo vc4 vdd 0 charge_pump
 vc4 vc4 0 {0.5*vdd}
 
+* WIRE ON THE PFD TO PUMP NETS
+cw_up1 up1 0 {0.15f*wire}
+cw_dn1 dn1 0 {0.15f*wire}
+cw_up2 up2 0 {0.15f*wire}
+cw_dn2 dn2 0 {0.15f*wire}
+cw_up3 up3 0 {0.15f*wire}
+cw_dn3 dn3 0 {0.15f*wire}
+cw_up4 up4 0 {0.15f*wire}
+cw_dn4 dn4 0 {0.15f*wire}
+
 .control
-op
-set supply = "$&v(vdd)"
+let supply_v = @vdd[dc]
+set supply = "$&supply_v"
 tran 1p 2.8n 0 1p
 let t_end = time[length(time) - 1]
 if t_end < 2.79e-9

@@ -2,7 +2,11 @@ pump_match: PFD reset overlap and pump up/down match at the window edges
 .option method=trap gmin=1e-15 rshunt=1e12 itl1=1000
 
 * SUPPLY AND CONTROLS
+* The PFDs run from vddp, which is 0 V at the operating point and rises before the
+* enable. The deck's operating point then needs no PFD state and converges at every
+* corner and crossing, which it does not with the PFDs powered.
 vdd vdd 0 {vdd}
+vddp vddp 0 pwl(0 0 20p 0 50p {vdd})
 ven en_src 0 pwl(0 0 0.2n 0 0.215n {vdd})
 ren en_src pfd_en 100
 vcode_hi code_hi 0 {vdd}
@@ -34,82 +38,97 @@ crefm refm 0 {10f*cpas}
 cfbm fbm 0 {10f*cpas}
 
 * PFD INTO PUMP, VCTL HELD AT EACH WINDOW EDGE
-xpfdl refl fbl pfd_en upl dnl vdd 0 pfd
+xpfdl refl fbl pfd_en upl dnl vddp 0 pfd
 xcpl upl dnl code_lo code_hi code_hi code_lo code_lo vlow vdd 0 charge_pump
 vlow vlow 0 {0.25*vdd}
-xpfdh refh fbh pfd_en uph dnh vdd 0 pfd
+xpfdh refh fbh pfd_en uph dnh vddp 0 pfd
 xcph uph dnh code_lo code_hi code_hi code_lo code_lo vhigh vdd 0 charge_pump
 vhigh vhigh 0 {0.75*vdd}
 
 * PFD INTO PUMP AT MID WINDOW, FB SHIFTED
 * A pump that swallows the short pulses has no gain here
-xpfdp refp fbp pfd_en upp dnp vdd 0 pfd
+xpfdp refp fbp pfd_en upp dnp vddp 0 pfd
 xcpp upp dnp code_lo code_hi code_hi code_lo code_lo vplus vdd 0 charge_pump
 vplus vplus 0 {0.5*vdd}
-xpfdm refm fbm pfd_en upm dnm vdd 0 pfd
+xpfdm refm fbm pfd_en upm dnm vddp 0 pfd
 xcpm upm dnm code_lo code_hi code_hi code_lo code_lo vminus vdd 0 charge_pump
 vminus vminus 0 {0.5*vdd}
 
-* STATIC PUMP
-* Set by the sources below for each state: up only, dn only, both on
-xstat sup sdn code_lo code_hi code_hi code_lo code_lo vstat vdd 0 charge_pump
-vsup sup 0 0
-vsdn sdn 0 0
-vstat vstat 0 {0.25*vdd}
+* WIRE ON THE PFD TO PUMP NETS
+cw_upl upl 0 {0.15f*wire}
+cw_dnl dnl 0 {0.15f*wire}
+cw_uph uph 0 {0.15f*wire}
+cw_dnh dnh 0 {0.15f*wire}
+cw_upp upp 0 {0.15f*wire}
+cw_dnp dnp 0 {0.15f*wire}
+cw_upm upm 0 {0.15f*wire}
+cw_dnm dnm 0 {0.15f*wire}
+
+* STATIC PUMPS
+* One pump at each control voltage, all switched by sup and sdn. Both are on here, for the
+* transient's own operating point; up only and dn only are set by alter.
+xsz sup sdn code_lo code_hi code_hi code_lo code_lo vsz vdd 0 charge_pump
+vsz vsz 0 0.02
+xsl sup sdn code_lo code_hi code_hi code_lo code_lo vsl vdd 0 charge_pump
+vsl vsl 0 {0.25*vdd}
+xsm sup sdn code_lo code_hi code_hi code_lo code_lo vsm vdd 0 charge_pump
+vsm vsm 0 {0.5*vdd}
+xsh sup sdn code_lo code_hi code_hi code_lo code_lo vsh vdd 0 charge_pump
+vsh vsh 0 {0.75*vdd}
+vsup sup 0 {vdd}
+vsdn sdn 0 {vdd}
 
 .control
-op
-set supply = "$&v(vdd)"
-set edge_shares = ( 0.25 0.5 0.75 )
-foreach share $edge_shares
-  let v_edge = $share * $supply
-  alter vstat dc = $&v_edge
-  alter vsup dc = $supply
-  alter vsdn dc = 0
-  op
-  set i_up_$share = "$&i(vstat)"
-  alter vsup dc = 0
-  alter vsdn dc = $supply
-  op
-  set i_dn_$share = "$&i(vstat)"
-  alter vsup dc = $supply
-  op
-  set i_net_$share = "$&i(vstat)"
-end
+* STATIC CURRENTS
+* An operating point of this deck takes seconds, so the three states take two of them
+* and the transient's own.
+let supply_v = @vdd[dc]
+set supply = "$&supply_v"
 alter vsdn dc = 0
-alter vstat dc = 0.02
 op
-set i_up_zero = "$&i(vstat)"
-let v_mid = 0.5 * $supply
-alter vstat dc = $&v_mid
+set i_up_zero = "$&i(vsz)"
+set i_up_0.25 = "$&i(vsl)"
+set i_up_0.5 = "$&i(vsm)"
+set i_up_0.75 = "$&i(vsh)"
+alter vsup dc = 0
+alter vsdn dc = $supply
 op
-set i_up_mid = "$&i(vstat)"
+set i_dn_0.25 = "$&i(vsl)"
+set i_dn_0.5 = "$&i(vsm)"
+set i_dn_0.75 = "$&i(vsh)"
+alter vsup dc = $supply
 
-tran 1p 3.1n 0 1p
+tran 1p 4.1n 0 1p
 let t_end = time[length(time) - 1]
-if t_end < 3.09e-9
+if t_end < 4.09e-9
   echo analysis_incomplete = 1
   quit 1
 end
 
-* Widths of the sixth pulse, charge over the eight cycles after it
+* Both static states on: the transient's first point is its operating point
+let i_both_l = i(vsl)
+let i_both_h = i(vsh)
+let net_l = i_both_l[0]
+let net_h = i_both_h[0]
+
+* Widths of the sixth pulse. The charge is taken over the four cycles from 3.05 ns,
+* because the first wide dn pulse after the enable moves the pump's dummy node, which
+* takes about 2.5 ns to settle at ss.
 let half = $supply / 2
 meas tran wul trig v(upl) val=$&half rise=6 targ v(upl) val=$&half fall=6
 meas tran wdl trig v(dnl) val=$&half rise=6 targ v(dnl) val=$&half fall=6
 meas tran wuh trig v(uph) val=$&half rise=6 targ v(uph) val=$&half fall=6
 meas tran wdh trig v(dnh) val=$&half rise=6 targ v(dnh) val=$&half fall=6
-meas tran ql integ i(vlow) from=1.05n to=3.05n
-meas tran qh integ i(vhigh) from=1.05n to=3.05n
-meas tran qp integ i(vplus) from=1.05n to=3.05n
-meas tran qm integ i(vminus) from=1.05n to=3.05n
+meas tran ql integ i(vlow) from=3.05n to=4.05n
+meas tran qh integ i(vhigh) from=3.05n to=4.05n
+meas tran qp integ i(vplus) from=3.05n to=4.05n
+meas tran qm integ i(vminus) from=3.05n to=4.05n
 
 let trst = max(max(wul, wdl), max(wuh, wdh))
 let iup_l = $i_up_0.25
 let idn_l = -$i_dn_0.25
-let net_l = $i_net_0.25
 let iup_h = $i_up_0.75
 let idn_h = -$i_dn_0.75
-let net_h = $i_net_0.75
 let icp_l = (iup_l + idn_l) / 2
 let icp_h = (iup_h + idn_h) / 2
 let icp_m = ($i_up_0.5 - $i_dn_0.5) / 2
@@ -117,10 +136,10 @@ let err_l = max(abs(iup_l - idn_l), abs(net_l))
 let err_h = max(abs(iup_h - idn_h), abs(net_h))
 let match_l = 1e12 * trst * err_l / icp_l
 let match_h = 1e12 * trst * err_h / icp_h
-let charge_l = 1e12 * ql / 8 / icp_l
-let charge_h = 1e12 * qh / 8 / icp_h
-let slope = (qp - qm) / 8 / (6e-12 * icp_m)
-let ratio_zero = $i_up_zero / $i_up_mid
+let charge_l = 1e12 * ql / 4 / icp_l
+let charge_h = 1e12 * qh / 4 / icp_h
+let slope = (qp - qm) / 4 / (6e-12 * icp_m)
+let ratio_zero = $i_up_zero / $i_up_0.5
 let trst_ps = 1e12 * trst
 let iup_l_ua = 1e6 * iup_l
 let idn_l_ua = 1e6 * idn_l
@@ -129,7 +148,7 @@ let iup_h_ua = 1e6 * iup_h
 let idn_h_ua = 1e6 * idn_h
 let net_h_ua = 1e6 * net_h
 let iup_zero_ua = 1e6 * $i_up_zero
-let iup_mid_ua = 1e6 * $i_up_mid
+let iup_mid_ua = 1e6 * $i_up_0.5
 echo trst_ps = $&trst_ps
 echo iup_low_ua = $&iup_l_ua
 echo idn_low_ua = $&idn_l_ua

@@ -1,21 +1,24 @@
 .subckt delay_cell in_p in_n out_p out_n tap vbn vbp c0 c1 c2 c3 vdd vss
 * UPPER BANDS
-* c3 removes the larger starving leg of each half, which multiplies the delay by about
-* 1.05 (ss) to 1.18 (ff) more than the three band capacitors together, so codes 7 and 8 overlap.
+* c3 removes the larger starving leg of each half, which multiplies the delay by about 1.9.
+* The band capacitors carry the passive spread and the starving current does not, so code 8
+* is 6% slower than code 7 at ff but 7 to 20% faster at ss. The lower eight codes alone
+* cover 2.0 to 4.0 GHz at ss, and the step into code 8 at ff stays small enough that a line
+* entered there at 0 V still carries its edges at 4 GHz.
 Nc3p c3b c3 vdd vdd pmos_lvt l=20n nfin=1
 Nc3n c3b c3 vss vss nmos_lvt l=20n nfin=1
 
 * HALF A, IN_N TO OUT_P
-* Starving legs of 2 + 4 fins carry about 2.4 times the bias diode's current at codes 0 to 7,
+* Starving legs of 3 + 5 fins carry about 2.4 times the bias diode's current at codes 0 to 7,
 * which holds code 0 at 75% of vdd under 200 ps at ss with doubled wire. Codes 8 to 15 keep
-* the 2-fin leg alone. Single devices, because a stacked leg needs twice the fins for the
+* the 3-fin leg alone. Single devices, because a stacked leg needs twice the fins for the
 * same current and the line's device count sets the loop's run time.
-Nap0 ap vbp vdd vdd pmos_lvt l=20n nfin=2
-Naps aps c3 vdd vdd pmos_lvt l=20n nfin=8 $ twice the leg, so the switch drops little of the headroom
-Nap1 ap vbp aps vdd pmos_lvt l=20n nfin=4
-Nan1 an vbn ans vss nmos_lvt l=20n nfin=4
-Nans ans c3b vss vss nmos_lvt l=20n nfin=8
-Nan0 an vbn vss vss nmos_lvt l=20n nfin=2
+Nap0 ap vbp vdd vdd pmos_lvt l=20n nfin=3
+Naps aps c3 vdd vdd pmos_lvt l=20n nfin=10 $ twice the leg, so the switch drops little of the headroom
+Nap1 ap vbp aps vdd pmos_lvt l=20n nfin=5
+Nan1 an vbn ans vss nmos_lvt l=20n nfin=5
+Nans ans c3b vss vss nmos_lvt l=20n nfin=10
+Nan0 an vbn vss vss nmos_lvt l=20n nfin=3
 * 8:6 inverter. The starving legs set equal pull-up and pull-down currents, so the ratio only
 * matters near the supply, where it gives equal rise and fall delay within 1 ps at every corner.
 Napi xa in_n ap vdd pmos_lvt l=20n nfin=8
@@ -28,12 +31,12 @@ Natcn xa vbn out_p vss nmos_lvt l=20n nfin=2
 Natcp xa vbp out_p vdd pmos_lvt l=20n nfin=2
 
 * HALF B, IN_P TO OUT_N
-Nbp0 bp vbp vdd vdd pmos_lvt l=20n nfin=2
-Nbps bps c3 vdd vdd pmos_lvt l=20n nfin=8
-Nbp1 bp vbp bps vdd pmos_lvt l=20n nfin=4
-Nbn1 bn vbn bns vss nmos_lvt l=20n nfin=4
-Nbns bns c3b vss vss nmos_lvt l=20n nfin=8
-Nbn0 bn vbn vss vss nmos_lvt l=20n nfin=2
+Nbp0 bp vbp vdd vdd pmos_lvt l=20n nfin=3
+Nbps bps c3 vdd vdd pmos_lvt l=20n nfin=10
+Nbp1 bp vbp bps vdd pmos_lvt l=20n nfin=5
+Nbn1 bn vbn bns vss nmos_lvt l=20n nfin=5
+Nbns bns c3b vss vss nmos_lvt l=20n nfin=10
+Nbn0 bn vbn vss vss nmos_lvt l=20n nfin=3
 Nbpi xb in_p bp vdd pmos_lvt l=20n nfin=8
 Nbni xb in_p bn vss nmos_lvt l=20n nfin=6
 Nbtn xb vdd out_n vss nmos_lvt l=20n nfin=5
@@ -42,7 +45,7 @@ Nbtcn xb vbn out_n vss nmos_lvt l=20n nfin=2
 Nbtcp xb vbp out_n vdd pmos_lvt l=20n nfin=2
 
 * CROSS COUPLING
-* Starved 1-fin stacks, a sixth of the main legs at codes 0 to 7 and a third at codes 8 to 15,
+* Starved 1-fin stacks, about a sixteenth of the main legs at codes 0 to 7 and a sixth at codes 8 to 15,
 * so the pair holds the halves complementary and can't latch against the drivers.
 Nkap1 kap1 vbp vdd vdd pmos_lvt l=20n nfin=1
 Nkap2 kap vbp kap1 vdd pmos_lvt l=20n nfin=1

@@ -22,8 +22,14 @@ Nyu1 yu rstub ymu1 vss nmos_slvt l=20n nfin=3
 Nyu2 ymu1 ckr ymu2 vss nmos_slvt l=20n nfin=3
 Nyu3 ymu2 xu vss vss nmos_slvt l=20n nfin=3
 Nyu4 yu rstub vdd vdd pmos_slvt l=20n nfin=7
-Nyu5 yu upr vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper
-Nyu6 yu upr vss vss nmos_rvt l=60n nfin=1 $ weak keeper
+* Each keeper is three 1-fin rvt devices in series, weak against the reset pull-up and
+* the set stack.
+Nyu5a kup1 upr vdd vdd pmos_rvt l=20n nfin=1
+Nyu5b kup2 upr kup1 vdd pmos_rvt l=20n nfin=1
+Nyu5c yu upr kup2 vdd pmos_rvt l=20n nfin=1
+Nyu6a yu upr kun2 vss nmos_rvt l=20n nfin=1
+Nyu6b kun2 upr kun1 vss nmos_rvt l=20n nfin=1
+Nyu6c kun1 upr vss vss nmos_rvt l=20n nfin=1
 Nurp upr yu vdd vdd pmos_slvt l=20n nfin=6
 Nurn upr yu vss vss nmos_slvt l=20n nfin=6
 Nuop up yu vdd vdd pmos_slvt l=20n nfin=3
@@ -39,8 +45,12 @@ Nyd1 yd rstdb ymd1 vss nmos_slvt l=20n nfin=3
 Nyd2 ymd1 ckf ymd2 vss nmos_slvt l=20n nfin=3
 Nyd3 ymd2 xd vss vss nmos_slvt l=20n nfin=3
 Nyd4 yd rstdb vdd vdd pmos_slvt l=20n nfin=7
-Nyd5 yd dnr vdd vdd pmos_rvt l=60n nfin=1 $ weak keeper
-Nyd6 yd dnr vss vss nmos_rvt l=60n nfin=1 $ weak keeper
+Nyd5a kdp1 dnr vdd vdd pmos_rvt l=20n nfin=1
+Nyd5b kdp2 dnr kdp1 vdd pmos_rvt l=20n nfin=1
+Nyd5c yd dnr kdp2 vdd pmos_rvt l=20n nfin=1
+Nyd6a yd dnr kdn2 vss nmos_rvt l=20n nfin=1
+Nyd6b kdn2 dnr kdn1 vss nmos_rvt l=20n nfin=1
+Nyd6c kdn1 dnr vss vss nmos_rvt l=20n nfin=1
 Ndrp dnr yd vdd vdd pmos_slvt l=20n nfin=6
 Ndrn dnr yd vss vss nmos_slvt l=20n nfin=6
 Ndop dn yd vdd vdd pmos_slvt l=20n nfin=3
@@ -48,8 +58,9 @@ Ndon dn yd vss vss nmos_slvt l=20n nfin=3
 
 * RESET
 * rstub = not(upr and dnr, or not armed), rstdb = not(upr and dnr, or not enabled)
-* The narrow NAND stacks stretch the reset overlap, so the pump switch gates reach
-* the rails at zero phase error and the pump gain stays linear there.
+* The 3-fin NAND pull-downs set the reset overlap near 14 ps at ss. Shorter pulses leave
+* the pump switch gates short of the rails at zero phase error, which raised the pump's
+* gain to 1.85 at ss with 4-fin pull-downs.
 Nau1 rstub upr amu vss nmos_slvt l=20n nfin=3
 Nau2 amu dnr vss vss nmos_slvt l=20n nfin=3
 Nau3 rstub armb vss vss nmos_lvt l=20n nfin=1
@@ -95,7 +106,6 @@ Cw_ymu1 ymu1 vss {0.15f*wire}
 Cw_ymu2 ymu2 vss {0.15f*wire}
 Cw_yu yu vss {0.15f*wire}
 Cw_upr upr vss {0.15f*wire}
-Cw_up up vss {0.15f*wire}
 Cw_xmd1 xmd1 vss {0.15f*wire}
 Cw_xmd2 xmd2 vss {0.15f*wire}
 Cw_xd xd vss {0.15f*wire}
@@ -103,7 +113,6 @@ Cw_ymd1 ymd1 vss {0.15f*wire}
 Cw_ymd2 ymd2 vss {0.15f*wire}
 Cw_yd yd vss {0.15f*wire}
 Cw_dnr dnr vss {0.15f*wire}
-Cw_dn dn vss {0.15f*wire}
 Cw_amu amu vss {0.15f*wire}
 Cw_apu apu vss {0.15f*wire}
 Cw_rstub rstub vss {0.15f*wire}
@@ -118,4 +127,12 @@ Cw_oap oap vss {0.15f*wire}
 Cw_armb armb vss {0.15f*wire}
 Cw_arm arm vss {0.15f*wire}
 Cw_upx upx vss {0.15f*wire}
+Cw_kup1 kup1 vss {0.15f*wire}
+Cw_kup2 kup2 vss {0.15f*wire}
+Cw_kun1 kun1 vss {0.15f*wire}
+Cw_kun2 kun2 vss {0.15f*wire}
+Cw_kdp1 kdp1 vss {0.15f*wire}
+Cw_kdp2 kdp2 vss {0.15f*wire}
+Cw_kdn1 kdn1 vss {0.15f*wire}
+Cw_kdn2 kdn2 vss {0.15f*wire}
 .ends

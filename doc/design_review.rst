@@ -98,3 +98,86 @@ Findings of the second review
      - degrades lock detection
      - While locked, a ``vctl`` outside the window for a set time with no code step available declares loss of lock.
      - Rule in the ``dll_control`` description. Open: ``dll_control``.
+
+Findings of the review of the first loop and of the revised plan
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - A static ``pfd_en`` lets the PFD's flip-flops reset themselves at power-up and arm the start-up hold before any real edge, so a loop settled at 2T reads a small error against the nearest ``ph0`` edge.
+     - blocks lock, phase error, duty, power
+     - The bench raises ``pfd_en`` with a 20 ps edge after it lets ``vctl`` go. Lock also needs the right count: ``ph1 - ph0`` within T/5 ± T/10 and ``q1 q2 q4`` reading ``00x1`` over the judged cycles.
+     - ``loop`` bench at every corner (``spacing_ok`` and ``pattern_ok`` printed with ``locked``).
+   * - DR12
+     - The first line reached the band at the typical corner only: code 0 at 75% was 391 ps at ss with doubled wire, code 15 at 25% was 417 ps at ff, and the slow edges at ss shrank the pulse to 15.6% duty by ``ph5``.
+     - blocks range, overlap, lock and duty at ss
+     - A more heavily starved cell (8:6-fin inverter, 5+5-fin transmission gate, 2 + 4-fin single-device starving legs) whose window ratio is 1.35 to 1.45, three binary band capacitors and one switched starving leg for c3.
+     - ``line`` bench rows ``range``, ``overlap``, ``range_wire2x``, ``overlap_wire2x`` and ``preset_delay`` at every corner; ``loop`` bench ``duty`` at every corner.
+   * - DR13
+     - Open band capacitors' plates held only by leakage (estimate found 1000 times too fast).
+     - none (checked)
+     - None needed. Rise and fall delays are printed apart.
+     - ``line`` bench prints rise and fall delays at every corner.
+   * - DR14
+     - Wire load counted twice on the line's signal nets and on six other port nets.
+     - degrades range, overlap and both wire ×2 rows
+     - Each net carries its wire load once, in the block that owns it. ``dll_analog``, as the top of the IP, carries the loads of its own ports.
+     - Project test ``test_every_net_of_dll_analog_carries_one_wire_load``, which flattens ``dll_analog``, with planted cases that load a port twice and miss a net.
+   * - DR15
+     - A TSPC output floats for up to 1 ns at 2 GHz, and a fast hot off device leaks about 20 mV a fin over that time.
+     - degrades a margin at the hot crossing
+     - None needed: at the fast-process, 125 °C, 0.665 V crossing a high ``q3`` droops 18 mV and a low one rises 25 mV over the 1 ns float, against a switching point near 330 mV.
+     - ``divider`` bench at the ``ff_hot`` crossing (``make crossings``), recorded in the README.
+   * - DR16
+     - The first line bench averaged its gain over 70 mV and 175 mV spans and could not see a peak.
+     - degrades bandwidth and lock time
+     - Local slopes in steps of 5% of the supply, inside and outside the window.
+     - ``line`` bench rows ``line_gain_evenness`` and ``line_gain_outside`` at every corner.
+   * - DR17
+     - Devices longer than 20 nm can't be drawn in ASAP7.
+     - blocks the pump and PFD as drawn
+     - Stacks of 20 nm devices.
+     - Project test ``test_every_gate_is_20nm``, with a planted 40 nm leaf, and the pump and PFD block rows at every corner.
+   * - DR18
+     - With geometric steps set for the fast corner's span, the slow corner's window ratio of 1.18 to 1.22 leaves codes 14 and 15 overlapping by 5 to 9%.
+     - blocks overlap at ss
+     - The window ratio is now 1.35 to 1.45 at every corner, so steps of up to 1.22 keep 10% overlap. The gain above the window goes on (code 0 at the supply is 8 to 9% faster than at 75%).
+     - ``line`` bench ``overlap_pct`` and ``R`` at every corner and wire setting.
+   * - DR19
+     - A fixed search wait is too short for the slowest climb into a band and too long for the lock time.
+     - blocks lock time and range in the model
+     - The sampler gives the sign of the error (``q5``), and the search holds while the line reads long.
+     - ``tap_sampler`` bench row ``sampler_sign`` at every corner. The search itself is open: ``dll_control``, ``model``.
+   * - DR20
+     - The loop bench's 1 ps test on the error itself rejects static error that the budget allows.
+     - blocks lock
+     - Lock is a spread of at most 1 ps over the last 20 cycles with ``vctl`` in the window and the right count. The settled error is held by its own row.
+     - ``loop`` bench ``spread_ps`` and ``phase_error_ps``, and the judge's own tests.
+   * - DR21
+     - The planned line staircase (2016 points) does not fit the CPU budget.
+     - blocks the CI limit on a 2-core machine
+     - Every code at the two window edges, and the 5% staircase only at codes 0, 7 and 15, on one cell between its neighbours.
+     - Core-minutes of the ``line`` bench and of the whole ``.ci/run``, recorded in the README.
+   * - DR22
+     - The bandwidth spread had no term for the pump's own small-signal gain.
+     - blocks bandwidth
+     - A ±12% term of its own, and the model's pump fitted from the transistor pump.
+     - Open: ``model``.
+   * - DR23
+     - Released with the line 15 to 24 ps long, ``ph5`` sets ``dn`` first and the loop heads for 2T.
+     - blocks lock in the low run
+     - The low run starts one code faster with ``vctl`` at 0 V and the line short, then steps the code up.
+     - ``loop`` bench low run at every corner.
+   * - DR24
+     - The reference watchdog's count fits only a bus clock up to about 1 GHz, and a reply synchroniser inside the restart hold never replies.
+     - degrades loss-of-lock detection
+     - A register lengthens the count, and the reply path stays outside the restart hold.
+     - Open: ``dll_control``.

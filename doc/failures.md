@@ -24,7 +24,11 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The first bias gave a bell-shaped gain.** A PMOS-follower level shift with one transconductor gave a largest-to-smallest gain ratio of about 3.7 in the window. Two staggered, degenerated transconductors with their own limiters and a floor leg give 1.33 to 1.43 (`line_char`, tt, codes 0 to 4).
 - **The binary code was not monotonic.** Transmission-gate switches on the output added about 33 ps for every enabled bit, so code 3 was slower than code 4. The capacitors are now switched on their ground side by NMOS devices, with values set for effective weights of 0.2, 0.4, 0.8 and 1.6 fF.
 - **The line was too slow at the slow corner and too fast at the fast one.** Code 0 at `vctl` = `vdd` was 186 ps at tt, 261 ps at ss and 384 ps at ss with doubled wire, against 200 ps, and code 15 at 25% was 417 ps at ff, against 550 ps. Wire was about half of the output node, and with equal band steps the first step's overlap capped the span near 4. Scaling every device of the old cell three times still left code 0 at 75% at 220 ps (ss, doubled wire) and its window ratio at 1.21 (open-loop runs of the whole line at 1 GHz). The cell was rebuilt around a larger inverter and transmission gate (8:6 and 5+5 fins) with lightly sized starving legs, which makes it more heavily starved: the window ratio rose to 1.35 to 1.45 at every corner, and the cell's own capacitance outweighs its wire.
-- **Equal current steps could not be near-geometric.** Binary-weighted starving legs give current levels N, N - A, N - B and N - A - B, and no choice of A and B puts them in a fixed ratio. A numerical search over binary capacitor and leg weights, on an ideal model where delay goes as capacitance over current, reached a span of only 4.3 with every step below 1.11. The larger window ratio let the code be split instead: three binary capacitors for codes 0 to 7 and one switched starving leg for c3, with the largest step 1.21 (ff, codes 7 to 8) against a smallest window ratio of 1.35.
+- **Equal current steps could not be near-geometric.** Binary-weighted starving legs give current levels N, N - A, N - B and N - A - B, and no choice of A and B puts them in a fixed ratio. A numerical search over binary capacitor and leg weights, on an ideal model where delay goes as capacitance over current, reached a span of only 4.3 with every step below 1.11. The larger window ratio let the code be split instead: three binary capacitors for codes 0 to 7 and one switched starving leg for c3.
+- **Thermometer-decoded current bands were diluted.** A cell with four starving legs decoded from c2 and c3 (20 or 9 fins at code 0) made code 4 faster than code 3 at ss and ff, because at the full current the inverter, not the legs, limits the current (a 20-fin set carried only 2.1 times the current of its 5-fin base leg, DC at ff), and at the weakest levels the edges no longer crossed at 1 GHz (open-loop runs of the whole line).
+- **The step into code 8 moves with corner and wire.** The band capacitors carry the ±15% passive spread and wire does not scale with them, while the starving current's step is the same at every corner (2.25 times with legs of 2 + 4 fins at ss and ff). The lower group's span therefore ran from 1.9 (ff, wire ×1) to 2.5 (ss, wire ×1), and the step from code 7 to 8 from 0.90 to 1.18 (open-loop runs at 2 GHz). At ff the 1.18 step put code 8 at 1.25 T with `vctl` at 0 V, and the line stopped carrying its edges at 4 GHz (the low `loop` run at ff ran `vctl` to the supply, 67.8 ps from lock). The c3 leg is now 3 of 8 fins, which makes the step 1.06 at ff and leaves code 8 7 to 20% faster than code 7 at ss. The lower eight codes alone cover 2.0 to 4.0 GHz at ss, so the search never needs the upper group there.
+- **A long line loses its edges at 4 GHz.** With the line longer than about 1.1 T (ff, codes 8 and up) to 1.2 T (tt), the duty cycle drifts along the line (48.5% at `ph1` to 60% at `ph5` with the line about 1.1 T long, tt, an intermediate sizing) until the edges stop, because incomplete swings on the cell outputs turn a duty error into an offset that the next cell amplifies. Stronger cross-coupling made it worse, and without it the two halves drifted apart in duty. The cell is unchanged for it. The loop's low runs enter their bands at 1.04 to 1.07 T with `vctl` at 0 V (open-loop runs of the whole line at 4 GHz), and the search must not count on reading a line longer than about 1.1 T.
+- **The line is about 10% faster at 4 GHz than at 2 GHz.** Code 5 at 46.8% of `vdd` gave 278 ps at 1 and 2 GHz and 251 ps at 4 GHz, with the bias replaced by ideal sources as well (tt). The outputs do not settle between edges at 4 GHz. The first loop presets, taken from 2 GHz runs, locked 13 to 20 points lower than planned, and the loop's presets now come from 4 GHz runs.
 - **Wire on the band capacitors' bottom plates.** With 1, 2, 4 and 8 fF on 1, 2, 4 and 8-fin switches the steps at ss with doubled wire grew from 1.21 to 1.24, because an open capacitor still loads the output through its bottom plate and the wire there is a fixed part of it. The capacitors are set above 1:2:4 (0.6, 1.15 and 2.25 fF).
 - **The bias's branches move with temperature.** The low and high transconductors turn on at thresholds that fall by about 150 mV from -40 to 125 °C, while the window is a fixed fraction of `vdd`, so the gain peaks at the bottom of the window at ss and at the middle at ff. A search over the branch sizes, judged on the delay predicted from DC sweeps of the bias and transient runs of the cell at fixed current, stopped at a largest-to-smallest gain ratio near 1.4 at every corner. A bias referenced to the window's own reference voltages would remove the shift, and was not built.
 - **The cell's device count set the loop's run time.** A first near-geometric cut with thermometer-decoded starving legs had 104 devices a cell and ran the open-loop line 1.75 times slower than the old 62-device cell. The code is static in operation, so the band switches now take the code ports directly and only c3 is inverted, and the starving legs are single devices. The cell has 48 devices.
@@ -54,6 +58,12 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 ## Pump offset
 
 - **Unequal switch drive.** The up pair's main switch was driven one stage ahead of its steering switch and the down pair's one stage behind. When `dn` turned on, both down switches were briefly off, the source node collapsed from 0.16 V to 0.04 V and then recharged from `vctl`, adding down charge. Driving the four switch gates with ideal complementary pulses gave under 0.3 ps, so the switches and sources themselves were balanced. Each input now drives one inverter that feeds an inverter and a 1+1-fin pass gate in parallel, the same for up and down.
-- **The complementary drive alone made it worse** (-1.5 ps at tt). At zero error the switch-gate pulses never reached the rails, so the PMOS switch stayed in saturation at low `vctl` and its source node soaked up charge. Wider switches (8 fins PMOS, 10 fins NMOS, with the replica scaled) and a longer reset overlap (3-fin reset pull-downs, 11.2 ps at tt and 14.1 ps at ss) fixed it. Residual offset is -0.27 to +0.09 ps (`pump_match`, every corner).
+- **The complementary drive alone made it worse** (-1.5 ps at tt). At zero error the switch-gate pulses never reached the rails, so the PMOS switch stayed in saturation at low `vctl` and its source node soaked up charge. Wider switches (8 fins PMOS, 10 fins NMOS, with the replica scaled) and a longer reset overlap (3-fin reset pull-downs, 11.2 ps at tt and 14.1 ps at ss) fixed it. The bench then printed -0.27 to +0.09 ps, but that figure was taken before the pump had settled (see below).
 - **A latch-based generator zeroed the figure by not firing.** It swallowed the short zero-error pulses, a dead zone. The `pump_match` bench now also prints the charge slope with `fb` 3 ps late and early, which must stay between 0.7 and 1.6 times Icp.
 - **Equal switch sizes left a spread** between window edges or corners (12 fins NMOS gave +0.73 ps at ss, 6 fins -1.30 ps at tt).
+- **Offset measured before the pump settled.** The first wide `dn` pulse after the enable kicks the dummy node by about 60 mV, and with 120 fF it recovered with a time constant of about 1.2 ns, inside the bench's window from 1.05 ns. The settled offset of the first pump was about -1.0 ps (tt, low edge, a 6 ns scratch run). `Cdum` is 40 fF, and the bench measures over four cycles from 3.05 ns.
+- **Up charge short at every corner.** The main up switch was driven through a weak 1+1-fin pass gate and the main `dn` switch by an inverter, so `up` conducted 0.4 to 1.4 ps less than `dn`. The pass gates are 4+4 fins and `Ndi2n` 4 fins, which gives -0.30 to +0.10 ps at tt, ss and ff (`pump_match`).
+- **A shorter reset overlap raised the pump gain.** With 4-fin reset pull-downs the overlap was 12.9 ps at ss, but the charge slope reached 1.85 times Icp, outside its row. The pull-downs stay at 3 fins (14.3 ps at ss, `pump_match`).
+- **No operating point with stacked devices.** Once every 40 and 60 nm device was a stack of 20 nm devices, Newton produced NaN in the kit's models and gmin and source stepping failed, worst at ff with the PFDs powered. The pump benches run the PFDs from a supply that is 0 V at the operating point and then ramps up.
+- **Open: the pump offset follows temperature.** It is -0.86 and -1.24 ps at the slow-cold crossing and +0.73 and +0.67 ps at the fast-hot one, against ±0.4 ps (`pump_match`, `make crossings`). No fixed sizing tried here removed it, and a drive that splits each main switch between an inverter and a pass gate made it worse. Driving the up and `dn` pairs symmetrically is the next step.
+
