@@ -19,7 +19,7 @@ Findings of the first review
      - 2.0 GHz from reset at code 0. ``dn`` pulses of about 300 ps pull ``vctl`` near 0.1 V, where the plain cell's gain is near 4.8 ps/mV, so the sampled loop diverges and can pass two periods.
      - blocks lock time and range
      - The bias clamps the starving current outside the window, so the delay gain never exceeds its in-window maximum. The model's cell current is fitted from 0 V to the supply.
-     - ``line_bias`` clamps (characterised in the ``line_char`` block bench at tt). Model lock from reset at 2.0 GHz and the line bench's gain outside the window are open: ``model``, ``titratedtaps:spec:range``.
+     - The ``line`` bench's row ``line_gain_outside`` (local gain in 5% steps below and above the window) at every corner. Model lock from reset at 2.0 GHz is open: ``model``.
    * - DR2
      - With 2 to 5 pump units a band needing 2.56 units lands at f_ref/BW of 82 or 19.3, and the small-G formula misplaces the centre.
      - blocks bandwidth
@@ -34,7 +34,7 @@ Findings of the first review
      - At 0.665 V a pump source at a window edge has 166 mV, and up and down currents part by 20 to 30%, giving 4 to 6 ps over the reset overlap.
      - blocks phase error
      - Replica pump and error amplifier. Reset overlap at most 15 ps at the slow corner, and t_rst times the current mismatch over Icp at most 1 ps at both edges.
-     - ``pump_match`` block bench at every corner at 25% and 75% of the supply (current match, charge at zero phase error, gain near zero error), and the ``loop`` bench locked near 30% and near 70% at tt. Lock at ss and ff is open: ``titratedtaps:spec:lock``.
+     - ``pump_match`` block bench at every corner at 25% and 75% of the supply (current match, charge at zero phase error, gain near zero error), and the ``loop`` bench's two runs at every corner, which lock at 29 to 38% and 55 to 64% of the supply.
    * - DR5
      - Leakage of Icp/200 gives 1.25 ps of static phase error at 4 GHz.
      - degrades phase error margin
@@ -82,7 +82,7 @@ Findings of the second review
      - A cold start at 2 GHz drives ``vctl`` to 0 V, where the replica balances with no down current, so the error amplifier cuts the up source to zero and later ``up`` pulses deliver nothing.
      - blocks calibration
      - The pump keeps a minimum up current near nominal whenever ``vctl`` is below the window.
-     - ``up_at_zero`` row of the ``pump_match`` block bench at every corner. A transistor loop started at 0 V with the line longer than one period is open: ``recovery``.
+     - ``up_at_zero`` row of the ``pump_match`` block bench at every corner, and the ``loop`` bench's low run, which steps the code up with ``vctl`` at 0 V at every corner (it does not lock at ff, listed under ``titratedtaps:spec:lock``).
    * - R2-2
      - A coherent 100 MHz bus clock samples a 200 MHz toggle at the same level every time, so a healthy 3.2 GHz reference reads as lost.
      - blocks lock

@@ -33,6 +33,19 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The bias's branches move with temperature.** The low and high transconductors turn on at thresholds that fall by about 150 mV from -40 to 125 °C, while the window is a fixed fraction of `vdd`, so the gain peaks at the bottom of the window at ss and at the middle at ff. A search over the branch sizes, judged on the delay predicted from DC sweeps of the bias and transient runs of the cell at fixed current, stopped at a largest-to-smallest gain ratio near 1.4 at every corner. A bias referenced to the window's own reference voltages would remove the shift, and was not built.
 - **The cell's device count set the loop's run time.** A first near-geometric cut with thermometer-decoded starving legs had 104 devices a cell and ran the open-loop line 1.75 times slower than the old 62-device cell. The code is static in operation, so the band switches now take the code ports directly and only c3 is inverted, and the starving legs are single devices. The cell has 48 devices.
 
+## Line bench
+
+- **A cell's delay depends on the period it runs at.** Code 15 at 25% was 2% slower at eight cell delays a period than at five, and at 4.3 its edges had not settled (one-cell deck, tt, first-cut cell). Every step runs at 5.25 expected cell delays a period, as in lock, and a step that ran below five is run again.
+- **Opening a band switch settles slowly.** The capacitor's bottom plate floats and pumps itself to its level over several cycles, moving the delay by up to 0.9 ps (first-cut cell, tt). A code step that opens a switch settles for four periods, and an unsettled table step runs again alone with ten.
+- **The plain cell had no operating point** with `vbn` at 0 V, because its nodes float. Its staircase starts at `vdd`, and its lower half starts with an unmeasured step at `vdd`.
+- **Start from the operating point at ss was not settled after six periods** (0.119 ps). The first step settles for ten.
+- **ph0 lagged its source edge by more than half a period** on the fastest steps at ff (about 100 ps period). The launch edge is looked for over a whole period.
+- **Interpolated periods ran short.** Codes between the staircases got 5.08 delays a period and did not settle (code 8, tt, wire ×2), and a probe read code 15 short at ss with doubled wire (301 against 311 ps). Interpolated codes take a 5% margin, and a short probe runs again at six delays a period.
+- **A 5% step of `vctl` did not settle at ff with doubled wire** (code 15, 15%, 0.109 ps). Unsettled staircase steps run again alone at the same period.
+- **The whole line's last measured edge was 1.5 ps late** because no edge followed it down the shared bias. Trailing edges run after the measured ones.
+- **ngspice stopped with a 1e-24 s time step** at a source corner (ss, code 15 at 25%). The decks set `minbreak` to 1e-15, and the delays agree to 0.0 ps where both ran.
+- **Bench slips.** The gains were printed with the wrong scale factor, and a window variable in the edge pairing was reused by mistake. Both were fixed, and re-measuring the saved waveforms of the six final runs changed no printed figure.
+
 ## Charge pump and PFD
 
 - **Error amplifier polarity.** The NMOS half of the first error amplifier was inverted. Its inputs were swapped.
