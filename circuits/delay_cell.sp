@@ -1,8 +1,8 @@
 .subckt delay_cell in_p in_n out_p out_n tap vbn vbp c0 c1 c2 c3 vdd vss
 * UPPER BANDS
-* c3 removes the larger starving leg of each half, which multiplies the delay by about 1.9.
+* c3 removes the larger starving leg of each half, which multiplies the delay by about 2.0.
 * The band capacitors carry the passive spread and the starving current does not, so code 8
-* is 6% slower than code 7 at ff but 7 to 20% faster at ss. The lower eight codes alone
+* is 8 to 18% slower than code 7 at ff but 7 to 19% faster at ss. The lower eight codes alone
 * cover 2.0 to 4.0 GHz at ss, and the step into code 8 at ff stays small enough that a line
 * entered there at 0 V still carries its edges at 4 GHz.
 Nc3p c3b c3 vdd vdd pmos_lvt l=20n nfin=1
@@ -20,7 +20,8 @@ Nan1 an vbn ans vss nmos_lvt l=20n nfin=5
 Nans ans c3b vss vss nmos_lvt l=20n nfin=10
 Nan0 an vbn vss vss nmos_lvt l=20n nfin=3
 * 8:6 inverter. The starving legs set equal pull-up and pull-down currents, so the ratio only
-* matters near the supply, where it gives equal rise and fall delay within 1 ps at every corner.
+* matters near the supply, where rise and fall differ by at most 3 ps over five cells at
+* every corner (whole line, open loop).
 Napi xa in_n ap vdd pmos_lvt l=20n nfin=8
 Nani xa in_n an vss nmos_lvt l=20n nfin=6
 * Transmission gate: the fixed pair takes its gates at the rails and sets the shortest delay,
@@ -64,8 +65,8 @@ Nkbn1 kbn1 vbn vss vss nmos_lvt l=20n nfin=1
 * Binary-weighted capacitors on both outputs, switched at their ground side, for codes 0 to 7
 * within each current setting. An open capacitor still loads its output through its bottom
 * plate (switch junction and wire), so the values are set above 1:2:4 to keep the steps even.
-* The largest step is the first, 1.11 (ff) to 1.13 (ss) times, against a window ratio of at
-* least 1.35, which leaves the 10% overlap with margin.
+* The largest steps, 1.19 to 1.22 at ss, stand against a window ratio of at least 1.42, which
+* leaves the 10% overlap with margin.
 Ca0 out_p la0 {0.6f*cpas}
 Na0 la0 c0 vss vss nmos_lvt l=20n nfin=1
 Ca1 out_p la1 {1.15f*cpas}

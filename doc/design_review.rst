@@ -34,7 +34,7 @@ Findings of the first review
      - At 0.665 V a pump source at a window edge has 166 mV, and up and down currents part by 20 to 30%, giving 4 to 6 ps over the reset overlap.
      - blocks phase error
      - Replica pump and error amplifier. Reset overlap at most 15 ps at the slow corner, and t_rst times the current mismatch over Icp at most 1 ps at both edges.
-     - ``pump_match`` block bench at every corner at 25% and 75% of the supply (current match, charge at zero phase error, gain near zero error), and the ``loop`` bench's two runs at every corner, which lock at 29 to 38% and 55 to 64% of the supply.
+     - ``pump_match`` block bench at every corner at 25% and 75% of the supply (current match, charge at zero phase error, gain near zero error), and the ``loop`` bench's two runs at every corner, which lock at 29 to 35% and 55 to 63% of the supply at tt and ss and at 56% in the high run at ff. The ff low run does not lock (``titratedtaps:spec:lock``).
    * - DR5
      - Leakage of Icp/200 gives 1.25 ps of static phase error at 4 GHz.
      - degrades phase error margin
@@ -119,7 +119,7 @@ Findings of the review of the first loop and of the revised plan
    * - DR12
      - The first line reached the band at the typical corner only: code 0 at 75% was 391 ps at ss with doubled wire, code 15 at 25% was 417 ps at ff, and the slow edges at ss shrank the pulse to 15.6% duty by ``ph5``.
      - blocks range, overlap, lock and duty at ss
-     - A more heavily starved cell (8:6-fin inverter, 5+5-fin transmission gate, 2 + 4-fin single-device starving legs) whose window ratio is 1.35 to 1.45, three binary band capacitors and one switched starving leg for c3.
+     - A more heavily starved cell (8:6-fin inverter, 5+5-fin transmission gate, 3 + 5-fin single-device starving legs) whose window ratio is 1.42 to 1.66, three binary band capacitors and one switched starving leg for c3.
      - ``line`` bench rows ``range``, ``overlap``, ``range_wire2x``, ``overlap_wire2x`` and ``preset_delay`` at every corner; ``loop`` bench ``duty`` at every corner.
    * - DR13
      - Open band capacitors' plates held only by leakage (estimate found 1000 times too fast).
@@ -149,7 +149,7 @@ Findings of the review of the first loop and of the revised plan
    * - DR18
      - With geometric steps set for the fast corner's span, the slow corner's window ratio of 1.18 to 1.22 leaves codes 14 and 15 overlapping by 5 to 9%.
      - blocks overlap at ss
-     - The window ratio is now 1.35 to 1.45 at every corner, so steps of up to 1.22 keep 10% overlap. The gain above the window goes on (code 0 at the supply is 8 to 9% faster than at 75%).
+     - The window ratio is now 1.42 to 1.66 at every corner and wire setting, so steps of up to 1.22 keep 20% overlap or more. The gain above the window goes on (code 0 at the supply is about 10% faster than at 75%). The steps are not near-geometric: the step into code 8 runs from 0.81 (ss) to 1.18 (ff, wire ×2), because the band capacitors carry the passive spread and the starving leg on c3 does not.
      - ``line`` bench ``overlap_pct`` and ``R`` at every corner and wire setting.
    * - DR19
      - A fixed search wait is too short for the slowest climb into a band and too long for the lock time.

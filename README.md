@@ -13,70 +13,151 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
           │                      │ up, dn
           │        charge_pump ──► vctl (60 fF) ──► line_bias ──► vbn, vbp
           └─► tspc_div8 ─► clk_logic ─► dll_control ◄─ window_comparator(vctl)
-                                             │      ◄─ tap_sampler(ph1…ph4 at ph0)
+                                             │      ◄─ tap_sampler(ph1…ph5 at ph0)
                                              └─► code[3:0], icp[3:0], preset, pfd_en
 ```
 
-`dll_control`, the behavioural model and the noise budget are not built yet. They stand on the open list, `signoff/pending`, with every specification row that is not met.
+`dll_control`, the behavioural model, the noise budget, the mismatch and ripple benches and the faults are not built yet. They stand on the open list, `signoff/pending`, with every specification row that is not met.
+
+## Line
+
+The cell is heavily starved: an 8:6-fin inverter and a 5+5-fin transmission gate run from single-device starving legs of 3 + 5 fins, so the starving current sets most of the delay and the delay ratio across the 25 to 75% window is 1.42 to 1.66 at every corner and wire setting. The cell's own capacitance outweighs its wire, and doubling every wire load slows code 0 at the supply by 19 to 25% (`line`, every corner).
+
+The code is split in two. c0 to c2 switch three binary-weighted band capacitors on each output (0.6, 1.15 and 2.25 fF, set above 1:2:4 because an open capacitor still loads its output through its bottom plate). c3 removes the 5-fin starving legs, which doubles the delay. Equal current steps can't be made near-geometric with binary legs, and thermometer-decoded legs lose their effect at full current, where the inverter rather than the legs limits it. The capacitors carry the ±15% passive spread while the starving current does not, so the step from code 7 to code 8 moves with corner and wire: 1.08 to 1.18 at ff, 0.93 to 1.05 at tt, and 0.81 to 0.93 at ss (`line`, wire ×1 and ×2). Code 8 is therefore faster than code 7 at ss, where the lower eight codes alone cover 2.0 to 4.0 GHz.
+
+The bias maps `vctl` to the starving current through a floor leg and two degenerated transconductors, one for each half of the window. Below the window the floor holds the current, and above it the upper transconductor goes on, with the gain outside the window at most 0.85 of its in-window maximum, so code 0 at the supply is about 10% faster than at 75% (`line`, tt and ss).
+
+The delay depends on the period. The cell outputs do not settle between edges at 4 GHz, and the line is about 10% faster there than at 2 GHz at the same code and control (tt, open-loop runs of the whole line). The line bench therefore runs every point at 5.25 cell delays a period, as the line runs in lock. A line longer than about 1.1 T (ff) to 1.2 T (tt) loses its edges at 4 GHz, because incomplete swings turn a duty error into an offset that the next cell amplifies (open-loop runs of the whole line at 4 GHz).
+
+![Tuning curves](doc/tuning_curves.png)
+
+Five-cell delay against `vctl` at tt, ss and ff with wire ×1 (`line` bench, transistors, the CI run recorded below). The solid lines are the biased cell's 5% staircases at codes 0, 7 and 15, the dashed lines the plain starved cell with `vbn` = `vctl` and `vbp` = `vdd - vctl`, and the grey points every code at the window edges.
 
 ## Results
 
-Figures come from the schematic transistors (no layout is extracted on ASAP7) through the benches named beside them. The loop figures are from the `loop` bench at 4.0 GHz, tt (0.70 V, 25 °C), in its two runs: code 1 with `icp` = 6, and code 3 with `icp` = 12.
+Figures come from the schematic transistors (no layout is extracted on ASAP7) through the benches named beside them, in the clean-clone CI run recorded under Run time. The loop runs at 4.0 GHz at every corner. Its high run holds `vctl` at the supply and releases the loop with the line short, and its low run starts one code faster with `vctl` at 0 V, steps the code up once the PFD runs, and lets the pump's fixed up current lift `vctl`.
 
 | row | limit | measured | run |
 |---|---|---|---|
-| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 30.9% and 71.8% of `vdd` | `loop`, tt, transistors |
-| static phase error | at most 4 ps | 0.54 and 0.57 ps | `loop`, tt, transistors |
-| duty of `ph1` to `ph5` | 47 to 53% | 49.93 to 50.14% | `loop`, tt, transistors |
-| power in lock | at most 1.5 mW | 0.42 and 0.47 mW | `loop`, tt, transistors |
-| lock at ss and ff | locked | not locked: the typical codes leave `vctl` at a rail | `loop`, ss and ff, transistors |
+| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 62.7% (code 7) and 29.4% (code 4) | `loop`, tt, transistors |
+| lock at every corner (`lock`) | locked | locked in both runs at tt and ss (ss: 55.0% on code 3, 35.2% on code 2) and in the high run at ff (56.0% on code 10); **not locked** in the ff low run, which reaches 24.7% on code 8 with 3.7 ps of spread left | `loop`, every corner, transistors |
+| static phase error | at most 4 ps | 0.08 to 0.64 ps | `loop`, every corner, transistors |
+| duty of `ph1` to `ph5` | 47 to 53% | 47.16 to 49.90% (47.16% on `ph5` at ss) | `loop`, every corner, transistors |
+| power in lock | at most 1.5 mW | 0.53 and 0.56 mW | `loop`, tt, transistors |
+| control at lock, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 37.5 to 58.0% | `line`, every corner, transistors |
+| same, wire ×2 (`range_wire2x`) | 25 to 75% | 41.2 to 58.1% | `line`, every corner, transistors |
+| overlap of adjacent codes (`overlap`) | at least 10% | 20.0% (ss) | `line`, every corner, transistors |
+| same, wire ×2 (`overlap_wire2x`) | at least 10% | 24.0% (ss) | `line`, every corner, transistors |
 
-Every other row of the specification is open, with its reason, in `signoff/pending`. The block rows of the project's own are in `signoff/blocks.toml`; their figures at every corner are printed by `make signoff`.
+The line's own rows are in `signoff/titratedtaps.toml`:
 
-| block figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| PFD reset overlap | 11.2 ps | 14.1 ps | 9.2 ps | `pump_match` |
-| reset overlap times current mismatch over Icp, 25% / 75% | 0.05 / 0.02 ps | 0.07 / 0.08 ps | 0.03 / 0.00 ps | `pump_match` |
-| pump charge at zero phase error over Icp, 25% / 75% | -0.27 / +0.02 ps | -0.01 / -0.34 ps | -0.06 / +0.09 ps | `pump_match` |
-| pump leakage over Icp | 4.1e-7 | 1.9e-4 | 6.8e-7 | `pump_leakage` |
-| up current at 0.02 V over mid window | 0.76 | 0.77 | 0.75 | `pump_match` |
-| tap pattern `00x1` at 47% and 53% duty, taps 6 ps early and late | read | read | read | `tap_sampler` |
-| window thresholds | 25.3 / 75.3% | 25.9 / 75.3% | 25.3 / 75.3% | `window` |
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| gain evenness in the window (`line_gain_evenness`), worst of codes 0, 7, 15 | at most 1.5 | 1.35 | 1.34 | **1.61** | `line`, wire ×1 |
+| gain outside the window over its in-window maximum | at most 1.0 | 0.70 | 0.85 | 0.68 | `line`, wire ×1 |
+| five-cell delay at code 0, `vctl` at the supply (`preset_delay`) | at most 200 ps at ss, wire ×2 | 121.3 ps | 166.5 ps | 90.9 ps | `line`, wire ×2 |
+| window ratio R, every code | none | 1.48 to 1.66 | 1.43 to 1.62 | 1.48 to 1.65 | `line`, wire ×1 |
+| largest step between adjacent codes | none | 1.17 | 1.22 | 1.13 | `line`, wire ×1 |
 
-The line itself was characterised at tt with `make line_char` (`line_char`, transistors, 2 GHz input). Codes 0 to 4 have a largest-to-smallest delay gain ratio of 1.33 to 1.43 in the window, and adjacent codes overlap by 13.5 to 17.2%. The same bench shows the line too slow at ss, which is why the loop does not lock there yet.
+The gain evenness misses at ff. The bias's transconductors turn on at thresholds that fall by about 150 mV from -40 to 125 °C, while the window is a fixed fraction of `vdd`, so their gains peak at different places in the window at each corner. It is on the open list.
+
+![Lock transient](doc/lock_transient.png)
+
+Phase error and `vctl` against reference cycles in both runs at every corner (`loop`, transistors, the CI run). The ff low run is the one that does not lock: at its code step the line briefly lost its edges, the PFD held `up` and `vctl` jumped to 65% before the loop recovered, and it then settles at the window's lower edge.
 
 ## Blocks
 
-Each analog block is one hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. `delay_line` and `dll_analog` are parents that the benches include.
+Each analog block is one hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. Every device is drawn at 20 nm (the kit's gate rules, GATE.W.1), so a longer device is a stack. Every net carries its 0.15 fF wire load exactly once, in the block that owns it, and `dll_analog` carries those of its own ports. `delay_line` and `dll_analog` are parents that the benches include.
 
 | block | ports | function |
 |---|---|---|
 | `ref_buffer` | `ref ref_p ref_n ref_clk vdd vss` | complementary pair for the line and a clock for the divider |
-| `delay_cell` | `in_p in_n out_p out_n tap vbn vbp c0 c1 c2 c3 vdd vss` | starved pseudo-differential stage, transmission gate, code loads, tap inverter |
-| `line_bias` | `vctl vbn vbp vdd vss` | wide-swing mirror bias with an even delay gain and clamps outside the window |
+| `delay_cell` | `in_p in_n out_p out_n tap vbn vbp c0 c1 c2 c3 vdd vss` | starved pseudo-differential stage, transmission gate, band capacitors on c0 to c2, starving leg on c3, tap inverter |
+| `line_bias` | `vctl vbn vbp vdd vss` | floor leg and two degenerated transconductors into a mirror |
 | `phase_buffer` | `in out vdd vss` | two-stage buffer into the 10 fF sampling-switch load |
 | `pfd` | `ref fb pfd_en up dn vdd vss` | tri-state detector, reset delay, start-up hold on `up` |
 | `charge_pump` | `up dn icp0 icp1 icp2 icp3 preset vctl vdd vss` | current steering, replica and error amplifier, 7 + `icp` units of 3 µA, preset switch |
 | `tspc_div8` | `clk out vdd vss` | three TSPC divide-by-2 stages |
 | `window_comparator` | `vctl clk lo hi vdd vss` | clocked comparators at 25% and 75% of `vdd` behind preamplifiers |
-| `tap_sampler` | `clk ph1 ph2 ph3 ph4 q1 q2 q3 q4 vdd vss` | kit flip-flops sampling `ph1` to `ph4` at `ph0` through one clock buffer |
+| `tap_sampler` | `clk ph1 ph2 ph3 ph4 ph5 q1 q2 q3 q4 q5 vdd vss` | kit flip-flops sampling `ph1` to `ph5` at `ph0` through one clock buffer |
+
+The block rows are in `signoff/blocks.toml` and are met at every corner in the CI run:
+
+| block figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| PFD reset overlap | 11.3 ps | 14.3 ps | 9.1 ps | `pump_match` |
+| reset overlap times current mismatch over Icp, 25% / 75% | 0.04 / 0.03 ps | 0.08 / 0.09 ps | 0.02 / 0.01 ps | `pump_match` |
+| pump charge at zero phase error over Icp, 25% / 75% | -0.21 / -0.13 ps | -0.06 / -0.30 ps | -0.10 / +0.10 ps | `pump_match` |
+| charge slope near zero error over Icp | 1.41 | 1.53 | 1.29 | `pump_match` |
+| pump leakage over Icp, every gate on `vctl` included | | 1.8e-4 | | `pump_leakage` (row at ss) |
+| up current at 0.02 V over mid window | 0.77 | 0.77 | 0.76 | `pump_match` |
+| tap pattern `00x1`, and `q5` reading the error's sign | read | read | read | `tap_sampler` |
+| window thresholds | 25.1 / 75.1% | 25.1 / 75.1% | 25.1 / 75.1% | `window` |
+| `ref_p` and `ref_n` skew | 0.50 ps | 0.76 ps | 0.27 ps | `buffers` |
+
+### Power at tt
+
+The loop draws 0.53 to 0.56 mW at 4 GHz in lock (`loop`, tt). Each block's share comes from its own bench at tt, and the PFD and pump take what is left.
+
+| block | mW | run |
+|---|---|---|
+| seven line cells at the 4 GHz lock point | 0.177 | `line` |
+| line bias | 0.031 | `line` |
+| six phase buffers | 0.155 | `buffers` (0.0258 each) |
+| reference buffer | 0.009 | `buffers` |
+| tap sampler | 0.047 | `tap_sampler` |
+| divider | 0.003 | `divider` |
+| window comparator, static | 0.003 | `window` |
+| PFD and pump, by difference | 0.10 to 0.13 | |
+
+## How the line bench works
+
+The `line` bench (`benches/line.py`) runs one cell between its neighbours: a driving cell fed by the reference buffer through 50 Ω, the cell under test on its own supply, and a loading cell, each tap into a phase buffer and 10 fF, with the real bias and the wire loads of `delay_line` and `dll_analog`. The cell's delay times five is the five-cell delay. It runs every code at both window edges, a staircase of `vctl` in 5% steps at codes 0, 7 and 15 with both edges measured, and the plain starved cell on the same staircase at wire ×1. Each point runs at 5.25 of its cell delays a period and must settle to 0.1 ps between successive edges, or it runs again and then fails. For each reference from 2.0 to 4.0 GHz the best code is the one whose lock point is nearest 50%, and its control comes from the nearest staircase's shape scaled through that code's two window-edge points.
+
+The one-cell to five-cell mapping was checked with `make line_check CORNER=...`, which runs the whole line with its buffers at code 0 with `vctl` at 75% and code 15 at 25%, and the one-cell deck at the same points and periods. The whole line's ph0-to-ph5 delay was within 2.3% of five cell delays on rising edges and 3.5% on falling edges at tt, ss and ff with wire ×1 (`line_check`, transistors, on these cells). It was not run with wire ×2.
+
+## Crossings
+
+The crossings run outside CI with `make crossings` (`benches/crossings.toml`): slow process at -40 °C with fast passives (`ss_cold`), and fast process at 125 °C and 0.665 V with slow passives (`ff_hot`).
+
+| bench | ss_cold | ff_hot |
+|---|---|---|
+| `loop` | locked in both runs (36.9% and 64.5%), phase error 1.02 and 1.17 ps, duty 48.8 to 49.8% | locked in both runs (33.8% and 49.9%), phase error 0.05 ps at most, duty 47.8 to 49.4% |
+| `divider` at 2.0 and 4.0 GHz | divides by 8 | divides by 8; at 2 GHz a floating `q3` moves 18 to 25 mV over the 1 ns float (DR15) |
+| `tap_sampler` | pattern and sign read | pattern and sign read |
+| `pump_match` | reset overlap 12.6 ps; **charge at zero error -0.86 / -1.24 ps** against ±0.4 | reset overlap 11.1 ps; **charge at zero error +0.73 / +0.67 ps** against ±0.4 |
+| `pfd_release` | met | met |
+| `pump_leakage` (scratch decks with the crossing's header) | 2.1e-8 of Icp | 1.5e-4 of Icp |
+
+The pump's offset follows temperature and misses its own row at both crossings. It is recorded in the design failures, and the loop still locks there with at most 1.2 ps of static error.
 
 ## Running
 
-The project needs these tools on the path: ngspice 45 with the ASAP7 BSIM-CMG library in `$PDK_ROOT/asap7`, Python 3.11 with numpy and scipy, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every other verdict, `SIGNOFF OPEN` included, leaves the design open.
+The project needs these tools on the path: ngspice 45 with the ASAP7 BSIM-CMG library in `$PDK_ROOT/asap7`, Python 3.11 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every other verdict, `SIGNOFF OPEN` included, leaves the design open.
 
 ```
 make loop        # main job: the closed transistor loop at the typical corner
 make test        # the project's own tests (pytest)
 ```
 
-`make BENCH CORNER=ss` runs one block bench at one corner, and `make signoff` runs the whole sign-off on both configurations. `.ci/run` installs what the project uses and runs the tests and the whole sign-off.
+Every make target installs the Python packages of `requirements.txt` first. `make BENCH CORNER=ss` runs one block bench at one corner, `make line CORNER=ss` the line bench at wire ×1 and ×2, and `make signoff` the whole sign-off on both configurations. `make plots` redraws the two plots from the last `make signoff`. `.ci/run` installs what the project uses and runs the tests and the whole sign-off.
 
 | configuration | holds |
 |---|---|
-| `signoff/titratedtaps.toml` | the locked rows of the specification (`signoff/titratedtaps.limits.toml`, never edited) |
+| `signoff/titratedtaps.toml` | the locked rows of the specification (`signoff/titratedtaps.limits.toml`, never edited), and the line's own rows |
 | `signoff/blocks.toml` | the block benches and their own rows |
+| `benches/crossings.toml` | the crossings, outside CI |
+| `benches/sweeps.toml` | the whole-line check, outside CI |
 
 ## Run time
 
-The transistor loop at tt simulates at about 20 s per simulated nanosecond with its two runs alone on the machine, and at 25 to 27 s per nanosecond in CI, where all six runs (three corners, two runs each) share 8 cores. One run covers 90 reference cycles (22.5 ns) at a 1 ps step (`loop`, printed in each run's log). The whole CI run, tests and both sign-off configurations, took 1048 s of wall time on 8 cores, of which the `loop` bench took 615 s and the block benches 428 s.
+The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores, took 1086 s of wall time and 7229 s of user plus system time, 120.5 core-minutes. `titratedtaps.toml` took 838 s of wall time and `blocks.toml` 238 s.
+
+| bench | core-minutes | plan |
+|---|---|---|
+| `loop`, six runs | 40.9 | 40 |
+| `line`, six runs | 57.8 | 36 |
+| block benches, three corners | about 21, by difference | 25 |
+| tests | under 1 | |
+
+The loop simulated at 24.8 to 31.0 s per simulated nanosecond a run in CI, with the line bench's runs sharing the machine. The line bench is over its plan because every point needs at least two measured cycles at five or more cell delays a period plus settling, and the slow corner's periods are the longest (924 s at ss, wire ×1). Running the plain cell at wire ×1 only saved little. The run stays under the 200 core-minute limit that a 2-core machine sets.

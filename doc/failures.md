@@ -26,7 +26,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The line was too slow at the slow corner and too fast at the fast one.** Code 0 at `vctl` = `vdd` was 186 ps at tt, 261 ps at ss and 384 ps at ss with doubled wire, against 200 ps, and code 15 at 25% was 417 ps at ff, against 550 ps. Wire was about half of the output node, and with equal band steps the first step's overlap capped the span near 4. Scaling every device of the old cell three times still left code 0 at 75% at 220 ps (ss, doubled wire) and its window ratio at 1.21 (open-loop runs of the whole line at 1 GHz). The cell was rebuilt around a larger inverter and transmission gate (8:6 and 5+5 fins) with lightly sized starving legs, which makes it more heavily starved: the window ratio rose to 1.35 to 1.45 at every corner, and the cell's own capacitance outweighs its wire.
 - **Equal current steps could not be near-geometric.** Binary-weighted starving legs give current levels N, N - A, N - B and N - A - B, and no choice of A and B puts them in a fixed ratio. A numerical search over binary capacitor and leg weights, on an ideal model where delay goes as capacitance over current, reached a span of only 4.3 with every step below 1.11. The larger window ratio let the code be split instead: three binary capacitors for codes 0 to 7 and one switched starving leg for c3.
 - **Thermometer-decoded current bands were diluted.** A cell with four starving legs decoded from c2 and c3 (20 or 9 fins at code 0) made code 4 faster than code 3 at ss and ff, because at the full current the inverter, not the legs, limits the current (a 20-fin set carried only 2.1 times the current of its 5-fin base leg, DC at ff), and at the weakest levels the edges no longer crossed at 1 GHz (open-loop runs of the whole line).
-- **The step into code 8 moves with corner and wire.** The band capacitors carry the ±15% passive spread and wire does not scale with them, while the starving current's step is the same at every corner (2.25 times with legs of 2 + 4 fins at ss and ff). The lower group's span therefore ran from 1.9 (ff, wire ×1) to 2.5 (ss, wire ×1), and the step from code 7 to 8 from 0.90 to 1.18 (open-loop runs at 2 GHz). At ff the 1.18 step put code 8 at 1.25 T with `vctl` at 0 V, and the line stopped carrying its edges at 4 GHz (the low `loop` run at ff ran `vctl` to the supply, 67.8 ps from lock). The c3 leg is now 3 of 8 fins, which makes the step 1.06 at ff and leaves code 8 7 to 20% faster than code 7 at ss. The lower eight codes alone cover 2.0 to 4.0 GHz at ss, so the search never needs the upper group there.
+- **The step into code 8 moves with corner and wire.** The band capacitors carry the ±15% passive spread and wire does not scale with them, while the starving current's step is the same at every corner (2.25 times with legs of 2 + 4 fins at ss and ff). The lower group's span therefore ran from 1.9 (ff, wire ×1) to 2.5 (ss, wire ×1), and the step from code 7 to 8 from 0.90 to 1.18 (open-loop runs at 2 GHz). At ff the 1.18 step put code 8 at 1.25 T with `vctl` at 0 V, and the line stopped carrying its edges at 4 GHz (the low `loop` run at ff ran `vctl` to the supply, 67.8 ps from lock). The c3 leg is now 3 of 8 fins, which makes the step 1.08 at ff (1.18 with doubled wire) and leaves code 8 7 to 19% faster than code 7 at ss (`line`, CI run). The lower eight codes alone cover 2.0 to 4.0 GHz at ss, so the search never needs the upper group there.
 - **A long line loses its edges at 4 GHz.** With the line longer than about 1.1 T (ff, codes 8 and up) to 1.2 T (tt), the duty cycle drifts along the line (48.5% at `ph1` to 60% at `ph5` with the line about 1.1 T long, tt, an intermediate sizing) until the edges stop, because incomplete swings on the cell outputs turn a duty error into an offset that the next cell amplifies. Stronger cross-coupling made it worse, and without it the two halves drifted apart in duty. The cell is unchanged for it. The loop's low runs enter their bands at 1.04 to 1.07 T with `vctl` at 0 V (open-loop runs of the whole line at 4 GHz), and the search must not count on reading a line longer than about 1.1 T.
 - **The line is about 10% faster at 4 GHz than at 2 GHz.** Code 5 at 46.8% of `vdd` gave 278 ps at 1 and 2 GHz and 251 ps at 4 GHz, with the bias replaced by ideal sources as well (tt). The outputs do not settle between edges at 4 GHz. The first loop presets, taken from 2 GHz runs, locked 13 to 20 points lower than planned, and the loop's presets now come from 4 GHz runs.
 - **Wire on the band capacitors' bottom plates.** With 1, 2, 4 and 8 fF on 1, 2, 4 and 8-fin switches the steps at ss with doubled wire grew from 1.21 to 1.24, because an open capacitor still loads the output through its bottom plate and the wire there is a fixed part of it. The capacitors are set above 1:2:4 (0.6, 1.15 and 2.25 fF).
