@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from titratedtaps.waveform import (Lock, WaveformError, average_power, crossings, duty_cycle, edge_offsets,
-                                   judge_lock, levels_at, period, phase_error, read_wrdata, worst_deviation)
+                                   judge_lock, levels_at, phase_error, read_wrdata)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
@@ -88,16 +88,6 @@ def test_crossings_tell_rise_from_fall(time):
     np.testing.assert_allclose(falls[:3], 20e-12 + 0.47 * 250e-12 + np.array([0, 250e-12, 500e-12]), atol=1e-16)
     with pytest.raises(ValueError):
         crossings(time, values, LEVEL, "both")
-
-
-@pytest.mark.parametrize("cycle", [250e-12, 500e-12])
-def test_period(time, cycle):
-    assert period(time, clock(time, cycle, 0.5, 30e-12), LEVEL) == pytest.approx(cycle, abs=1e-16)
-
-
-def test_period_needs_three_edges(time):
-    with pytest.raises(WaveformError):
-        period(time, clock(time, 2.5e-9, 0.5, 30e-12), LEVEL)
 
 
 # PHASE ERROR
@@ -304,15 +294,3 @@ def test_judge_lock_refuses_a_bad_period_or_supply(period, vdd):
     with pytest.raises(WaveformError, match="positive"):
         judge_lock(GOOD["errors"], GOOD["spacings"], GOOD["patterns"], GOOD["controls"], period, vdd)
 
-
-@pytest.mark.parametrize("values, worst", [([48.0, 52.5], 52.5), ([52.5, 48.0], 52.5),
-                                           ([47.9, 51.0], 47.9), ([51.0, 47.9], 47.9)])
-def test_worst_deviation(values, worst):
-    assert worst_deviation(values, 50.0) == worst
-
-
-def test_worst_deviation_needs_values():
-    with pytest.raises(WaveformError):
-        worst_deviation([], 50.0)
-    with pytest.raises(WaveformError):
-        worst_deviation([50.0, float("nan")], 50.0)

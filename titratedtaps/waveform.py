@@ -85,14 +85,6 @@ def crossings(time, values, level, direction):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def period(time, values, level):
-    """Mean period over the rising crossings."""
-    rises = crossings(time, values, level, "rise")
-    if len(rises) < 3:
-        raise WaveformError(f"{len(rises)} rising crossings of {level:g}, and a period needs at least 3")
-    return float((rises[-1] - rises[0]) / (len(rises) - 1))
-
-
 def phase_error(time, ref, last, level, period):
     """Offset of each rising edge of last from the ref edge one period before it, less that period.
 
@@ -228,16 +220,6 @@ def _judged(what, values, cycles):
     if not np.all(np.isfinite(values)):
         raise WaveformError(f"the {what} hold a value that is not finite")
     return values
-
-
-def worst_deviation(values, centre):
-    """The value farthest from centre, the first one on a tie."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise WaveformError("no values to pick a worst from")
-    if not np.all(np.isfinite(values)):
-        raise WaveformError("a value to pick a worst from is not finite")
-    return float(values.flat[np.argmax(np.abs(values - centre))])
 
 
 def _pair(time, values):
