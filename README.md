@@ -151,7 +151,7 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores, took 1086 s of wall time and 7229 s of user plus system time, 120.5 core-minutes. `titratedtaps.toml` took 838 s of wall time and `blocks.toml` 238 s.
+The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores, took 1086 s of wall time and 7229 s of user plus system time, 120.5 core-minutes. `titratedtaps.toml` took 838 s of wall time and `blocks.toml` 238 s. A second clean-clone run of the same circuits and benches took 1012 s and 116.7 core-minutes, with the same figures.
 
 | bench | core-minutes | plan |
 |---|---|---|
