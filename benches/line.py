@@ -66,6 +66,7 @@ STAIR_CODES = (0, 7, 15)
 CODES = tuple(range(16))
 REFERENCES_HZ = tuple(round(2.0e9 + 0.1e9 * step) for step in range(21))
 POWER_HZ = 4.0e9
+PLAIN_CORNER = "tt"
 PLAIN_WIRE = 1.0
 POWER_CYCLES = 4
 LINE_CELLS = 7  # five cells and the two dummies
@@ -649,7 +650,7 @@ def report(conditions, stair_results, plain_results, table_results):
 
     # Plain cell
     if not plain_results:
-        print(f"* plain cell not run: it is only plotted, at wire x{PLAIN_WIRE:g}")
+        print(f"* plain cell not run: it is only plotted, at {PLAIN_CORNER} with wire x{PLAIN_WIRE:g}")
     plain = plain_delays(plain_results)
     for code in STAIR_CODES if plain_results else ():
         skipped = [label(fraction) for fraction in FRACTIONS if fraction not in plain[code]]
@@ -716,8 +717,9 @@ def main():
 
         estimates = {code: delay for (code, _), delay in probe(conditions, [(code, 0.0) for code in STAIR_CODES],
                                                                 "probe").items()}
-        # The plain cell has no row and is plotted at wire x1 alone, so it is not run at x2.
-        stair_results, upper_results = staircases(conditions, estimates, wire_scale == PLAIN_WIRE)
+        # The plain cell has no row and is only plotted, at tt with wire x1, so it runs there alone.
+        with_plain = conditions.corner == PLAIN_CORNER and wire_scale == PLAIN_WIRE
+        stair_results, upper_results = staircases(conditions, estimates, with_plain)
         stair = stair_delays(stair_results)
         bottom = FRACTIONS[len(FRACTIONS) // 2]
         upper = plain_delays(upper_results)

@@ -41,9 +41,11 @@ JUDGED_SAMPLES = ["q1", "q2", "q4"]
 # vctl at `vctl` (a fraction of vdd above the lock point, so the line starts short) and locks
 # near 70%. The low run holds vctl at 0 V on the next faster code, where the line is short,
 # and steps up to `code` once the PFD runs. The line is then long with vctl at 0 V, and the
-# pump's fixed up current lifts vctl until the loop locks near 30%. Codes come from open-loop
-# runs of the line at 4 GHz with its buffers; icp puts the loop gain per cycle near 0.2 from the
-# delay gain at the lock point, the corner's loop capacitor and 1.3 times the nominal pump current.
+# pump's fixed up current lifts vctl until the loop locks near 30%. Where that band's lock point
+# sits at the window's lower edge, `search` makes the step that the search makes from there, one
+# code up, `search_cycles` reference cycles after the first. Codes come from open-loop runs of
+# the line at 4 GHz with its buffers; icp puts the loop gain per cycle near 0.2 from the delay
+# gain at the lock point, the corner's loop capacitor and 1.3 times the nominal pump current.
 PRESETS = {
     "tt": {
         "high": {"code": 7, "icp": 8, "vctl": 1.0, "cycles": 60},
@@ -55,7 +57,7 @@ PRESETS = {
     },
     "ff": {
         "high": {"code": 10, "icp": 2, "vctl": 1.0, "cycles": 60},
-        "low": {"code": 8, "icp": 7, "cycles": 110},
+        "low": {"code": 8, "icp": 7, "cycles": 150, "search": 9, "search_cycles": 40},
     },
     # crossings, run by make crossings outside CI
     "ss_cold": {
@@ -81,10 +83,15 @@ def cases(corner):
     if low["code"] < 1:
         raise BenchError(f"loop: the low run at {corner} needs a faster code below {low['code']} to start from")
     step_s = ENABLE_S + CODE_STEP_CYCLES * PERIOD_S
+    steps = [(step_s, low["code"])]
+    if "search" in low:
+        if low["search"] != low["code"] + 1:
+            raise BenchError(f"loop: the search step at {corner} must go one code up from {low['code']}")
+        steps.append((step_s + low["search_cycles"] * PERIOD_S, low["search"]))
     return [
-        {"name": "high", "start_code": high["code"], "code": high["code"], "step_s": None,
+        {"name": "high", "start_code": high["code"], "code": high["code"], "steps": (),
          "icp": high["icp"], "vctl": high["vctl"], "cycles": high["cycles"]},
-        {"name": "low", "start_code": low["code"] - 1, "code": low["code"], "step_s": step_s,
+        {"name": "low", "start_code": low["code"] - 1, "code": steps[-1][1], "steps": tuple(steps),
          "icp": low["icp"], "vctl": 0.0, "cycles": low["cycles"]},
     ]
 
@@ -93,27 +100,30 @@ def bits(value, width=4):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def logic_input(name, start, stop, at, vdd):
-    """A logic input driven through its source resistance, stepping from start to stop at the given time."""
-    if start == stop:
+def logic_input(name, start, steps, vdd):
+    """A logic input driven through its source resistance, from start through (time, level) steps."""
+    points, level = [(0.0, start)], start
+    for at, after in steps:
+        if after != level:
+            points += [(at, level), (at + LOGIC_EDGE_S, after)]
+            level = after
+    if len(points) == 1:
         source = f"V{name} {name}_drive 0 {start * vdd:g}"
     else:
-        source = (f"V{name} {name}_drive 0 pwl(0 {start * vdd:g} {at:g} {start * vdd:g} "
-                  f"{at + LOGIC_EDGE_S:g} {stop * vdd:g})")
+        source = f"V{name} {name}_drive 0 pwl(" + " ".join(f"{at:g} {value * vdd:g}" for at, value in points) + ")"
     return [source, f"R{name} {name}_drive {name} {LOGIC_OHMS:g}"]
 
 
 def deck(conditions, case, standins):
     vdd = conditions.vdd
     half_period = PERIOD_S / 2
-    step_s = case["step_s"] if case["step_s"] is not None else 0.0
     inputs = []
-    for bit, (start, stop) in enumerate(zip(bits(case["start_code"]), bits(case["code"]))):
-        inputs += logic_input(f"c{bit}", start, stop, step_s, vdd)
+    for bit, start in enumerate(bits(case["start_code"])):
+        inputs += logic_input(f"c{bit}", start, [(at, bits(code)[bit]) for at, code in case["steps"]], vdd)
     for bit, level in enumerate(bits(case["icp"])):
-        inputs += logic_input(f"icp{bit}", level, level, 0.0, vdd)
-    inputs += logic_input("preset", 0, 0, 0.0, vdd)
-    inputs += logic_input("pfd_en", 0, 1, ENABLE_S, vdd)
+        inputs += logic_input(f"icp{bit}", level, [], vdd)
+    inputs += logic_input("preset", 0, [], vdd)
+    inputs += logic_input("pfd_en", 0, [(ENABLE_S, 1)], vdd)
 
     # Stand-ins come first, because ngspice keeps the first definition of a subcircuit.
     includes = [f'.include "{STANDINS[name]}"' for name in standins]
@@ -179,7 +189,7 @@ def measure(conditions, case, folder):
     start = judged[0]
     inside = time >= start
     duties = [duty_cycle(time[inside], waves[name][inside], level) for name in PHASES[1:]]
-    released = case["step_s"] if case["step_s"] is not None else ENABLE_S
+    released = case["steps"][0][0] if case["steps"] else ENABLE_S
     return {
         "locked": lock.locked,
         "spacing_ok": lock.spacing_ok,
@@ -223,7 +233,7 @@ def main():
 
     failed = []
     for case, future in zip(runs, futures):
-        start = f"code {case['start_code']} stepped to {case['code']}" if case["step_s"] else f"code {case['code']}"
+        start = " stepped to ".join(f"code {code}" for code in [case["start_code"], *(code for _, code in case["steps"])])
         print(f"* run {case['name']}: {start}, icp {case['icp']}, vctl held at {case['vctl']:.2f} vdd, "
               f"{case['cycles']} cycles")
         try:

@@ -74,7 +74,7 @@ def test_loop_deck_follows_the_corner_supply(tmp_path):
 
 
 def probe(**changes):
-    return {"name": "probe", "start_code": 0b1010, "code": 0b1010, "step_s": None, "icp": 0b0110, "vctl": 0.5,
+    return {"name": "probe", "start_code": 0b1010, "code": 0b1010, "steps": (), "icp": 0b0110, "vctl": 0.5,
             "cycles": 40} | changes
 
 
@@ -89,7 +89,7 @@ def test_loop_deck_sets_code_and_pump_levels(tmp_path):
 
 def test_loop_deck_steps_the_code_with_a_real_edge(tmp_path):
     conditions = Conditions.from_environment(environment(tmp_path, header()))
-    text = loop.deck(conditions, probe(start_code=0b0011, code=0b0100, step_s=2e-9), [])
+    text = loop.deck(conditions, probe(start_code=0b0011, code=0b0100, steps=((2e-9, 0b0100),)), [])
     steps = dict(re.findall(r"(?m)^V(c\d) \1_drive 0 (.+)$", text))
     assert steps == {"c0": "pwl(0 0.7 2e-09 0.7 2.02e-09 0)", "c1": "pwl(0 0.7 2e-09 0.7 2.02e-09 0)",
                      "c2": "pwl(0 0 2e-09 0 2.02e-09 0.7)", "c3": "0"}
@@ -110,9 +110,35 @@ def test_loop_deck_raises_pfd_en_after_the_hold(tmp_path):
 def test_loop_low_run_starts_one_code_faster_from_0_volts():
     high, low = loop.cases("tt")
     assert (high["name"], low["name"]) == ("high", "low")
-    assert high["start_code"] == high["code"] and high["step_s"] is None and high["vctl"] > 0.75
-    assert low["start_code"] == low["code"] - 1 and low["vctl"] == 0.0
-    assert loop.ENABLE_S < low["step_s"] < low["cycles"] * loop.PERIOD_S
+    assert high["start_code"] == high["code"] and high["steps"] == () and high["vctl"] > 0.75
+    (step_s, code), = low["steps"]
+    assert low["start_code"] == code - 1 == low["code"] - 1 and low["vctl"] == 0.0
+    assert loop.ENABLE_S < step_s < low["cycles"] * loop.PERIOD_S
+
+
+def test_loop_search_step_goes_one_code_up_after_the_first(tmp_path, monkeypatch):
+    monkeypatch.setitem(loop.PRESETS, "ff", {"high": {"code": 10, "icp": 2, "vctl": 1.0, "cycles": 60},
+                                              "low": {"code": 8, "icp": 7, "cycles": 150, "search": 9,
+                                                      "search_cycles": 40}})
+    low = loop.cases("ff")[1]
+    (first_s, first), (second_s, second) = low["steps"]
+    assert (low["start_code"], first, second) == (first - 1, second - 1, low["code"])
+    assert loop.ENABLE_S < first_s < second_s < low["cycles"] * loop.PERIOD_S
+    conditions = Conditions.from_environment(environment(tmp_path, header()))
+    text = loop.deck(conditions, low, [])
+    levels = dict(re.findall(r"(?m)^V(c\d) \1_drive 0 (.+)$", text))
+    assert (low["start_code"], first, second) == (7, 8, 9)
+    assert levels == {"c0": "pwl(0 0.7 2.1e-09 0.7 2.12e-09 0 1.21e-08 0 1.212e-08 0.7)",
+                      "c1": "pwl(0 0.7 2.1e-09 0.7 2.12e-09 0)", "c2": "pwl(0 0.7 2.1e-09 0.7 2.12e-09 0)",
+                      "c3": "pwl(0 0 2.1e-09 0 2.12e-09 0.7)"}
+
+
+def test_loop_search_step_must_be_one_code_up(monkeypatch):
+    monkeypatch.setitem(loop.PRESETS, "ff", {"high": {"code": 10, "icp": 2, "vctl": 1.0, "cycles": 60},
+                                              "low": {"code": 8, "icp": 7, "cycles": 150, "search": 10,
+                                                      "search_cycles": 40}})
+    with pytest.raises(BenchError, match="one code up"):
+        loop.cases("ff")
 
 
 @pytest.mark.parametrize("corner", ["sf", "TT", ""])

@@ -16,6 +16,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **A one-period `dn` pulse at enable in the high run.** With the line only 9.6 ps short, the hold released the `up` flip-flop after the next `ph0` edge had passed, and a `dn` pulse of about 260 ps dropped `vctl` from 100% to 64% (`loop`, tt, first line). The pairing stayed right and the loop locked. At a real start (code 0 at the supply) the line is 50 ps or more short.
 - **The low run settles slowly.** `vctl` climbs from 0 to 25% in about 40 cycles on the fixed up current with 7 to 11 ps of error, and the tail near 30% decays over about 10 cycles. At 90 cycles the spread was 0.75 ps (`loop`, tt, first line), so the low run has 110 cycles.
 - **Slow settling in the upper band.** Locked near 75% with 39 uA of pump current, the error decayed with a time constant of about 12 reference cycles, because the delay gain there is near 0.10 ps/mV. The upper band takes `icp` = 12 (57 uA).
+- **The ff low run settled at the window's lower edge.** At 4 GHz and ff only code 8 is short at 0 V one code below and long at 0 V itself, and its lock point lies at the clamp's knee, about 25% of `vdd` (open-loop runs of `dll_analog` at 4 GHz: +4.5 ps at 25%, -17.5 ps at 35%). There the delay gain is near zero, and after 110 cycles the error still wandered by 3.7 ps with `vctl` between 24.6 and 25.1% (`loop`, ff, CI run). The first attempts, larger band capacitors and a slower bias, broke the tt and ss low runs or lost pulses. The search meets this case by stepping up once more when `vctl` stays below the window, so the low run at ff now makes that step 40 cycles after the first and locks on code 9 at 41.4% with 0.011 ps of spread (`loop`, ff). Each code step into a long line swallowed one or two `ph5` edges, and the loop recovered to the right count.
 
 ## Delay line
 
@@ -61,6 +62,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **No operating point with the divider.** A TSPC toggle stage has no DC solution of its own, so the transient operating point failed. The benches start from `uic`, with `.ic` for the opposite start state.
 - **No operating point with the kit flip-flops.** The sampler bench failed its operating point at tt and took 21 minutes at ss. It now starts from `uic` with 1 ps steps, in under 2 minutes.
 - **`ref_p` led `ref_n` by 2.1 ps.** A low-threshold pass gate is faster than the inverter it stands in for. A regular-threshold pass gate with a 1+1-fin gate load brings the skew to at most 0.76 ps (`buffers`, ss).
+- **`ref_p` lagged `ref_n` by 1.16 ps at the slow-cold crossing**, against 1 ps (`buffers`, `ss_cold`). The pass-gate path was slower than the inverter path at every corner, by 0.27 ps at ff to 0.76 ps at ss. Dropping the PMOS half of the gate load on the pass gate's output centres it: the skew is now 0.30 to 0.38 ps at tt, ss, ff and both crossings (`buffers`).
 - **Reference duty of 50.74% at ss.** With 18 ps input edges the receiver tripped off mid-rail. A 5:4-fin receiver gives 49.98 to 50.05%.
 - **A weak cross-coupled pair on `ref_p` and `ref_n` split the two edges** by +1.0 and -1.6 ps at ss. It was removed.
 - **Weak phase buffer.** A 6-fin output stage gave 43 ps rise and 49.55% duty into 10 fF at tt. The output stage has 10 fins.
