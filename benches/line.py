@@ -539,10 +539,17 @@ def tables(conditions, stair, estimates, alive):
 
 
 def power(conditions, code, fraction, delay):
+    """Cell and bias power at the 4 GHz lock point.
+
+    The deck starts from code 0 at 0 V, where the probe and staircase decks start, and jumps to
+    the lock point, because the operating point at the lock point itself failed to converge
+    (code 8 at 51.6% of vdd, ff, wire x2)."""
     period = 1 / POWER_HZ
-    step = Step(code, fraction, period, max(JUMP_SETTLE_S, START_SETTLE_PERIODS * period), min(delay, period / 5),
+    expected = min(delay, period / 5)
+    start = Step(0, 0.0, period, period, expected, measured=0)
+    step = Step(code, fraction, period, max(JUMP_SETTLE_S, START_SETTLE_PERIODS * period), expected,
                 measured=2 * POWER_CYCLES)
-    result = run_jobs([Job(conditions, "power", (step,))])[0][0]
+    result, = run_jobs([Job(conditions, "power", (start, step))])[0]
     if not np.all(np.isfinite(result.rises)) or not np.all(np.isfinite(result.falls)):
         raise BenchError(f"power: the cell does not pass every edge at 4 GHz, code {code}, "
                          f"{100 * fraction:.1f}% of vdd")

@@ -31,7 +31,12 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **A long line loses its edges at 4 GHz.** With the line longer than about 1.1 T (ff, codes 8 and up) to 1.2 T (tt), the duty cycle drifts along the line (48.5% at `ph1` to 60% at `ph5` with the line about 1.1 T long, tt, an intermediate sizing) until the edges stop, because incomplete swings on the cell outputs turn a duty error into an offset that the next cell amplifies. Stronger cross-coupling made it worse, and without it the two halves drifted apart in duty. The cell is unchanged for it. The loop's low runs enter their bands at 1.04 to 1.07 T with `vctl` at 0 V (open-loop runs of the whole line at 4 GHz), and the search must not count on reading a line longer than about 1.1 T.
 - **The line is about 10% faster at 4 GHz than at 2 GHz.** Code 5 at 46.8% of `vdd` gave 278 ps at 1 and 2 GHz and 251 ps at 4 GHz, with the bias replaced by ideal sources as well (tt). The outputs do not settle between edges at 4 GHz. The first loop presets, taken from 2 GHz runs, locked 13 to 20 points lower than planned, and the loop's presets now come from 4 GHz runs.
 - **Wire on the band capacitors' bottom plates.** With 1, 2, 4 and 8 fF on 1, 2, 4 and 8-fin switches the steps at ss with doubled wire grew from 1.21 to 1.24, because an open capacitor still loads the output through its bottom plate and the wire there is a fixed part of it. The capacitors are set above 1:2:4 (0.6, 1.15 and 2.25 fF).
-- **The bias's branches move with temperature.** The low and high transconductors turn on at thresholds that fall by about 150 mV from -40 to 125 °C, while the window is a fixed fraction of `vdd`, so the gain peaks at the bottom of the window at ss and at the middle at ff. A search over the branch sizes, judged on the delay predicted from DC sweeps of the bias and transient runs of the cell at fixed current, stopped at a largest-to-smallest gain ratio near 1.4 at every corner. A bias referenced to the window's own reference voltages would remove the shift, and was not built.
+- **The bias's branches moved with temperature.** The low and high transconductors turned on at thresholds that fall by about 150 mV from -40 to 125 °C, while the window is a fixed fraction of `vdd`, so the gain peaked at the bottom of the window at ss and at the middle at ff, and the evenness was 1.61 at ff (`line`, ff). A search over the branch sizes, judged on the delay predicted from DC sweeps of the bias and transient runs of the cell, stopped near 1.4 at every corner. The bias now compares `vctl` with taps of its own resistor ladder in two degenerated differential pairs, so its breakpoints are fixed fractions of `vdd`: 1.25 to 1.32 at every corner and wire setting (`line`).
+- **A plain PMOS pair leaked below the window.** Its exponential tail carried current below 25% at ss, which predicted a delay at 0 V 7 to 14% above that at 25%. A rectifier takes the tap side's current less a copy of the `vctl` side's, so the low branch is off below its tap and turns on sharply there. The delay at 0 V is now within 2.3% of that at 25% (`line`, every corner).
+- **The rectifier turned on below its tap** while the `vctl`-side device ran into triode against an lvt diode. The mirror became slvt and the pair lvt.
+- **Tails of one threshold type gave the branches different ratios across corners** (evenness predicted 1.45 at ff against 1.28 at tt). The tails' threshold types and gate taps were chosen so that each pair's current follows the floor leg's from ss to ff.
+- **An slvt high pair ran into triode against `vbp`** (about 0.3 V) in mid-window and stopped adding current. The high pair is rvt.
+- **A low pair tapped at mid-window had no headroom for its tails** at 0.665 V. The low pair is tapped at the window's lower edge.
 - **The cell's device count set the loop's run time.** A first near-geometric cut with thermometer-decoded starving legs had 104 devices a cell and ran the open-loop line 1.75 times slower than the old 62-device cell. The code is static in operation, so the band switches now take the code ports directly and only c3 is inverted, and the starving legs are single devices. The cell has 48 devices.
 
 ## Line bench
@@ -45,6 +50,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **A 5% step of `vctl` did not settle at ff with doubled wire** (code 15, 15%, 0.109 ps). Unsettled staircase steps run again alone at the same period.
 - **The whole line's last measured edge was 1.5 ps late** because no edge followed it down the shared bias. Trailing edges run after the measured ones.
 - **ngspice stopped with a 1e-24 s time step** at a source corner (ss, code 15 at 25%). The decks set `minbreak` to 1e-15, and the delays agree to 0.0 ps where both ran.
+- **The power deck's operating point failed** at code 8 with `vctl` at 51.6% (ff, wire ×2, second bias), with every ngspice fallback, while small changes of `vctl` or of one resistor converged. The old bias failed 2 of 16 nearby points the same way. The power deck now starts from code 0 at 0 V, where every other deck starts, and jumps to its point.
 - **Bench slips.** The gains were printed with the wrong scale factor, and a window variable in the edge pairing was reused by mistake. Both were fixed, and re-measuring the saved waveforms of the six final runs changed no printed figure.
 
 ## Charge pump and PFD
