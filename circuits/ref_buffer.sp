@@ -9,7 +9,8 @@ Npg r vss b vdd pmos_rvt l=20n nfin=1 $ regular threshold, since a low-threshold
 Nng r vdd b vss nmos_rvt l=20n nfin=1
 Np1 ref_p b vdd vdd pmos_lvt l=20n nfin=2 $ about 1 fF: the line's 8+6-fin input (0.8 fF) and its wire
 Nn1 ref_p b vss vss nmos_lvt l=20n nfin=2
-Nd1 vss b vss vss nmos_lvt l=20n nfin=1 $ gate load sets the skew within 0.4 ps at every corner and crossing
+Nd1 vss b vss vss nmos_lvt l=20n nfin=1 $ gate load trims the pass gate path by about 1 ps
+Nd2 vdd b vdd vdd pmos_lvt l=20n nfin=1
 
 * COMPLEMENT PATH
 Np2 a r vdd vdd pmos_lvt l=20n nfin=1

@@ -68,7 +68,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **No operating point with the divider.** A TSPC toggle stage has no DC solution of its own, so the transient operating point failed. The benches start from `uic`, with `.ic` for the opposite start state.
 - **No operating point with the kit flip-flops.** The sampler bench failed its operating point at tt and took 21 minutes at ss. It now starts from `uic` with 1 ps steps, in under 2 minutes.
 - **`ref_p` led `ref_n` by 2.1 ps.** A low-threshold pass gate is faster than the inverter it stands in for. A regular-threshold pass gate with a 1+1-fin gate load brings the skew to at most 0.76 ps (`buffers`, ss).
-- **`ref_p` lagged `ref_n` by 1.16 ps at the slow-cold crossing**, against 1 ps (`buffers`, `ss_cold`). The pass-gate path was slower than the inverter path at every corner, by 0.27 ps at ff to 0.76 ps at ss. Dropping the PMOS half of the gate load on the pass gate's output centres it: the skew is now 0.30 to 0.38 ps at tt, ss, ff and both crossings (`buffers`).
+- **`ref_p` lags `ref_n` by 1.16 ps at the slow-cold crossing**, against 1 ps (`buffers`, `ss_cold`). The pass-gate path is slower than the inverter path at every corner, by 0.27 ps at ff to 0.76 ps at ss. Dropping the PMOS half of the gate load on the pass gate's output centred it (0.30 to 0.38 ps at tt, ss, ff and both crossings, `buffers`), but `ph5`'s duty at ss then fell from 47.16% to 46.87%, below 47% (`loop`, ss, high run), because the line's duty at ss leans on `ref_p` lagging. The gate load was put back and the crossing's skew stays open.
 - **Reference duty of 50.74% at ss.** With 18 ps input edges the receiver tripped off mid-rail. A 5:4-fin receiver gives 49.98 to 50.05%.
 - **A weak cross-coupled pair on `ref_p` and `ref_n` split the two edges** by +1.0 and -1.6 ps at ss. It was removed.
 - **Weak phase buffer.** A 6-fin output stage gave 43 ps rise and 49.55% duty into 10 fF at tt. The output stage has 10 fins.
