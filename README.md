@@ -25,13 +25,13 @@ The cell is heavily starved: an 8:6-fin inverter and a 5+5-fin transmission gate
 
 The code is split in two. c0 to c2 switch three binary-weighted band capacitors on each output (0.6, 1.15 and 2.25 fF, set above 1:2:4 because an open capacitor still loads its output through its bottom plate). c3 removes the 5-fin starving legs, which doubles the delay. Equal current steps can't be made near-geometric with binary legs, and thermometer-decoded legs lose their effect at full current, where the inverter rather than the legs limits it. The capacitors carry the ±15% passive spread while the starving current does not, so the step from code 7 to code 8 moves with corner and wire: 1.08 to 1.18 at ff, 0.93 to 1.05 at tt, and 0.81 to 0.93 at ss (`line`, wire ×1 and ×2). Code 8 is therefore faster than code 7 at ss, where the lower eight codes alone cover 2.0 to 4.0 GHz.
 
-The bias maps `vctl` to the starving current through a floor leg and two degenerated transconductors, one for each half of the window. Below the window the floor holds the current, and above it the upper transconductor goes on, with the gain outside the window at most 0.85 of its in-window maximum, so code 0 at the supply is about 10% faster than at 75% (`line`, tt and ss).
+The bias maps `vctl` to the starving current through a floor leg and two degenerated differential pairs that compare `vctl` with taps of the bias's own resistor ladder. The low pair is tapped at the window's lower edge and turns on there through a rectifier, and the high pair, tapped above the window, adds current through its upper half and goes on above it. The breakpoints are therefore fixed fractions of `vdd` at every temperature, where transconductors that turn on at their thresholds moved by about 150 mV from -40 to 125 °C. Below the window the floor holds the current, so the delay at 0 V is within 2.3% of that at 25%. Above it the gain is at most 0.69 of its in-window maximum, and code 0 at the supply is 7 to 8% faster than at 75% (`line`, every corner).
 
 The delay depends on the period. The cell outputs do not settle between edges at 4 GHz, and the line is about 10% faster there than at 2 GHz at the same code and control (tt, open-loop runs of the whole line). The line bench therefore runs every point at 5.25 cell delays a period, as the line runs in lock. A line longer than about 1.1 T (ff) to 1.2 T (tt) loses its edges at 4 GHz, because incomplete swings turn a duty error into an offset that the next cell amplifies (open-loop runs of the whole line at 4 GHz).
 
 ![Tuning curves](doc/tuning_curves.png)
 
-Five-cell delay against `vctl` at tt, ss and ff with wire ×1 (`line` bench, transistors, the CI run recorded below). The solid lines are the biased cell's 5% staircases at codes 0, 7 and 15, the dashed lines the plain starved cell with `vbn` = `vctl` and `vbp` = `vdd - vctl`, and the grey points every code at the window edges.
+Five-cell delay against `vctl` at tt, ss and ff with wire ×1 (`line` bench, transistors, the CI run recorded below). The solid lines are the biased cell's 5% staircases at codes 0, 7 and 15, the dashed lines (tt only) the plain starved cell with `vbn` = `vctl` and `vbp` = `vdd - vctl`, and the grey points every code at the window edges.
 
 ## Results
 
@@ -73,7 +73,7 @@ Each analog block is one hand-written SPICE subcircuit in `circuits/`, with the 
 |---|---|---|
 | `ref_buffer` | `ref ref_p ref_n ref_clk vdd vss` | complementary pair for the line and a clock for the divider |
 | `delay_cell` | `in_p in_n out_p out_n tap vbn vbp c0 c1 c2 c3 vdd vss` | starved pseudo-differential stage, transmission gate, band capacitors on c0 to c2, starving leg on c3, tap inverter |
-| `line_bias` | `vctl vbn vbp vdd vss` | floor leg and two degenerated transconductors into a mirror |
+| `line_bias` | `vctl vbn vbp vdd vss` | resistor ladder, floor leg and two degenerated differential pairs on ladder taps, into a mirror |
 | `phase_buffer` | `in out vdd vss` | two-stage buffer into the 10 fF sampling-switch load |
 | `pfd` | `ref fb pfd_en up dn vdd vss` | tri-state detector, reset delay, start-up hold on `up` |
 | `charge_pump` | `up dn icp0 icp1 icp2 icp3 preset vctl vdd vss` | current steering, replica and error amplifier, 7 + `icp` units of 3 µA, preset switch |
@@ -112,7 +112,7 @@ The loop draws 0.53 to 0.56 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 ## How the line bench works
 
-The `line` bench (`benches/line.py`) runs one cell between its neighbours: a driving cell fed by the reference buffer through 50 Ω, the cell under test on its own supply, and a loading cell, each tap into a phase buffer and 10 fF, with the real bias and the wire loads of `delay_line` and `dll_analog`. The cell's delay times five is the five-cell delay. It runs every code at both window edges, a staircase of `vctl` in 5% steps at codes 0, 7 and 15 with both edges measured, and the plain starved cell on the same staircase at wire ×1. Each point runs at 5.25 of its cell delays a period and must settle to 0.1 ps between successive edges, or it runs again and then fails. For each reference from 2.0 to 4.0 GHz the best code is the one whose lock point is nearest 50%, and its control comes from the nearest staircase's shape scaled through that code's two window-edge points.
+The `line` bench (`benches/line.py`) runs one cell between its neighbours: a driving cell fed by the reference buffer through 50 Ω, the cell under test on its own supply, and a loading cell, each tap into a phase buffer and 10 fF, with the real bias and the wire loads of `delay_line` and `dll_analog`. The cell's delay times five is the five-cell delay. It runs every code at both window edges, a staircase of `vctl` in 5% steps at codes 0, 7 and 15 with both edges measured, and the plain starved cell on the same staircase at tt with wire ×1, where it is plotted. Each point runs at 5.25 of its cell delays a period and must settle to 0.1 ps between successive edges, or it runs again and then fails. For each reference from 2.0 to 4.0 GHz the best code is the one whose lock point is nearest 50%, and its control comes from the nearest staircase's shape scaled through that code's two window-edge points.
 
 The one-cell to five-cell mapping was checked with `make line_check CORNER=...`, which runs the whole line with its buffers at code 0 with `vctl` at 75% and code 15 at 25%, and the one-cell deck at the same points and periods. The whole line's ph0-to-ph5 delay was within 2.3% of five cell delays on rising edges and 3.5% on falling edges at tt, ss and ff with wire ×1 (`line_check`, transistors, on these cells). It was not run with wire ×2.
 
