@@ -119,7 +119,7 @@ Findings of the review of the first loop and of the revised plan
    * - DR12
      - The first line reached the band at the typical corner only: code 0 at 75% was 391 ps at ss with doubled wire, code 15 at 25% was 417 ps at ff, and the slow edges at ss shrank the pulse to 15.6% duty by ``ph5``.
      - blocks range, overlap, lock and duty at ss
-     - A more heavily starved cell (8:6-fin inverter, 5+5-fin transmission gate, 3 + 5-fin single-device starving legs) whose window ratio is 1.42 to 1.66, three binary band capacitors and one switched starving leg for c3.
+     - A more heavily starved cell (8:6-fin inverter, 5+5-fin transmission gate, 3 + 5-fin single-device starving legs) whose window ratio is 1.46 to 1.68, three binary band capacitors and one switched starving leg for c3.
      - ``line`` bench rows ``range``, ``overlap``, ``range_wire2x``, ``overlap_wire2x`` and ``preset_delay`` at every corner; ``loop`` bench ``duty`` at every corner.
    * - DR13
      - Open band capacitors' plates held only by leakage (estimate found 1000 times too fast).
@@ -149,7 +149,7 @@ Findings of the review of the first loop and of the revised plan
    * - DR18
      - With geometric steps set for the fast corner's span, the slow corner's window ratio of 1.18 to 1.22 leaves codes 14 and 15 overlapping by 5 to 9%.
      - blocks overlap at ss
-     - The window ratio is now 1.42 to 1.66 at every corner and wire setting, so steps of up to 1.22 keep 20% overlap or more. The gain above the window goes on (code 0 at the supply is about 10% faster than at 75%). The steps are not near-geometric: the step into code 8 runs from 0.81 (ss) to 1.18 (ff, wire ×2), because the band capacitors carry the passive spread and the starving leg on c3 does not.
+     - The window ratio is now 1.46 to 1.68 at every corner and wire setting, so steps of up to 1.22 keep 20% overlap or more. The gain above the window goes on (code 0 at the supply is 7 to 8% faster than at 75%). The steps are not near-geometric: the step into code 8 runs from 0.81 (ss) to 1.17 (ff, wire ×2), because the band capacitors carry the passive spread and the starving leg on c3 does not.
      - ``line`` bench ``overlap_pct`` and ``R`` at every corner and wire setting.
    * - DR19
      - A fixed search wait is too short for the slowest climb into a band and too long for the lock time.
@@ -174,7 +174,7 @@ Findings of the review of the first loop and of the revised plan
    * - DR23
      - Released with the line 15 to 24 ps long, ``ph5`` sets ``dn`` first and the loop heads for 2T.
      - blocks lock in the low run
-     - The low run starts one code faster with ``vctl`` at 0 V and the line short, then steps the code up.
+     - The low run starts one code faster with ``vctl`` at 0 V and the line short, then steps the code up. At ff the band entered at 0 V (code 8) locks at the window's lower edge, where the delay gain is near zero and the error wanders by several picoseconds, so the run also makes the search's next step up, 40 cycles after the first, and locks on code 9.
      - ``loop`` bench low run at every corner.
    * - DR24
      - The reference watchdog's count fits only a bus clock up to about 1 GHz, and a reply synchroniser inside the restart hold never replies.

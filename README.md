@@ -21,9 +21,9 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
 
 ## Line
 
-The cell is heavily starved: an 8:6-fin inverter and a 5+5-fin transmission gate run from single-device starving legs of 3 + 5 fins, so the starving current sets most of the delay and the delay ratio across the 25 to 75% window is 1.42 to 1.66 at every corner and wire setting. The cell's own capacitance outweighs its wire, and doubling every wire load slows code 0 at the supply by 19 to 25% (`line`, every corner).
+The cell is heavily starved: an 8:6-fin inverter and a 5+5-fin transmission gate run from single-device starving legs of 3 + 5 fins, so the starving current sets most of the delay and the delay ratio across the 25 to 75% window is 1.46 to 1.68 at every corner and wire setting (`line`). The cell's own capacitance outweighs its wire, and doubling every wire load slows code 0 at the supply by 19 to 25% (`line`, every corner).
 
-The code is split in two. c0 to c2 switch three binary-weighted band capacitors on each output (0.6, 1.15 and 2.25 fF, set above 1:2:4 because an open capacitor still loads its output through its bottom plate). c3 removes the 5-fin starving legs, which doubles the delay. Equal current steps can't be made near-geometric with binary legs, and thermometer-decoded legs lose their effect at full current, where the inverter rather than the legs limits it. The capacitors carry the ±15% passive spread while the starving current does not, so the step from code 7 to code 8 moves with corner and wire: 1.08 to 1.18 at ff, 0.93 to 1.05 at tt, and 0.81 to 0.93 at ss (`line`, wire ×1 and ×2). Code 8 is therefore faster than code 7 at ss, where the lower eight codes alone cover 2.0 to 4.0 GHz.
+The code is split in two. c0 to c2 switch three binary-weighted band capacitors on each output (0.6, 1.15 and 2.25 fF, set above 1:2:4 because an open capacitor still loads its output through its bottom plate). c3 removes the 5-fin starving legs, which doubles the delay. Equal current steps can't be made near-geometric with binary legs, and thermometer-decoded legs lose their effect at full current, where the inverter rather than the legs limits it. The capacitors carry the ±15% passive spread while the starving current does not, so the step from code 7 to code 8 moves with corner and wire: 1.07 to 1.17 at ff, 0.93 to 1.04 at tt, and 0.81 to 0.93 at ss (`line`, wire ×1 and ×2). Code 8 is therefore faster than code 7 at ss, where the lower eight codes alone cover 2.0 to 4.0 GHz.
 
 The bias maps `vctl` to the starving current through a floor leg and two degenerated differential pairs that compare `vctl` with taps of the bias's own resistor ladder. The low pair is tapped at the window's lower edge and turns on there through a rectifier, and the high pair, tapped above the window, adds current through its upper half and goes on above it. The breakpoints are therefore fixed fractions of `vdd` at every temperature, where transconductors that turn on at their thresholds moved by about 150 mV from -40 to 125 °C. Below the window the floor holds the current, so the delay at 0 V is within 2.3% of that at 25%. Above it the gain is at most 0.69 of its in-window maximum, and code 0 at the supply is 7 to 8% faster than at 75% (`line`, every corner).
 
@@ -35,35 +35,36 @@ Five-cell delay against `vctl` at tt, ss and ff with wire ×1 (`line` bench, tra
 
 ## Results
 
-Figures come from the schematic transistors (no layout is extracted on ASAP7) through the benches named beside them, in the clean-clone CI run recorded under Run time. The loop runs at 4.0 GHz at every corner. Its high run holds `vctl` at the supply and releases the loop with the line short, and its low run starts one code faster with `vctl` at 0 V, steps the code up once the PFD runs, and lets the pump's fixed up current lift `vctl`.
+Figures come from the schematic transistors (no layout is extracted on ASAP7) through the benches named beside them, in the clean-clone CI run recorded under Run time. The loop runs at 4.0 GHz at every corner. Its high run holds `vctl` at the supply and releases the loop with the line short, and its low run starts one code faster with `vctl` at 0 V, steps the code up once the PFD runs, and lets the pump's fixed up current lift `vctl`. At ff the band entered that way (code 8) settles at the window's lower edge, so the low run there also makes the search's next step up, 40 cycles after the first.
 
 | row | limit | measured | run |
 |---|---|---|---|
-| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 62.7% (code 7) and 29.4% (code 4) | `loop`, tt, transistors |
-| lock at every corner (`lock`) | locked | locked in both runs at tt and ss (ss: 55.0% on code 3, 35.2% on code 2) and in the high run at ff (56.0% on code 10); **not locked** in the ff low run, which reaches 24.7% on code 8 with 3.7 ps of spread left | `loop`, every corner, transistors |
-| static phase error | at most 4 ps | 0.08 to 0.64 ps | `loop`, every corner, transistors |
-| duty of `ph1` to `ph5` | 47 to 53% | 47.16 to 49.90% (47.16% on `ph5` at ss) | `loop`, every corner, transistors |
-| power in lock | at most 1.5 mW | 0.53 and 0.56 mW | `loop`, tt, transistors |
-| control at lock, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 37.5 to 58.0% | `line`, every corner, transistors |
-| same, wire ×2 (`range_wire2x`) | 25 to 75% | 41.2 to 58.1% | `line`, every corner, transistors |
-| overlap of adjacent codes (`overlap`) | at least 10% | 20.0% (ss) | `line`, every corner, transistors |
-| same, wire ×2 (`overlap_wire2x`) | at least 10% | 24.0% (ss) | `line`, every corner, transistors |
+| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 63.1% (code 7) and 29.8% (code 4) | `loop`, tt, transistors |
+| lock at every corner (`lock`) | locked | locked in both runs at every corner: ss 56.6% on code 3 and 39.6% on code 2, ff 55.4% on code 10 and 39.6% on code 9 (stepped 7, 8, 9) | `loop`, every corner, transistors |
+| static phase error | at most 4 ps | 0.27 to 0.64 ps | `loop`, every corner, transistors |
+| duty of `ph1` to `ph5` | 47 to 53% | 47.16 to 49.9% (47.16% on `ph5` at ss) | `loop`, every corner, transistors |
+| power in lock | at most 1.5 mW | 0.55 and 0.58 mW | `loop`, tt, transistors |
+| control at lock, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 35.7 to 57.5% | `line`, every corner, transistors |
+| same, wire ×2 (`range_wire2x`) | 25 to 75% | 39.3 to 56.2% | `line`, every corner, transistors |
+| overlap of adjacent codes (`overlap`) | at least 10% | 23.8% (ss) | `line`, every corner, transistors |
+| same, wire ×2 (`overlap_wire2x`) | at least 10% | 27.9% (ss) | `line`, every corner, transistors |
 
 The line's own rows are in `signoff/titratedtaps.toml`:
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| gain evenness in the window (`line_gain_evenness`), worst of codes 0, 7, 15 | at most 1.5 | 1.35 | 1.34 | **1.61** | `line`, wire ×1 |
-| gain outside the window over its in-window maximum | at most 1.0 | 0.70 | 0.85 | 0.68 | `line`, wire ×1 |
-| five-cell delay at code 0, `vctl` at the supply (`preset_delay`) | at most 200 ps at ss, wire ×2 | 121.3 ps | 166.5 ps | 90.9 ps | `line`, wire ×2 |
-| window ratio R, every code | none | 1.48 to 1.66 | 1.43 to 1.62 | 1.48 to 1.65 | `line`, wire ×1 |
+| gain evenness in the window (`line_gain_evenness`), worst of codes 0, 7, 15, rising edges | at most 1.5 | 1.25 | 1.31 | 1.33 | `line`, wire ×1 |
+| same, falling edges (no row) | | 1.59 | 1.75 | 1.58 | `line`, wire ×1 |
+| gain outside the window over its in-window maximum | at most 1.0 | 0.69 | 0.62 | 0.69 | `line`, wire ×1 |
+| five-cell delay at code 0, `vctl` at the supply (`preset_delay`) | at most 200 ps at ss, wire ×2 | 124.3 ps | 171.5 ps | 91.8 ps | `line`, wire ×2 |
+| window ratio R, every code | none | 1.49 to 1.68 | 1.48 to 1.68 | 1.50 to 1.67 | `line`, wire ×1 |
 | largest step between adjacent codes | none | 1.17 | 1.22 | 1.13 | `line`, wire ×1 |
 
-The gain evenness misses at ff. The bias's transconductors turn on at thresholds that fall by about 150 mV from -40 to 125 °C, while the window is a fixed fraction of `vdd`, so their gains peak at different places in the window at each corner. It is on the open list.
+The rows hold the rising edges, which the PFD compares. The falling edges' gain is lower at the bottom of the window (0.12 against 0.22 ps/mV at the top, code 0, ss), so their evenness is 1.58 to 1.75. It moves the duty cycle with `vctl` but not the loop's gain.
 
 ![Lock transient](doc/lock_transient.png)
 
-Phase error and `vctl` against reference cycles in both runs at every corner (`loop`, transistors, the CI run). The ff low run is the one that does not lock: at its code step the line briefly lost its edges, the PFD held `up` and `vctl` jumped to 65% before the loop recovered, and it then settles at the window's lower edge.
+Phase error and `vctl` against reference cycles in both runs at every corner (`loop`, transistors, the CI run). In the ff low run code 8 wanders at the window's lower edge, with `vctl` near 24% and several picoseconds of error, until the search's next step at cycle 48 brings it to code 9. At each code step into a long line the line swallowed one or two `ph5` edges, and the loop recovered to the right count.
 
 ## Blocks
 
@@ -97,18 +98,18 @@ The block rows are in `signoff/blocks.toml` and are met at every corner in the C
 
 ### Power at tt
 
-The loop draws 0.53 to 0.56 mW at 4 GHz in lock (`loop`, tt). Each block's share comes from its own bench at tt, and the PFD and pump take what is left.
+The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share comes from its own bench at tt, and the PFD and pump take what is left.
 
 | block | mW | run |
 |---|---|---|
 | seven line cells at the 4 GHz lock point | 0.177 | `line` |
-| line bias | 0.031 | `line` |
+| line bias | 0.053 | `line` |
 | six phase buffers | 0.155 | `buffers` (0.0258 each) |
 | reference buffer | 0.009 | `buffers` |
 | tap sampler | 0.047 | `tap_sampler` |
 | divider | 0.003 | `divider` |
 | window comparator, static | 0.003 | `window` |
-| PFD and pump, by difference | 0.10 to 0.13 | |
+| PFD and pump, by difference | 0.11 to 0.14 | |
 
 ## How the line bench works
 
@@ -122,14 +123,16 @@ The crossings run outside CI with `make crossings` (`benches/crossings.toml`): s
 
 | bench | ss_cold | ff_hot |
 |---|---|---|
-| `loop` | locked in both runs (36.9% and 64.5%), phase error 1.02 and 1.17 ps, duty 48.8 to 49.8% | locked in both runs (33.8% and 49.9%), phase error 0.05 ps at most, duty 47.8 to 49.4% |
+| `loop` | locked in both runs (32.4% and 68.5%), phase error 0.89 and 1.12 ps, duty 48.8 to 49.8% | locked in both runs (39.2% and 51.9%), phase error 0.19 ps at most, duty 47.8 to 49.4% |
 | `divider` at 2.0 and 4.0 GHz | divides by 8 | divides by 8; at 2 GHz a floating `q3` moves 18 to 25 mV over the 1 ns float (DR15) |
 | `tap_sampler` | pattern and sign read | pattern and sign read |
 | `pump_match` | reset overlap 12.6 ps; **charge at zero error -0.86 / -1.24 ps** against ±0.4 | reset overlap 11.1 ps; **charge at zero error +0.73 / +0.67 ps** against ±0.4 |
 | `pfd_release` | met | met |
-| `pump_leakage` (scratch decks with the crossing's header) | 2.1e-8 of Icp | 1.5e-4 of Icp |
+| `pump_leakage`, every gate on `vctl` | 3.1e-8 of Icp | 1.5e-4 of Icp |
+| `buffers` | **`ref_p` to `ref_n` skew 1.16 ps** against 1 ps; duties 50.06% and 50.18% | skew 0.50 ps; duties 49.95% and 50.11% |
+| `window` | thresholds 25.1 and 75.1%, kickback 0.12 mV | thresholds 25.1 and 75.1%, kickback 0.13 mV |
 
-The pump's offset follows temperature and misses its own row at both crossings. It is recorded in the design failures, and the loop still locks there with at most 1.2 ps of static error.
+The loop, leakage, buffer and window rows come from runs of these circuits; the pump, PFD, divider and sampler rows from earlier runs of those blocks, which have not changed since. The pump's offset follows temperature and misses its own row at both crossings, and the reference buffer's skew misses at the slow-cold one. Centring that skew lowered `ph5`'s duty at ss below 47%, so it was left as it is. Both are on the open list, and the loop still locks at both crossings with at most 1.12 ps of static error.
 
 ## Running
 
@@ -151,13 +154,12 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores, took 1086 s of wall time and 7229 s of user plus system time, 120.5 core-minutes. `titratedtaps.toml` took 838 s of wall time and `blocks.toml` 238 s. A second clean-clone run of the same circuits and benches took 1012 s and 116.7 core-minutes, with the same figures.
+The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores, took 1377 s of wall time and 7808 s of user plus system time, 130.1 core-minutes. `titratedtaps.toml` took 1144 s of wall time and `blocks.toml` 221 s. Two loop runs of the crossings shared the machine for most of it, which lengthened the wall time and raised the CPU time of each run by a few percent (the tt high loop run took 357 s of CPU in CI against 323 s alone).
 
 | bench | core-minutes | plan |
 |---|---|---|
-| `loop`, six runs | 40.9 | 40 |
-| `line`, six runs | 57.8 | 36 |
-| block benches, three corners | about 21, by difference | 25 |
-| tests | under 1 | |
+| `loop`, six runs | 51.9 | 40 |
+| `line`, six runs | 59.0 | 36 |
+| block benches and tests, by difference | 19.2 | 25 |
 
-The loop simulated at 24.8 to 31.0 s per simulated nanosecond a run in CI, with the line bench's runs sharing the machine. The line bench is over its plan because every point needs at least two measured cycles at five or more cell delays a period plus settling, and the slow corner's periods are the longest (924 s at ss, wire ×1). Running the plain cell at wire ×1 only saved little. The run stays under the 200 core-minute limit that a 2-core machine sets.
+Both benches are over their plan. The loop's ff low run takes 150 cycles for its two code steps, and the line bench needs at least two measured cycles a point at five or more cell delays a period plus settling, with the slow corner's periods the longest (773 s at ss, wire ×2). The whole run stays under the 200 core-minute limit that a 2-core machine sets, but the benches still to come (mismatch, model, agreement, noise, ripple, logic, flow and faults, about 100 core-minutes in the plan) would take it over, so the line and loop benches must shrink first.

@@ -15,6 +15,8 @@ A code step lasts 4 logic cycles, and the clocked comparator and two synchronise
 
 - A search step must wait at least 6 logic cycles, which brings the search to about 930 reference cycles at most.
 - The search must also step down when `vctl` stays above 75% of the supply.
+- A band entered at 0 V can settle just below the window, at the clamp's knee, where the delay gain is near zero and the error wanders by several picoseconds without reading long (`loop`, ff, code 8 at 4 GHz, about 24.5% of the supply). When the hold ends with `vctl` still below the window, the search steps up once more. The transistor loop took that step and locked on code 9 at 40%.
+- A line longer than about 1.1 T loses its edges at 4 GHz, and each code step into a long line swallowed one or two `ph5` edges before the loop recovered (`loop`, ff). The search must not count on reading a line longer than that.
 - Bench case: lock from reset across every reference from 2.0 to 4.0 GHz in 0.1 GHz steps, in the model.
 
 ## Loss of lock at a rail
