@@ -115,7 +115,7 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 The `line` bench (`benches/line.py`) runs one cell between its neighbours: a driving cell fed by the reference buffer through 50 Ω, the cell under test on its own supply, and a loading cell, each tap into a phase buffer and 10 fF, with the real bias and the wire loads of `delay_line` and `dll_analog`. The cell's delay times five is the five-cell delay. It runs every code at both window edges, a staircase of `vctl` in 5% steps at codes 0, 7 and 15 with both edges measured, and the plain starved cell on the same staircase at tt with wire ×1, where it is plotted. Each point runs at 5.25 of its cell delays a period and must settle to 0.1 ps between successive edges, or it runs again and then fails. For each reference from 2.0 to 4.0 GHz the best code is the one whose lock point is nearest 50%, and its control comes from the nearest staircase's shape scaled through that code's two window-edge points.
 
-The one-cell to five-cell mapping was checked with `make line_check CORNER=...`, which runs the whole line with its buffers at code 0 with `vctl` at 75% and code 15 at 25%, and the one-cell deck at the same points and periods. The whole line's ph0-to-ph5 delay was within 2.3% of five cell delays on rising edges and 3.5% on falling edges at tt, ss and ff with wire ×1 (`line_check`, transistors, on these cells). It was not run with wire ×2.
+The one-cell to five-cell mapping was checked with `make line_check CORNER=...` (corners tt, ss, ff and `tt_wire2x`, `ss_wire2x`, `ff_wire2x`), which runs the whole line with its buffers at code 0 with `vctl` at 75% and code 15 at 25%, and the one-cell deck at the same points and periods. The whole line's ph0-to-ph5 delay was within 2.9% of five cell delays on rising edges and 3.6% on falling edges at ss and ff with wire ×1 and ×2 and at tt with wire ×2 (`line_check`, transistors, second bias). At tt with wire ×1 ngspice stopped the whole-line run at code 15 with a time step too small (1.25e-24 s at 12.65 ns), so tt with wire ×1 has no figure.
 
 ## Crossings
 

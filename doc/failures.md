@@ -51,6 +51,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The whole line's last measured edge was 1.5 ps late** because no edge followed it down the shared bias. Trailing edges run after the measured ones.
 - **ngspice stopped with a 1e-24 s time step** at a source corner (ss, code 15 at 25%). The decks set `minbreak` to 1e-15, and the delays agree to 0.0 ps where both ran.
 - **The power deck's operating point failed** at code 8 with `vctl` at 51.6% (ff, wire ×2, second bias), with every ngspice fallback, while small changes of `vctl` or of one resistor converged. The old bias failed 2 of 16 nearby points the same way. The power deck now starts from code 0 at 0 V, where every other deck starts, and jumps to its point.
+- **Open: the whole-line check stops at tt with wire ×1.** ngspice ends the whole-line run at code 15 with `vctl` at 25% with a time step of 1.25e-24 s at 12.65 ns, on the `vctl` source's branch (`line_check`, tt, second bias). The same deck with `trtol` of 3 or `minbreak` of 1e-14 stopped at the same time. The five other settings of the check ran, and the one-cell deck runs that point in every CI run.
 - **Bench slips.** The gains were printed with the wrong scale factor, and a window variable in the edge pairing was reused by mistake. Both were fixed, and re-measuring the saved waveforms of the six final runs changed no printed figure.
 
 ## Charge pump and PFD
