@@ -20,7 +20,7 @@ Nf2 floor_mid floor_gate vss vss nmos_lvt l=20n nfin=2
 * this gate drive follow the floor leg's current from ss to ff, as the high tails do.
 Nlt1 low_a low_tail vdd vdd pmos_rvt l=20n nfin=1
 Nlt2 low_b low_tail vdd vdd pmos_rvt l=20n nfin=1
-Rls low_a low_b {39k*rpas}
+Rls low_a low_b {39k*rpas} $ spreads the low branch's turn-on; set with Rhs for the flattest gain at tt, ss and ff
 Nla low_sink vctl low_a vdd pmos_lvt l=20n nfin=4 $ lvt, not slvt, so it stays saturated into low_sink at the tap
 Nlb low_out low_tap low_b vdd pmos_lvt l=20n nfin=4
 
@@ -36,9 +36,9 @@ Nlo2 vbp low_out vss vss nmos_lvt l=20n nfin=2 $ 3:2 sets the low branch's share
 * HIGH PAIR
 * NMOS pair whose vctl side sinks from vbp. It turns on in the upper half of the window and
 * goes on above it, so code 0 at the supply is faster than at 75%.
-Nht1 high_a high_tail vss vss nmos_lvt l=20n nfin=1
+Nht1 high_a high_tail vss vss nmos_lvt l=20n nfin=1 $ lvt tails at 59% of vdd follow the floor leg's current from ss to ff
 Nht2 high_b high_tail vss vss nmos_lvt l=20n nfin=1
-Rhs high_a high_b {5.8k*rpas}
+Rhs high_a high_b {5.8k*rpas} $ set with Rls from DC sweeps of the bias against line delay
 Nha vbp vctl high_a vss nmos_rvt l=20n nfin=4 $ rvt holds high_a 0.1 V under vbp at 75% (bias DC sweep, tt, ss, ff)
 Nhb vdd high_tap high_b vss nmos_rvt l=20n nfin=4
 
