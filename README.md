@@ -154,12 +154,12 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores, took 1377 s of wall time and 7808 s of user plus system time, 130.1 core-minutes. `titratedtaps.toml` took 1144 s of wall time and `blocks.toml` 221 s. Two loop runs of the crossings shared the machine for most of it, which lengthened the wall time and raised the CPU time of each run by a few percent (the tt high loop run took 357 s of CPU in CI against 323 s alone).
+The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores, took 1108 s of wall time and 6519 s of user plus system time, 108.7 core-minutes. `titratedtaps.toml` took 890 s of wall time and `blocks.toml` 205 s. An earlier clean-clone run of the same circuits and benches, with two crossing loop runs sharing the machine, took 1377 s and 130.1 core-minutes and gave the same figures.
 
 | bench | core-minutes | plan |
 |---|---|---|
-| `loop`, six runs | 51.9 | 40 |
-| `line`, six runs | 59.0 | 36 |
-| block benches and tests, by difference | 19.2 | 25 |
+| `loop`, six runs | 42.3 | 40 |
+| `line`, six runs | 47.5 | 36 |
+| block benches and tests, by difference | 18.9 | 25 |
 
-Both benches are over their plan. The loop's ff low run takes 150 cycles for its two code steps, and the line bench needs at least two measured cycles a point at five or more cell delays a period plus settling, with the slow corner's periods the longest (773 s at ss, wire ×2). The whole run stays under the 200 core-minute limit that a 2-core machine sets, but the benches still to come (mismatch, model, agreement, noise, ripple, logic, flow and faults, about 100 core-minutes in the plan) would take it over, so the line and loop benches must shrink first.
+Both benches are over their plan. The loop's ff low run takes 150 cycles for its two code steps, and the line bench needs at least two measured cycles a point at five or more cell delays a period plus settling, with the slow corner's periods the longest (622 s at ss, wire ×2). The whole run stays under the 200 core-minute limit that a 2-core machine sets, but the benches still to come (mismatch, model, agreement, noise, ripple, logic, flow and faults, about 100 core-minutes in the plan) would take it to the limit, so the line and loop benches should shrink first.
