@@ -44,17 +44,17 @@ Findings of the first review
      - At 4 GHz ``ph3`` falls 25 ps after the sampling edge, inside the kit flip-flop's hold window at the slow corner.
      - blocks lock at ss
      - Lock is judged on ``q1``, ``q2`` and ``q4`` (``00x1``). The sampler has one local clock buffer.
-     - ``tap_sampler`` block bench at every corner with 47% and 53% duty and 6 ps tap offsets. The lock flag of the logic is open: ``dll_control``.
+     - ``tap_sampler`` block bench at every corner with 47% and 53% duty and 6 ps tap offsets. ``dll_sequencer`` judges lock on ``q1``, ``q2`` and ``q4`` alone. Its lock flag against the loop is open: ``titratedtaps:spec:logic_bench``.
    * - DR7
      - A 5.5 GHz reference at the slow corner pairs the wrong edges and the taps read ``0101``, which ends nothing.
      - degrades failure handling
      - ``01x1`` restarts at once, and a lock watchdog restarts once, then sets calibration failed.
-     - Open: ``dll_control``.
+     - Built into ``dll_sequencer``. The logic bench's cases above and below the range are open: ``titratedtaps:spec:logic_bench``.
    * - DR8
      - A stopped reference freezes the logic with ``locked`` asserted and the status unreadable.
      - degrades loss-of-lock detection
      - Registers and a reference watchdog on ``clk_bus``.
-     - Open: ``dll_control``.
+     - Built into ``dll_registers``. The case that stops and restarts the reference is open: ``titratedtaps:spec:logic_bench``.
    * - DR9
      - A start-up gate on the PFD's reference input makes an edge when it opens, ``up`` sets and the loop runs to minimum delay.
      - blocks range and lock time at 2 GHz
@@ -87,17 +87,17 @@ Findings of the second review
      - A coherent 100 MHz bus clock samples a 200 MHz toggle at the same level every time, so a healthy 3.2 GHz reference reads as lost.
      - blocks lock
      - A request and acknowledge handshake replaces the toggle.
-     - Rule in the ``dll_control`` description. Open: ``dll_control``.
+     - Built into ``dll_registers`` and ``dll_handshake``. The coherent-bus case is open: ``titratedtaps:spec:logic_bench``.
    * - R2-3
      - The search judges ``vctl`` 8 reference cycles after a code step, before a right band has climbed past 25%, and skips it.
      - blocks lock time
-     - Wait 6 logic cycles a step, and step down when ``vctl`` stays above 75%.
-     - Rule in the ``dll_control`` description. Open: ``dll_control``, ``model``.
+     - The search waits 4 logic cycles a step, steps up at once while the line reads short, holds up to 16 logic cycles while it reads long, and steps down above 75% (DR19).
+     - Built into ``dll_sequencer``. Lock from reset in the model is open: ``titratedtaps:spec:lock_time``, ``model``.
    * - R2-4
      - ``vctl`` at a rail no longer corrects phase, but the pattern stays ``00x1`` from 0.63 T to 1.25 T, so ``locked`` stays set with 25 ps of error.
      - degrades lock detection
-     - While locked, a ``vctl`` outside the window for a set time with no code step available declares loss of lock.
-     - Rule in the ``dll_control`` description. Open: ``dll_control``.
+     - While locked, a ``vctl`` outside the window for 8 logic cycles with no code step left or allowed declares loss of lock.
+     - Built into ``dll_sequencer``. The manual-code case with slowing cells is open: ``titratedtaps:spec:logic_bench``.
 
 Findings of the review of the first loop and of the revised plan
 ----------------------------------------------------------------
@@ -155,7 +155,7 @@ Findings of the review of the first loop and of the revised plan
      - A fixed search wait is too short for the slowest climb into a band and too long for the lock time.
      - blocks lock time and range in the model
      - The sampler gives the sign of the error (``q5``), and the search holds while the line reads long.
-     - ``tap_sampler`` bench row ``sampler_sign`` at every corner. The search itself is open: ``dll_control``, ``model``.
+     - ``tap_sampler`` bench row ``sampler_sign`` at every corner. The search is built into ``dll_sequencer``; lock from reset at every reference in the model is open: ``titratedtaps:spec:lock_time``.
    * - DR20
      - The loop bench's 1 ps test on the error itself rejects static error that the budget allows.
      - blocks lock
@@ -180,4 +180,4 @@ Findings of the review of the first loop and of the revised plan
      - The reference watchdog's count fits only a bus clock up to about 1 GHz, and a reply synchroniser inside the restart hold never replies.
      - degrades loss-of-lock detection
      - A register lengthens the count, and the reply path stays outside the restart hold.
-     - Open: ``dll_control``.
+     - Built into ``dll_registers``. The fast-bus case is open: ``titratedtaps:spec:logic_bench``.

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Benches of the logic and the behavioural model: logic (the Icarus reset test of dll_control)."""
+
+import argparse
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from titratedtaps.bench import BenchError, Conditions, print_figure  # noqa: E402
+
+LOGIC = ROOT / "logic" / "dll_control"
+RESET_TEST = ROOT / "logic" / "tests" / "reset_test.sv"
+TIMEOUT_S = 600
+
+# The package must come first, because the other files import it.
+SOURCES = [LOGIC / "dll_control_pkg.sv", *sorted(path for path in LOGIC.glob("*.sv")
+                                                   if path.name != "dll_control_pkg.sv")]
+UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.M)
+
+
+def tool(name):
+    found = shutil.which(name)
+    if found is None:
+        raise BenchError(f"{name} is not on the path")
+    return found
+
+
+def run(command, folder, log_name):
+    log = folder / log_name
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{command[0]} ran over {TIMEOUT_S} s; see {log}") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{pathlib.Path(command[0]).name} exited with {done.returncode}; see {log}")
+    return done.stdout
+
+
+# RESET TEST
+
+def unknown_outputs(folder):
+    """Compile and run the Icarus reset test; return the count of unknown output bits it found."""
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "reset_test.vvp"
+    run([tool("iverilog"), "-g2012", "-o", str(binary), *map(str, SOURCES), str(RESET_TEST)], folder, "compile.log")
+    output = run([tool("vvp"), "-n", str(binary)], folder, "reset_test.log")
+    return count_unknown(output, folder / "reset_test.log")
+
+
+def count_unknown(output, log):
+    found = UNKNOWN.findall(output)
+    if len(found) != 1:
+        raise BenchError(f"the reset test printed {len(found)} unknown_outputs lines, not one; see {log}")
+    return int(found[0])
+
+
+def logic(conditions):
+    count = unknown_outputs(conditions.folder / "reset_test")
+    print("* Icarus reset test: 400 MHz logic clock with 100 MHz and 1.25 GHz bus clocks")
+    print("* the closed-loop cases around the model are not built, so no failures figure is printed")
+    print_figure("unknown_outputs", count)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["logic"])
+    arguments = parser.parse_args()
+    try:
+        conditions = Conditions.from_environment()
+        logic(conditions)
+    except BenchError as error:
+        raise SystemExit(str(error)) from None
+
+
+if __name__ == "__main__":
+    main()
