@@ -3,6 +3,7 @@ import dataclasses
 import gzip
 import json
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -49,7 +50,8 @@ BIAS_STOP_S = 1.2e-9
 LINE_CELLS = 7
 
 # SAMPLER
-LIBERTY_FOLDER = Path("/opt/orfs/flow/platforms/asap7/lib/NLDM")
+# The kit folder has no Liberty files; the stock flow carries ASAP7's own.
+LIBERTY_FOLDER = Path(os.environ.get("FLOW_HOME", "/nonexistent")) / "platforms" / "asap7" / "lib" / "NLDM"
 SAMPLER_SLEW_PS = 20.0  # phase buffer output and the local clock buffer's edge
 SAMPLER_LOAD_FF = 0.72  # INVx1 input and one wire load on qn
 INVERTER_LOAD_FF = 1.44  # q into the logic's synchroniser and its wire
