@@ -161,7 +161,7 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores, took 1108 s of wall time and 6519 s of user plus system time, 108.7 core-minutes. `titratedtaps.toml` took 890 s of wall time and `blocks.toml` 205 s. An earlier clean-clone run of the same circuits and benches, with two crossing loop runs sharing the machine, took 1377 s and 130.1 core-minutes and gave the same figures.
+The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores with nothing else running, took 854 s of wall time and 5389 s of user plus system time, 89.8 core-minutes, with the `logic` bench's reset test added (a few seconds). Its figures were those of the two earlier runs, which took 108.7 and 130.1 core-minutes, the second with two crossing loop runs sharing the machine. The split by bench below comes from the 108.7 core-minute run, and the whole run's time moves by 20% or more with the machine's load.
 
 | bench | core-minutes | plan |
 |---|---|---|
