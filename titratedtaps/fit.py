@@ -26,6 +26,9 @@ LOOP_FARADS = 60e-15
 TIMEOUT_S = 1800
 STEP_S = 1e-12
 OPTIONS = ".option method=trap klu rshunt=1e12 minbreak=1e-15"
+# The PFD and pump transient stopped at ff with a time step too small under KLU and runs with
+# the default solver, as pump_match does.
+PUMP_OPTIONS = ".option method=trap rshunt=1e12 minbreak=1e-15"
 
 # Relative band loads and the c3 step, from the tt fit of the measured codes. They stand in only
 # where fewer codes are measured than the linear band model has unknowns.
@@ -330,11 +333,11 @@ def sampler_timing(process):
 
 # DECKS
 
-def _deck(conditions, title, body, analysis, outputs, name):
+def _deck(conditions, title, body, analysis, outputs, name, options=OPTIONS):
     return "\n".join([
         f"titratedtaps fit {title} at {conditions.corner}",
         conditions.includes(),
-        OPTIONS,
+        options,
         "",
         *body,
         "",
@@ -437,7 +440,8 @@ def pump_gain_deck(conditions, name):
         outputs.append(f"i(vc_{label})")
     outputs += ["v(u_zero50)", "v(d_zero50)"]
     stop = CHARGE_FROM_S + (CHARGE_CYCLES + 0.2) * PERIOD_S
-    return _deck(conditions, "pump gain", body, f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", outputs, name), cases
+    return _deck(conditions, "pump gain", body, f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", outputs, name,
+                 options=PUMP_OPTIONS), cases
 
 
 def recovery_deck(conditions, name):

@@ -92,6 +92,6 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 
 ## Model fit
 
-- **Open: the pump-gain deck stops at ff.** The fit's PFD and pump transient ends at ff with a time step too small, and the iteration options of `pump_match` did not help. That bench runs without `klu`, which the fit's deck uses, and that is the next thing to try. There is no ff fit until then.
-- **Open: the fit is too slow for three benches.** A full fit took 163 s of CPU at tt and 228 s at ss, where the CPU plan leaves about 90 s. The pump-gain deck takes most of it (about 100 s with nine PFD and pump pairs at tt, cut to seven).
+- **The pump-gain deck stopped at ff.** The fit's PFD and pump transient ended at ff with a time step too small under KLU, and the iteration options of `pump_match` did not help. With the default solver, as `pump_match` runs, it finishes, and the whole ff fit took 204 s of CPU (its reset overlap, 9.1 ps, is the `pump_match` figure at ff).
+- **Open: the fit is too slow for three benches.** A full fit took 163 s of CPU at tt, 228 s at ss and 204 s at ff, where the CPU plan leaves about 90 s. The pump-gain deck takes most of it (about 100 s with nine PFD and pump pairs at tt, cut to seven).
 - **The input dummy takes part in the loop.** The PFD compares `ph5` with the next `ph0`, and the dummy's own delay moves with `vctl` between the two edges, so the error decays as the larger root of r² - (1 - 0.8G)r + 0.2G = 0 rather than as 1 - G. At G = 0.16 the two differ by 4%, and at G = 0.5 the decay is no longer first order (model runs at 4 and 2 GHz with a hand-made tt parameter set). The model keeps the dummy, so the agreement bench compares like with like, and the bandwidth must come from this relation.
