@@ -70,7 +70,7 @@ def logic(conditions):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["logic"])
-    arguments = parser.parse_args()
+    parser.parse_args()
     try:
         conditions = Conditions.from_environment()
         logic(conditions)
