@@ -161,7 +161,7 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores with nothing else running, took 854 s of wall time and 5389 s of user plus system time, 89.8 core-minutes, with the `logic` bench's reset test added (a few seconds). Its figures were those of the two earlier runs, which took 108.7 and 130.1 core-minutes, the second with two crossing loop runs sharing the machine. The 108.7 core-minute run also had the machine to itself, and why the two differ by 19 core-minutes on the same benches was not looked into. The split by bench below comes from that run.
+The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores with nothing else running, took 854 s of wall time and 5389 s of user plus system time, 89.8 core-minutes, with the `logic` bench's reset test added (a few seconds). A second such run after the last code change took 871 s and 90.0 core-minutes. Its figures were those of the two earlier runs, which took 108.7 and 130.1 core-minutes, the second with two crossing loop runs sharing the machine. The 108.7 core-minute run also had the machine to itself, and why the two differ by 19 core-minutes on the same benches was not looked into. The split by bench below comes from that run.
 
 | bench | core-minutes | plan |
 |---|---|---|
