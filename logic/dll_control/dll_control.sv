@@ -43,16 +43,30 @@ module dll_control (
     .reset_n       (sequencer_reset_n)
   );
 
-  // INPUT SYNCHRONISERS
-  logic       lo_sync;
-  logic       hi_sync;
+  // INPUT CAPTURE
+  // The window comparator decides on the rising edge of clk_logic and holds its
+  // result, so one flop on the falling edge takes it, and the path from there into
+  // the sequencer has half a cycle. The tap sampler runs on ph0, so each q bit has
+  // its own two-flop synchroniser.
+  logic       lo_sample;
+  logic       hi_sample;
   logic [4:0] q_sync;
 
-  dll_sync #(.WIDTH(7)) input_synchroniser (
+  always_ff @(negedge clk_logic or negedge logic_reset_n) begin
+    if (!logic_reset_n) begin
+      lo_sample <= 1'b0;
+      hi_sample <= 1'b0;
+    end else begin
+      lo_sample <= lo;
+      hi_sample <= hi;
+    end
+  end
+
+  dll_sync #(.WIDTH(5)) q_synchroniser (
     .clk      (clk_logic),
     .reset_n  (logic_reset_n),
-    .async_in ({q, hi, lo}),
-    .sync_out ({q_sync, hi_sync, lo_sync})
+    .async_in (q),
+    .sync_out (q_sync)
   );
 
   // CROSSING
@@ -71,6 +85,7 @@ module dll_control (
   logic        hold_range_bad;
 
   logic        snapshot_locked;
+  logic        snapshot_acquired;
   logic        snapshot_loss;
   logic        snapshot_failed;
   logic [2:0]  snapshot_state;
@@ -87,6 +102,7 @@ module dll_control (
   logic        range_valid;
   logic        range_bad;
 
+  logic        acquired;
   logic        failed;
   logic        loss;
   logic [2:0]  state;
@@ -112,6 +128,7 @@ module dll_control (
     .hold_range_valid    (hold_range_valid),
     .hold_range_bad      (hold_range_bad),
     .snapshot_locked     (snapshot_locked),
+    .snapshot_acquired   (snapshot_acquired),
     .snapshot_loss       (snapshot_loss),
     .snapshot_failed     (snapshot_failed),
     .snapshot_state      (snapshot_state),
@@ -122,6 +139,7 @@ module dll_control (
   dll_handshake handshake (
     .clk_logic           (clk_logic),
     .reset_n             (logic_reset_n),
+    .sequencer_reset_n   (sequencer_reset_n),
     .request             (request),
     .acknowledge         (acknowledge),
     .divided_clock       (divided_clock),
@@ -144,12 +162,14 @@ module dll_control (
     .range_valid         (range_valid),
     .range_bad           (range_bad),
     .locked              (locked),
+    .acquired            (acquired),
     .loss                (loss),
     .failed              (failed),
     .state               (state),
     .code                (code),
     .q                   (q_sync),
     .snapshot_locked     (snapshot_locked),
+    .snapshot_acquired   (snapshot_acquired),
     .snapshot_loss       (snapshot_loss),
     .snapshot_failed     (snapshot_failed),
     .snapshot_state      (snapshot_state),
@@ -161,26 +181,28 @@ module dll_control (
   dll_sequencer sequencer (
     .clk_logic     (clk_logic),
     .reset_n       (sequencer_reset_n),
-    .lo            (lo_sync),
-    .hi            (hi_sync),
+    .keep_reset_n  (logic_reset_n),
+    .lo            (lo_sample),
+    .hi            (hi_sample),
     .q             (q_sync),
     .enable        (enable),
     .manual        (manual),
     .manual_code   (manual_code),
     .restart       (restart),
+    .pump_table    (pump_table),
     .lock_count    (lock_count),
     .range_enabled (range_enabled),
     .range_valid   (range_valid),
     .range_bad     (range_bad),
     .code          (code),
+    .icp           (icp),
     .preset        (preset),
     .pfd_en        (pfd_en),
     .locked        (locked),
+    .acquired      (acquired),
     .failed        (failed),
     .loss          (loss),
     .state         (state)
   );
-
-  assign icp = pump_table[code*4 +: 4];
 
 endmodule

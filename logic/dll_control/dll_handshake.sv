@@ -4,6 +4,7 @@ module dll_handshake
 (
   input  logic        clk_logic,
   input  logic        reset_n,
+  input  logic        sequencer_reset_n,    // also asserted while the reference is lost
 
   input  logic        request,              // from clk_bus, unsynchronised
   output logic        acknowledge,
@@ -33,6 +34,7 @@ module dll_handshake
 
   // status from the sequencer
   input  logic        locked,
+  input  logic        acquired,
   input  logic        loss,
   input  logic        failed,
   input  logic [2:0]  state,
@@ -41,6 +43,7 @@ module dll_handshake
 
   // status snapshot to the bus clock
   output logic        snapshot_locked,
+  output logic        snapshot_acquired,
   output logic        snapshot_loss,
   output logic        snapshot_failed,
   output logic [2:0]  snapshot_state,
@@ -62,46 +65,58 @@ module dll_handshake
 
   always_ff @(posedge clk_logic or negedge reset_n) begin
     if (!reset_n) begin
-      acknowledge     <= 1'b0;
-      enable          <= 1'b1;
-      manual          <= 1'b0;
-      manual_code     <= 4'd0;
-      restart_toggle  <= 1'b0;
-      restart         <= 1'b0;
-      pump_table      <= PUMP_RESET;
-      lock_count      <= LOCK_COUNT_RESET;
-      range_enabled   <= 1'b0;
-      range_valid     <= 1'b0;
-      range_bad       <= 1'b0;
-      loss_pending    <= 1'b0;
-      snapshot_locked <= 1'b0;
-      snapshot_loss   <= 1'b0;
-      snapshot_failed <= 1'b0;
-      snapshot_state  <= STATE_PRESET;
-      snapshot_code   <= 4'd0;
-      snapshot_q      <= 5'd0;
+      acknowledge       <= 1'b0;
+      enable            <= 1'b1;
+      manual            <= 1'b0;
+      manual_code       <= 4'd0;
+      restart_toggle    <= 1'b0;
+      restart           <= 1'b0;
+      pump_table        <= PUMP_RESET;
+      lock_count        <= LOCK_COUNT_RESET;
+      range_enabled     <= 1'b0;
+      loss_pending      <= 1'b0;
+      snapshot_locked   <= 1'b0;
+      snapshot_acquired <= 1'b0;
+      snapshot_loss     <= 1'b0;
+      snapshot_failed   <= 1'b0;
+      snapshot_state    <= STATE_PRESET;
+      snapshot_code     <= 4'd0;
+      snapshot_q        <= 5'd0;
     end else if (request_sync != acknowledge) begin
-      acknowledge     <= request_sync;
-      enable          <= hold_enable;
-      manual          <= hold_manual;
-      manual_code     <= hold_manual_code;
-      restart_toggle  <= hold_restart_toggle;
-      restart         <= hold_restart_toggle != restart_toggle;
-      pump_table      <= hold_pump_table;
-      lock_count      <= hold_lock_count;
-      range_enabled   <= hold_range_enabled;
-      range_valid     <= hold_range_valid;
-      range_bad       <= hold_range_bad;
-      loss_pending    <= 1'b0;
-      snapshot_locked <= locked;
-      snapshot_loss   <= loss_pending || loss;
-      snapshot_failed <= failed;
-      snapshot_state  <= state;
-      snapshot_code   <= code;
-      snapshot_q      <= q;
+      acknowledge       <= request_sync;
+      enable            <= hold_enable;
+      manual            <= hold_manual;
+      manual_code       <= hold_manual_code;
+      restart_toggle    <= hold_restart_toggle;
+      restart           <= hold_restart_toggle != restart_toggle;
+      pump_table        <= hold_pump_table;
+      lock_count        <= hold_lock_count;
+      range_enabled     <= hold_range_enabled;
+      loss_pending      <= 1'b0;
+      snapshot_locked   <= locked;
+      snapshot_acquired <= acquired;
+      snapshot_loss     <= loss_pending || loss;
+      snapshot_failed   <= failed;
+      snapshot_state    <= state;
+      snapshot_code     <= code;
+      snapshot_q        <= q;
     end else begin
-      restart      <= 1'b0;
-      loss_pending <= loss_pending || loss;
+      restart           <= 1'b0;
+      loss_pending      <= loss_pending || loss;
+    end
+  end
+
+  // RANGE RESULT
+  // The first request answered after a reference loss still carries the result
+  // measured before it. These copies sit on the sequencer's hold, which lasts
+  // until after that answer, so the sequencer only ever sees a fresh count.
+  always_ff @(posedge clk_logic or negedge sequencer_reset_n) begin
+    if (!sequencer_reset_n) begin
+      range_valid <= 1'b0;
+      range_bad   <= 1'b0;
+    end else if (request_sync != acknowledge) begin
+      range_valid <= hold_range_valid;
+      range_bad   <= hold_range_bad;
     end
   end
 

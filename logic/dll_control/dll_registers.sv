@@ -28,6 +28,7 @@ module dll_registers
 
   // status snapshot from the logic clock, stable once the reply has arrived
   input  logic        snapshot_locked,
+  input  logic        snapshot_acquired,
   input  logic        snapshot_loss,
   input  logic        snapshot_failed,
   input  logic [2:0]  snapshot_state,
@@ -38,7 +39,7 @@ module dll_registers
   // REGISTERS
   logic        enable;
   logic        manual;
-  logic        restart_toggle;
+  logic        restart_pending;
   logic [3:0]  manual_code;
   logic [63:0] pump_table;
   logic [7:0]  lock_count;
@@ -55,7 +56,6 @@ module dll_registers
     if (!reset_n) begin
       enable         <= 1'b1;
       manual         <= 1'b0;
-      restart_toggle <= 1'b0;
       manual_code    <= 4'd0;
       pump_table     <= PUMP_RESET;
       lock_count     <= LOCK_COUNT_RESET;
@@ -67,7 +67,6 @@ module dll_registers
         4'd0: begin
           enable <= wdata[0];
           manual <= wdata[1];
-          if (wdata[2]) restart_toggle <= ~restart_toggle;
         end
         4'd1: manual_code <= wdata[3:0];
         4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11:
@@ -80,14 +79,27 @@ module dll_registers
     end
   end
 
+  // RESTART REQUEST
+  // A restart write stays pending until a reply loads it into the hold as a
+  // toggle, so two writes within one round trip give one restart and never cancel.
+  logic restart_write;
+  logic reply;
+
+  assign restart_write = write && addr == 4'd0 && wdata[2];
+
+  always_ff @(posedge clk_bus or negedge reset_n) begin
+    if (!reset_n) restart_pending <= 1'b0;
+    else          restart_pending <= restart_write || (restart_pending && !reply);
+  end
+
   // HANDSHAKE AND WATCHDOG
   // A request is outstanding while it differs from the returned acknowledge.
   // The configuration hold is loaded and the status copied only while none is,
   // so neither side of the crossing ever samples a changing value.
   logic       acknowledge_sync;
-  logic       reply;
   logic [7:0] wait_count;
   logic       status_locked;
+  logic       status_acquired;
   logic       status_failed;
   logic [2:0] status_state;
   logic [3:0] status_code;
@@ -119,6 +131,7 @@ module dll_registers
       hold_range_valid    <= 1'b0;
       hold_range_bad      <= 1'b0;
       status_locked       <= 1'b0;
+      status_acquired     <= 1'b0;
       status_failed       <= 1'b0;
       status_state        <= STATE_PRESET;
       status_code         <= 4'd0;
@@ -130,13 +143,14 @@ module dll_registers
       hold_enable         <= enable;
       hold_manual         <= manual;
       hold_manual_code    <= manual_code;
-      hold_restart_toggle <= restart_toggle;
+      hold_restart_toggle <= hold_restart_toggle ^ restart_pending;
       hold_pump_table     <= pump_table;
       hold_lock_count     <= lock_count;
       hold_range_enabled  <= range_low != 8'd0 || range_high != 8'd0;
       hold_range_valid    <= range_valid;
       hold_range_bad      <= range_bad;
       status_locked       <= snapshot_locked;
+      status_acquired     <= snapshot_acquired;
       status_failed       <= snapshot_failed;
       status_state        <= snapshot_state;
       status_code         <= snapshot_code;
@@ -148,10 +162,12 @@ module dll_registers
   end
 
   // LOSS OF LOCK
+  // A reference lost before any lock, as at power-up with the reference starting
+  // after the bus, is no loss of lock.
   always_ff @(posedge clk_bus or negedge reset_n) begin
     if (!reset_n) begin
       loss_sticky <= 1'b0;
-    end else if ((reply && snapshot_loss) || reference_lost) begin
+    end else if ((reply && snapshot_loss) || (reference_lost && status_acquired)) begin
       loss_sticky <= 1'b1;
     end else if (write && addr == 4'd2 && wdata[1]) begin
       loss_sticky <= 1'b0;
@@ -161,7 +177,8 @@ module dll_registers
   // REFERENCE FREQUENCY METER
   // Rising edges of clk_logic / 16 are counted over 256 bus cycles. Every level
   // of the divided clock lasts 8 logic cycles, so each is seen as long as the
-  // bus period is shorter than that.
+  // bus period is shorter than that. A reference loss clears the meter, so the
+  // count after it is taken wholly with the reference back.
   logic       divided_sync;
   logic       divided_last;
   logic [7:0] window_count;
@@ -184,6 +201,11 @@ module dll_registers
       window_count   <= 8'd0;
       edge_count     <= 8'd0;
       measured_count <= 8'd0;
+      range_valid    <= 1'b0;
+    end else if (reference_lost) begin
+      divided_last   <= divided_sync;
+      window_count   <= 8'd0;
+      edge_count     <= 8'd0;
       range_valid    <= 1'b0;
     end else begin
       divided_last <= divided_sync;
@@ -209,8 +231,8 @@ module dll_registers
     case (addr)
       4'd0:  read_value = {14'd0, manual, enable};
       4'd1:  read_value = {12'd0, manual_code};
-      4'd2:  read_value = {9'd0, status_state, reference_lost, status_failed, loss_sticky,
-                           status_locked && !reference_lost};
+      4'd2:  read_value = {9'd0, reference_lost ? STATE_PRESET : status_state, reference_lost,
+                           status_failed, loss_sticky, status_locked && !reference_lost};
       4'd3:  read_value = {7'd0, status_q, status_code};
       4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd10, 4'd11:
              read_value = {8'd0, pump_table[pump_pair*8 +: 8]};

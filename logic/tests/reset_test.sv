@@ -24,24 +24,37 @@ module reset_test;
 
   int          bus_half = 5000;
   bit          clocks_on = 1'b0;
+  bit          reference_on = 1'b1;
   bit          counting = 1'b0;
   longint      unknown_count = 0;
   logic [15:0] pattern = 16'hace1;
+  logic [6:0]  stretch = 7'd0;
 
   dll_control dut (.*);
 
   // CLOCKS
   // Clocks start only once reset is asserted, so that no flop leaves an
-  // unknown reset through its clocked branch.
-  always #(LOGIC_HALF) if (clocks_on) clk_logic = ~clk_logic;
+  // unknown reset through its clocked branch. Stopping clk_logic stands for
+  // a lost reference.
+  always #(LOGIC_HALF) if (clocks_on && reference_on) clk_logic = ~clk_logic;
   always #(bus_half) if (clocks_on) clk_bus = ~clk_bus;
 
   // INPUT PATTERN
+  // Stretches of pseudo-random inputs alternate with stretches in which the
+  // comparator reads hi while presetting and the window after it, with a good
+  // pattern, so that lock and its losses are reached too.
   always @(posedge clk_logic) begin
     pattern <= {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
-    lo      <= pattern[0] && pattern[1];
-    hi      <= !pattern[0] && pattern[2];
-    q       <= pattern[7:3];
+    stretch <= stretch + 7'd1;
+    if (stretch[6]) begin
+      lo <= 1'b0;
+      hi <= preset;
+      q  <= {pattern[4], 1'b1, pattern[3], 2'b00};
+    end else begin
+      lo <= pattern[0] && pattern[1];
+      hi <= !pattern[0] && pattern[2];
+      q  <= pattern[7:3];
+    end
   end
 
   always @(posedge clk_bus) addr <= addr + 4'd1;
@@ -59,6 +72,15 @@ module reset_test;
   end
 
   // PASSES
+  task automatic bus_write(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk_bus) begin
+      addr  = address;
+      wdata = data;
+      write = 1'b1;
+    end
+    @(negedge clk_bus) write = 1'b0;
+  endtask
+
   task automatic run_pass(input int half_period, input int bus_cycles);
     bus_half = half_period;
     rst_n    = 1'b0;
@@ -66,16 +88,21 @@ module reset_test;
     #(RESET_TIME);
     @(negedge clk_bus) rst_n = 1'b1;
     counting = 1'b1;
-    repeat (bus_cycles / 2) @(posedge clk_bus);
+    repeat (4) @(posedge clk_bus);
 
-    // restart and a changed watchdog count half way
-    @(negedge clk_bus) begin
-      wdata = 16'h0005;
-      addr  = 4'd0;
-      write = 1'b1;
+    // range check on, then restarts every eighth of the pass
+    bus_write(4'd14, 16'hff01);
+    for (int part = 0; part < 8; part++) begin
+      repeat (bus_cycles / 8) @(posedge clk_bus);
+      bus_write(4'd0, 16'h0005);
+
+      // reference stopped long enough to be declared lost
+      if (part == 5) begin
+        @(negedge clk_logic) reference_on = 1'b0;
+        repeat (64) @(posedge clk_bus);
+        reference_on = 1'b1;
+      end
     end
-    @(negedge clk_bus) write = 1'b0;
-    repeat (bus_cycles / 2) @(posedge clk_bus);
     counting = 1'b0;
   endtask
 
