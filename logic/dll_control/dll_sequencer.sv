@@ -89,7 +89,7 @@ module dll_sequencer
   logic [8:0] watchdog_limit;
   logic [4:0] preset_minimum;
 
-  assign line_short     = q[4] || q == 5'd0;      // q5, or all low for far too short
+  assign line_short     = q[4] || q[4:2] == 3'd0;  // q5, or q3 to q5 low for far too short
   assign line_long      = !q[4] && (q[2] || q[3]);
   assign pattern_good   = !q[0] && !q[1] && q[3]; // 00x1
   assign pattern_double = !q[0] && q[1] && q[3];  // 01x1, two periods

@@ -58,9 +58,8 @@ The comparator reads the preset itself, so after a release `hi` is ignored until
 
 | condition | action |
 |---|---|
-| `lo` with the line short (`q5` = 1, or `q` = 00000, far too short) | step up, calibration failed at code 15 |
+| `lo` with the line short (`q5` = 1, or `q3` to `q5` all low, far too short) | step up, calibration failed at code 15 |
 | `lo` with the line long (`q5` = 0 with `q3` or `q4` = 1) | hold, and restart on the 4th such reading in a row |
-| `lo` with any other pattern | hold |
 | `hi` | step down, calibration failed at code 0 |
 | window and `00x1` | count towards lock |
 | window and `01x1` | restart on the 2nd such reading in a row |
