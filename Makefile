@@ -11,7 +11,7 @@ BLOCK_BENCHES := pump_match pump_leakage pfd_release tap_sampler divider window 
 # Bench or corner names of a sign-off configuration
 TOML_NAMES := import sys, tomllib; print(*(entry["name"] for entry in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))
 
-.PHONY: packages test loop line logic signoff crossings line_check plots $(BLOCK_BENCHES)
+.PHONY: packages test loop line model search agree logic signoff crossings line_check plots $(BLOCK_BENCHES)
 
 # PYTHON PACKAGES
 # Every target installs what the project imports first, so a fresh virtual environment
@@ -29,6 +29,10 @@ loop: packages
 # LINE BENCH, one corner at wire x1 and x2
 line: packages
 	$(SIM) $(CONFIG) line --corner $(CORNER)
+
+# MODEL BENCHES, one corner each: bandwidth and peaking, lock from reset, agreement
+model search agree: packages
+	$(SIM) $(CONFIG) $@ --corner $(CORNER)
 
 # LOGIC BENCH, at tt alone
 logic: packages

@@ -123,7 +123,7 @@ def deck(conditions, case, standins):
     for bit, level in enumerate(bits(case["icp"])):
         inputs += logic_input(f"icp{bit}", level, [], vdd)
     inputs += logic_input("preset", 0, [], vdd)
-    inputs += logic_input("pfd_en", 0, [(ENABLE_S, 1)], vdd)
+    inputs += logic_input("pfd_en", 0, [(case.get("enable_s", ENABLE_S), 1)], vdd)
 
     # Stand-ins come first, because ngspice keeps the first definition of a subcircuit.
     includes = [f'.include "{STANDINS[name]}"' for name in standins]
@@ -132,6 +132,7 @@ def deck(conditions, case, standins):
     outputs = " ".join(f"v({name})" for name in PHASES + SAMPLES + ["vctl"]) + " i(vsupply)"
     stop = case["cycles"] * PERIOD_S
     held = case["vctl"] * vdd
+    hold_s = case.get("hold_s", HOLD_S)
     return "\n".join([
         f"titratedtaps loop {conditions.corner} {case['name']}",
         *includes,
@@ -149,7 +150,7 @@ def deck(conditions, case, standins):
         # The blocks power up from uic and kick vctl while they do, so the bench holds vctl at
         # its preset through a low-resistance switch until HOLD_S, with the PFD disabled.
         f"Vhold_level held 0 {held:g}",
-        f"Vhold hold 0 pwl(0 1 {HOLD_S:g} 1 {HOLD_S + EDGE_S:g} 0)",
+        f"Vhold hold 0 pwl(0 1 {hold_s:g} 1 {hold_s + EDGE_S:g} 0)",
         "Shold vctl held hold 0 bench_hold",
         ".model bench_hold sw(vt=0.5 vh=0 ron=10 roff=1e15)",
         f".ic v(vctl)={held:g}",

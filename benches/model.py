@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Benches of the logic and the behavioural model: logic (the Icarus reset test of dll_control)."""
+"""Benches of the behavioural model and the logic: model, search, agree and logic."""
 
 import argparse
 import pathlib
@@ -61,19 +61,41 @@ def count_unknown(output, log):
 
 
 def logic(conditions):
+    from titratedtaps.logic_bench import logic_cases
     count = unknown_outputs(conditions.folder / "reset_test")
     print("* Icarus reset test: 400 MHz logic clock with 100 MHz and 1.25 GHz bus clocks")
-    print("* the closed-loop cases around the model are not built, so no failures figure is printed")
     print_figure("unknown_outputs", count)
+    print_figure("failures", logic_cases(conditions))
+
+
+# BENCHES
+# Each bench fits the model at its own corner; none reads another's results.
+
+def model(conditions):
+    from titratedtaps.model_run import bandwidth_bench
+    bandwidth_bench(conditions)
+
+
+def search(conditions):
+    from titratedtaps.model_run import search_bench
+    search_bench(conditions)
+
+
+def agree(conditions):
+    from titratedtaps.agree import agree_bench
+    agree_bench(conditions)
+
+
+BENCHES = {"model": model, "search": search, "agree": agree, "logic": logic}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["logic"])
-    parser.parse_args()
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args()
     try:
         conditions = Conditions.from_environment()
-        logic(conditions)
+        BENCHES[arguments.bench](conditions)
     except BenchError as error:
         raise SystemExit(str(error)) from None
 

@@ -19,12 +19,12 @@ Findings of the first review
      - 2.0 GHz from reset at code 0. ``dn`` pulses of about 300 ps pull ``vctl`` near 0.1 V, where the plain cell's gain is near 4.8 ps/mV, so the sampled loop diverges and can pass two periods.
      - blocks lock time and range
      - The bias clamps the starving current outside the window, so the delay gain never exceeds its in-window maximum. The model's cell current is fitted from 0 V to the supply.
-     - The ``line`` bench's row ``line_gain_outside`` (local gain in 5% steps below and above the window) at every corner. Model lock from reset at 2.0 GHz is open: ``model``.
+     - The ``line`` bench's row ``line_gain_outside`` (local gain in 5% steps below and above the window) at every corner, and the ``search`` bench's lock from reset at 2.0 GHz at every corner, which climbs through the bands from ``vctl`` at the supply.
    * - DR2
      - With 2 to 5 pump units a band needing 2.56 units lands at f_ref/BW of 82 or 19.3, and the small-G formula misplaces the centre.
      - blocks bandwidth
      - Centre on the exact sampled-loop relation (G = 0.145) with 7 + ``icp`` units, steps of at most 1.15 times.
-     - The pump has 7 + ``icp`` units (``pump_match`` bench). Bandwidth for every band is open: ``titratedtaps:spec:bandwidth``.
+     - The pump has 7 + ``icp`` units (``pump_match`` bench). The ``model`` bench measures f_ref/BW from the model's own step response for every band at both ends of the references it serves, at every corner (row ``bandwidth``).
    * - DR3
      - The wrap-around spacing absorbs 0.8 of the static phase error and ``ph0``'s extra load, about 7 ps against 6 ps.
      - blocks spacing
@@ -44,22 +44,22 @@ Findings of the first review
      - At 4 GHz ``ph3`` falls 25 ps after the sampling edge, inside the kit flip-flop's hold window at the slow corner.
      - blocks lock at ss
      - Lock is judged on ``q1``, ``q2`` and ``q4`` (``00x1``). The sampler has one local clock buffer.
-     - ``tap_sampler`` block bench at every corner with 47% and 53% duty and 6 ps tap offsets. ``dll_sequencer`` judges lock on ``q1``, ``q2`` and ``q4`` alone. Its lock flag against the loop is open: ``titratedtaps:spec:logic_bench``.
+     - ``tap_sampler`` block bench at every corner with 47% and 53% duty and 6 ps tap offsets. ``dll_sequencer`` judges lock on ``q1``, ``q2`` and ``q4`` alone, and the model's sampler has the kit flip-flop's setup and hold. The logic bench's lock cases check the lock flag against the model loop.
    * - DR7
      - A 5.5 GHz reference at the slow corner pairs the wrong edges and the taps read ``0101``, which ends nothing.
      - degrades failure handling
      - ``01x1`` restarts at once, and a lock watchdog restarts once, then sets calibration failed.
-     - Built into ``dll_sequencer``. The logic bench's cases above and below the range are open: ``titratedtaps:spec:logic_bench``.
+     - Logic bench cases ``below_range`` (1.5 GHz) and ``above_range`` (5.5 GHz), which must end in calibration failed and never in ``locked``.
    * - DR8
      - A stopped reference freezes the logic with ``locked`` asserted and the status unreadable.
      - degrades loss-of-lock detection
      - Registers and a reference watchdog on ``clk_bus``.
-     - Built into ``dll_registers``. The case that stops and restarts the reference is open: ``titratedtaps:spec:logic_bench``.
+     - Logic bench case ``reference_stop``: ``locked`` clears, reference lost reads 1 over the bus, and the loop locks again after the restart.
    * - DR9
      - A start-up gate on the PFD's reference input makes an edge when it opens, ``up`` sets and the loop runs to minimum delay.
      - blocks range and lock time at 2 GHz
      - The ``up`` flip-flop is held in reset until the first ``ph5`` edge, and its clock is never gated.
-     - ``pfd_release`` block bench at every corner. Model lock from reset at 2.0 GHz is open: ``model``.
+     - ``pfd_release`` block bench at every corner, and the ``search`` bench's lock from reset at 2.0 GHz at every corner in the model.
    * - DR10
      - The planned runs exceed the CI aim, and 60 cycles can't show the logic's lock flag.
      - blocks the lock rows as planned
@@ -87,17 +87,17 @@ Findings of the second review
      - A coherent 100 MHz bus clock samples a 200 MHz toggle at the same level every time, so a healthy 3.2 GHz reference reads as lost.
      - blocks lock
      - A request and acknowledge handshake replaces the toggle.
-     - Built into ``dll_registers`` and ``dll_handshake``. The coherent-bus case is open: ``titratedtaps:spec:logic_bench``.
+     - Logic bench case ``coherent_bus``: a 3.2 GHz reference with the bus at the reference over 32, never read as lost.
    * - R2-3
      - The search judges ``vctl`` 8 reference cycles after a code step, before a right band has climbed past 25%, and skips it.
      - blocks lock time
      - The search waits 4 logic cycles a step, steps up at once while the line reads short, holds up to 16 logic cycles while it reads long, and steps down above 75% (DR19).
-     - Built into ``dll_sequencer``. Lock from reset in the model is open: ``titratedtaps:spec:lock_time``, ``model``.
+     - The plan changed since (every step up presets ``vctl`` and releases, DR27). The ``search`` bench's lock from reset at every reference and corner, and the logic bench's ``step_spacing`` case.
    * - R2-4
      - ``vctl`` at a rail no longer corrects phase, but the pattern stays ``00x1`` from 0.63 T to 1.25 T, so ``locked`` stays set with 25 ps of error.
      - degrades lock detection
      - While locked, a ``vctl`` outside the window for 8 logic cycles with no code step left or allowed declares loss of lock.
-     - Built into ``dll_sequencer``. The manual-code case with slowing cells is open: ``titratedtaps:spec:logic_bench``.
+     - Logic bench case ``manual_slow``: a manual code at 4 GHz with the cells slowed until ``vctl`` reaches the supply ends in loss of lock.
 
 Findings of the review of the first loop and of the revised plan
 ----------------------------------------------------------------
@@ -155,7 +155,7 @@ Findings of the review of the first loop and of the revised plan
      - A fixed search wait is too short for the slowest climb into a band and too long for the lock time.
      - blocks lock time and range in the model
      - The sampler gives the sign of the error (``q5``), and the search holds while the line reads long.
-     - ``tap_sampler`` bench row ``sampler_sign`` at every corner. The search is built into ``dll_sequencer``; lock from reset at every reference in the model is open: ``titratedtaps:spec:lock_time``.
+     - ``tap_sampler`` bench row ``sampler_sign`` at every corner, the ``search`` bench at every reference from 2.0 to 4.0 GHz in 0.1 GHz steps at every corner (row ``lock_time``), and the logic bench cases ``fast_cells`` and ``code15_edge``, which land on code 15.
    * - DR20
      - The loop bench's 1 ps test on the error itself rejects static error that the budget allows.
      - blocks lock
@@ -170,7 +170,7 @@ Findings of the review of the first loop and of the revised plan
      - The bandwidth spread had no term for the pump's own small-signal gain.
      - blocks bandwidth
      - A ±12% term of its own, and the model's pump fitted from the transistor pump.
-     - Open: ``model``.
+     - The model's pump is fitted from the transistor pump and PFD at the bench's corner (charge per picosecond at ±3 and ±20 ps), and the ``model`` bench prints ``pump_charge_error_pct`` and f_ref/BW for every band at every corner.
    * - DR23
      - Released with the line 15 to 24 ps long, ``ph5`` sets ``dn`` first and the loop heads for 2T.
      - blocks lock in the low run
@@ -180,4 +180,109 @@ Findings of the review of the first loop and of the revised plan
      - The reference watchdog's count fits only a bus clock up to about 1 GHz, and a reply synchroniser inside the restart hold never replies.
      - degrades loss-of-lock detection
      - A register lengthens the count, and the reply path stays outside the restart hold.
-     - Built into ``dll_registers``. The fast-bus case is open: ``titratedtaps:spec:logic_bench``.
+     - Logic bench cases ``fast_bus`` (1.25 GHz bus with register 13 written first) and ``reference_stop``.
+
+Findings of the review of the corner line, the logic and the model
+------------------------------------------------------------------
+
+The logic and model findings are built into ``dll_control`` and the model, each with the case that covers it. The line, PFD and loop findings (DR25 to DR27 and DR38) are the next repairs and stand on the open list until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR25
+     - In lock at 4 GHz the rising taps' adjacent spacings alternate around T/5 by ±1.7 ps at tt, ±2.4 ps at ss and ±3.5 ps at ff, and by ±5.1 ps at ff at 2.0 GHz, because the two halves carry alternate taps.
+     - blocks spacing
+     - Match each half's rise and fall (fin ratio, transmission gate split, cross-coupling) to within 1 ps of T/5 at every corner at 2.0 and 4.0 GHz.
+     - Open: ``review-equal-edges``.
+   * - DR26
+     - The odd taps' duty falls along the line, to 47.16% on ``ph5`` at ss and 46.85% with doubled wire.
+     - blocks duty with mismatch
+     - The equal edges of DR25, every duty within 48 to 52% without mismatch.
+     - Open: ``review-equal-edges``.
+   * - DR27
+     - A code step into a line longer than T at ff rang for 22 cycles with ±40 ps of error.
+     - blocks lock robustness, agreement, lock time
+     - Every step up presets ``vctl`` and releases the PFD, so the line approaches one period from below.
+     - Built into ``dll_sequencer`` and run by the ``search`` bench at every reference and corner and the logic bench's ``lock_2g0``, ``lock_3g0``, ``lock_4g0`` and ``drift_steps``. The ``loop`` bench's runs from the supply are open: ``review-loop-from-short``.
+   * - DR28
+     - Search steps came 5 logic cycles apart, not 4, so 40 reference cycles a step.
+     - blocks lock time margin
+     - Every count decides on its own last edge.
+     - Logic bench case ``step_spacing``: each step comes on the first edge that can act on a below-window sample, at least one spacing is exactly 32 reference cycles and none is shorter. ``search`` bench.
+   * - DR29
+     - A reachable reference whose lock point sits just inside the window at code 15 ended in calibration failed.
+     - blocks range and lock time in the model
+     - Code 15 starts from the supply and short, and fails only below 25% with the line short.
+     - Logic bench case ``code15_edge`` (cells sped up so that band 15 locks near 27% at 2.0 GHz).
+   * - DR30
+     - A reference stop with the range check on ended in calibration failed for good.
+     - degrades failure handling
+     - A reference loss clears the meter, and the sequencer waits in preset for a fresh in-range count.
+     - Logic bench case ``range_relock``.
+   * - DR31
+     - A lock count of 100 could never be reached, because the lock watchdog counted it too.
+     - degrades register 12
+     - The watchdog counts from the sequencer's start, and its limit grows with the lock count beyond its reset value of 8.
+     - Logic bench case ``lock_count_100`` at 2.0 GHz.
+   * - DR32
+     - After a 100 ns reference dropout while locked, the code stepped the wrong way and ``locked`` never dropped.
+     - degrades loss-of-lock detection
+     - Every step up presets and releases, and every drift step clears ``locked`` until the lock count passes again.
+     - Logic bench case ``dropout``: ``locked`` clears and the loop locks again.
+   * - DR33
+     - The model tied a cell's swing to its delay, so its line kept its edges to about 1.4 T where the transistors lose them at 1.1 to 1.2 T.
+     - blocks agreement and lock time in the model
+     - A swing state of its own in each model cell, with the edge-loss point fitted from a one-cell transistor point near 1.2 T at 4 GHz.
+     - The ``model`` bench's ``edge_loss_error_pct`` at every corner, and the ``agree`` bench.
+   * - DR34
+     - The model's pump had one gain at every phase error.
+     - blocks agreement
+     - Both slopes fitted (±3 and ±20 ps) and the widening modelled as a continuous state.
+     - The ``model`` bench's ``pump_charge_error_pct`` at every corner, and the ``agree`` bench.
+   * - DR35
+     - The model's delay gain inside the window was never fitted, only its end points.
+     - blocks bandwidth
+     - Three or more ``vctl`` points per fitted code, with the slope checked at both window edges.
+     - The ``model`` bench's ``slope_error_pct`` at every corner, which fails above 5%.
+   * - DR36
+     - Bandwidth from the first-order formula is 8% optimistic at the fast end, and the bias adds a pole.
+     - blocks bandwidth
+     - Bandwidth from the model's own phase-step response for every band at both window edges.
+     - The ``model`` bench (row ``bandwidth``).
+   * - DR37
+     - The model's pump recovery started from the preset pin alone.
+     - degrades lock time in the model
+     - The recovery follows a smooth function of ``vctl``, fitted from a deck that drives ``vctl`` down from the supply with ``dn`` pulses.
+     - The ``search`` bench's lock times, and the ``agree`` bench.
+   * - DR38
+     - The PFD's start-up hold arms too late for a line near one period, so the first ``dn`` pulse runs a whole period long (ss at 2.0 GHz, 36 to 56 ps short; also seen at tt with the line 41 to 61 ps short in the ``agree`` bench's first runs).
+     - blocks DR27's release
+     - The hold must catch the first ``ph0`` edge after the first ``ph5`` edge for any line from 15 ps short of T to T/2.
+     - Open: ``review-startup-hold``. The ``agree`` bench raises ``pfd_en`` while ``vctl`` is still held, so its comparison does not depend on the start-up pulse.
+   * - DR39
+     - After a step up, ``hi`` from the preset itself stepped the code back down.
+     - blocks range and lock time
+     - Reading ``hi`` ends the preset, and ``hi`` is ignored after a release until the window or ``lo`` has been read once.
+     - Logic bench case ``slow_cells`` (a step up at 4.0 GHz with the cells at the slow corner's speed does not step back down), and the ``search`` bench.
+   * - DR40
+     - With a two-flop synchroniser on the comparator a step took 40 reference cycles.
+     - degrades lock time
+     - The comparator passes one flip-flop on the opposite edge of ``clk_logic``.
+     - Logic bench case ``step_spacing``, and the ``search`` bench's lock times at every reference and corner.
+   * - DR41
+     - The lock watchdog turned the second drift step into a restart.
+     - degrades drift tracking
+     - Every drift step starts the watchdog's count afresh.
+     - Logic bench case ``drift_steps``: two drift steps in a row, with a lock count that would exhaust a watchdog counting from the first start, keep lock without a restart.
+   * - DR42
+     - The bench split left ``lock_time`` with no figure.
+     - blocks lock time
+     - ``lock_time`` reads ``search.lock_cycles``.
+     - Sign-off's own check that the project's copy of the locked limits matches the lock.

@@ -2,6 +2,8 @@
 import pathlib
 
 knots = 21
+# Knots of the per-code correction, at 25, 30, 70 and 75% of vdd
+corrected = (5, 6, 14, 15)
 
 def shape_sum(name):
     lines = [f"    (2*{name}_0 - {name}_1)*kernel(p + 1)"]
@@ -19,6 +21,17 @@ def blend(name):
         out.append(f"  {name}_{4*i}_{4*i+3} = {lo} + bit1*({hi} - {lo});")
     out.append(f"  {name}_low = {name}_0_3 + bit2*({name}_4_7 - {name}_0_3);")
     out.append(f"  {name}_high = {name}_8_11 + bit2*({name}_12_15 - {name}_8_11);")
+    return "\n".join(out)
+
+def blend_correction(j):
+    out = []
+    for i in range(8):
+        out.append(f"  c_{j}_{2*i}_{2*i+1} = c{2*i}_{j} + bit0*(c{2*i+1}_{j} - c{2*i}_{j});")
+    for i in range(4):
+        lo, hi = f"c_{j}_{4*i}_{4*i+1}", f"c_{j}_{4*i+2}_{4*i+3}"
+        out.append(f"  c_{j}_{4*i}_{4*i+3} = {lo} + bit1*({hi} - {lo});")
+    out.append(f"  c_{j}_low = c_{j}_0_3 + bit2*(c_{j}_4_7 - c_{j}_0_3);")
+    out.append(f"  c_{j}_high = c_{j}_8_11 + bit2*(c_{j}_12_15 - c_{j}_8_11);")
     return "\n".join(out)
 
 def declare(name):
@@ -40,25 +53,32 @@ parameter real vdd_fit = 0.7 from (0:inf);
 {chr(10).join(f"parameter real a{k} = 100e-12;" for k in range(16))}
 {chr(10).join(f"parameter real b{k} = 100e-12;" for k in range(16))}
 {chr(10).join(f"parameter real shape{s}_{j} = 1.0;" for s in (0, 1) for j in range(knots))}
+{chr(10).join(f"parameter real c{k}_{j} = 0;" for k in range(16) for j in range(len(corrected)))}
 
 // STAGE
+// The timing state x ramps towards the input's logic level and sets when the output switches.
+// The output swing is a state of its own, so a short period leaves it short of the rail and
+// the next cell switches early, as the transistor line does.
+parameter real delay_scale = 1.0 from (0:inf);      // fitted delay at the lock period over the stage parameter
+parameter real swing_share = 0.8 from (0:1);        // part of the stage parameter spent by the swing to mid supply
+parameter real swing_width = 0.3 from (0:inf);      // tanh width of the swing's approach to the rail, fraction of vdd
+parameter real swing_ramp = 0.54 from (0:inf);      // time to mid supply of the swing at unit slope, from swing_width
+parameter real swing_skew = 0 from (-0.5:0.5);     // rising over falling approach width, sets the duty drift
 parameter real node_capacitance = 1e-15 from (0:inf);
-parameter real drive_width = 0.03 from (0:inf);     // tanh width of the charging current, fraction of vdd
-parameter real threshold_width = 0.015 from (0:inf); // tanh width of the output threshold, fraction of vdd
+parameter real timing_width = 0.05 from (0:inf);    // tanh width of the timing state's drive, fraction of vdd
+parameter real threshold_width = 0.03 from (0:inf); // tanh width of both logic thresholds, fraction of vdd
 parameter real delay_floor = 2e-12 from (0:inf);
-parameter real hold_conductance = 1e-9 from [0:inf); // from the node to the input, only to help the operating point
+parameter real hold_conductance = 1e-9 from [0:inf); // from the timing node to the input, only to help the operating point
 // A positive crossing_step bounds the time step on approach to the output threshold, so that a
 // bridge on the output sees the crossing within about this step (0 leaves the step alone).
 parameter real crossing_step = 0 from [0:inf);
-// The output crosses vdd/2 a little earlier than the node would on a pure ramp, because the
-// drive turns on before the input edge reaches its midpoint. The stage dynamics scale with the
-// delay, so one factor holds for every code and vctl. Set from the open-loop model deck.
-parameter real edge_factor = 0.9388 from (0:inf);
 
 real rail, fraction, p, bit0, bit1, bit2, bit3;
-real shape_low, shape_high, d5, d5_floor, half_time, slope;
+real shape_low, shape_high, d5, d5_floor, stage_time, timing_slope, swing_slope, drive, switched, width;
 {declare("a")}
 {declare("b")}
+{chr(10).join(declare(f"c_{j}") for j in range(len(corrected)))}
+real correction;
 
 // Catmull-Rom kernel, C1 and interpolating on unit knots
 analog function real kernel;
@@ -98,6 +118,7 @@ analog begin
   bit3 = level(V(c3, vss)/rail);
 {blend("a")}
 {blend("b")}
+{chr(10).join(blend_correction(j) for j in range(len(corrected)))}
 
   // SHAPE
   // Linear beyond the end knots, with the end slopes, so the delay gain stays continuous.
@@ -116,21 +137,32 @@ analog begin
 {shape_sum("shape1")};
   end
 
+  // CORRECTION
+  // Each code's residual at its window points, spread by the same kernel as the shape
+  correction = {" + ".join(f"((1 - bit3)*c_{j}_low + bit3*c_{j}_high)*kernel(p - {k})" for j, k in enumerate(corrected))};
+
   // DELAY
-  d5 = (1 - bit3)*(a_low*shape_low + b_low) + bit3*(a_high*shape_high + b_high);
+  d5 = (1 - bit3)*(a_low*shape_low + b_low) + bit3*(a_high*shape_high + b_high) + correction;
   d5_floor = 0.5*(d5 + sqrt(d5*d5 + delay_floor*delay_floor));
-  half_time = d5_floor/5/edge_factor;
-  slope = V(speed, vss)*0.5*rail/half_time;
+  stage_time = d5_floor/5/delay_scale;
+  timing_slope = V(speed, vss)*0.5*rail/((1 - swing_share)*stage_time);
+  swing_slope = V(speed, vss)*swing_ramp*rail/(swing_share*stage_time);
 
   // CROSSING STEP
   if (crossing_step > 0)
-    $bound_step(crossing_step + 0.5*abs(V(x, vss) - 0.5*rail)/abs(slope));
+    $bound_step(crossing_step + 0.5*abs(V(out, vss) - 0.5*rail)/abs(swing_slope));
 
-  // CHARGE AND THRESHOLD
+  // TIMING
+  drive = 0.5*(1 + tanh((V(in, vss) - 0.5*rail)/(threshold_width*rail)));
   I(x, vss) <+ ddt(node_capacitance*V(x, vss));
-  I(x, vss) <+ -node_capacitance*slope*tanh((V(in, vss) - V(x, vss))/(drive_width*rail));
+  I(x, vss) <+ -node_capacitance*timing_slope*tanh((rail*drive - V(x, vss))/(timing_width*rail));
   I(x, in) <+ hold_conductance*V(x, in);
-  V(out, vss) <+ 0.5*rail*(1 + tanh((V(x, vss) - 0.5*rail)/(threshold_width*rail)));
+
+  // SWING
+  switched = 0.5*(1 + tanh((V(x, vss) - 0.5*rail)/(threshold_width*rail)));
+  width = swing_width*(1 + swing_skew*(2*switched - 1));
+  I(out, vss) <+ ddt(node_capacitance*V(out, vss));
+  I(out, vss) <+ -node_capacitance*swing_slope*tanh((rail*switched - V(out, vss))/(width*rail));
 end
 endmodule
 '''

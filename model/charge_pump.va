@@ -4,7 +4,7 @@ module dll_charge_pump(up, dn, icp0, icp1, icp2, icp3, preset, vctl, vdd, vss);
 input up, dn, icp0, icp1, icp2, icp3, preset;
 inout vctl, vdd, vss;
 electrical up, dn, icp0, icp1, icp2, icp3, preset, vctl, vdd, vss;
-electrical recovery;
+electrical recovery, up_switch, dn_switch;
 
 // FIT
 parameter real vdd_fit = 0.7 from (0:inf);
@@ -31,15 +31,19 @@ parameter real dn_7 = 1.0;
 parameter real dn_8 = 1.0;
 parameter real dn_9 = 1.0;
 parameter real dn_10 = 1.0;
-parameter real recovery_tau = 5e-9 from (0:inf);
-parameter real recovery_start = 1.0 from [0:inf);
+parameter real switch_tau = 10e-12 from (0:inf);  // lag of the switches behind the detector's pulses
+parameter real switch_width = 0.05 from (0:inf);  // tanh width of the switches' turn-on, fraction of full drive
+parameter real recovery_top = 1.0 from [0:inf);   // up source gain that vctl at the supply drives towards
+parameter real recovery_knee = 0.9;                // vctl, as a fraction of vdd, half-way up the recovery target
+parameter real recovery_width = 0.03 from (0:inf);
+parameter real recovery_tau = 2e-9 from (0:inf);   // return of the up source once vctl has left the supply
+parameter real recovery_rise = 200e-12 from (0:inf); // rise of the up source's gain while vctl sits near the supply
 
 // PRESET
 parameter real preset_resistance = 1e3 from (0:inf);
-parameter real preset_tau = 20e-12 from (0:inf); // recovery state follows recovery_start this fast while preset is high
-parameter real scale = 1e-12 from (0:inf);       // admittance of the recovery node only
+parameter real scale = 1e-12 from (0:inf);       // admittance of the state nodes only
 
-real rail, fraction, p, unit_count, up_level, dn_level, up_table, dn_table, hold, target, tau;
+real rail, fraction, p, unit_count, up_level, dn_level, up_table, dn_table, hold, target, tau, up_gate, dn_gate;
 
 analog function real hat;
   input x;
@@ -71,10 +75,17 @@ analog begin
     + 4*level(V(icp2, vss)/rail) + 8*level(V(icp3, vss)/rail);
 
   // SWITCHES
-  // The detector's bridges ramp linearly, so the clipped level keeps the charge of a pulse
-  // equal to its width at mid swing.
+  // The detector's bridges ramp linearly, and each switch follows its clipped level with a lag.
+  // A short pulse then carries more charge per picosecond than a long one, as the transistor
+  // pump and detector do.
   up_level = min(max(V(up, vss)/rail, 0), 1);
   dn_level = min(max(V(dn, vss)/rail, 0), 1);
+  I(up_switch, vss) <+ scale*(V(up_switch, vss) - up_level)/switch_tau;
+  I(up_switch, vss) <+ ddt(scale*V(up_switch, vss));
+  I(dn_switch, vss) <+ scale*(V(dn_switch, vss) - dn_level)/switch_tau;
+  I(dn_switch, vss) <+ ddt(scale*V(dn_switch, vss));
+  up_gate = 0.5*(1 + tanh((V(up_switch, vss) - 0.5)/switch_width));
+  dn_gate = 0.5*(1 + tanh((V(dn_switch, vss) - 0.5)/switch_width));
 
   // TABLES
   // Linear beyond the end knots, and never below zero.
@@ -116,14 +127,16 @@ analog begin
   dn_table = max(dn_table, 0);
 
   // RECOVERY
+  // The up source's gain follows a target set by vctl, which climbs near the supply where the
+  // replica can't balance. It rises quickly there and returns slowly once vctl has left.
   hold = level(V(preset, vss)/rail);
-  target = hold*recovery_start + (1 - hold);
-  tau = hold*preset_tau + (1 - hold)*recovery_tau;
+  target = 1 + (recovery_top - 1)*0.5*(1 + tanh((fraction - recovery_knee)/recovery_width));
+  tau = recovery_tau + (recovery_rise - recovery_tau)*0.5*(1 + tanh((target - V(recovery, vss))/0.05));
   I(recovery, vss) <+ scale*(V(recovery, vss) - target)/tau;
   I(recovery, vss) <+ ddt(scale*V(recovery, vss));
 
   // OUTPUT
-  I(vss, vctl) <+ unit*unit_count*(up_level*up_table*V(recovery, vss) - dn_level*dn_table);
+  I(vss, vctl) <+ unit*unit_count*(up_gate*up_table*V(recovery, vss) - dn_gate*dn_table);
   I(vctl, vdd) <+ hold*V(vctl, vdd)/preset_resistance;
 end
 endmodule

@@ -1,3 +1,12 @@
+* DETECTOR MODELS
+.model pfd_flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model pfd_high d_pullup(load=0)
+.model pfd_low d_pulldown(load=0)
+.model pfd_or d_or(rise_delay=1p fall_delay=1p)
+.model pfd_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model pfd_reset_gate d_and(rise_delay={dll_model_reset} fall_delay=1p)
+.model pfd_level dac_bridge(out_low=0 out_high={dll_model_vdd} out_undef={dll_model_vdd/2} t_rise=4p t_fall=4p)
+
 .subckt dll_model ref speed c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi q1 q2 q3 q4 q5 vdd vss
 
 * BRIDGES
@@ -7,17 +16,13 @@
 .model window_low adc_bridge(in_low={dll_model_low*dll_model_vdd} in_high={dll_model_low*dll_model_vdd} rise_delay=1p fall_delay=1p)
 .model window_high adc_bridge(in_low={dll_model_high*dll_model_vdd} in_high={dll_model_high*dll_model_vdd} rise_delay=1p fall_delay=1p)
 .model control_level dac_bridge(out_low=0 out_high={dll_model_vdd} out_undef={dll_model_vdd/2} t_rise=10p t_fall=10p)
-.model pump_level dac_bridge(out_low=0 out_high={dll_model_vdd} out_undef={dll_model_vdd/2} t_rise=4p t_fall=4p)
 
 * GATES
 .model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model flop_set d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=1)
-.model reset_gate d_and(rise_delay={dll_model_reset} fall_delay=1p)
 .model tie_high d_pullup(load=0)
 .model tie_low d_pulldown(load=0)
 .model gate_and d_and(rise_delay=1p fall_delay=1p)
-.model gate_or d_or(rise_delay=1p fall_delay=1p)
-.model gate_inv d_inverter(rise_delay=1p fall_delay=1p)
 .model data_delay d_buffer(rise_delay={dll_model_data_delay} fall_delay={dll_model_data_delay})
 .model early_clock d_buffer(rise_delay={dll_model_early_clock} fall_delay={dll_model_early_clock})
 .model late_clock d_buffer(rise_delay={dll_model_late_clock} fall_delay={dll_model_late_clock})
@@ -39,17 +44,8 @@ Nstage4 ph3 ph4 vlag ac0 ac1 ac2 ac3 speed vdd vss dll_model_cell
 Nstage5 ph4 ph5 vlag ac0 ac1 ac2 ac3 speed vdd vss dll_model_cell_timed
 
 * PFD
-* The up flop is held in reset until the first fb edge after pfd_en rises. Its clock is
-* never gated. The reset gate's rising delay sets the overlap at zero phase error.
 Aphase [ref ph0 ph5] [dclk dref dfb] half
-Aoff pfd_en off gate_inv
-Aseen one dfb zero off seen seen_b flop
-Aup one dref zero reset_up dup dup_b flop
-Adn one dfb zero reset_dn ddn ddn_b flop
-Aboth [dup ddn] both reset_gate
-Areset_up [both off seen_b] reset_up gate_or
-Areset_dn [both off] reset_dn gate_or
-Apump_in [dup ddn] [up dn] pump_level
+Xpfd dref dfb pfd_en up dn dll_model_pfd
 
 * PUMP AND CAPACITOR
 Npump up dn aicp0 aicp1 aicp2 aicp3 apreset vctl vdd vss dll_model_pump
@@ -109,4 +105,21 @@ Alate5 dd5 late zero zero l5 l5_b flop
 Aset5 [e5 l5] s5 gate_and
 Aclear5 [e5_b l5_b] r5 gate_and
 Aq5 s5 r5 decide zero zero q5 q5_b decide
+.ends
+
+.subckt dll_model_pfd dref dfb pfd_en up dn
+* DETECTOR
+* The detector is its own subcircuit, so that its charge can be checked on its own. The up flop
+* is held in reset until the first fb edge after pfd_en rises. Its clock is never gated. The
+* reset gate's rising delay sets the overlap at zero phase error.
+Aone one pfd_high
+Azero zero pfd_low
+Aoff pfd_en off pfd_inverter
+Aseen one dfb zero off seen seen_b pfd_flop
+Aup one dref zero reset_up dup dup_b pfd_flop
+Adn one dfb zero reset_dn ddn ddn_b pfd_flop
+Aboth [dup ddn] both pfd_reset_gate
+Areset_up [both off seen_b] reset_up pfd_or
+Areset_dn [both off] reset_dn pfd_or
+Apump_in [dup ddn] [up dn] pfd_level
 .ends

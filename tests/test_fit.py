@@ -3,10 +3,14 @@ import math
 import numpy as np
 import pytest
 
-from titratedtaps.fit import (DELAY_KNOTS, FitError, band_model, charge_slope, first_order_lag, liberty_cell,
-                              liberty_tables, nearest_entry, read_sweep, recovery, relative_to_mid,
-                              shape_from_currents, window_coefficients, worst)
+from titratedtaps import fit, model_deck
 from titratedtaps.bench import BenchError
+from titratedtaps.fit import (DELAY_KNOTS, POINTS, WINDOW, FitError, band_model, charge_slope, code_coefficients, code_corrections,
+                              cycle_charges, fit_recovery, fit_skew, fit_switch, gain_error_pct,
+                              edge_point, liberty_cell, liberty_tables, lock_ratio_delay, loss_controls, loss_length,
+                              nearest_entry, ramp_lags,
+                              read_sweep, recovery_gain, recovery_target, relative_to_mid, schedule_slopes,
+                              secant_gain, shape_from_currents, solve_share, window_coefficients, window_steps, worst)
 
 PS = 1e-12
 
@@ -41,20 +45,44 @@ def test_shape_refuses_a_sweep_short_of_the_supply():
         shape_from_currents([0, 0.5, 0.9], [1, 2, 3], [1, 2, 3])
 
 
-# WINDOW COEFFICIENTS
+# CODE COEFFICIENTS AND CORRECTIONS
+
+LINE = 2.0 - 2.0 * DELAY_KNOTS  # 1.5 at 25%, 0.5 at 75%
+
 
 def test_window_coefficients_recover_a_known_line():
-    shape = 2.0 - 2.0 * DELAY_KNOTS  # 1.5 at 25%, 0.5 at 75%
-    a, b = window_coefficients(shape, 300 * PS, 200 * PS)
+    a, b = window_coefficients(LINE, 300 * PS, 200 * PS)
     assert a == pytest.approx(100 * PS, rel=1e-9)
     assert b == pytest.approx(150 * PS, rel=1e-9)
 
 
-def test_window_coefficients_refuse_a_flat_shape_or_a_missing_delay():
+def test_code_coefficients_fit_four_points_of_a_line():
+    points = [(fraction, (100 * (2 - 2 * fraction) + 150) * PS) for fraction in (0.25, 0.3, 0.7, 0.75)]
+    a, b = code_coefficients(LINE, points)
+    assert a == pytest.approx(100 * PS, rel=1e-9)
+    assert b == pytest.approx(150 * PS, rel=1e-9)
+
+
+def test_code_coefficients_refuse_a_flat_shape_or_a_missing_delay():
     with pytest.raises(FitError):
         window_coefficients(np.ones(21), 300 * PS, 200 * PS)
     with pytest.raises(FitError):
         window_coefficients(2.0 - DELAY_KNOTS, math.nan, 200 * PS)
+    with pytest.raises(FitError):
+        code_coefficients(LINE, [(0.25, -1 * PS), (0.75, 2 * PS)])
+
+
+def test_corrections_restore_measured_slopes_and_spread_to_other_codes():
+    shapes = [LINE, LINE]
+    a, b = [100 * PS] * 16, [150 * PS] * 16
+    # code 0 is 2 ps slower at 25% and code 7 4 ps, both only there
+    curves = {0: [(0.25, 302 * PS), (0.3, 290 * PS), (0.7, 210 * PS), (0.75, 200 * PS)],
+              7: [(0.25, 304 * PS), (0.3, 290 * PS), (0.7, 210 * PS), (0.75, 200 * PS)]}
+    rows = code_corrections(shapes, curves, a, b)
+    assert rows[0] == pytest.approx([2 * PS, 0, 0, 0], abs=1e-18)
+    assert rows[7] == pytest.approx([4 * PS, 0, 0, 0], abs=1e-18)
+    assert rows[3][0] == pytest.approx(2 * PS + 3 / 7 * 2 * PS, rel=1e-9)
+    assert rows[9] == [0.0] * 4  # no measured code in the upper half
 
 
 # BAND MODEL
@@ -65,11 +93,18 @@ def model(code, low=100 * PS, high=200 * PS, steps=(0.1, 0.2, 0.4)):
 
 
 def test_band_model_predicts_unmeasured_codes():
-    measured = {code: model(code) for code in (0, 1, 2, 4, 7, 8, 15)}
+    measured = {code: model(code) for code in (0, 1, 3, 7, 8, 15)}
     predicted, steps, ratio = band_model(measured, (0.05, 0.05, 0.05), 1.0)
     np.testing.assert_allclose(predicted, [model(code) for code in range(16)], rtol=1e-6)
     np.testing.assert_allclose(steps, (0.1, 0.2, 0.4), rtol=1e-5)
     assert ratio == pytest.approx(2.0, rel=1e-6)
+
+
+def test_band_model_fits_every_weight_from_the_window_codes():
+    measured = {code: model(code) for code in POINTS}
+    predicted, steps, ratio = band_model(measured, (0.05, 0.05, 0.05), 1.0)
+    np.testing.assert_allclose(predicted, [model(code) for code in range(16)], rtol=1e-6)
+    np.testing.assert_allclose(steps, (0.1, 0.2, 0.4), rtol=1e-5)
 
 
 def test_band_model_falls_back_on_defaults_for_one_code():
@@ -81,6 +116,146 @@ def test_band_model_falls_back_on_defaults_for_one_code():
 def test_band_model_refuses_bad_input(measured):
     with pytest.raises(FitError):
         band_model(measured, (0.1, 0.2, 0.4), 2.0)
+
+
+# GAIN CHECK
+
+def test_secant_gain_is_the_fall_of_delay_per_volt():
+    points = [(0.25, 300 * PS), (0.3, 290 * PS)]
+    assert secant_gain(points, 0.25, 0.3, 0.7) == pytest.approx(10 * PS / 0.035, rel=1e-9)
+    assert secant_gain([(0.25, 290 * PS), (0.3, 300 * PS)], 0.25, 0.3, 0.7) < 0
+    with pytest.raises(FitError):
+        secant_gain(points, 0.7, 0.75, 0.7)
+
+
+@pytest.mark.parametrize("model, transistor, error", [(1.1, 1.0, 10.0), (0.9, 1.0, 10.0), (1.0, 1.25, 20.0)])
+def test_gain_error_in_percent_of_the_transistor(model, transistor, error):
+    assert gain_error_pct(model, transistor) == pytest.approx(error)
+
+
+def test_gain_error_refuses_a_missing_gain():
+    with pytest.raises(FitError):
+        gain_error_pct(math.nan, 1.0)
+    with pytest.raises(FitError):
+        gain_error_pct(1.0, 0.0)
+
+
+# SWING
+
+PERIODS = np.array([3.0, 4.0, 5.0, 6.0, 8.0])
+
+
+def test_lock_ratio_delay_keeps_a_delay_that_does_not_follow_the_period():
+    flat = np.full(len(PERIODS), 0.9)
+    assert lock_ratio_delay(50 * PS, 300 * PS, PERIODS, flat, 0.9) == pytest.approx(50 * PS, rel=1e-9)
+
+
+def test_lock_ratio_delay_moves_a_long_period_reading_down():
+    # a cell twice as slow at a long period as at the lock one reads 40 ps at 8 delays a period
+    table = np.array([0.8, 0.8, 0.8, 0.9, 1.0])
+    lock = model_deck.lock_delay(PERIODS, table)
+    assert lock == pytest.approx(0.8, rel=1e-9)
+    found = lock_ratio_delay(40 * PS, 320 * PS, PERIODS, table, lock)
+    assert found == pytest.approx(32 * PS, rel=1e-6)
+    with pytest.raises(FitError):
+        lock_ratio_delay(200 * PS, 300 * PS, PERIODS, table, lock)
+
+
+def test_solve_share_recovers_the_mirror_share():
+    shares = np.array([0.6, 0.75, 0.9])
+    rise, _ = model_deck.period_table(shares, PERIODS, width=0.6)
+    lock = model_deck.lock_delay(PERIODS, rise[1])
+    # the middle share's stage at 4.2 lock delays a period, and read at the lock period
+    period = 4.2 * lock
+    measured = float(np.interp(period, PERIODS, rise[1]))
+    assert solve_share(measured, lock, 5 * lock, period, shares, PERIODS, rise) == pytest.approx(0.75, abs=0.01)
+    # the same stage read at a long period moves to its lock delay first
+    slow = float(np.interp(6.5, PERIODS, rise[1]))
+    assert solve_share(measured, slow, 6.5, period, shares, PERIODS, rise) == pytest.approx(0.75, abs=0.03)
+    with pytest.raises(FitError):
+        solve_share(0.5 * lock, lock, 5 * lock, period, shares, PERIODS, rise)
+    with pytest.raises(FitError):
+        solve_share(measured, -lock, 5 * lock, period, shares, PERIODS, rise)
+
+
+@pytest.mark.parametrize("split, skew", [(2.0, 0.04), (-1.0, -0.02)])
+def test_fit_skew_scales_the_probe_with_its_sign(split, skew):
+    assert fit_skew(split, 1.0, probe=0.02) == pytest.approx(skew)
+
+
+def test_fit_skew_refuses_a_flat_mirror_or_a_skew_out_of_range():
+    with pytest.raises(FitError):
+        fit_skew(1.0, 0.0)
+    with pytest.raises(FitError):
+        fit_skew(30.0, 1.0, probe=0.02)
+
+
+def hand_fit():
+    fractions = [index / 20 for index in range(21)]
+    return {
+        "corner": "tt", "vdd": 0.7,
+        "delay": {"fractions": fractions, "shape0": [1.5 - fraction for fraction in fractions],
+                  "shape1": [2.0 - 2 * fraction for fraction in fractions],
+                  "a": [100e-12 + code * 10e-12 for code in range(16)],
+                  "b": [50e-12 + code * 1e-12 for code in range(16)],
+                  "corrections": [[0.0] * 4 for _ in range(16)]},
+        "swing": {"share": 0.8, "width": 0.6, "skew": 0.02, "delay_scale": 0.85, "edge_loss": 1.3},
+        "bias": {"fractions": [index / 10 for index in range(11)], "tau": [70e-12] * 11},
+        "pump": {"unit": 4.2e-6, "fractions": [index / 10 for index in range(11)], "up": [1.0] * 11,
+                 "dn": [1.0] * 11, "switch_tau": 11e-12,
+                 "recovery": {"top": 4.0, "knee": 0.8, "width": 0.1, "tau": 2e-9, "rise": 1e-9}},
+        "pfd": {"reset_overlap": 11e-12},
+        "sampler": {"setup": 10e-12, "hold": 10e-12, "clock_to_q": 30e-12},
+        "window": {"low": 0.25, "high": 0.75},
+        "loop_capacitor": 60e-15,
+    }
+
+
+def test_loss_controls_give_each_length_nearest_mid_supply():
+    fit = hand_fit()
+    values = model_deck.checked(fit)
+    lengths = [1.0, 1.3, 1.8]
+    found = loss_controls(fit, lengths, values)
+    levels = np.linspace(1.0, 0.2, 801)
+    for length, (code, fraction) in zip(lengths, found):
+        assert model_deck.delay_d5(fit, code, fraction * 0.7, values) * 4e9 == pytest.approx(length, rel=1e-3)
+        for other in range(16):
+            curve = np.array([model_deck.delay_d5(fit, other, level * 0.7, values) * 4e9 for level in levels])
+            if curve[0] <= length <= curve[-1]:
+                assert abs(fraction - 0.5) <= abs(np.interp(length, curve, levels) - 0.5) + 1e-3
+
+
+def test_loss_controls_refuse_a_length_no_code_reaches():
+    fit = hand_fit()
+    with pytest.raises(BenchError):
+        loss_controls(fit, [10.0], model_deck.checked(fit))
+
+
+def test_edge_point_takes_a_window_code_and_a_control_the_fit_can_reach():
+    shapes = [np.linspace(1.5, 0.5, 21), np.linspace(2.0, 0.0, 21) + 0.1]
+    for probe in (10e-12, 40e-12, 200e-12):
+        code, fraction = edge_point(probe, shapes)
+        assert code in POINTS and WINDOW[0] <= fraction <= fit.EDGE_HIGHEST
+
+
+@pytest.mark.parametrize("edge, twin", [((7, 0.33), True), ((15, 0.75), False)])
+def test_window_steps_close_switches_only_and_place_the_4_ghz_point(edge, twin):
+    line = fit._line_module()
+    shapes = [np.linspace(1.5, 0.5, 21), np.linspace(2.0, 0.5, 21)]
+    steps = window_steps(line, 40e-12, shapes, edge)
+    codes = [step.code for step in steps]
+    assert all(before & ~after == 0 for before, after in zip(codes, codes[1:]))
+    fast = [step for step in steps if step.period == 1 / fit.EDGE_HZ]
+    assert len(fast) == 1 and (fast[0].code, fast[0].fraction) == edge
+    locked = [(step.code, step.fraction) for step in steps if step is not fast[0]]
+    expected = [(code, fraction) for code, points in POINTS.items() for fraction in points]
+    assert sorted(locked) == sorted(expected + ([edge] if twin else []))
+    assert steps[steps.index(fast[0]) - 1].fraction == edge[1]
+
+
+def test_loss_length_is_the_first_short_count():
+    assert loss_length([1.1, 1.2, 1.3], [5, 5, 5], [5, 4, 0]) == 1.2
+    assert loss_length([1.1, 1.2], [5, 5], [5, 5]) is None
 
 
 # PUMP
@@ -97,39 +272,116 @@ def test_charge_slope_refuses_a_missing_charge():
         charge_slope(math.nan, 0.0, 3 * PS, 4)
 
 
+def test_schedule_slopes_cancel_a_linear_drift():
+    errors = np.array([3, -3, 3, 20, -20, -20, 20]) * PS
+    gain = {3 * PS: 52e-6, 20 * PS: 42e-6}
+    drift = 1e-18 * np.arange(len(errors))
+    charges = np.array([gain[abs(error)] * error for error in errors]) + drift
+    slopes = schedule_slopes(errors, charges)
+    assert slopes[3 * PS] == pytest.approx(52e-6, rel=1e-9)
+    assert slopes[20 * PS] == pytest.approx(42e-6, rel=1e-9)
+    assert schedule_slopes(errors, -charges + 2 * drift)[3 * PS] == pytest.approx(-52e-6, rel=1e-9)
+
+
+def test_schedule_slopes_refuse_an_unpaired_error_or_garbled_charges():
+    with pytest.raises(FitError):
+        schedule_slopes([3 * PS, 3 * PS], [1e-16, 1e-16])
+    with pytest.raises(FitError):
+        schedule_slopes([3 * PS, -3 * PS], [1e-16])
+    with pytest.raises(FitError):
+        schedule_slopes([3 * PS, -3 * PS], [1e-16, math.nan])
+
+
+def test_fit_switch_recovers_a_known_lag_and_unit():
+    tau, unit, overlap = 11e-12, 2.7e-6, 11 * PS
+    base, small, large = model_deck.switch_charge([overlap, overlap + 3 * PS, overlap + 20 * PS], tau)
+    slopes = [13 * unit * (wide - base) / size for wide, size in ((small, 3 * PS), (large, 20 * PS))]
+    found_tau, found_unit = fit_switch(*slopes, 3 * PS, 20 * PS, overlap, 13)
+    assert found_tau == pytest.approx(tau, rel=0.02)
+    assert found_unit == pytest.approx(unit, rel=0.01)
+
+
+def test_fit_switch_refuses_a_pump_that_narrows_short_pulses():
+    with pytest.raises(FitError):
+        fit_switch(40e-6, 45e-6, 3 * PS, 20 * PS, 11 * PS, 13)
+    with pytest.raises(FitError):
+        fit_switch(-40e-6, 45e-6, 3 * PS, 20 * PS, 11 * PS, 13)
+
+
+def test_cycle_charges_of_known_pulses():
+    time = np.arange(0, 1e-9, 0.1e-12)
+    current = np.where(np.mod(time - 50e-12, 250e-12) < 10e-12, 40e-6, 0.0)
+    np.testing.assert_allclose(cycle_charges(time, current, 50e-12, 3), 40e-6 * 10e-12, rtol=0.02)
+    with pytest.raises(FitError):
+        cycle_charges(time, current, 50e-12, 5)
+
+
+# RECOVERY
+
+def test_recovery_gain_rises_at_the_supply_and_returns_in_the_window():
+    times = np.arange(30) * 250 * PS
+    fractions = np.where(times < 2e-9, 1.0, 0.5)
+    gains = recovery_gain(times, fractions, 4.0, 0.9, 0.02, 1e-9, 0.2e-9)
+    assert gains[0] == pytest.approx(4.0, rel=1e-3)
+    # one time constant after vctl has reached the window the excess has fallen to 1/e
+    start, later = int(np.flatnonzero(times >= 2e-9)[0]), int(np.flatnonzero(times >= 3e-9)[0])
+    assert (gains[later] - 1) / (gains[start] - 1) == pytest.approx(math.exp(-1), rel=0.02)
+
+
+def test_fit_recovery_returns_known_parameters():
+    times = np.arange(18) * 250 * PS
+    fractions = np.linspace(0.8, 0.3, 18)
+    truth = dict(top=5.0, knee=0.7, width=0.1, tau=1.5e-9, rise=0.8e-9)
+    settled = np.full(18, 1e-15)
+    gains = recovery_gain(times, fractions, **truth)
+    charges = settled * gains / recovery_target(fractions, truth["top"], truth["knee"], truth["width"])
+    found = fit_recovery(times, fractions, charges, settled)
+    assert found["error_pct"] < 1
+    predicted = settled * recovery_gain(times, fractions, found["top"], found["knee"], found["width"], found["tau"],
+                                        found["rise"]) / recovery_target(fractions, found["top"], found["knee"],
+                                                                         found["width"])
+    np.testing.assert_allclose(predicted, charges, rtol=0.02)
+
+
+def test_fit_recovery_refuses_too_few_pulses_or_no_charge():
+    with pytest.raises(FitError):
+        fit_recovery([0, 1, 2], [0.5] * 3, [1, 2, 1], [1, 1, 1])
+    with pytest.raises(FitError):
+        fit_recovery(np.arange(8), [0.5] * 8, [0.0] * 8, [1.0] * 8)
+
+
+# BIAS LAG
+
+def test_ramp_lags_of_a_known_first_order_lag():
+    vdd, tau, slope = 0.7, 80 * PS, 0.7 / 1.5e-9
+    time = np.arange(0, 1.6e-9, 1e-12)
+    control = np.clip((time - 0.1e-9) * slope, 0, vdd)
+    fractions = np.linspace(0, 1, 101)
+    settled = 1e-6 + 50e-6 * np.clip(fractions - 0.2, 0, None)  # flat below 20%
+    # a first-order lag behind a ramp trails it by tau once the start has died away
+    lagged = np.clip((time - 0.1e-9 - tau * (1 - np.exp(-np.clip(time - 0.1e-9, 0, None) / tau))) * slope, 0, vdd)
+    current = 1e-6 + 50e-6 * np.clip(lagged / vdd - 0.2, 0, None)
+    lags = ramp_lags(time, control, current, fractions, settled, vdd, start=0.1e-9)
+    assert lags[5] == pytest.approx(tau, rel=0.03)
+    assert lags[0] == lags[1] == lags[3]  # held from the first knot where the current follows
+
+
+def test_ramp_lags_refuse_a_falling_control_or_a_still_current():
+    time = np.linspace(0, 1e-9, 100)
+    fractions = np.linspace(0, 1, 11)
+    with pytest.raises(FitError):
+        ramp_lags(time, 0.7 - 0.7 * time / 1e-9, time, fractions, fractions, 0.7)
+    with pytest.raises(FitError):
+        ramp_lags(time, 0.7 * time / 1e-9, time, fractions, np.ones(11), 0.7)
+
+
+# WORST
+
 def test_relative_to_mid():
     knots = np.linspace(0, 1, 11)
     np.testing.assert_allclose(relative_to_mid(knots, 2 * knots + 1), (2 * knots + 1) / 2)
     with pytest.raises(FitError):
         relative_to_mid(knots, knots - 0.5)
-
-
-# LAGS
-
-def test_first_order_lag_of_a_known_exponential():
-    time = np.linspace(0, 2e-9, 2001)
-    start, tau = 0.2e-9, 90 * PS
-    response = np.where(time < start, 1.0, 2.0 - np.exp(-(time - start) / tau))
-    assert first_order_lag(time, response, start) == pytest.approx(tau, rel=0.01)
-    assert first_order_lag(time, -response, start) == pytest.approx(tau, rel=0.01)
-
-
-def test_first_order_lag_refuses_a_still_response():
-    with pytest.raises(FitError):
-        first_order_lag(np.linspace(0, 1, 10), np.ones(10), 0.5)
-
-
-def test_recovery_of_a_known_decay():
-    times = np.arange(24) * 250 * PS
-    charges = 1e-15 * (1 + 2.0 * np.exp(-times / 1.5e-9))
-    start, tau = recovery(times, charges)
-    assert start == pytest.approx(3.0, rel=0.02)
-    assert tau == pytest.approx(1.5e-9, rel=0.1)
-
-
-def test_recovery_refuses_too_few_pulses():
-    with pytest.raises(FitError):
-        recovery([0, 1, 2], [1, 2, 1])
 
 
 @pytest.mark.parametrize("values", [(3.0, 5.0), (5.0, 3.0)])
@@ -210,7 +462,16 @@ def test_read_sweep(tmp_path):
     np.testing.assert_allclose(waves["i(vdn0)"], [1e-6, 2e-6, 3e-6])
 
 
+def test_read_sweep_turns_a_falling_sweep_round(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" v-sweep i(vdn0)\n 0.7 3e-6\n 0.35 2e-6\n 0 1e-6\n")
+    waves = read_sweep(path)
+    np.testing.assert_allclose(waves["sweep"], [0, 0.35, 0.7])
+    np.testing.assert_allclose(waves["i(vdn0)"], [1e-6, 2e-6, 3e-6])
+
+
 @pytest.mark.parametrize("text", [" v-sweep i(x)\n 0 1\n", " v-sweep i(x)\n 0 1\n 1 nan\n 2 3\n",
+                                  " v-sweep i(x)\n 0 1\n 2 2\n 1 3\n",
                                   " v-sweep i(x)\n 0 1\n 1 abc\n 2 3\n", " v-sweep i(x)\n 0 1\n 1\n 2 3\n"])
 def test_read_sweep_refuses_garbled_files(tmp_path, text):
     path = tmp_path / "dc.txt"

@@ -18,11 +18,14 @@ def known_fit():
             "shape1": [2.0 - 2 * fraction for fraction in fractions],
             "a": [100e-12 + code * 10e-12 for code in range(16)],
             "b": [50e-12 + code * 1e-12 for code in range(16)],
+            "corrections": [[0.0] * 4 for _ in range(16)],
         },
-        "bias_tau": 50e-12,
+        "swing": {"share": 0.8, "width": 0.6, "skew": 0.02, "delay_scale": 0.85, "edge_loss": 1.3},
+        "bias": {"fractions": [index / 10 for index in range(11)], "tau": [70e-12] * 5 + [60e-12] * 6},
         "pump": {"unit": 4.2e-6, "fractions": [index / 10 for index in range(11)],
                  "up": [0.75 + 0.025 * index for index in range(11)], "dn": [1.0] * 11,
-                 "recovery_tau": 5e-9, "recovery_start": 0.3},
+                 "switch_tau": 11e-12,
+                 "recovery": {"top": 4.0, "knee": 0.8, "width": 0.1, "tau": 2e-9, "rise": 1e-9}},
         "pfd": {"reset_overlap": 11e-12},
         "sampler": {"setup": 10e-12, "hold": 10e-12, "clock_to_q": 30e-12},
         "window": {"low": 0.25, "high": 0.75},
@@ -52,7 +55,12 @@ def test_cell_card_carries_the_fit():
     assert cell["shape0_10"] == pytest.approx(1.0)
     assert cell["shape1_20"] == pytest.approx(0.0, abs=1e-15)
     assert cell["shape1_0"] == pytest.approx(2.0)
-    assert len(cell) == 1 + 16 + 16 + 42
+    assert cell["swing_share"] == pytest.approx(0.8)
+    assert cell["swing_skew"] == pytest.approx(0.02)
+    assert cell["delay_scale"] == pytest.approx(0.85)
+    assert cell["swing_ramp"] == pytest.approx(model_deck.ramp_time(0.6))
+    assert cell["c15_3"] == 0.0
+    assert len(cell) == 8 + 16 + 16 + 42 + 64
 
 
 def test_timed_cell_differs_only_in_crossing_step():
@@ -68,9 +76,14 @@ def test_pump_lag_and_capacitor_cards():
     assert pump["unit"] == pytest.approx(4.2e-6)
     assert pump["up_0"] == pytest.approx(0.75)
     assert pump["up_10"] == pytest.approx(1.0)
-    assert pump["recovery_start"] == pytest.approx(0.3)
-    assert pump["recovery_tau"] == pytest.approx(5e-9)
-    assert card_values(text, "dll_model_lag")["tau"] == pytest.approx(50e-12)
+    assert pump["switch_tau"] == pytest.approx(11e-12)
+    assert pump["recovery_top"] == pytest.approx(4.0)
+    assert pump["recovery_knee"] == pytest.approx(0.8)
+    assert pump["recovery_tau"] == pytest.approx(2e-9)
+    assert pump["recovery_rise"] == pytest.approx(1e-9)
+    lag = card_values(text, "dll_model_lag")
+    assert lag["tau_0"] == pytest.approx(70e-12)
+    assert lag["tau_10"] == pytest.approx(60e-12)
     assert card_values(text, "dll_model_capacitor")["c"] == pytest.approx(60e-15)
 
 
@@ -107,6 +120,18 @@ def test_delay_follows_the_knots():
     assert model_deck.delay_d5(fit, 0, 0.77) == pytest.approx(100e-12 * 0.4 + 50e-12)
 
 
+def test_correction_moves_the_delay_at_its_knot_only():
+    fit = known_fit()
+    before = [model_deck.delay_d5(fit, 7, fraction * 0.7) for fraction in (0.25, 0.3, 0.5, 0.75)]
+    fit["delay"]["corrections"][7] = [2e-12, 0.0, 0.0, -1e-12]
+    after = [model_deck.delay_d5(fit, 7, fraction * 0.7) for fraction in (0.25, 0.3, 0.5, 0.75)]
+    assert after[0] - before[0] == pytest.approx(2e-12, abs=1e-18)
+    assert after[1] == pytest.approx(before[1], abs=1e-18)
+    assert after[2] == pytest.approx(before[2], abs=1e-18)
+    assert after[3] - before[3] == pytest.approx(-1e-12, abs=1e-18)
+    assert model_deck.delay_d5(fit, 6, 0.25 * 0.7) == pytest.approx(160e-12 * 1.25 + 56e-12)
+
+
 def test_shape_is_c1_at_a_knot():
     knots = [math.cos(3 * index / 20) for index in range(21)]
     step = 1e-6
@@ -119,13 +144,23 @@ def test_shape_is_c1_at_a_knot():
 def test_loop_gain():
     fit = known_fit()
     kdl = 100e-12 / 0.7
-    assert model_deck.delay_gain(fit, 0, 0.35) == pytest.approx(kdl, rel=1e-6)
-    assert model_deck.loop_gain(fit, 0, 3, 0.35) == pytest.approx(4.2e-6 * 10 * kdl / 60e-15, rel=1e-6)
+    assert model_deck.lock_gain(fit, 0, 0.35) == pytest.approx(kdl, rel=1e-6)
+    sensitivity = model_deck.period_sensitivity(0.8, 0.02, 0.6)
+    assert 0.1 < sensitivity < 0.5
+    assert model_deck.delay_gain(fit, 0, 0.35) == pytest.approx(kdl * (1 - sensitivity), rel=1e-6)
+    assert model_deck.loop_gain(fit, 0, 3, 0.35) == pytest.approx(
+        4.2e-6 * 10 * kdl * (1 - sensitivity) / 60e-15, rel=1e-6)
+
+
+def test_period_sensitivity_grows_with_the_swing_share():
+    # a longer swing leaves the rail further behind at a short period
+    assert model_deck.period_sensitivity(0.5, 0.0, 0.6) < model_deck.period_sensitivity(0.9, 0.0, 0.6)
 
 
 # BAD FITS
 
-@pytest.mark.parametrize("path", [("bias_tau",), ("pump", "unit"), ("delay", "a"), ("pfd",),
+@pytest.mark.parametrize("path", [("bias", "tau"), ("pump", "unit"), ("delay", "a"), ("pfd",), ("swing", "share"),
+                                  ("pump", "recovery", "rise"), ("delay", "corrections"),
                                   ("sampler", "hold"), ("window", "low"), ("loop_capacitor",)])
 def test_missing_key_fails(path):
     fit = known_fit()
@@ -159,6 +194,11 @@ def test_non_finite_table_entry_fails():
     lambda fit: fit["window"].update(low=0.8),
     lambda fit: fit["pfd"].update(reset_overlap=2e-12),
     lambda fit: fit["sampler"].update(clock_to_q=12e-12),
+    lambda fit: fit["swing"].update(share=1.2),
+    lambda fit: fit["swing"].update(skew=-0.6),
+    lambda fit: fit["pump"]["recovery"].update(top=0.5),
+    lambda fit: fit["bias"]["tau"].__setitem__(3, 0.0),
+    lambda fit: fit["delay"]["corrections"][4].pop(),
 ])
 def test_unusable_fit_fails(change):
     fit = copy.deepcopy(known_fit())
@@ -175,3 +215,58 @@ def test_sources_use_no_event_functions():
         text = (model_deck.MODEL / f"{name}.va").read_text()
         code = "\n".join(line.split("//")[0] for line in text.splitlines())
         assert not model_deck.FORBIDDEN.search(code)
+
+
+# CELL MIRROR
+
+def test_mirror_stages_are_symmetric_without_skew_and_split_with_it():
+    time, waves = model_deck.chain(3, [6.0, 6.0], 0.8, [0.0, 0.04], 0.6, 6)
+    rise, fall = model_deck.stage_delays(time, waves, 0, 2, 3, 3 * 6.0)
+    assert rise == pytest.approx(fall, rel=1e-3)
+    rise, fall = model_deck.stage_delays(time, waves, 1, 2, 3, 3 * 6.0)
+    assert rise > fall * 1.005
+
+
+def test_mirror_delay_shortens_with_the_period():
+    rise, _ = model_deck.period_table([0.8], [4.0, 5.0, 8.0], width=0.6)
+    assert rise[0][0] < rise[0][1] < rise[0][2]
+    assert 0.8 < rise[0][0] / rise[0][2] < 0.95
+
+
+def test_lock_delay_meets_five_stages_a_period():
+    assert model_deck.lock_delay([4.0, 5.0, 6.0], [0.9, 1.0, 1.1]) == pytest.approx(1.0)
+    assert model_deck.lock_delay([4.0, 6.0], [0.9, 0.9]) == pytest.approx(0.9)
+    with pytest.raises(BenchError):
+        model_deck.lock_delay([4.0, 5.0], [2.0, 2.0])
+
+
+def test_mirror_line_loses_edges_sooner_with_more_skew():
+    lengths = [1.2, 1.4, 1.6, 1.8, 2.0]
+    periods = [3.5, 4.0, 4.5, 5.0, 5.5]
+    lock = model_deck.lock_delay(periods, model_deck.period_table([0.8], periods, width=0.6)[0][0])
+    more = model_deck.edge_loss(0.8, 0.06, 0.6, lock, lengths)
+    less = model_deck.edge_loss(0.8, 0.02, 0.6, lock, lengths)
+    assert more is not None and (less is None or less > more)
+
+
+def test_switch_charge_widens_short_pulses():
+    short, wide = model_deck.switch_charge([10e-12, 40e-12], 10e-12)
+    assert short < 10e-12 < wide < 41e-12
+    slow = model_deck.switch_charge([10e-12, 40e-12], [5e-12, 10e-12])
+    assert slow.shape == (2, 2) and slow[1, 0] == pytest.approx(short)
+    with pytest.raises(BenchError):
+        model_deck.switch_charge([10e-12], -1e-12)
+
+
+# EDGE LOSS OF THE COMPILED MODEL
+
+def test_model_line_loses_edges_at_the_fitted_point(tmp_path):
+    from titratedtaps.fit import check_edge_loss
+    fit = known_fit()
+    periods = [3.5, 4.0, 4.5, 5.0, 5.5, 6.0]
+    rise, _ = model_deck.period_table([0.8], periods, width=0.6)
+    fit["swing"]["delay_scale"] = lock = model_deck.lock_delay(periods, rise[0])
+    fit["swing"]["skew"] = 0.05
+    fit["swing"]["edge_loss"] = model_deck.edge_loss(0.8, 0.05, 0.6, lock, [1.0 + 0.02 * step for step in range(51)])
+    assert fit["swing"]["edge_loss"] is not None
+    assert check_edge_loss(fit, tmp_path) < 5

@@ -1,15 +1,16 @@
 import concurrent.futures
 import dataclasses
 import gzip
-import json
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from titratedtaps import model_deck
 from titratedtaps.bench import BenchError, run_ngspice
 from titratedtaps.line import CELLS, WINDOW, LineError
 from titratedtaps.waveform import WaveformError, crossings, read_wrdata
@@ -18,10 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 DELAY_KNOTS = np.round(np.linspace(0, 1, 21), 6)
 PUMP_KNOTS = np.round(np.linspace(0, 1, 11), 6)
+BIAS_KNOTS = np.round(np.linspace(0, 1, 11), 6)
 MID = 0.5
 CODES = tuple(range(16))
-MEASURED_CODES = (0, 1, 2, 4, 7, 8, 15)
-PROBED_CODES = (0, 15)
 LOOP_FARADS = 60e-15
 TIMEOUT_S = 1800
 STEP_S = 1e-12
@@ -30,27 +30,79 @@ OPTIONS = ".option method=trap klu rshunt=1e12 minbreak=1e-15"
 # the default solver, as pump_match does.
 PUMP_OPTIONS = ".option method=trap rshunt=1e12 minbreak=1e-15"
 
-# Relative band loads and the c3 step, from the tt fit of the measured codes. They stand in only
-# where fewer codes are measured than the linear band model has unknowns.
-DEFAULT_BAND_STEPS = {0.25: (0.183, 0.362, 0.737), 0.75: (0.179, 0.347, 0.708)}
-DEFAULT_HALF_RATIO = {0.25: 2.30, 0.75: 2.09}
+# WINDOW RUN
+# Codes 0, 3 and 7 get four points, two at each window edge, so that the gain at both edges is
+# fitted, and codes 1 and 15 one at each edge, which with them fixes the band capacitors' weights
+# and the c3 step. The run takes the codes in the order 0, 1, 3, 7, 15, every point of a code
+# before the next, so that every code step closes switches only. A band or c3 switch that opens
+# leaves a floating node that takes 10 to 20 periods to settle: code 0 at 25% came out 1.5 ps fast
+# three periods after a step from code 8, and from the operating point it still moved by 0.15 ps
+# after 1.5 ns (one-cell deck, ff).
+SLOPE_POINTS = (0.25, 0.30, 0.70, 0.75)
+POINTS = {0: SLOPE_POINTS, 1: WINDOW, 3: SLOPE_POINTS, 7: SLOPE_POINTS, 15: WINDOW}
+ORDER = tuple(POINTS)
+SLOPE_CODES = tuple(code for code, points in POINTS.items() if len(points) == 4)
+PROBE_CODE, PROBE_FRACTION = 7, 0.5
+PROBE_PERIOD_S = 500e-12
+PROBE_SETTLE_S = 400e-12
+PROBE_TO_LOCK = 0.95  # a cell at eight delays a period is about 5% slower than in lock (one-cell deck, tt)
+FIRST_SETTLE_S = 2.2e-9  # open plates pump themselves from the operating point
+JUMP_SETTLE_S = 400e-12  # after a jump of vctl across the window; 100 ps left 0.2 ps (ff)
+NEAR_SETTLE_S = 150e-12  # after a 5% step of vctl
+CODE_SETTLE_PERIODS = 1  # after a code step that closes switches; the first edge was within 0.3 ps
+EDGE_HIGHEST = 0.95  # of vdd, for the 4 GHz point, which the fast corner needs above the window
+LOCK_RATIO = 5  # cell delays a period in lock
+FIXED_SHARE = 1 / 3  # part of a cell's delay that the starving current does not set, for the periods only
+
+# Relative band loads and the c3 step, from the tt fit of the measured codes. They place the
+# periods of the window run only.
+DEFAULT_BAND_STEPS = (0.183, 0.362, 0.737)
+DEFAULT_HALF_RATIO = 2.30
+
+# SWING
+# One more point of the one-cell deck at 4 GHz with the line near 1.25 T fits the swing share from
+# the ratio of its rising delay to the same point's near the lock period, and the swing skew from
+# its rising and falling delays. The swing width is fixed: at
+# 0.6 the mirror follows the one-cell deck's delay against period from 6 to 4 cell delays a period
+# within 1.2% (tt, codes 4 and 15 at 50%), and it spans the period term of every corner.
+EDGE_HZ = 4.0e9
+EDGE_LENGTH = 1.25
+EDGE_SETTLE_PERIODS = 3
+EDGE_EDGES = 4
+SWING_WIDTH = 0.6
+SHARES = np.round(np.linspace(0.4, 0.97, 12), 6)
+TABLE_PERIODS = np.array([3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0])
+SKEW_PROBE = 0.02
+SHARE_SLACK = 0.03  # of the lock delay, the fit's own spread at the 4 GHz point
+LOSS_LENGTHS = np.round(np.arange(1.0, 2.0001, 0.02), 6)
 
 # PUMP
 PUMP_ICP = 6  # pump_match's setting
-SHIFT_S = 3e-12
 PERIOD_S = 250e-12
-CHARGE_FROM_S = 2.8e-9
-CHARGE_CYCLES = 2
-PRESET_S = 1.0e-9
-RECOVERY_PULSE_S = 50e-12
-RECOVERY_CYCLES = 24
+EDGE_S = 15e-12
+WARM_CYCLES = 3
+# Errors of the gain schedule, one cycle each, in mirrored order so that a slow drift of the
+# pump's offset cancels from each slope.
+ERRORS_PS = (3, 3, -3, -3, 3, 3, 20, -20, -20, 20)
+MEASURED_CYCLES = (1, 3, 5, 6, 7, 8, 9)  # indices into ERRORS_PS after each error has settled
 
-# BIAS STEP
-BIAS_STEP = (0.45, 0.55)
-BIAS_STEP_AT_S = 200e-12
-BIAS_RAMP_S = 5e-12
-BIAS_STOP_S = 1.2e-9
-LINE_CELLS = 7
+# RECOVERY
+RELEASE_S = 100e-12
+UP_PULSE_S = 30e-12
+DN_PULSE_S = 120e-12
+RECOVERY_CYCLES = 18
+RECOVERY_SUBSTEPS = 8
+# Pulses with vctl this close to the supply are left out of the recovery fit: the up source has no
+# headroom there, and the first pulse after the release also carries the preset switch's charge.
+RECOVERY_TOP = 0.85
+
+# BIAS RAMP
+RAMP_S = 1.5e-9
+RAMP_START_S = 100e-12
+RAMP_STEP_S = 10e-12  # the bias and the static cells see no edge, only the ramp
+BIAS_CELLS = 7
+GAIN_FLOOR = 0.1  # knots where the current moves by less than this share of its steepest are held
+KNOT_REACH = 0.025  # either side of a knot, as a fraction of vdd
 
 # SAMPLER
 # The kit folder has no Liberty files; the stock flow carries ASAP7's own.
@@ -64,7 +116,7 @@ class FitError(ValueError):
     pass
 
 
-# FITTING MATH
+# DELAY MATH
 
 def shape_from_currents(fractions, pull_down, pull_up, knots=DELAY_KNOTS):
     """Delay shape against vctl from the starving currents, taking delay as the mean of 1/I of the
@@ -85,17 +137,56 @@ def shape_from_currents(fractions, pull_down, pull_up, knots=DELAY_KNOTS):
     return shape / np.interp(MID, knots, shape)
 
 
+def code_coefficients(shape, points, knots=DELAY_KNOTS):
+    """a and b of D = a shape(v) + b, by least squares through a code's (fraction, delay) points,
+    with the shape evaluated as the model evaluates it."""
+    shape = _vector(shape, "shape")
+    if len(points) < 2:
+        raise FitError("a code needs two points or more")
+    fractions = _vector([fraction for fraction, _ in points], "fractions")
+    delays = _vector([delay for _, delay in points], "delays")
+    if np.any(delays <= 0):
+        raise FitError("a delay is not positive")
+    values = np.array([model_deck.shape(list(shape), fraction) for fraction in fractions])
+    if np.ptp(values) < 1e-9:
+        raise FitError("the shape is flat across the code's points")
+    a, b = np.polyfit(values, delays, 1)
+    return float(a), float(b)
+
+
+def code_corrections(shapes, curves, a, b):
+    """Residuals of a shape(v) + b at the corrected knots for every code. A code measured there
+    takes its own residual; any other takes the residual of the nearest measured codes of its c3
+    half, relative to a and linear in the code, so the slopes at the window edges follow the
+    measured codes."""
+    knots = [knot / (len(DELAY_KNOTS) - 1) for knot in model_deck.CORRECTED_KNOTS]
+    relative = {}
+    for code, curve in curves.items():
+        points = dict(curve)
+        base = [a[code] * model_deck.shape(list(shapes[code >> 3]), knot) + b[code] for knot in knots]
+        relative[code] = {index: (points[knot] - base[index]) / a[code]
+                          for index, knot in enumerate(knots) if knot in points}
+    rows = []
+    for code in CODES:
+        row = []
+        for index in range(len(knots)):
+            known = sorted(other for other, found in relative.items() if index in found and other >> 3 == code >> 3)
+            if not known:
+                row.append(0.0)
+                continue
+            values = [relative[other][index] for other in known]
+            row.append(a[code] * float(np.interp(code, known, values)))
+        rows.append(row)
+    return rows
+
+
 def window_coefficients(shape, low_delay, high_delay, knots=DELAY_KNOTS, window=WINDOW):
     """a and b of D = a shape + b through the delays at the two window edges."""
     shape = _vector(shape, "shape")
     for value in (low_delay, high_delay):
         if not (math.isfinite(value) and value > 0):
             raise FitError(f"window delay {value!r} must be a positive number")
-    low_shape, high_shape = np.interp(window, knots, shape)
-    if abs(low_shape - high_shape) < 1e-9:
-        raise FitError("the shape is flat across the window")
-    a = (low_delay - high_delay) / (low_shape - high_shape)
-    return float(a), float(low_delay - a * low_shape)
+    return code_coefficients(shape, [(window[0], low_delay), (window[1], high_delay)], knots)
 
 
 def _bits(code):
@@ -143,6 +234,82 @@ def _model(code, low, high, steps):
     return (high if bits[3] else low) * (1 + np.dot(steps, bits[:3]))
 
 
+def secant_gain(points, low, high, vdd):
+    """Fall of delay per volt between two of a code's (fraction, delay) points."""
+    found = dict(points)
+    if low not in found or high not in found:
+        raise FitError(f"no points at {100 * low:g} and {100 * high:g}% of vdd")
+    if not (math.isfinite(vdd) and vdd > 0) or high <= low:
+        raise FitError("the points must rise and vdd must be positive")
+    return (found[low] - found[high]) / ((high - low) * vdd)
+
+
+def gain_error_pct(model, transistor):
+    """Error of a model gain against the transistors' in percent of the transistors'."""
+    if not (math.isfinite(model) and math.isfinite(transistor)) or transistor == 0:
+        raise FitError(f"gains {model!r} and {transistor!r} can't be compared")
+    return 100 * abs(model - transistor) / abs(transistor)
+
+
+# SWING MATH
+
+def lock_ratio_delay(delay, period, periods, table, lock):
+    """A cell delay measured at some period, moved to the lock period through the cell mirror's
+    delay against period (table, in stage parameters over periods) and its lock delay."""
+    if not (delay > 0 and period > 0):
+        raise FitError(f"delay {delay!r} and period {period!r} must be positive")
+    ratios = np.asarray(table) / np.asarray(periods)
+    target = delay / period
+    if not (ratios.min() <= target <= ratios.max()):
+        raise FitError(f"a cell delay of {delay / period:.3f} periods is outside the mirror's table")
+    order = np.argsort(ratios)
+    scaled = float(np.interp(target, ratios[order], np.asarray(periods)[order]))
+    return period / scaled * lock
+
+
+def solve_share(edge_rise, lock_rise, lock_period, period, shares, periods, rise):
+    """The swing share at which the mirror gives the 4 GHz point's rising delay, taking the lock
+    delay from the same point run near the lock period, which itself moves to the lock period
+    through the share. The two readings differ by only a few percent, so the share is found by a
+    scan and not by iteration, which swung between 0.66 and 0.85 at ss."""
+    if not (edge_rise > 0 and lock_rise > 0 and lock_period > 0 and period > 0):
+        raise FitError("the 4 GHz point's delays and periods must be positive")
+    found = []
+    for index, share in enumerate(shares):
+        lock = model_deck.lock_delay(periods, rise[index])
+        try:
+            lock_delay = lock_ratio_delay(lock_rise, lock_period, periods, rise[index], lock)
+        except FitError:
+            continue
+        stage = lock_delay / lock
+        predicted = stage * float(np.interp(period / stage, periods, rise[index])) / lock_delay
+        found.append((float(share), predicted - edge_rise / lock_delay, edge_rise / lock_delay))
+    if not found:
+        raise FitError("the 4 GHz point's lock reading is outside the mirror's table at every share")
+    for (share, miss, _), (after, next_miss, _) in zip(found, found[1:]):
+        if miss == 0 or miss * next_miss < 0:
+            return share + (after - share) * miss / (miss - next_miss)
+    share, miss, target = min(found, key=lambda item: abs(item[1]))
+    if abs(miss) > SHARE_SLACK:
+        raise FitError(f"the 4 GHz point runs at {target:.3f} of its lock delay, {abs(miss):.3f} from the "
+                       f"mirror's nearest")
+    # Within the slack a reading beyond the mirror's range takes the share at that end.
+    return share
+
+
+def fit_skew(measured_split, mirror_split, probe=SKEW_PROBE):
+    """The skew that gives the measured rising-minus-falling delay, from the mirror's split at a
+    probe skew (the split is close to linear in the skew)."""
+    if not (math.isfinite(measured_split) and math.isfinite(mirror_split)) or mirror_split == 0:
+        raise FitError("the splits must be finite and the mirror's must not be zero")
+    skew = probe * measured_split / mirror_split
+    if abs(skew) >= 0.4:
+        raise FitError(f"a swing skew of {skew:.3f} is outside the model's range")
+    return float(skew)
+
+
+# PUMP MATH
+
 def charge_slope(charge_late, charge_early, shift, cycles):
     """Pump charge per second of phase error from the charge over cycles with feedback late and
     early by shift. Positive when a late feedback (ph0 leading) raises vctl."""
@@ -154,50 +321,143 @@ def charge_slope(charge_late, charge_early, shift, cycles):
     return (charge_late - charge_early) / cycles / (2 * shift)
 
 
-def first_order_lag(time, response, start):
-    """Time from start to 63.2% of the way from the response's first value to its last."""
-    time, response = _vector(time, "time"), _vector(response, "response")
-    if time.shape != response.shape or len(time) < 3:
-        raise FitError("time and response must be equal vectors of three or more")
-    before = float(np.interp(start, time, response))
-    final = float(response[-1])
-    if abs(final - before) <= 1e-6 * max(abs(final), abs(before), 1e-30):
-        raise FitError("the response does not move")
-    progress = (response - before) / (final - before)
-    after = np.flatnonzero((time >= start) & (progress >= 1 - math.exp(-1)))
-    if not len(after):
-        raise FitError("the response never reaches 63% of its step")
-    index = after[0]
-    if index == 0:
-        return 0.0
-    share = (1 - math.exp(-1) - progress[index - 1]) / (progress[index] - progress[index - 1])
-    return float(time[index - 1] + share * (time[index] - time[index - 1]) - start)
+def schedule_slopes(errors, charges):
+    """Charge slope at each error size from charges per cycle taken at signed errors: the mean
+    charge of its late cycles less that of its early ones, over twice the error."""
+    errors, charges = _vector(errors, "errors"), _vector(charges, "charges")
+    if errors.shape != charges.shape:
+        raise FitError("one charge for each error")
+    slopes = {}
+    for size in sorted(set(np.round(np.abs(errors[errors != 0]), 15))):
+        late = np.isclose(errors, size, rtol=1e-6, atol=0)
+        early = np.isclose(errors, -size, rtol=1e-6, atol=0)
+        if not (late.sum() and early.sum()):
+            raise FitError(f"the schedule needs late and early cycles at {size:g} s")
+        slopes[float(size)] = charge_slope(charges[late].mean(), charges[early].mean(), size, 1)
+    return slopes
 
 
-def recovery(times, charges):
-    """Start (relative to recovered) and time constant of the charge per pulse after release,
-    from a fit of q = q_final (1 + (start - 1) exp(-t / tau))."""
-    times, charges = _vector(times, "pulse times"), _vector(charges, "pulse charges")
-    if times.shape != charges.shape or len(times) < 6:
-        raise FitError("recovery needs six pulses or more")
-    final = float(np.mean(charges[-3:]))
-    if final <= 0:
-        raise FitError("the recovered up charge is not positive")
-    relative = charges / final
-    if np.max(np.abs(relative - 1)) < 0.01:
-        return 1.0, 0.0
-    from scipy.optimize import curve_fit
+def fit_switch(slope_small, slope_large, small, large, overlap, count, taus=None):
+    """Switch lag and current per unit that give both measured slopes through the model's detector
+    pulses (overlap wide at zero error) and its switch mirror."""
+    for name, value in (("small-error slope", slope_small), ("large-error slope", slope_large),
+                        ("overlap", overlap)):
+        if not (math.isfinite(value) and value > 0):
+            raise FitError(f"{name} {value!r} must be positive")
+    taus = np.geomspace(0.5e-12, 60e-12, 40) if taus is None else np.asarray(taus)
+    charges = model_deck.switch_charge([overlap, overlap + small, overlap + large], taus)
+    ratios = ((charges[:, 1] - charges[:, 0]) / small) / ((charges[:, 2] - charges[:, 0]) / large)
+    # Beyond the largest ratio the pulse at zero error no longer turns the switch on.
+    usable = int(np.argmax(ratios)) + 1
+    taus, ratios = taus[:usable], ratios[:usable]
+    target = slope_small / slope_large
+    if not (ratios.min() <= target <= ratios.max() + SHARE_SLACK):
+        raise FitError(f"a slope ratio of {target:.3f} is outside the switch mirror's "
+                       f"{ratios.min():.3f} to {ratios.max():.3f}")
+    # Within the slack a ratio beyond the mirror's largest takes the lag at that end.
+    order = np.argsort(ratios)
+    tau = float(np.exp(np.interp(target, ratios[order], np.log(taus[order]))))
+    base, wide = model_deck.switch_charge([overlap, overlap + large], tau)
+    current = slope_large * large / (wide - base)
+    return tau, float(current / count)
 
-    def decay(time, level, start, tau):
-        return level * (1 + (start - 1) * np.exp(-time / tau))
 
-    span = float(times[-1] - times[0])
-    try:
-        (level, start, tau), _ = curve_fit(decay, times - times[0], relative, p0=(1.0, relative[0], span / 4),
-                                           bounds=([0.5, -10, span / 1e3], [2.0, 100, 10 * span]))
-    except (RuntimeError, ValueError) as error:
-        raise FitError(f"the up charge after release does not fit a decay: {error}") from None
-    return float(start), float(tau)
+def recovery_target(fractions, top, knee, width):
+    return 1 + (top - 1) * 0.5 * (1 + np.tanh((np.asarray(fractions) - knee) / width))
+
+
+def recovery_gain(times, fractions, top, knee, width, tau, rise):
+    """The pump model's up-source gain along a vctl trajectory, from its target at the first point."""
+    gain = float(recovery_target(fractions[0], top, knee, width))
+    gains = [gain]
+    for index in range(1, len(times)):
+        step = (times[index] - times[index - 1]) / RECOVERY_SUBSTEPS
+        for sub in range(RECOVERY_SUBSTEPS):
+            share = (sub + 0.5) / RECOVERY_SUBSTEPS
+            fraction = fractions[index - 1] + share * (fractions[index] - fractions[index - 1])
+            target = 1 + (top - 1) * 0.5 * (1 + math.tanh((fraction - knee) / width))
+            time_constant = tau + (rise - tau) * 0.5 * (1 + math.tanh((target - gain) / 0.05))
+            gain = target + (gain - target) * math.exp(-step / time_constant)
+        gains.append(gain)
+    return np.array(gains)
+
+
+def fit_recovery(times, fractions, charges, settled):
+    """Target (top, knee and width against vctl) and the rise and return times of the up source's
+    gain, from charges per up pulse at times and vctl fractions against the charge that the settled
+    pump would give there."""
+    times, fractions = _vector(times, "pulse times"), _vector(fractions, "pulse controls")
+    charges, settled = _vector(charges, "pulse charges"), _vector(settled, "settled charges")
+    if not (times.shape == fractions.shape == charges.shape == settled.shape) or len(times) < 6:
+        raise FitError("recovery needs six pulses or more, each with a time, control and charge")
+    if np.any(np.diff(times) <= 0):
+        raise FitError("the pulse times must rise")
+    scale = float(np.max(np.abs(charges)))
+    if scale <= 0:
+        raise FitError("the up pulses carry no charge")
+    from scipy.optimize import least_squares
+
+    used = fractions < RECOVERY_TOP
+    if used.sum() < 6:
+        raise FitError("fewer than six up pulses with vctl below the supply's edge")
+
+    def residuals(parameters):
+        top, knee, width, tau, rise = parameters
+        gains = recovery_gain(times, fractions, top, knee, width, tau, rise)
+        return ((settled * gains / recovery_target(fractions, top, knee, width) - charges) / scale)[used]
+
+    start = [3.0, 0.75, 0.05, 3e-9, 1e-9]
+    bounds = ([1.0, 0.3, 0.01, 0.2e-9, 20e-12], [20.0, 1.0, 0.3, 10e-9, 10e-9])
+    found = least_squares(residuals, start, bounds=bounds, x_scale=[1.0, 0.1, 0.01, 1e-9, 1e-9], max_nfev=200)
+    if found.status < 0:
+        raise FitError(f"the up charge after the preset does not fit the recovery: {found.message}")
+    top, knee, width, tau, rise = (float(value) for value in found.x)
+    return {"top": top, "knee": knee, "width": width, "tau": tau, "rise": rise,
+            "error_pct": float(100 * np.max(np.abs(found.fun)))}
+
+
+# BIAS MATH
+
+def ramp_lags(time, control, current, fractions, settled, vdd, knots=BIAS_KNOTS, start=0.0):
+    """Lag of the leg current behind a slow ramp of vctl at each knot: the time from vctl passing
+    the knot to the current reaching its settled value there. Knots where the current barely
+    moves with vctl take the lag of the nearest knot where it does."""
+    time, control, current = (_vector(values, name) for values, name in
+                              ((time, "time"), (control, "control"), (current, "current")))
+    fractions, settled = _vector(fractions, "DC fractions"), _vector(settled, "DC current")
+    if not (time.shape == control.shape == current.shape) or fractions.shape != settled.shape:
+        raise FitError("the ramp and the DC sweep must be equal vectors each")
+    if np.any(np.diff(control[time > start]) < 0):
+        raise FitError("vctl must rise through the ramp")
+    gain = np.abs(np.gradient(settled, fractions))
+    steepest = gain.max()
+    if steepest <= 1e-9 * np.max(np.abs(settled)):
+        raise FitError("the leg current does not move with vctl")
+    direction = np.sign(settled[-1] - settled[0])
+    lags = np.full(len(knots), np.nan)
+    after = time > start
+    for index, knot in enumerate(knots):
+        near = (fractions >= knot - KNOT_REACH) & (fractions <= knot + KNOT_REACH)
+        if not (0 < knot < 1) or not np.any(near) or gain[near].min() < GAIN_FLOOR * steepest:
+            continue
+        passed = float(np.interp(knot * vdd, control[after], time[after]))
+        target = float(np.interp(knot, fractions, settled))
+        reached = np.flatnonzero(after & (direction * (current - target) >= 0) & (time >= passed - 1e-9))
+        if not len(reached):
+            raise FitError(f"the current never reaches its settled value at {100 * knot:g}% of vdd")
+        last = reached[0]
+        before = last - 1
+        share = (target - current[before]) / (current[last] - current[before]) if current[last] != current[before] else 0
+        lags[index] = time[before] + share * (time[last] - time[before]) - passed
+    valid = np.flatnonzero(np.isfinite(lags))
+    if not len(valid):
+        raise FitError("no knot where the leg current follows vctl")
+    if np.any(lags[valid] <= 0):
+        raise FitError("the leg current leads vctl")
+    for index in range(len(knots)):
+        if not np.isfinite(lags[index]):
+            lags[index] = lags[valid[np.argmin(np.abs(valid - index))]]
+    return lags
 
 
 def worst(values, name):
@@ -224,6 +484,370 @@ def _vector(values, name):
     if values.ndim != 1 or not np.all(np.isfinite(values)):
         raise FitError(f"{name} must be a finite vector")
     return values
+
+
+# DECKS
+
+def _deck(conditions, title, body, analysis, outputs, name, options=OPTIONS):
+    return "\n".join([
+        f"titratedtaps fit {title} at {conditions.corner}",
+        conditions.includes(),
+        options,
+        "",
+        *body,
+        "",
+        analysis,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {name}.txt {' '.join(outputs)}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _legs(vdd):
+    """Copies of a cell's starving legs, drains held at mid supply, for both c3 settings."""
+    return [
+        f"Vdn0 dn0 0 {vdd / 2:g}",
+        "Nn0a dn0 vbn 0 0 nmos_lvt l=20n nfin=3",
+        "Nn0b dn0 vbn ns0 0 nmos_lvt l=20n nfin=5",
+        "Nn0s ns0 vdd 0 0 nmos_lvt l=20n nfin=10",
+        f"Vup0 vdd up0 {vdd / 2:g}",
+        "Np0a up0 vbp vdd vdd pmos_lvt l=20n nfin=3",
+        "Np0b up0 vbp ps0 vdd pmos_lvt l=20n nfin=5",
+        "Np0s ps0 0 vdd vdd pmos_lvt l=20n nfin=10",
+        f"Vdn1 dn1 0 {vdd / 2:g}",
+        "Nn1a dn1 vbn 0 0 nmos_lvt l=20n nfin=3",
+        f"Vup1 vdd up1 {vdd / 2:g}",
+        "Np1a up1 vbp vdd vdd pmos_lvt l=20n nfin=3",
+    ]
+
+
+def _wire(nets):
+    return [f"Cw_{net} {net} 0 {{0.15f*wire}}" for net in nets]
+
+
+def shape_deck(conditions, name):
+    vdd = conditions.vdd
+    body = [f"Vsupply vdd 0 {vdd:g}", "Vctl vctl 0 0", "Xbias vctl vbn vbp vdd 0 line_bias", *_legs(vdd)]
+    outputs = ["i(vdn0)", "i(vup0)", "i(vdn1)", "i(vup1)"]
+    return _deck(conditions, "starving current", body, f".dc Vctl 0 {vdd:g} {vdd / 100:g}", outputs, name)
+
+
+def bias_deck(conditions, name):
+    """A slow ramp of vctl into the bias, loaded by the line's seven cells with their inputs low,
+    which leaves the cells' latches an easy operating point."""
+    vdd = conditions.vdd
+    stop = RAMP_START_S + RAMP_S
+    cells = [f"Xcell{index} lo lo p{index} n{index} tap{index} vbn vbp 0 0 0 0 vdd 0 delay_cell"
+             for index in range(BIAS_CELLS)]
+    body = [f"Vsupply vdd 0 {vdd:g}", "Vlo lo 0 0",
+            f"Vctl vctl 0 pwl(0 0 {RAMP_START_S:g} 0 {stop:g} {vdd:g})",
+            "Xbias vctl vbn vbp vdd 0 line_bias", *cells, *_legs(vdd)[:8], *_wire(["vctl", "vbn", "vbp"])]
+    return _deck(conditions, "bias ramp", body, f".tran {RAMP_STEP_S:g} {stop + 50e-12:g} 0 {RAMP_STEP_S:g}",
+                 ["v(vctl)", "i(vdn0)", "i(vup0)"], name)
+
+
+def _icp_nets(icp):
+    return " ".join("code_hi" if (icp >> bit) & 1 else "code_lo" for bit in range(4))
+
+
+def pump_dc_deck(conditions, name):
+    vdd = conditions.vdd
+    nets = _icp_nets(PUMP_ICP)
+    # Both pumps sweep together through their own meters, so one .dc gives up and dn against vctl.
+    body = [f"vdd vdd 0 {vdd:g}", f"vcode_hi code_hi 0 {vdd:g}", "vcode_lo code_lo 0 0",
+            f"vup_on up_on 0 {vdd:g}", "vdn_off dn_off 0 0", "vup_off up_off 0 0", f"vdn_on dn_on 0 {vdd:g}",
+            f"xup up_on dn_off {nets} code_lo up_meter vdd 0 charge_pump",
+            f"xdn up_off dn_on {nets} code_lo dn_meter vdd 0 charge_pump",
+            "vsw_up up_meter vsw 0", "vsw_dn dn_meter vsw 0", "vsw vsw 0 0",
+            # the error amplifier's operating point at -40 C needs pump_match's iteration limits
+            ".option gmin=1e-15 itl1=1000 itl2=1000"]
+    # The sweep runs down from the supply with the default solver: up from 0 V under KLU it took
+    # 68 s at ff in gmin and source stepping, down 5 s, with the same currents within 0.5 nA.
+    return _deck(conditions, "pump currents", body, f".dc vsw {vdd:g} 0 {-vdd / 50:g}",
+                 ["i(vsw_up)", "i(vsw_dn)"], name, options=PUMP_OPTIONS)
+
+
+def clock_points(shifts, vdd, start, period=PERIOD_S, edge=EDGE_S):
+    """PWL points of a clock whose rising edge n comes shifts[n] after start + n periods."""
+    points = [(0.0, 0.0)]
+    for number, shift in enumerate(shifts):
+        rise = start + number * period + shift
+        fall = rise + period / 2
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (fall - edge / 2, vdd), (fall + edge / 2, 0.0)]
+    return points
+
+
+def _pwl(points):
+    pairs = [f"{time:.6e} {value:.6g}" for time, value in points]
+    return "pwl(" + "\n+ ".join(" ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)) + ")"
+
+
+def gain_schedule():
+    """Errors of every cycle, warm-up first, in seconds."""
+    return [0.0] * WARM_CYCLES + [error * 1e-12 for error in ERRORS_PS]
+
+
+def pump_gain_deck(conditions, name):
+    """One detector and pump at mid window, fed a reference and a feedback clock whose error
+    steps through the gain schedule, one cycle an error."""
+    vdd = conditions.vdd
+    errors = gain_schedule()
+    start = 50e-12
+    body = [f"vdd vdd 0 {vdd:g}", f"vddp vddp 0 pwl(0 0 20p 0 50p {vdd:g})",
+            f"ven en_src 0 pwl(0 0 0.2n 0 0.215n {vdd:g})", "ren en_src pfd_en 100",
+            f"vcode_hi code_hi 0 {vdd:g}", "vcode_lo code_lo 0 0",
+            f"vref ref_src 0 {_pwl(clock_points([0.0] * len(errors), vdd, start))}",
+            f"vfb fb_src 0 {_pwl(clock_points(errors, vdd, start))}",
+            "rref ref_src ref 100", "rfb fb_src fb 100", "cref ref 0 {10f*cpas}", "cfb fb 0 {10f*cpas}",
+            "xpfd ref fb pfd_en up dn vddp 0 pfd",
+            f"xcp up dn {_icp_nets(PUMP_ICP)} code_lo vc vdd 0 charge_pump",
+            f"vc vc 0 {MID * vdd:g}",
+            *_wire(["up", "dn"]),
+            ".option gmin=1e-15 itl1=1000 itl2=1000"]
+    stop = start + len(errors) * PERIOD_S
+    return _deck(conditions, "pump gain", body, f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
+                 ["i(vc)", "v(up)", "v(dn)"], name, options=PUMP_OPTIONS), errors, start
+
+
+def recovery_deck(conditions, name):
+    """The pump on the loop capacitor from the preset: vctl starts at the supply, and after the
+    release dn pulses drive it down while up pulses half a cycle later show the up source's gain."""
+    vdd = conditions.vdd
+    first = RELEASE_S + 20e-12
+    stop = first + RECOVERY_CYCLES * PERIOD_S
+    body = [f"vdd vdd 0 {vdd:g}", f"vcode_hi code_hi 0 {vdd:g}", "vcode_lo code_lo 0 0",
+            f"vpre preset 0 pwl(0 {vdd:g} {RELEASE_S:g} {vdd:g} {RELEASE_S + EDGE_S:g} 0)",
+            f"vup up 0 pulse(0 {vdd:g} {first:g} {EDGE_S:g} {EDGE_S:g} {UP_PULSE_S - EDGE_S:g} {PERIOD_S:g})",
+            f"vdn dn 0 pulse(0 {vdd:g} {first + PERIOD_S / 2:g} {EDGE_S:g} {EDGE_S:g} {DN_PULSE_S - EDGE_S:g} "
+            f"{PERIOD_S:g})",
+            f"xcp up dn {_icp_nets(PUMP_ICP)} preset vctl vdd 0 charge_pump",
+            "vmeter vctl vcap 0", "cloop vcap 0 {60f*cpas}",
+            ".option gmin=1e-15 itl1=1000 itl2=1000",
+            *_wire(["up", "dn", "preset", "vctl"])]
+    return _deck(conditions, "pump recovery", body, f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
+                 ["i(vmeter)", "v(vctl)"], name, options=PUMP_OPTIONS), first
+
+
+# MEASUREMENTS
+
+def _run(conditions, folder, name, text, sweep=False):
+    folder.mkdir(parents=True, exist_ok=True)
+    run_ngspice(text, folder, name, TIMEOUT_S)
+    if sweep:
+        return read_sweep(folder / f"{name}.txt")
+    try:
+        return read_wrdata(folder / f"{name}.txt")
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def read_sweep(path):
+    """A .dc wrdata file, its first column the swept source, as vectors by name with the sweep as
+    sweep, rising. A falling sweep is turned round."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"can't read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    try:
+        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path}: a field is not a number") from None
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: ragged or not finite")
+    if np.all(np.diff(data[:, 0]) < 0):
+        data = data[::-1]
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: the sweep neither rises nor falls throughout")
+    return {"sweep": data[:, 0], **{name.lower(): data[:, column] for column, name in enumerate(names) if column}}
+
+
+
+def measure_shapes(conditions, folder):
+    waves = _run(conditions, folder / "shape", "shape", shape_deck(conditions, "shape"), sweep=True)
+    sweep = waves["sweep"] / conditions.vdd
+    shapes = [shape_from_currents(sweep, waves[f"i(vdn{half})"], waves[f"i(vup{half})"]) for half in (0, 1)]
+    settled = (np.abs(waves["i(vdn0)"]) + np.abs(waves["i(vup0)"])) / 2
+    return shapes, (sweep, settled)
+
+
+def measure_bias_lags(conditions, folder, settled):
+    waves = _run(conditions, folder / "bias", "bias", bias_deck(conditions, "bias"))
+    current = (np.abs(waves["i(vdn0)"]) + np.abs(waves["i(vup0)"])) / 2
+    return ramp_lags(waves["time"], waves["v(vctl)"], current, *settled, conditions.vdd, start=RAMP_START_S)
+
+
+def measure_pump_currents(conditions, folder):
+    waves = _run(conditions, folder / "pump_dc", "pump_dc", pump_dc_deck(conditions, "pump_dc"), sweep=True)
+    sweep = waves["sweep"] / conditions.vdd
+    up = np.abs(np.interp(PUMP_KNOTS, sweep, waves["i(vsw_up)"]))
+    down = np.abs(np.interp(PUMP_KNOTS, sweep, waves["i(vsw_dn)"]))
+    return relative_to_mid(PUMP_KNOTS, up), relative_to_mid(PUMP_KNOTS, down)
+
+
+def _charge(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def cycle_charges(time, current, start, count, period=PERIOD_S):
+    """Charge of each cycle, each window opening a quarter period before the cycle's edge."""
+    if time[-1] < start + (count - 0.25) * period:
+        raise FitError("the transient stopped before its last cycle")
+    return np.array([_charge(time, current, start + number * period - period / 4,
+                             start + (number + 0.75) * period) for number in range(count)])
+
+
+def pulse_width(time, wave, level, after):
+    rises = crossings(time, wave, level, "rise")
+    falls = crossings(time, wave, level, "fall")
+    rises = rises[rises > after]
+    if not len(rises):
+        raise FitError("no pulse at zero phase error")
+    later = falls[falls > rises[0]]
+    if not len(later):
+        raise FitError("the pulse at zero phase error does not end")
+    return float(later[0] - rises[0])
+
+
+def measure_pump_gain(conditions, folder):
+    text, errors, start = pump_gain_deck(conditions, "pump_gain")
+    waves = _run(conditions, folder / "pump_gain", "pump_gain", text)
+    time = waves["time"]
+    charges = cycle_charges(time, waves["i(vc)"], start, len(errors))
+    measured = [WARM_CYCLES + index for index in MEASURED_CYCLES]
+    slopes = schedule_slopes([errors[index] for index in measured], [charges[index] for index in measured])
+    last_warm = start + (WARM_CYCLES - 1) * PERIOD_S - PERIOD_S / 4
+    overlap = worst([pulse_width(time, waves[f"v({net})"], conditions.vdd / 2, last_warm) for net in ("up", "dn")],
+                    "reset overlap")
+    return slopes, overlap
+
+
+def measure_recovery(conditions, folder):
+    text, first = recovery_deck(conditions, "recovery")
+    waves = _run(conditions, folder / "recovery", "recovery", text)
+    time, current, control = waves["time"], waves["i(vmeter)"], waves["v(vctl)"]
+    starts = first + np.arange(RECOVERY_CYCLES) * PERIOD_S
+    if time[-1] < starts[-1] + PERIOD_S / 2:
+        raise FitError("the recovery transient stopped early")
+    charges = np.array([_charge(time, current, start - EDGE_S, start + PERIOD_S / 2 - EDGE_S) for start in starts])
+    fractions = np.interp(starts + UP_PULSE_S / 2, time, control) / conditions.vdd
+    return starts - starts[0], fractions, charges
+
+
+def _line_module():
+    path = str(ROOT / "benches")
+    if path not in sys.path:
+        sys.path.insert(0, path)
+    import line
+    return line
+
+
+def predicted_delay(probe, code, fraction, shapes):
+    """A cell delay expected near the lock period, from the probe, the default band model and the DC
+    shape, for placing the window run's periods."""
+    def shaped(fraction, half):
+        return FIXED_SHARE + (1 - FIXED_SHARE) * float(np.interp(fraction, DELAY_KNOTS, shapes[half]))
+
+    relative = (_model(code, 1.0, DEFAULT_HALF_RATIO, DEFAULT_BAND_STEPS)
+                / _model(PROBE_CODE, 1.0, DEFAULT_HALF_RATIO, DEFAULT_BAND_STEPS))
+    return PROBE_TO_LOCK * probe * relative * shaped(fraction, code >> 3) / shaped(PROBE_FRACTION, PROBE_CODE >> 3)
+
+
+def edge_point(probe, shapes, period=1 / EDGE_HZ, length=EDGE_LENGTH):
+    """The window run's code and the control at which five cells are expected to be nearest length
+    periods long at period, the control nearest mid supply among near equals."""
+    fractions = np.round(np.linspace(WINDOW[0], EDGE_HIGHEST, 71), 3)
+    best = None
+    for code in ORDER:
+        for fraction in fractions:
+            miss = abs(CELLS * predicted_delay(probe, code, fraction, shapes) / period - length)
+            score = miss + 0.1 * abs(fraction - MID)
+            if best is None or score < best[0]:
+                best = (score, code, float(fraction))
+    return best[1], best[2]
+
+
+def window_steps(line, probe, shapes, edge):
+    """The window run's steps in order, each cell delay expected at the lock period. The 4 GHz
+    point ends its code's steps, after the same point at the lock period unless that is one of
+    the code's window points."""
+    steps, previous = [], None
+    for number, code in enumerate(ORDER):
+        points = [(fraction, True) for fraction in sorted(POINTS[code], reverse=bool(number % 2))]
+        if code == edge[0]:
+            if edge[1] not in POINTS[code]:
+                points.append((edge[1], True))
+            points.append((edge[1], False))
+        for fraction, lock in points:
+            if lock:
+                expected = predicted_delay(probe, code, fraction, shapes)
+                period, measured = LOCK_RATIO * expected, 2
+            else:
+                period, measured = 1 / EDGE_HZ, EDGE_EDGES
+                expected = EDGE_LENGTH * period / CELLS
+            if previous is None:
+                settle = max(FIRST_SETTLE_S, 4 * period)
+            else:
+                settle = NEAR_SETTLE_S if lock else max(NEAR_SETTLE_S, EDGE_SETTLE_PERIODS * period)
+                if previous[0] != code:
+                    settle = max(settle, CODE_SETTLE_PERIODS * period)
+                if abs(previous[1] - fraction) > 0.1:
+                    settle = max(settle, JUMP_SETTLE_S)
+            steps.append(line.Step(code, fraction, period, settle, expected, measured=measured))
+            previous = (code, fraction)
+    return _rising_first(line, steps)
+
+
+def _rising_first(line, steps):
+    """The steps with a settle half a period longer wherever the first measured edge would fall.
+    The measured rising edge is then followed by a falling one at its own period, because a shorter
+    pulse from the next step's period can be swallowed by the cell under test."""
+    fixed = []
+    for step in steps:
+        fixed.append(step)
+        rises, falls = line.plan(fixed, line.CELL_REACH).measured[-1]
+        if not rises or (falls and falls[0] < rises[0]):
+            fixed[-1] = dataclasses.replace(step, settle=step.settle + step.period / 2)
+    return fixed
+
+
+def measure_window(conditions, folder, shapes):
+    """Probe, then one run of every window point and the 4 GHz point. Returns the points as
+    (code, fraction, period, rise, fall) with fall NaN where it was not read, the 4 GHz point's
+    code and fraction, and the probe's rising and falling delays."""
+    line = _line_module()
+    here = dataclasses.replace(conditions, folder=folder / "line")
+    here.folder.mkdir(parents=True, exist_ok=True)
+    probe_step = line.Step(PROBE_CODE, PROBE_FRACTION, PROBE_PERIOD_S, PROBE_SETTLE_S, PROBE_PERIOD_S / 8, measured=2)
+    (result,), _, _ = line.simulate(line.Job(here, "probe", (probe_step,), whole=False))
+    probe = line.slowest(result)
+    if not math.isfinite(probe):
+        raise FitError(f"no edge through the cell at code {PROBE_CODE}, {100 * PROBE_FRACTION:g}% of vdd")
+    split = (float(result.rises[0]), float(result.falls[0]))
+
+    edge = edge_point(probe, shapes)
+    steps = window_steps(line, probe, shapes, edge)
+    results, _, _ = line.simulate(line.Job(here, "window", tuple(steps), whole=False))
+    # A step's last edge meets the next step's period, which can swallow it, so only the edges
+    # that a full half period follows are read.
+    points = []
+    for result in results:
+        step = result.step
+        rises, falls = result.rises, result.falls[:-1]
+        if not (len(rises) and np.all(np.isfinite(rises))):
+            raise FitError(f"no rising edge through the cell at code {step.code}, {100 * step.fraction:g}% of vdd")
+        fall = float(np.mean(falls)) if len(falls) and np.all(np.isfinite(falls)) else math.nan
+        points.append((step.code, step.fraction, step.period, float(np.mean(rises)), fall))
+    return points, edge, split
 
 
 # LIBERTY
@@ -331,17 +955,176 @@ def sampler_timing(process):
             "clock_to_q": (buffer_delay + flop_delay + inverter_delay) * scale}
 
 
-# DECKS
+# FIT
 
-def _deck(conditions, title, body, analysis, outputs, name, options=OPTIONS):
+def _cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def _interpolated_row(shares, table, share):
+    """A row of the mirror's table at share, linear between the rows."""
+    table = np.asarray(table)
+    return np.array([np.interp(share, shares, table[:, column]) for column in range(table.shape[1])])
+
+
+def every_code(shapes, coefficients):
+    """a and b of all 16 codes, from the band model at both window edges where a code was not
+    measured."""
+    edges = {}
+    for fraction in WINDOW:
+        known = {code: a * model_deck.shape(list(shapes[code >> 3]), fraction) + b
+                 for code, (a, b) in coefficients.items()}
+        edges[fraction], _, _ = band_model(known, DEFAULT_BAND_STEPS, DEFAULT_HALF_RATIO)
+    a_all, b_all = [], []
+    for code in CODES:
+        if code in coefficients:
+            a, b = coefficients[code]
+        else:
+            a, b = window_coefficients(shapes[code >> 3], edges[WINDOW[0]][code], edges[WINDOW[1]][code])
+        a_all.append(a)
+        b_all.append(b)
+    return a_all, b_all
+
+
+def fit_delay(vdd, shapes, points, edge, probe):
+    """The delay formula at the lock period and the swing parameters from the window run. The
+    probe's rising and falling delays, at a long period, give the cell's own split of the two,
+    which the swing skew leaves out."""
+    table_rise, _ = model_deck.period_table(SHARES, TABLE_PERIODS, width=SWING_WIDTH)
+    measured = {}
+    for code, fraction, period, rise, fall in points:
+        if (code, fraction) != edge or period != 1 / EDGE_HZ:
+            measured.setdefault(code, []).append((fraction, period, rise))
+    edge_rise, edge_fall = next((rise, fall) for code, fraction, period, rise, fall in points
+                                if (code, fraction) == edge and period == 1 / EDGE_HZ)
+    if not math.isfinite(edge_fall):
+        raise FitError("the 4 GHz point has no falling edge")
+
+    lock_rise, lock_period = next((rise, period) for fraction, period, rise in measured[edge[0]]
+                                  if fraction == edge[1])
+    share = solve_share(edge_rise, lock_rise, lock_period, 1 / EDGE_HZ, SHARES, TABLE_PERIODS, table_rise)
+    row = _interpolated_row(SHARES, table_rise, share)
+    lock = model_deck.lock_delay(TABLE_PERIODS, row)
+    curves = {code: [(fraction, CELLS * lock_ratio_delay(rise, period, TABLE_PERIODS, row, lock))
+                     for fraction, period, rise in found] for code, found in measured.items()}
+    coefficients = {code: code_coefficients(shapes[code >> 3], curve) for code, curve in curves.items()}
+    edge_lock = dict(curves[edge[0]])[edge[1]] / CELLS
+
+    a_all, b_all = every_code(shapes, coefficients)
+    corrections = code_corrections(shapes, curves, a_all, b_all)
+
+    # Skew from the 4 GHz point's rising and falling delays, then the mirror line's edge loss
+    row = _interpolated_row(SHARES, table_rise, share)
+    lock = model_deck.lock_delay(TABLE_PERIODS, row)
+    stage = edge_lock / lock
+    period = 1 / EDGE_HZ / stage
+    time, waves = model_deck.chain(3, [period], share, SKEW_PROBE, SWING_WIDTH, 8)
+    mirror_rise, mirror_fall = model_deck.stage_delays(time, waves, 0, 2, 3, 5 * period)
+    static = (probe[0] - probe[1]) / probe[0] * edge_rise
+    skew = fit_skew((edge_rise - edge_fall - static) / stage, mirror_rise - mirror_fall)
+    loss = model_deck.edge_loss(share, skew, SWING_WIDTH, lock, LOSS_LENGTHS)
+    if loss is None:
+        raise FitError(f"the mirror line keeps its edges up to {LOSS_LENGTHS[-1]:g} periods")
+
+    delay = {"fractions": [float(value) for value in DELAY_KNOTS],
+             "shape0": [float(value) for value in shapes[0]], "shape1": [float(value) for value in shapes[1]],
+             "a": [float(value) for value in a_all], "b": [float(value) for value in b_all],
+             "corrections": [[float(value) for value in row] for row in corrections]}
+    swing = {"share": share, "width": SWING_WIDTH, "skew": skew, "delay_scale": lock, "edge_loss": loss}
+    record = {"window": {str(code): {f"{fraction:g}": delay for fraction, delay in curve}
+                         for code, curve in sorted(curves.items())},
+              "slope_codes": list(SLOPE_CODES),
+              "edge": {"code": edge[0], "fraction": edge[1], "period": 1 / EDGE_HZ, "rise": edge_rise,
+                       "fall": edge_fall, "length": CELLS * edge_lock * EDGE_HZ}}
+    return delay, swing, record
+
+
+def fit_corner(conditions, folder, workers=1):
+    """Fit the model at the corner from short transistor runs in folder; a JSON-serialisable dict."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = _cpu_seconds()
+    vdd, cpas = conditions.vdd, conditions.parameter("cpas")
+
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            shaped = pool.submit(measure_shapes, conditions, folder)
+            pump_dc = pool.submit(measure_pump_currents, conditions, folder)
+            gain = pool.submit(measure_pump_gain, conditions, folder)
+            recovered = pool.submit(measure_recovery, conditions, folder)
+            shapes, settled = shaped.result()
+            window = pool.submit(measure_window, conditions, folder, shapes)
+            bias = pool.submit(measure_bias_lags, conditions, folder, settled)
+            (points, edge, split), lags = window.result(), bias.result()
+            up, down = pump_dc.result()
+            slopes, overlap = gain.result()
+            times, fractions, charges = recovered.result()
+        sampler = sampler_timing(conditions.process)
+
+        delay, swing, record = fit_delay(vdd, shapes, points, edge, split)
+        small, large = sorted(slopes)
+        switch_tau, unit = fit_switch(slopes[small], slopes[large], small, large, overlap, 7 + PUMP_ICP)
+        pulse = float(model_deck.switch_charge([UP_PULSE_S], switch_tau)[0])
+        settled_charge = unit * (7 + PUMP_ICP) * pulse * np.interp(fractions, PUMP_KNOTS, up)
+        recovery = fit_recovery(times, fractions, charges, settled_charge)
+    except (FitError, LineError, WaveformError) as error:
+        raise BenchError(f"fit at {conditions.corner}: {error}") from None
+
+    record["pump"] = {"icp": PUMP_ICP, "errors": [small, large], "slopes": [slopes[small], slopes[large]],
+                      "recovery_error_pct": recovery.pop("error_pct")}
+    # The up table is the settled source over the recovery target, so that the model's DC current
+    # near the supply, target included, is the measured one.
+    base = up / recovery_target(PUMP_KNOTS, recovery["top"], recovery["knee"], recovery["width"])
+    return {
+        "corner": conditions.corner, "vdd": vdd,
+        "delay": delay,
+        "swing": swing,
+        "bias": {"fractions": [float(value) for value in BIAS_KNOTS], "tau": [float(value) for value in lags]},
+        "pump": {"unit": unit, "fractions": [float(value) for value in PUMP_KNOTS],
+                 "up": [float(value) for value in base], "dn": [float(value) for value in down],
+                 "switch_tau": switch_tau, "recovery": recovery},
+        "pfd": {"reset_overlap": overlap},
+        "sampler": sampler,
+        "window": {"low": WINDOW[0], "high": WINDOW[1]},
+        "loop_capacitor": LOOP_FARADS * cpas,
+        "measured": record,
+        "cpu_s": _cpu_seconds() - started,
+    }
+
+
+# MODEL CHECKS
+# Short runs of the model alone against the fit's own transistor points.
+
+CHECK_SETTLE_PERIODS = 8
+CHECK_MEASURED_PERIODS = 3
+CHECK_GUARD_PERIODS = 1  # the last measured edge reaches ph5 about a period after it left ph0
+# A 2 ps step moved the model line's delay by up to 8 ps cycle to cycle at code 0 (tt), which is
+# more than the 5 ps that the delay moves over a 5% step of vctl. At 0.25 ps it holds within 0.05 ps.
+CHECK_STEP_S = 0.25e-12
+PUMP_CHECK_STEP_S = 0.25e-12  # the detector's bridges see ref and fb one step late at most
+LOSS_CYCLES = 10
+LOSS_COARSE = 0.05  # line length, in periods, between the coarse run's steps
+LOSS_STEP = 0.01  # and between the fine run's
+LOSS_LONGEST = 2.5
+LOSS_LOWEST = 0.2
+LOSS_STEP_S = 1e-12
+
+
+def _model_deck(fit, title, body, stop, outputs, name, step=CHECK_STEP_S):
     return "\n".join([
-        f"titratedtaps fit {title} at {conditions.corner}",
-        conditions.includes(),
-        options,
+        f"titratedtaps model check {title}",
+        model_deck.includes(fit),
+        # minbreak merges the sources' breakpoints, which otherwise left two rows with one printed time (ff)
+        ".option method=trap minbreak=1e-15",
+        ".model level_bridge adc_bridge(in_low={dll_model_vdd/2} in_high={dll_model_vdd/2} rise_delay=1p "
+        "fall_delay=1p)",
+        ".model zero_level d_pulldown(load=0)",
         "",
         *body,
         "",
-        analysis,
+        f".tran {step:g} {stop:.6e} 0 {step:g}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -354,319 +1137,233 @@ def _deck(conditions, title, body, analysis, outputs, name, options=OPTIONS):
     ])
 
 
-def _legs(vdd):
-    """Copies of a cell's starving legs, drains held at mid supply, for both c3 settings."""
-    return [
-        f"Vdn0 dn0 0 {vdd / 2:g}",
-        "Nn0a dn0 vbn 0 0 nmos_lvt l=20n nfin=3",
-        "Nn0b dn0 vbn ns0 0 nmos_lvt l=20n nfin=5",
-        "Nn0s ns0 vdd 0 0 nmos_lvt l=20n nfin=10",
-        f"Vup0 vdd up0 {vdd / 2:g}",
-        "Np0a up0 vbp vdd vdd pmos_lvt l=20n nfin=3",
-        "Np0b up0 vbp ps0 vdd pmos_lvt l=20n nfin=5",
-        "Np0s ps0 0 vdd vdd pmos_lvt l=20n nfin=10",
-        f"Vdn1 dn1 0 {vdd / 2:g}",
-        "Nn1a dn1 vbn 0 0 nmos_lvt l=20n nfin=3",
-        f"Vup1 vdd up1 {vdd / 2:g}",
-        "Np1a up1 vbp vdd vdd pmos_lvt l=20n nfin=3",
-    ]
+def _line_body(vdd, reference, control, codes):
+    """The model's line under test with its digital inputs tied off except the code."""
+    return [f"Vdd vdd 0 {vdd:g}", "Vspeed speed 0 1",
+            f"Vref ref 0 {_pwl(reference)}",
+            f"Vctl vctl 0 {_pwl(control)}",
+            *(f"Vcode{bit} code{bit} 0 {_pwl(codes[bit])}" for bit in range(4)),
+            "Acode [code0 code1 code2 code3] [c0 c1 c2 c3] level_bridge",
+            "Azero off zero_level",
+            "Xmodel ref speed c0 c1 c2 c3 off off off off off off ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi "
+            "q1 q2 q3 q4 q5 vdd 0 dll_model"]
 
 
-def _wire(nets):
-    return [f"Cw_{net} {net} 0 {{0.15f*wire}}" for net in nets]
+def _levels(changes, value):
+    """PWL points that hold value(item) from each change time, with 10 ps ramps."""
+    points = []
+    for number, (time, item) in enumerate(changes):
+        level = value(item)
+        if number:
+            points.append((time, points[-1][1]))
+            points.append((time + 10e-12, level))
+        else:
+            points.append((0.0, level))
+    return points
 
 
-def shape_deck(conditions, name):
-    vdd = conditions.vdd
-    body = [f"Vsupply vdd 0 {vdd:g}", "Vctl vctl 0 0", "Xbias vctl vbn vbp vdd 0 line_bias", *_legs(vdd)]
-    outputs = ["i(vdn0)", "i(vup0)", "i(vdn1)", "i(vup1)"]
-    return _deck(conditions, "starving current", body, f".dc Vctl 0 {vdd:g} {vdd / 100:g}", outputs, name)
-
-
-def bias_deck(conditions, name):
-    vdd = conditions.vdd
-    low, high = (fraction * vdd for fraction in BIAS_STEP)
-    start, end = BIAS_STEP_AT_S, BIAS_STEP_AT_S + BIAS_RAMP_S
-    cells = [f"Xcell{index} hi lo p{index} n{index} tap{index} vbn vbp 0 0 0 0 vdd 0 delay_cell"
-             for index in range(LINE_CELLS)]
-    body = [f"Vsupply vdd 0 {vdd:g}", f"Vhi hi 0 {vdd:g}", "Vlo lo 0 0",
-            f"Vctl vctl 0 pwl(0 {low:g} {start:g} {low:g} {end:g} {high:g})",
-            "Xbias vctl vbn vbp vdd 0 line_bias", *cells, *_legs(vdd)[:8], *_wire(["vctl", "vbn", "vbp"])]
-    return _deck(conditions, "bias step", body, f".tran {STEP_S:g} {BIAS_STOP_S:g} 0 {STEP_S:g}",
-                 ["i(vdn0)", "i(vup0)"], name)
-
-
-def _icp_nets(icp):
-    return " ".join("code_hi" if (icp >> bit) & 1 else "code_lo" for bit in range(4))
-
-
-def pump_dc_deck(conditions, name):
-    vdd = conditions.vdd
-    nets = _icp_nets(PUMP_ICP)
-    # Both pumps sweep together through their own meters, so one .dc gives up and dn against vctl.
-    body = [f"vdd vdd 0 {vdd:g}", f"vcode_hi code_hi 0 {vdd:g}", "vcode_lo code_lo 0 0",
-            f"vup_on up_on 0 {vdd:g}", "vdn_off dn_off 0 0", "vup_off up_off 0 0", f"vdn_on dn_on 0 {vdd:g}",
-            f"xup up_on dn_off {nets} code_lo up_meter vdd 0 charge_pump",
-            f"xdn up_off dn_on {nets} code_lo dn_meter vdd 0 charge_pump",
-            "vsw_up up_meter vsw 0", "vsw_dn dn_meter vsw 0", "vsw vsw 0 0",
-            # the error amplifier's operating point at -40 C needs pump_match's iteration limits
-            ".option gmin=1e-15 itl1=1000 itl2=1000"]
-    return _deck(conditions, "pump currents", body, f".dc vsw 0 {vdd:g} {vdd / 50:g}",
-                 ["i(vsw_up)", "i(vsw_dn)"], name)
-
-
-def pump_gain_deck(conditions, name):
-    vdd = conditions.vdd
-    clock = f"pulse(0 {vdd:g} {{start}} 15p 15p {PERIOD_S / 2 - 15e-12:g} {PERIOD_S:g})"
-    body = [f"vdd vdd 0 {vdd:g}", f"vddp vddp 0 pwl(0 0 20p 0 50p {vdd:g})",
-            f"ven en_src 0 pwl(0 0 0.2n 0 0.215n {vdd:g})", "ren en_src pfd_en 100",
-            f"vcode_hi code_hi 0 {vdd:g}", "vcode_lo code_lo 0 0",
-            "vclk clk 0 " + clock.format(start="50p"),
-            "vlate late 0 " + clock.format(start=f"{50 + SHIFT_S * 1e12:g}p"),
-            "vearly early 0 " + clock.format(start=f"{50 - SHIFT_S * 1e12:g}p")]
-    cases = [(f"{shift}{round(100 * fraction)}_{icp}", shift, fraction, icp)
-             for icp, fractions in ((PUMP_ICP, (0.25, 0.5, 0.75)),)
-             for fraction in fractions for shift in ("late", "early")]
-    cases.append(("zero50", "clk", 0.5, PUMP_ICP))
-    body.append(".option gmin=1e-15 itl1=1000 itl2=1000")
-    outputs = []
-    for label, shift, fraction, icp in cases:
-        body += [f"rr_{label} clk r_{label} 100", f"rf_{label} {shift} f_{label} 100",
-                 f"cr_{label} r_{label} 0 {{10f*cpas}}", f"cf_{label} f_{label} 0 {{10f*cpas}}",
-                 f"xpfd_{label} r_{label} f_{label} pfd_en u_{label} d_{label} vddp 0 pfd",
-                 f"xcp_{label} u_{label} d_{label} {_icp_nets(icp)} code_lo v_{label} vdd 0 charge_pump",
-                 f"vc_{label} v_{label} 0 {fraction * vdd:g}",
-                 *_wire([f"u_{label}", f"d_{label}"])]
-        outputs.append(f"i(vc_{label})")
-    outputs += ["v(u_zero50)", "v(d_zero50)"]
-    stop = CHARGE_FROM_S + (CHARGE_CYCLES + 0.2) * PERIOD_S
-    return _deck(conditions, "pump gain", body, f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", outputs, name,
-                 options=PUMP_OPTIONS), cases
-
-
-def recovery_deck(conditions, name):
-    vdd = conditions.vdd
-    release = PRESET_S
-    stop = release + RECOVERY_CYCLES * PERIOD_S + 20e-12
-    first = release + PERIOD_S / 2
-    body = [f"vdd vdd 0 {vdd:g}", f"vcode_hi code_hi 0 {vdd:g}", "vcode_lo code_lo 0 0",
-            f"vpre preset 0 pwl(0 {vdd:g} {release:g} {vdd:g} {release + 15e-12:g} 0)",
-            f"vup up 0 pulse(0 {vdd:g} {first:g} 15p 15p {RECOVERY_PULSE_S - 15e-12:g} {PERIOD_S:g})",
-            "vdnoff dn 0 0",
-            # vctl sits at the supply while the preset holds it, then is moved to mid window, so the
-            # run shows the up source's own recovery from the preset state.
-            f"vctl vctl 0 pwl(0 {vdd:g} {release:g} {vdd:g} {release + 20e-12:g} {vdd / 2:g})",
-            f"xcp up dn {_icp_nets(PUMP_ICP)} preset vctl vdd 0 charge_pump",
-            ".option gmin=1e-15 itl1=1000 itl2=1000",
-            *_wire(["up", "dn", "preset", "vctl"])]
-    return _deck(conditions, "pump recovery", body, f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}", ["i(vctl)"], name)
-
-
-# MEASUREMENTS
-
-def _run(conditions, folder, name, text, sweep=False):
+def _run_model(fit, folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
+    paths = model_deck.compile_models(folder / "osdi")
+    model_deck.write_spiceinit(folder, paths)
     run_ngspice(text, folder, name, TIMEOUT_S)
-    if sweep:
-        return read_sweep(folder / f"{name}.txt")
     try:
         return read_wrdata(folder / f"{name}.txt")
     except ValueError as error:
         raise BenchError(f"{name}: {error}") from None
 
 
-def read_sweep(path):
-    """A .dc wrdata file, its first column the swept source, as vectors by name with the sweep as
-    sweep."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BenchError(f"can't read {path}: {error.strerror}") from None
-    if len(lines) < 3:
-        raise BenchError(f"{path}: fewer than two rows of data")
-    names = lines[0]
-    try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError:
-        raise BenchError(f"{path}: a field is not a number") from None
-    if data.shape[1] != len(names) or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path}: ragged, not finite or not rising in its sweep")
-    return {"sweep": data[:, 0], **{name.lower(): data[:, column] for column, name in enumerate(names) if column}}
+def _source(periods, vdd, start=50e-12):
+    """Clock points of consecutive cycles of the given periods, and each cycle's rising edge."""
+    points, edges, time = [(0.0, 0.0)], [], start
+    for period in periods:
+        points += [(time - EDGE_S / 2, 0.0), (time + EDGE_S / 2, vdd),
+                   (time + period / 2 - EDGE_S / 2, vdd), (time + period / 2 + EDGE_S / 2, 0.0)]
+        edges.append(time)
+        time += period
+    return points, np.array(edges), time
 
 
-def measure_shapes(conditions, folder):
-    waves = _run(conditions, folder / "shape", "shape", shape_deck(conditions, "shape"), sweep=True)
-    sweep = waves["sweep"] / conditions.vdd
-    return [shape_from_currents(sweep, waves[f"i(vdn{half})"], waves[f"i(vup{half})"]) for half in (0, 1)]
+def line_delays(time, first, last, launches, period, vdd):
+    """Delay from each launch's first edge of first to the edge of last that arrives between half a
+    period and one and a half periods later."""
+    starts = crossings(time, first, vdd / 2, "rise")
+    ends = crossings(time, last, vdd / 2, "rise")
+    delays = []
+    for launch in launches:
+        found = starts[(starts >= launch - 1e-12) & (starts < launch + period / 2)]
+        if not len(found):
+            delays.append(math.nan)
+            continue
+        arrived = ends[(ends > found[0] + period / 2) & (ends < found[0] + 1.5 * period)]
+        delays.append(arrived[0] - found[0] if len(arrived) else math.nan)
+    return np.array(delays)
 
 
-def measure_bias_lag(conditions, folder):
-    waves = _run(conditions, folder / "bias", "bias", bias_deck(conditions, "bias"))
-    start = BIAS_STEP_AT_S + BIAS_RAMP_S / 2
-    return worst([first_order_lag(waves["time"], np.abs(waves[leg]), start) for leg in ("i(vdn0)", "i(vup0)")],
-                 "bias lag")
+def check_slopes(fit, folder):
+    """Worst error of the model line's gain over 25 to 30% and 70 to 75% of vdd against the fit's
+    transistor points, each point run at its own lock period."""
+    values = model_deck.checked(fit)
+    vdd = values["vdd"]
+    window = fit["measured"]["window"]
+    points = []
+    for code in fit["measured"]["slope_codes"]:
+        for fraction in SLOPE_POINTS:
+            points.append((code, fraction, model_deck.delay_d5(fit, code, fraction * vdd, values)))
+    periods, changes, measured = [], [], []
+    for code, fraction, length in points:
+        count = len(periods)
+        periods += [length] * (CHECK_SETTLE_PERIODS + CHECK_MEASURED_PERIODS + CHECK_GUARD_PERIODS)
+        changes.append((count, (code, fraction)))
+        measured.append(list(range(count + CHECK_SETTLE_PERIODS, count + CHECK_SETTLE_PERIODS + CHECK_MEASURED_PERIODS)))
+    reference, edges, stop = _source(periods, vdd)
+    timed = [(edges[count] - periods[count - 1] / 2 if count else 0.0, item) for count, item in changes]
+    control = _levels(timed, lambda item: item[1] * vdd)
+    codes = [_levels(timed, lambda item, bit=bit: ((item[0] >> bit) & 1) * vdd) for bit in range(4)]
+    text = _model_deck(fit, "window gain", _line_body(vdd, reference, control, codes), stop, ["v(ph0)", "v(ph5)"],
+                       "slopes")
+    waves = _run_model(fit, folder / "check_slopes", "slopes", text)
+    model = {}
+    for (code, fraction, length), cycles in zip(points, measured):
+        delays = line_delays(waves["time"], waves["v(ph0)"], waves["v(ph5)"], edges[cycles], length, vdd)
+        if not np.all(np.isfinite(delays)):
+            raise BenchError(f"model check: no ph5 edge at code {code}, {100 * fraction:g}% of vdd")
+        model.setdefault(code, []).append((fraction, float(np.mean(delays))))
+    errors = []
+    for code, curve in model.items():
+        transistor = [(float(fraction), delay) for fraction, delay in window[str(code)].items()]
+        for low, high in (SLOPE_POINTS[:2], SLOPE_POINTS[2:]):
+            errors.append(gain_error_pct(secant_gain(curve, low, high, vdd),
+                                         secant_gain(transistor, low, high, vdd)))
+    return worst(errors, "window gain error")
 
 
-def measure_pump_currents(conditions, folder):
-    waves = _run(conditions, folder / "pump_dc", "pump_dc", pump_dc_deck(conditions, "pump_dc"), sweep=True)
-    sweep = waves["sweep"] / conditions.vdd
-    up = np.abs(np.interp(PUMP_KNOTS, sweep, waves["i(vsw_up)"]))
-    down = np.abs(np.interp(PUMP_KNOTS, sweep, waves["i(vsw_dn)"]))
-    return relative_to_mid(PUMP_KNOTS, up), relative_to_mid(PUMP_KNOTS, down), up, down
+def check_pump(fit, folder):
+    """Worst error of the model detector and pump's charge slopes against the transistor ones."""
+    values = model_deck.checked(fit)
+    vdd = values["vdd"]
+    errors = gain_schedule()
+    start = 50e-12
+    stop = start + len(errors) * PERIOD_S
+    icp = fit["measured"]["pump"]["icp"]
+    body = [f"Vdd vdd 0 {vdd:g}",
+            f"Vref ref 0 {_pwl(clock_points([0.0] * len(errors), vdd, start))}",
+            f"Vfb fb 0 {_pwl(clock_points(errors, vdd, start))}",
+            f"Ven en 0 pwl(0 0 0.2n 0 0.215n {vdd:g})",
+            "Ainputs [ref fb en] [dref dfb den] level_bridge",
+            "Xpfd dref dfb den up dn dll_model_pfd",
+            *(f"Vicp{bit} icp{bit} 0 {((icp >> bit) & 1) * vdd:g}" for bit in range(4)),
+            "Vpreset preset 0 0",
+            f"Vc vc 0 {MID * vdd:g}",
+            "Npump up dn icp0 icp1 icp2 icp3 preset vc vdd 0 dll_model_pump"]
+    text = _model_deck(fit, "pump gain", body, stop, ["i(vc)"], "pump", step=PUMP_CHECK_STEP_S)
+    waves = _run_model(fit, folder / "check_pump", "pump", text)
+    charges = cycle_charges(waves["time"], waves["i(vc)"], start, len(errors))
+    measured = [WARM_CYCLES + index for index in MEASURED_CYCLES]
+    slopes = schedule_slopes([errors[index] for index in measured], [charges[index] for index in measured])
+    transistor = dict(zip(fit["measured"]["pump"]["errors"], fit["measured"]["pump"]["slopes"]))
+    found = []
+    for size, slope in transistor.items():
+        match = [value for key, value in slopes.items() if math.isclose(key, size, rel_tol=1e-6)]
+        if not match:
+            raise BenchError(f"model check: no model slope at {size * 1e12:g} ps")
+        found.append(gain_error_pct(match[0], slope))
+    return worst(found, "pump charge error")
 
 
-def _charge(time, current, start, stop):
-    inside = (time >= start) & (time <= stop)
-    return float(np.trapezoid(current[inside], time[inside]))
+def loss_length(lengths, sent, passed):
+    """The first length at which fewer edges passed than were sent, or None."""
+    for length, out, back in zip(lengths, sent, passed):
+        if back < out:
+            return float(length)
+    return None
 
 
-def measure_pump_gain(conditions, folder):
-    text, cases = pump_gain_deck(conditions, "pump_gain")
-    waves = _run(conditions, folder / "pump_gain", "pump_gain", text)
+def loss_controls(fit, lengths, values, period=None):
+    """For each line length at 4 GHz, in lock delays, a (code, fraction) that gives it from
+    LOSS_LOWEST to 100% of vdd, the control nearest mid supply among the codes that reach it.
+    Below that the DC shape flattens and can turn."""
+    period = 1 / EDGE_HZ if period is None else period
+    vdd = values["vdd"]
+    fractions = np.linspace(1.0, LOSS_LOWEST, 161)
+    curves = {}
+    for code in CODES:
+        curve = np.array([model_deck.delay_d5(fit, code, fraction * vdd, values) for fraction in fractions]) / period
+        if np.all(np.diff(curve) > -1e-6):
+            curves[code] = curve
+    found = []
+    for length in lengths:
+        best = None
+        for code, curve in curves.items():
+            if curve[0] <= length <= curve[-1]:
+                fraction = float(np.interp(length, curve, fractions))
+                if best is None or abs(fraction - MID) < abs(best[1] - MID):
+                    best = (code, fraction)
+        if best is None:
+            raise BenchError(f"model check: no code gives a line {length:.2f} periods long at 4 GHz")
+        found.append(best)
+    return found
+
+
+def _loss_run(fit, folder, name, lengths, values):
+    """Rising edges sent into and out of the model line at each length, the line held at each for
+    LOSS_CYCLES cycles and counted over the second half."""
+    vdd = values["vdd"]
+    period = 1 / EDGE_HZ
+    # A first step at 1 T, not counted, takes the line through its start from the operating point.
+    controls = loss_controls(fit, [1.0, *lengths], values)
+    reference, edges, stop = _source([period] * (LOSS_CYCLES * len(controls)), vdd)
+    timed = [(edges[number * LOSS_CYCLES] - period / 2 if number else 0.0, item)
+             for number, item in enumerate(controls)]
+    control = _levels(timed, lambda item: item[1] * vdd)
+    codes = [_levels(timed, lambda item, bit=bit: ((item[0] >> bit) & 1) * vdd) for bit in range(4)]
+    text = _model_deck(fit, "edge loss", _line_body(vdd, reference, control, codes), stop, ["v(ph0)", "v(ph5)"],
+                       name, step=LOSS_STEP_S)
+    waves = _run_model(fit, folder, name, text)
     time = waves["time"]
-    stop = CHARGE_FROM_S + CHARGE_CYCLES * PERIOD_S
-    if time[-1] < stop:
-        raise BenchError("pump_gain: the transient stopped early")
-    charges = {label: _charge(time, waves[f"i(vc_{label})"], CHARGE_FROM_S, stop) for label, *_ in cases}
-    slopes = {}
-    for label, shift, fraction, icp in cases:
-        if shift == "late":
-            slopes[(icp, fraction)] = charge_slope(charges[label], charges[label.replace("late", "early", 1)],
-                                                   SHIFT_S, CHARGE_CYCLES)
-    level = conditions.vdd / 2
-    widths = []
-    for net in ("u_zero50", "d_zero50"):
-        rises = crossings(time, waves[f"v({net})"], level, "rise")
-        falls = crossings(time, waves[f"v({net})"], level, "fall")
-        rises = rises[rises > CHARGE_FROM_S]
-        if not len(rises):
-            raise BenchError(f"pump_gain: no {net} pulse at zero phase error")
-        after = falls[falls > rises[0]]
-        if not len(after):
-            raise BenchError(f"pump_gain: the {net} pulse does not end")
-        widths.append(after[0] - rises[0])
-    return slopes, worst(widths, "reset overlap")
+    starts = crossings(time, waves["v(ph0)"], vdd / 2, "rise")
+    ends = crossings(time, waves["v(ph5)"], vdd / 2, "rise")
+    sent, passed = [], []
+    for number in range(1, len(controls)):
+        begin = edges[number * LOSS_CYCLES + LOSS_CYCLES // 2] - period / 4
+        end = edges[(number + 1) * LOSS_CYCLES - 1] + 3 * period / 4
+        sent.append(int(np.sum((starts > begin) & (starts <= end))))
+        passed.append(int(np.sum((ends > begin) & (ends <= end))))
+    if not all(sent):
+        raise BenchError(f"model check: no edge at ph0 in {name}")
+    return sent, passed
 
 
-def measure_recovery(conditions, folder):
-    waves = _run(conditions, folder / "recovery", "recovery", recovery_deck(conditions, "recovery"))
-    time, current = waves["time"], waves["i(vctl)"]
-    starts = PRESET_S + np.arange(RECOVERY_CYCLES) * PERIOD_S
-    if time[-1] < starts[-1] + PERIOD_S:
-        raise BenchError("recovery: the transient stopped early")
-    # Only the pulse itself counts, so the standing current between pulses is taken out.
-    charges, centres = [], []
-    for start in starts:
-        pulse = start + PERIOD_S / 2
-        quiet = float(np.interp(start + PERIOD_S / 4, time, current))
-        charges.append(_charge(time, current, start + PERIOD_S / 4, start + PERIOD_S) - quiet * 0.75 * PERIOD_S)
-        centres.append(pulse)
-    return recovery(np.array(centres) - centres[0], np.array(charges))
+def check_edge_loss(fit, folder):
+    """Error of the model line's edge-loss length at 4 GHz against the fitted point, in percent.
+    A coarse run steps the line from 1 T to well beyond the fitted point, moving code and vctl,
+    and a fine run places the loss within LOSS_STEP periods."""
+    values = model_deck.checked(fit)
+    target = values["edge_loss"]
+    folder = Path(folder) / "check_edges"
+    reach = max(model_deck.delay_d5(fit, code, LOSS_LOWEST * values["vdd"], values) for code in CODES) * EDGE_HZ
+    longest = min(max(LOSS_LONGEST, target + LOSS_COARSE), reach - LOSS_STEP)
+    coarse = np.round(np.arange(1.0, longest + 1e-9, LOSS_COARSE), 6)
+    sent, passed = _loss_run(fit, folder, "coarse", coarse, values)
+    found = loss_length(coarse, sent, passed)
+    if found is None:
+        raise BenchError(f"model check: the model line keeps its edges to {coarse[-1]:.2f} periods at 4 GHz")
+    fine = np.round(np.arange(max(1.0, found - LOSS_COARSE), found + LOSS_STEP / 2, LOSS_STEP), 6)
+    sent, passed = _loss_run(fit, folder, "fine", fine, values)
+    found = loss_length(fine, sent, passed)
+    if found is None:
+        raise BenchError("model check: the fine run kept the edges that the coarse run lost")
+    return 100 * abs(found - target) / target
 
 
-def _line_module():
-    path = str(ROOT / "benches")
-    if path not in sys.path:
-        sys.path.insert(0, path)
-    import line
-    return line
-
-
-def measure_window_delays(conditions, folder, codes, workers):
-    """Five-cell rising delays at both window edges for the given codes, from the line bench's
-    one-cell deck and settling schedule."""
-    line = _line_module()
-    line.WORKERS = max(1, workers)
-    here = dataclasses.replace(conditions, folder=folder / "line")
-    here.folder.mkdir(parents=True, exist_ok=True)
-    points = [(code, fraction) for code in PROBED_CODES for fraction in WINDOW]
-    probed = line.probe(here, points, "probe")
-
-    jobs = []
-    for fraction in WINDOW:
-        # Periods follow the default band model through the probed codes, because a period well
-        # above 5.25 delays reads a shorter delay.
-        steps_default = DEFAULT_BAND_STEPS[fraction]
-        scale = {half: probed[(probe, fraction)] / _model(probe, 1.0, DEFAULT_HALF_RATIO[fraction], steps_default)
-                 for half, probe in enumerate(PROBED_CODES)}
-        steps, previous = [], None
-        for code in codes:
-            expected = scale[code >> 3] * _model(code, 1.0, DEFAULT_HALF_RATIO[fraction], steps_default)
-            period = line.PERIOD_OVER_DELAY * expected
-            if previous is None:
-                settle = max(line.JUMP_SETTLE_S, line.START_SETTLE_PERIODS * period)
-            else:
-                periods = line.OPEN_SETTLE_PERIODS if line.opens(previous, code) else line.CODE_SETTLE_PERIODS
-                settle = period * periods
-            steps.append(line.Step(code, fraction, period, settle, expected))
-            previous = code
-        jobs.append(line.Job(here, f"table_{line.label(fraction)}", tuple(steps), whole=False))
-
-    delays = {fraction: {} for fraction in WINDOW}
-    for fraction, results in zip(WINDOW, line.run_checked(jobs)):
-        for result in results:
-            rise, _ = line.settled(result, "fit")
-            delays[fraction][result.step.code] = CELLS * rise
-    return delays
-
-
-# FIT
-
-def fit_corner(conditions, folder, codes=None, workers=1):
+def model_checks(fit, folder):
+    """Figures of the model alone against the fit's transistor points, worst first in percent."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    codes = tuple(sorted(set(MEASURED_CODES if codes is None else codes)))
-    if not codes or any(code not in CODES for code in codes):
-        raise BenchError(f"codes {codes!r} must be some of 0 to 15")
-    vdd, cpas = conditions.vdd, conditions.parameter("cpas")
-
     try:
-        tasks = {"shapes": measure_shapes, "bias_tau": measure_bias_lag, "pump_dc": measure_pump_currents,
-                 "pump_gain": measure_pump_gain, "recovery": measure_recovery}
-        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-            futures = {key: pool.submit(task, conditions, folder) for key, task in tasks.items()}
-            found = {key: future.result() for key, future in futures.items()}
-        window = measure_window_delays(conditions, folder, codes, workers)
-        sampler = sampler_timing(conditions.process)
+        return {"slope_error_pct": check_slopes(fit, folder),
+                "pump_charge_error_pct": check_pump(fit, folder),
+                "edge_loss_error_pct": check_edge_loss(fit, folder)}
+    except (FitError, WaveformError, KeyError, TypeError) as error:
+        raise BenchError(f"model check: {error}") from None
 
-        shapes = found["shapes"]
-        edges = {}
-        for fraction in WINDOW:
-            edges[fraction], _, _ = band_model(window[fraction], DEFAULT_BAND_STEPS[fraction],
-                                               DEFAULT_HALF_RATIO[fraction])
-            for code, value in window[fraction].items():
-                edges[fraction][code] = value
-        a, b = [], []
-        for code in CODES:
-            coefficient, offset = window_coefficients(shapes[code >> 3], edges[WINDOW[0]][code], edges[WINDOW[1]][code])
-            a.append(coefficient)
-            b.append(offset)
 
-        slopes, overlap = found["pump_gain"]
-        up, down, _, _ = found["pump_dc"]
-        start, tau = found["recovery"]
-    except (FitError, LineError, WaveformError) as error:
-        raise BenchError(f"fit at {conditions.corner}: {error}") from None
-
-    # MEASURED POINTS, kept beside the runs for the record
-    units = {f"icp{icp}_v{round(100 * fraction)}": slope / (7 + icp) for (icp, fraction), slope in slopes.items()}
-    measured = {"codes": list(codes), "pump_units": units,
-                "window_delays": {f"v{round(100 * fraction)}": {str(code): value for code, value in window[fraction].items()}
-                                  for fraction in WINDOW}}
-    (folder / "measured.json").write_text(json.dumps(measured, indent=1))
-
-    return {
-        "corner": conditions.corner, "vdd": vdd,
-        "delay": {"fractions": [float(value) for value in DELAY_KNOTS],
-                  "shape0": [float(value) for value in shapes[0]], "shape1": [float(value) for value in shapes[1]],
-                  "a": a, "b": b},
-        "bias_tau": found["bias_tau"],
-        "pump": {"unit": units[f"icp{PUMP_ICP}_v50"],
-                 "fractions": [float(value) for value in PUMP_KNOTS],
-                 "up": [float(value) for value in up], "dn": [float(value) for value in down],
-                 "recovery_tau": tau, "recovery_start": start},
-        "pfd": {"reset_overlap": overlap},
-        "sampler": sampler,
-        "window": {"low": WINDOW[0], "high": WINDOW[1]},
-        "loop_capacitor": LOOP_FARADS * cpas,
-    }

@@ -1,8 +1,11 @@
+import functools
 import math
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from titratedtaps.bench import BenchError
 
@@ -17,6 +20,8 @@ FORBIDDEN = re.compile(r"\b(cross|above|timer|transition|slew|idtmod|absdelay|la
 
 DELAY_KNOTS = 21
 PUMP_KNOTS = 11
+BIAS_KNOTS = 11
+CORRECTED_KNOTS = (5, 6, 14, 15)  # 25, 30, 70 and 75% of vdd
 CODES = 16
 
 # XSPICE TIMING
@@ -65,6 +70,17 @@ def _numbers(fit, length, *keys):
     return numbers
 
 
+def _corrections(fit):
+    delay = fit.get("delay") if isinstance(fit, dict) else None
+    rows = delay.get("corrections") if isinstance(delay, dict) else None
+    if not isinstance(rows, (list, tuple)) or len(rows) != CODES:
+        raise BenchError(f"fit delay.corrections must hold {CODES} rows")
+    found = []
+    for code, row in enumerate(rows):
+        found.append(_numbers({"row": row}, len(CORRECTED_KNOTS), "row"))
+    return found
+
+
 def _positive(name, value):
     if value <= 0:
         raise BenchError(f"fit {name} = {value!r} must be positive")
@@ -80,13 +96,24 @@ def checked(fit):
         "shape1": _numbers(fit, DELAY_KNOTS, "delay", "shape1"),
         "a": _numbers(fit, CODES, "delay", "a"),
         "b": _numbers(fit, CODES, "delay", "b"),
-        "bias_tau": _positive("bias_tau", _number(fit, "bias_tau")),
+        "corrections": _corrections(fit),
+        "delay_scale": _positive("swing.delay_scale", _number(fit, "swing", "delay_scale")),
+        "swing_share": _number(fit, "swing", "share"),
+        "swing_width": _positive("swing.width", _number(fit, "swing", "width")),
+        "swing_skew": _number(fit, "swing", "skew"),
+        "edge_loss": _positive("swing.edge_loss", _number(fit, "swing", "edge_loss")),
+        "bias_fractions": _numbers(fit, BIAS_KNOTS, "bias", "fractions"),
+        "bias_tau": _numbers(fit, BIAS_KNOTS, "bias", "tau"),
         "unit": _positive("pump.unit", _number(fit, "pump", "unit")),
         "pump_fractions": _numbers(fit, PUMP_KNOTS, "pump", "fractions"),
         "up": _numbers(fit, PUMP_KNOTS, "pump", "up"),
         "dn": _numbers(fit, PUMP_KNOTS, "pump", "dn"),
-        "recovery_tau": _positive("pump.recovery_tau", _number(fit, "pump", "recovery_tau")),
-        "recovery_start": _number(fit, "pump", "recovery_start"),
+        "switch_tau": _positive("pump.switch_tau", _number(fit, "pump", "switch_tau")),
+        "recovery_top": _number(fit, "pump", "recovery", "top"),
+        "recovery_knee": _number(fit, "pump", "recovery", "knee"),
+        "recovery_width": _positive("pump.recovery.width", _number(fit, "pump", "recovery", "width")),
+        "recovery_tau": _positive("pump.recovery.tau", _number(fit, "pump", "recovery", "tau")),
+        "recovery_rise": _positive("pump.recovery.rise", _number(fit, "pump", "recovery", "rise")),
         "reset_overlap": _number(fit, "pfd", "reset_overlap"),
         "setup": _number(fit, "sampler", "setup"),
         "hold": _number(fit, "sampler", "hold"),
@@ -97,14 +124,20 @@ def checked(fit):
     }
 
     # The knots are fixed, so the Verilog-A can place them without arrays.
-    for name, count in (("fractions", DELAY_KNOTS), ("pump_fractions", PUMP_KNOTS)):
+    for name, count in (("fractions", DELAY_KNOTS), ("pump_fractions", PUMP_KNOTS), ("bias_fractions", BIAS_KNOTS)):
         expected = [index / (count - 1) for index in range(count)]
         if any(abs(got - want) > 1e-9 for got, want in zip(values[name], expected)):
             raise BenchError(f"fit {name} must be {count} even knots from 0 to 1")
     if not 0 < values["low"] < values["high"] < 1:
         raise BenchError(f"fit window {values['low']} to {values['high']} is not inside 0 to 1")
-    if values["recovery_start"] < 0:
-        raise BenchError(f"fit pump.recovery_start = {values['recovery_start']} is negative")
+    if not 0 < values["swing_share"] < 1:
+        raise BenchError(f"fit swing.share = {values['swing_share']} is not between 0 and 1")
+    if abs(values["swing_skew"]) >= 0.5:
+        raise BenchError(f"fit swing.skew = {values['swing_skew']} is not within +-0.5")
+    if values["recovery_top"] < 1:
+        raise BenchError(f"fit pump.recovery.top = {values['recovery_top']} is below 1")
+    if min(values["bias_tau"]) <= 0:
+        raise BenchError("fit bias.tau holds a lag that is not positive")
     for code in range(CODES):
         if delay_d5(fit, code, 0.5 * values["vdd"], values) <= 0:
             raise BenchError(f"fit gives no positive delay at code {code}")
@@ -135,22 +168,201 @@ def shape(knots, fraction):
 
 
 def delay_d5(fit, code, v, values=None):
-    """Five-cell delay that the model is built to give at a whole code and a control voltage."""
+    """Five-cell delay at the lock period that the model is built to give at a whole code and a
+    control voltage."""
     values = values or checked(fit)
     knots = values["shape1"] if code >= 8 else values["shape0"]
-    return values["a"][code] * shape(knots, v / values["vdd"]) + values["b"][code]
+    fraction = v / values["vdd"]
+    correction = sum(value * _kernel((DELAY_KNOTS - 1) * fraction - knot)
+                     for value, knot in zip(values["corrections"][code], CORRECTED_KNOTS))
+    return values["a"][code] * shape(knots, fraction) + values["b"][code] + correction
+
+
+def lock_gain(fit, code, v, step=1e-4):
+    """The fall per volt of vctl of the five-cell delay at the lock period, which moves with vctl."""
+    values = checked(fit)
+    return (delay_d5(fit, code, v - step, values) - delay_d5(fit, code, v + step, values)) / (2 * step)
 
 
 def delay_gain(fit, code, v, step=1e-4):
-    """Kdl, the fall of the five-cell delay per volt of vctl, in seconds a volt."""
+    """Kdl, the fall of the five-cell delay per volt of vctl at a fixed period, the lock period at v,
+    in seconds a volt. The loop sees this gain. It is below the lock gain, because a line that gets
+    faster also runs at more cell delays a period, which slows it again."""
     values = checked(fit)
-    return (delay_d5(fit, code, v - step, values) - delay_d5(fit, code, v + step, values)) / (2 * step)
+    sensitivity = period_sensitivity(values["swing_share"], values["swing_skew"], values["swing_width"])
+    return lock_gain(fit, code, v, step) * (1 - sensitivity)
 
 
 def loop_gain(fit, code, icp, v):
     """G per reference cycle, the pump unit times 7 + icp times Kdl over the loop capacitor."""
     values = checked(fit)
     return values["unit"] * (7 + icp) * delay_gain(fit, code, v) / values["loop_capacitor"]
+
+
+# CELL MIRROR
+# The cell's equations in Python, with the stage parameter as the unit of time and the supply as
+# the unit of voltage. The fit and the tests use it to place the swing parameters.
+
+THRESHOLD_WIDTH = 0.03
+TIMING_WIDTH = 0.05
+SWITCH_WIDTH = 0.05
+SOURCE_EDGE = 0.3  # reference edge, in stage parameters
+MIRROR_STEPS = 50  # per stage parameter; 200 moves a delay by under 0.05%
+
+
+def ramp_time(width):
+    """Time for the swing to run from one rail to mid supply at unit slope."""
+    if not (math.isfinite(width) and width > 0):
+        raise BenchError(f"swing width {width!r} must be positive")
+    levels = (np.arange(2000) + 0.5) / 4000
+    return float(0.5 * np.mean(1 / np.tanh((1 - levels) / width)))
+
+
+def chain(stages, periods, share, skew, width, cycles, steps=MIRROR_STEPS):
+    """Outputs of a line of stages driven by a square wave, one case for each period (and share and
+    skew, which broadcast). Returns the time and waves of shape (samples, cases, stages + 1), the
+    source first."""
+    periods = np.atleast_1d(np.asarray(periods, dtype=float))
+    cases = len(periods)
+    share = np.broadcast_to(np.asarray(share, dtype=float), (cases,))[:, None]
+    skew = np.broadcast_to(np.asarray(skew, dtype=float), (cases,))[:, None]
+    if np.any(share <= 0) or np.any(share >= 1) or np.any(periods <= 0):
+        raise BenchError("the swing share must lie between 0 and 1 and every period must be positive")
+    timing = 0.5 / (1 - share)
+    swing = ramp_time(width) / share
+    step = 1.0 / steps
+    count = int(math.ceil(cycles * periods.max() / step))
+    timed = np.zeros((cases, stages))
+    output = np.zeros((cases, stages))
+    waves = np.empty((count, cases, stages + 1), dtype=np.float32)
+
+    def source(time):
+        phase = np.mod(time, periods)
+        return np.clip(np.minimum(phase / SOURCE_EDGE, (periods / 2 + SOURCE_EDGE - phase) / SOURCE_EDGE), 0, 1)
+
+    def rates(time, timed, output):
+        inputs = np.concatenate([source(time)[:, None], output[:, :-1]], axis=1)
+        drive = 0.5 * (1 + np.tanh((inputs - 0.5) / THRESHOLD_WIDTH))
+        switched = 0.5 * (1 + np.tanh((timed - 0.5) / THRESHOLD_WIDTH))
+        return (timing * np.tanh((drive - timed) / TIMING_WIDTH),
+                swing * np.tanh((switched - output) / (width * (1 + skew * (2 * switched - 1)))))
+
+    time = 0.0
+    for index in range(count):
+        first = rates(time, timed, output)
+        second = rates(time + step / 2, timed + step / 2 * first[0], output + step / 2 * first[1])
+        third = rates(time + step / 2, timed + step / 2 * second[0], output + step / 2 * second[1])
+        fourth = rates(time + step, timed + step * third[0], output + step * third[1])
+        timed = timed + step / 6 * (first[0] + 2 * second[0] + 2 * third[0] + fourth[0])
+        output = output + step / 6 * (first[1] + 2 * second[1] + 2 * third[1] + fourth[1])
+        time += step
+        waves[index, :, 0] = source(time)
+        waves[index, :, 1:] = output
+    return (np.arange(count) + 1) * step, waves
+
+
+def _crossings(time, values, direction):
+    before, after = values[:-1], values[1:]
+    found = (before < 0.5) & (after >= 0.5) if direction == "rise" else (before > 0.5) & (after <= 0.5)
+    index = np.flatnonzero(found)
+    return time[index] + (0.5 - before[index]) / (after[index] - before[index]) * (time[index + 1] - time[index])
+
+
+def stage_delays(time, waves, case, first, last, after):
+    """Mean rising and falling delays from output first to output last (0 is the source) over the
+    edges launched after the given time, NaN where an edge is missing."""
+    found = []
+    for direction in ("rise", "fall"):
+        launched = _crossings(time, waves[:, case, first], direction)
+        arrived = _crossings(time, waves[:, case, last], direction)
+        launched = launched[(launched > after) & (launched < time[-1] - 1.0 * (last - first) - 1)]
+        delays = []
+        for start in launched:
+            later = arrived[arrived > start]
+            delays.append(later[0] - start if len(later) else math.nan)
+        found.append(float(np.mean(delays)) if delays else math.nan)
+    return tuple(found)
+
+
+def period_table(shares, periods, skew=0.0, width=None, cycles=6):
+    """Rising and falling stage delays, in stage parameters, of the middle of three stages for
+    every share (rows) and period (columns)."""
+    width = SWING_WIDTH if width is None else width
+    shares, periods = np.asarray(shares, dtype=float), np.asarray(periods, dtype=float)
+    grid_share, grid_period = np.meshgrid(shares, periods, indexing="ij")
+    time, waves = chain(3, grid_period.ravel(), grid_share.ravel(), skew, width, cycles)
+    rise = np.empty(grid_share.size)
+    fall = np.empty(grid_share.size)
+    for case, period in enumerate(grid_period.ravel()):
+        rise[case], fall[case] = stage_delays(time, waves, case, 2, 3, (cycles - 3) * period)
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise BenchError("a mirror stage lost its edges inside the period table")
+    return rise.reshape(grid_share.shape), fall.reshape(grid_share.shape)
+
+
+def lock_delay(periods, delays):
+    """The stage delay u at which the delay curve over the periods meets five stages a period,
+    D(5u) = u, by interpolation in the period."""
+    periods, delays = np.asarray(periods, dtype=float), np.asarray(delays, dtype=float)
+    excess = delays - periods / 5
+    sign = np.flatnonzero(np.diff(np.sign(excess)) != 0)
+    if not len(sign):
+        raise BenchError("the mirror's delay never meets a fifth of the period")
+    index = sign[0]
+    share = excess[index] / (excess[index] - excess[index + 1])
+    return float(periods[index] / 5 + share * (periods[index + 1] - periods[index]) / 5)
+
+
+@functools.lru_cache(maxsize=64)
+def period_sensitivity(share, skew, width, spread=0.1):
+    """dD5/dT of the mirror line at its lock period, five times the slope of the stage delay
+    against the period there."""
+    periods = np.array([2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 6.0, 7.0, 8.0])
+    rise, _ = period_table([share], periods, skew=skew, width=width)
+    periods = 5 * lock_delay(periods, rise[0]) * np.linspace(1 - spread, 1 + spread, 5)
+    rise, _ = period_table([share], periods, skew=skew, width=width)
+    return float(5 * np.polyfit(periods, rise[0], 1)[0])
+
+
+def edge_loss(share, skew, width, lock, lengths, cycles=20, stages=6):
+    """The shortest line length, as five lock delays over the period, at which the last stage of
+    the line loses edges, or None within the lengths given."""
+    lengths = np.asarray(lengths, dtype=float)
+    periods = 5 * lock / lengths
+    time, waves = chain(stages, periods, share, skew, width, cycles)
+    for case, (length, period) in enumerate(zip(lengths, periods)):
+        start = time[-1] - 6 * period
+        sent = _crossings(time, waves[:, case, 0], "rise")
+        passed = _crossings(time, waves[:, case, stages], "rise")
+        if np.sum(passed > start) < np.sum(sent > start):
+            return float(length)
+    return None
+
+
+SWING_WIDTH = 0.3
+
+
+# SWITCH MIRROR
+
+def switch_charge(widths, taus, ramp=4e-12, width=SWITCH_WIDTH, step=0.05e-12):
+    """Seconds of full current that the pump's switch passes for logic pulses of the given widths,
+    through the detector bridge's linear ramp, the switch lag and the tanh turn-on. With several
+    lags, one row a lag."""
+    widths = np.atleast_1d(np.asarray(widths, dtype=float))
+    taus = np.asarray(taus, dtype=float)
+    lags = np.atleast_1d(taus)[:, None]
+    if not (np.all(lags > 0) and np.all(widths >= 0)):
+        raise BenchError("switch lags and pulse widths must be positive")
+    stop = widths.max() + ramp + 12 * lags.max()
+    time = np.arange(0, stop, step)
+    level = np.clip(np.minimum(time / ramp, (widths[:, None] + ramp - time) / ramp), 0, 1)
+    state = np.zeros((len(lags), len(widths)))
+    charge = np.zeros((len(lags), len(widths)))
+    decay = np.exp(-step / lags)
+    for index in range(len(time)):
+        state = level[:, index] + (state - level[:, index]) * decay
+        charge += 0.5 * (1 + np.tanh((state - 0.5) / width)) * step
+    return charge if taus.ndim else charge[0]
 
 
 # CARDS
@@ -188,20 +400,28 @@ def model_cards(fit, crossing_step=CROSSING_STEP):
                   **sampler_timing(values)}
     lines = [".param " + " ".join(f"dll_model_{key}={value:.10g}" for key, value in parameters.items())]
 
-    cell = {"vdd_fit": values["vdd"]}
+    cell = {"vdd_fit": values["vdd"], "delay_scale": values["delay_scale"], "swing_share": values["swing_share"],
+            "swing_width": values["swing_width"], "swing_ramp": ramp_time(values["swing_width"]),
+            "swing_skew": values["swing_skew"], "timing_width": TIMING_WIDTH, "threshold_width": THRESHOLD_WIDTH}
     cell.update({f"a{code}": value for code, value in enumerate(values["a"])})
     cell.update({f"b{code}": value for code, value in enumerate(values["b"])})
     for band in (0, 1):
         cell.update({f"shape{band}_{index}": value for index, value in enumerate(values[f"shape{band}"])})
+    for code, row in enumerate(values["corrections"]):
+        cell.update({f"c{code}_{index}": value for index, value in enumerate(row)})
     lines.append(_card("dll_model_cell", "dll_cell", cell))
     if crossing_step <= 0 or not math.isfinite(crossing_step):
         raise BenchError(f"crossing step {crossing_step!r} must be positive")
     lines.append(_card("dll_model_cell_timed", "dll_cell", {**cell, "crossing_step": crossing_step}))
 
-    lines.append(_card("dll_model_lag", "dll_bias_lag", {"tau": values["bias_tau"]}))
+    lag = {"vdd_fit": values["vdd"]}
+    lag.update({f"tau_{index}": value for index, value in enumerate(values["bias_tau"])})
+    lines.append(_card("dll_model_lag", "dll_bias_lag", lag))
 
-    pump = {"vdd_fit": values["vdd"], "unit": values["unit"], "recovery_tau": values["recovery_tau"],
-            "recovery_start": values["recovery_start"]}
+    pump = {"vdd_fit": values["vdd"], "unit": values["unit"], "switch_tau": values["switch_tau"],
+            "switch_width": SWITCH_WIDTH, "recovery_top": values["recovery_top"],
+            "recovery_knee": values["recovery_knee"], "recovery_width": values["recovery_width"],
+            "recovery_tau": values["recovery_tau"], "recovery_rise": values["recovery_rise"]}
     pump.update({f"up_{index}": value for index, value in enumerate(values["up"])})
     pump.update({f"dn_{index}": value for index, value in enumerate(values["dn"])})
     lines.append(_card("dll_model_pump", "dll_charge_pump", pump))

@@ -1,0 +1,6 @@
+package sample_pkg;
+  localparam logic [63:0] PUMP_RESET = {
+    4'd1, 4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8,
+    4'd8, 4'd9, 4'd10, 4'd11, 4'd12, 4'd13, 4'd14, 5'd16
+  };
+endpackage

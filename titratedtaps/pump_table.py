@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Pump table reset values from a fit: the icp of each band that centres its loop gain."""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from titratedtaps import model_deck  # noqa: E402
+
+TARGET_GAIN = 0.145  # f_ref/BW of 40 on the sampled first-order loop
+REFERENCES_HZ = (2.0e9, 4.0e9)
+WINDOW = (0.25, 0.75)
+POINTS = 21
+SETTINGS = range(16)
+BASE_UNITS = 7
+
+
+def served_fractions(fit, code, references=REFERENCES_HZ, window=WINDOW, points=POINTS):
+    """Control points in the window whose lock period lies in the reference range; the whole
+    window where the band serves no reference, so that every band gets a setting."""
+    vdd = fit["vdd"]
+    fractions = np.linspace(*window, points)
+    served = [fraction for fraction in fractions
+              if references[0] <= 1 / model_deck.delay_d5(fit, code, fraction * vdd) <= references[1]]
+    return served or list(fractions)
+
+
+def band_setting(gains_per_unit, target=TARGET_GAIN):
+    """The icp whose worst gain over the band's points is nearest the target on a log scale."""
+    if not gains_per_unit or any(not (math.isfinite(gain) and gain > 0) for gain in gains_per_unit):
+        raise ValueError(f"gains per unit {gains_per_unit!r} must be positive numbers")
+
+    def worst(icp):
+        return max(abs(math.log((BASE_UNITS + icp) * gain / target)) for gain in gains_per_unit)
+
+    return min(SETTINGS, key=worst)
+
+
+def slope_per_unit(fit):
+    """Pump charge per second of phase error per unit near zero error, as measured on the
+    transistor pump and detector, which runs 1.4 to 1.7 times the DC unit current."""
+    try:
+        pump = fit["measured"]["pump"]
+        slope, units = float(pump["slopes"][0]), BASE_UNITS + int(pump["icp"])
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise ValueError("the fit has no measured pump slope near zero error") from None
+    if not (math.isfinite(slope) and slope > 0):
+        raise ValueError(f"the measured pump slope {slope!r} is not positive")
+    return slope / units
+
+
+def table(fit):
+    settings = []
+    per_unit = slope_per_unit(fit)
+    for code in range(16):
+        fractions = served_fractions(fit, code)
+        gains = [per_unit * model_deck.delay_gain(fit, code, fraction * fit["vdd"]) / fit["loop_capacitor"]
+                 for fraction in fractions]
+        settings.append(band_setting(gains))
+    return settings
+
+
+def package_text(settings):
+    """The PUMP_RESET concatenation, band 15 first."""
+    values = ", ".join(f"4'd{value}" for value in reversed(settings))
+    return f"localparam logic [63:0] PUMP_RESET = {{{values}}};"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("fit", help="a fit saved as JSON")
+    arguments = parser.parse_args()
+    fit = json.loads(Path(arguments.fit).read_text())
+    print(package_text(table(fit)))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,69 @@
+# Behavioural model
+
+The model is a loop in ngspice whose analog parts are continuous Verilog-A (`model/*.va`, compiled by OpenVAF) and whose detector, comparators, sampler and divider are XSPICE (`model/dll_model.sp`). Every number in it comes from short transistor runs at the corner, made by `titratedtaps/fit.py`, and the fit is a plain dict that `titratedtaps/model_deck.py` turns into `.model` cards.
+
+## Line
+
+Each of the six stages has two states. The timing state ramps towards the logic level of its input and sets when the output switches. The output swing is a state of its own that approaches the rail through a tanh of width 0.6 of the supply. A short period leaves the swing short of the rail, so the next stage switches early. This gives the period term (the line is faster at 4 GHz than at 2 GHz at the same code and control) and the duty drift that makes a long line lose its edges.
+
+The delay at the lock period (five cell delays a period) is
+
+D5(code, v) = a(code) · shape_c3(v) + b(code) + Σ c(code, k) · K(20 v/vdd − k), k = 5, 6, 14, 15
+
+where shape_c3 is a Catmull-Rom curve through 21 knots for each c3 half and K is its kernel. The corrections c put each measured code's delay exactly on its transistor points at 25, 30, 70 and 75% of vdd, so the gain at both window edges is the measured one. The stage parameter is D5/5 over `delay_scale`, the stage delay that the cell mirror gives at the lock period for unit parameter.
+
+The bias lag is a first-order lag from `vctl` to the line whose time constant follows `vctl` through 11 knots.
+
+The loop sees the delay gain at a fixed reference period, not the slope of D5 along the lock curve. A line that gets faster also runs at more cell delays a period and slows down again, so
+
+Kdl = dD5/dv · (1 − dD5/dT)
+
+where dD5/dT is the mirror line's period sensitivity at its lock period (`model_deck.period_sensitivity`, 0.29 for the tt fit). `model_deck.delay_gain` and `loop_gain` return this gain. For code 4 near its 4 GHz lock point at tt it gives 1.35 ps per % of vdd, which the model line shows between 37% and 45% of vdd at 4 GHz, against 1.91 ps per % along the lock curve.
+
+## Pump and detector
+
+The pump's up and down sources follow tables against `vctl` scaled by 7 + `icp` units. Each switch follows its detector pulse through a first-order lag and a tanh turn-on, so a pulse near the reset overlap carries more charge per picosecond of error than a long one, as the transistor detector and pump do. The up source's gain is a third state that follows a target set by `vctl`: near the supply the replica can't balance and the target rises, and once `vctl` has come down the gain returns with a fitted time constant. The DC up table is stored over that target, so the DC current near the supply is the measured one.
+
+## Fitted parameters
+
+| parameter | fit key | transistor deck |
+|---|---|---|
+| delay shape of each c3 half | `delay.shape0`, `delay.shape1` | DC sweep of `line_bias` into copies of the starving legs |
+| a, b and corrections of every code | `delay.a`, `delay.b`, `delay.corrections` | one-cell deck of the `line` bench, one run: codes 0, 3 and 7 at 25, 30, 70 and 75%, codes 1 and 15 at 25 and 75%, each near five cell delays a period; the band model gives the other codes |
+| swing share, skew, delay scale | `swing` | the same run, one point at 4 GHz with the line near 1.25 T and the same point near its lock period; the share from the ratio of their rising delays, the skew from the 4 GHz point's rising and falling delays |
+| edge-loss length | `swing.edge_loss` | the cell mirror of six stages at 4 GHz with the fitted swing |
+| bias lag against `vctl` | `bias.tau` | a 1.5 ns ramp of `vctl` into `line_bias` loaded by seven cells, against the DC sweep |
+| pump tables | `pump.up`, `pump.dn` | DC sweep of two pumps, `icp` 6 |
+| switch lag and pump unit | `pump.switch_tau`, `pump.unit` | one detector and pump at mid window, 4 GHz, errors of ±3 and ±20 ps in mirrored order |
+| recovery target and times | `pump.recovery` | the pump on the loop capacitor from the preset, `dn` pulses driving `vctl` down and `up` pulses between them |
+| reset overlap | `pfd.reset_overlap` | the same detector run, pulse width at zero error |
+| sampler setup, hold, clock to q | `sampler` | the kit's Liberty tables through the stock flow's platform folder |
+
+The transistor points behind the window gain, the pump slopes and the 4 GHz point are kept under `measured`, with the fit's CPU time in `cpu_s`.
+
+The window run takes the codes in the order 0, 1, 3, 7, 15 and every point of a code before the next, so that a code step only ever closes switches. A band or c3 switch that opens leaves a floating node that settles over 10 to 20 periods, and on the one-cell deck at ff it made code 0 at 25% read 1.5 ps fast three periods after a step from code 8. The 4 GHz point is taken on one of these codes, with `vctl` up to 95% of vdd, because at ff none of them reaches 1.25 T inside the window (code 15 at 95% gives 1.09 T there).
+
+## Checks
+
+`fit.model_checks` runs the model alone and returns three figures in percent, each the worst case:
+
+- `slope_error_pct`: the model line's gain over 25 to 30% and 70 to 75% of vdd against the transistor points, for codes 0, 3 and 7, each point at its own lock period and read over three cycles with a 0.25 ps step;
+- `pump_charge_error_pct`: the model detector and pump's charge slopes at ±3 and ±20 ps against the transistor ones;
+- `edge_loss_error_pct`: the length at which the model line loses its edges at 4 GHz against `swing.edge_loss`. A coarse run steps the line from 1 T in steps of 0.05 T, moving code and `vctl` so that each length is reached with `vctl` nearest mid supply, and a fine run places the loss within 0.01 T.
+
+## Limits
+
+- The fit's delays are five times those of one cell between its neighbours. The whole transistor line at 4 GHz runs faster and with less gain: at tt, code 4, it gave 241.5 ps at 37.4% of vdd and 232.8 ps at 45% (1.15 ps per %), where the model gives 254.4 ps and 244.2 ps (1.35 ps per %). At ss, code 3, the whole line is 251.6 ps at 56.6% and 239.4 ps at 64.4%, so it locks at 4 GHz near 57% where the model locks near 64%.
+- The cell mirror, with the swing width fixed at 0.6, follows the one-cell deck's delay against period from six to four cell delays a period within 1.2% at tt. Its duty gain rises more slowly than the transistor line's, so the fitted edge-loss length (1.5 to 1.66 T across the corners) comes out above the 1.2 to 1.3 T at which the transistor line loses its edges. The model line itself loses its edges within 1% of the fitted length.
+- The recovery deck shows the up source's gain building up over about 2 ns as `vctl` comes down from the supply and then returning. The fitted target and times follow it within the figure recorded under `measured.pump.recovery_error_pct`, leaving out pulses with `vctl` above 85% of vdd. That figure is 9.3% at tt, 28.7% at ss and 17.2% at ff, so the recovery is only roughly right away from tt.
+- `loop_gain` counts the pump's DC unit current. Near zero error the detector and pump deliver more charge per ps than that (1.5, 1.7 and 1.4 times at tt, ss and ff with `icp` 6), and the model does too, so the model loop settles faster than `loop_gain` alone predicts.
+
+## Saved fit and pump table
+
+`tests/cases/model_fit_tt.json` is a tt fit written by `fit_corner` and kept as a test input and as the typical fit behind the pump table. It was generated, from the project's root with the `SIGNOFF_*` variables of a tt run set, by
+
+```
+python3 -c 'import json, sys; from titratedtaps.bench import Conditions; from titratedtaps import fit; found = fit.fit_corner(Conditions.from_environment(), sys.argv[1], 1); open("tests/cases/model_fit_tt.json", "w").write(json.dumps(found, indent=1) + "\n")' RUN_FOLDER
+```
+
+`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.145 on a log scale, with the pump's measured charge per picosecond near zero error rather than its DC unit current.
