@@ -483,3 +483,73 @@ def test_read_sweep_refuses_garbled_files(tmp_path, text):
 def test_read_sweep_refuses_a_missing_file(tmp_path):
     with pytest.raises(BenchError):
         read_sweep(tmp_path / "none.txt")
+
+
+# WHOLE LINE
+
+def test_at_period_moves_the_lock_delay_by_the_sensitivity():
+    assert fit.at_period(250 * PS, 250 * PS, 0.3) == pytest.approx(250 * PS)
+    assert fit.at_period(260 * PS, 250 * PS, 0.0) == pytest.approx(260 * PS)
+    assert fit.at_period(260 * PS, 250 * PS, 0.3) == pytest.approx(257 * PS)
+
+
+@pytest.mark.parametrize("scale, offset", [(0.6, 0.5), (1.1, -0.2)])
+def test_line_scale_recovers_a_known_scale_and_offset(scale, offset):
+    model = [270 * PS, 240 * PS]
+    a = 200 * PS
+    measured = [fit.at_period(scale * value + offset * a, 250 * PS, 0.3) for value in model]
+    found = fit.line_scale(model, measured, 250 * PS, 0.3, a)
+    assert found == pytest.approx((scale, offset), rel=1e-9)
+    assert fit.line_scale(model[::-1], measured[::-1], 250 * PS, 0.3, a) == pytest.approx(found, rel=1e-9)
+
+
+@pytest.mark.parametrize("model, measured", [
+    ([250 * PS, 250 * PS], [250 * PS, 240 * PS]),  # the model can't give a gain
+    ([270 * PS, 240 * PS], [240 * PS, 250 * PS]),  # the whole line rises with vctl
+    ([270 * PS, 240 * PS], [math.nan, 250 * PS]),
+    ([270 * PS], [250 * PS]),
+])
+def test_line_scale_refuses_points_that_give_no_scale(model, measured):
+    with pytest.raises(FitError):
+        fit.line_scale(model, measured, 250 * PS, 0.3, 200 * PS)
+
+
+def test_scaled_delay_moves_every_code_and_scales_its_gain():
+    found = hand_fit()
+    found["delay"]["corrections"][3] = [1 * PS, -2 * PS, 0.5 * PS, 3 * PS]
+    scaled = dict(found, delay=fit.scaled_delay(found["delay"], 0.7, 0.25))
+    for code in (0, 3, 9, 15):
+        for fraction in (0.27, 0.5, 0.72):
+            before = model_deck.delay_d5(found, code, fraction * 0.7)
+            after = model_deck.delay_d5(scaled, code, fraction * 0.7)
+            assert after == pytest.approx(0.7 * before + 0.25 * found["delay"]["a"][code], rel=1e-9)
+        assert model_deck.delay_gain(scaled, code, 0.35) == pytest.approx(
+            0.7 * model_deck.delay_gain(found, code, 0.35), rel=1e-6)
+
+
+def test_line_point_takes_the_code_locked_nearest_mid_window():
+    def delay(code, fraction):
+        return (200 + 10 * code) * PS * (1.5 - fraction)
+
+    code, fractions = fit.line_point(delay, 250 * PS, lengths=(1.10, 1.02))
+    # code 5 locks at 0.5 exactly, code 4 at 0.458 and code 6 at 0.538
+    assert code == 5
+    assert [delay(code, fraction) / (250 * PS) for fraction in fractions] == pytest.approx([1.10, 1.02], abs=2e-3)
+    assert fractions[0] < fractions[1]
+
+
+def test_line_point_clamps_to_the_window_and_refuses_no_lock():
+    def delay(code, fraction):
+        return (200 + 10 * code) * PS * (1.5 - fraction)
+
+    code, fractions = fit.line_point(delay, 250 * PS, lengths=(1.6, 1.02))
+    assert code == 5 and fractions[0] == WINDOW[0]
+    with pytest.raises(FitError):
+        fit.line_point(lambda code, fraction: 900 * PS * (1.5 - fraction), 250 * PS)
+
+
+def test_slope_check_needs_the_whole_line_scale(tmp_path):
+    found = hand_fit()
+    found["measured"] = {"window": {}, "slope_codes": [], "line": {"scale": math.nan}}
+    with pytest.raises(BenchError):
+        fit.check_slopes(found, tmp_path)

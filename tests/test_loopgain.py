@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from titratedtaps.loopgain import LoopGainError, decay, loop_gain, peaking_db, reference_over_bandwidth
+from titratedtaps.loopgain import (LoopGainError, decay, loop_gain, peaking_db, reference_over_bandwidth,
+                                   step_reference_over_bandwidth)
 
 
 # BANDWIDTH
@@ -88,3 +89,48 @@ def test_peaking_fails_on_garbled_input():
         peaking_db([1e-12] * 3)
     with pytest.raises(LoopGainError):
         peaking_db([0.0] * 20)
+
+
+# -3 DB FROM THE STEP RESPONSE
+
+@pytest.mark.parametrize("gain", [0.0755, 0.145, 0.268])
+def test_step_bandwidth_of_a_first_order_loop(gain):
+    errors = 5e-12 * (1 - gain) ** np.arange(300)
+    assert step_reference_over_bandwidth(errors) == pytest.approx(reference_over_bandwidth(gain), rel=1e-6)
+
+
+def test_step_bandwidth_ignores_sign_and_offset():
+    errors = 0.4e-12 - 3e-12 * 0.8 ** np.arange(200)
+    assert step_reference_over_bandwidth(errors) == pytest.approx(reference_over_bandwidth(0.2), rel=1e-6)
+
+
+def test_wider_loop_gives_the_smaller_ratio_in_both_orders():
+    slow = step_reference_over_bandwidth(0.9 ** np.arange(200))
+    fast = step_reference_over_bandwidth(0.8 ** np.arange(200))
+    assert fast < slow
+    assert slow / fast == pytest.approx(reference_over_bandwidth(0.1) / reference_over_bandwidth(0.2), rel=1e-6)
+
+
+def test_step_bandwidth_of_the_loop_with_the_dummy_root():
+    # r^2 - (1 - 0.8 G) r + 0.2 G = 0 at G = 0.268: the dominant root 0.710 makes the loop wider
+    # than the first-order formula, which assumes 0.732.
+    gain = 0.268
+    errors = [1.0, 1 - gain]
+    for _ in range(200):
+        errors.append((1 - 0.8 * gain) * errors[-1] - 0.2 * gain * errors[-2])
+    ratio = step_reference_over_bandwidth(np.array(errors))
+    theta = np.linspace(1e-4, math.pi, 200001)
+    z = np.exp(1j * theta)
+    transfer = 1 - (z - 1) * (z - 0.2 * gain) / (z * z - (1 - 0.8 * gain) * z + 0.2 * gain)
+    exact = 2 * math.pi / theta[np.argmax(np.abs(transfer) < 1 / math.sqrt(2))]
+    assert ratio == pytest.approx(exact, rel=1e-3)
+    assert ratio < reference_over_bandwidth(gain)
+
+
+def test_step_bandwidth_fails_on_garbled_input():
+    with pytest.raises(LoopGainError):
+        step_reference_over_bandwidth([1e-12] * 3)
+    with pytest.raises(LoopGainError):
+        step_reference_over_bandwidth([1e-12, math.nan] + [0.0] * 20)
+    with pytest.raises(LoopGainError):
+        step_reference_over_bandwidth(np.zeros(30))

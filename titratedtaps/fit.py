@@ -76,6 +76,22 @@ SKEW_PROBE = 0.02
 SHARE_SLACK = 0.03  # of the lock delay, the fit's own spread at the 4 GHz point
 LOSS_LENGTHS = np.round(np.arange(1.0, 2.0001, 0.02), 6)
 
+# WHOLE LINE
+# The whole line at 4 GHz runs faster than five one-cell delays and with less gain, so two of its
+# points on one code scale the fitted delays of every code. The points sit where the unscaled fit
+# puts the line at these lengths, near the whole line's lock point. Keep the longer one short of
+# 1.1 T, where the whole line lost its edges at ff (code 9 at 29.7% of vdd).
+LINE_HZ = 4.0e9
+LINE_LENGTHS = (1.05, 0.97)
+LINE_INSIDE = 0.1  # least distance of the code's lock point from a window edge, as the agree bench
+# The first point settles from the operating point, where open band plates pump themselves for
+# about 2.5 ns (whole line, ss, code 2). After the step of vctl to the second point the delay was
+# within 0.3 ps in 0.5 ns.
+LINE_FIRST_SETTLE_S = 2.75e-9
+LINE_NEXT_SETTLE_S = 0.8e-9
+LINE_EDGES = 4
+LINE_TOLERANCE_S = 1e-12  # between a point's two rising delays
+
 # PUMP
 PUMP_ICP = 6  # pump_match's setting
 PERIOD_S = 250e-12
@@ -850,6 +866,125 @@ def measure_window(conditions, folder, shapes):
     return points, edge, split
 
 
+# WHOLE LINE
+
+def at_period(d5, period, sensitivity):
+    """Five-cell delay at a period near the lock period, from the delay at the lock period."""
+    return (1 - sensitivity) * d5 + sensitivity * period
+
+
+def _crossing(delay, target, low=0.0, high=1.0, steps=50):
+    """The vctl fraction between low and high at which a falling delay(fraction) meets target, or None."""
+    if not delay(high) <= target <= delay(low):
+        return None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if delay(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def line_point(delay, period=1 / LINE_HZ, window=WINDOW, lengths=LINE_LENGTHS, inside=LINE_INSIDE):
+    """The code whose lock point at period lies nearest the window's middle, at least inside from
+    its edges, and the vctl fractions at which delay(code, fraction) gives each length there."""
+    middle = (window[0] + window[1]) / 2
+    found = []
+    for code in CODES:
+        lock = _crossing(lambda fraction: delay(code, fraction), period)
+        if lock is not None and window[0] + inside <= lock <= window[1] - inside:
+            found.append((abs(lock - middle), code))
+    if not found:
+        raise FitError(f"no code locks at {1e-9 / period:g} GHz {inside:.0%} inside the window")
+    _, code = min(found)
+    fractions = []
+    for length in lengths:
+        fraction = _crossing(lambda value: delay(code, value), length * period, *window)
+        if fraction is None:
+            fraction = window[0] if delay(code, window[0]) < length * period else window[1]
+        fractions.append(round(fraction, 3))
+    if len(set(fractions)) < len(fractions):
+        raise FitError(f"the whole-line points of code {code} meet at {100 * fractions[0]:g}% of vdd")
+    return code, fractions
+
+
+def line_scale(model, measured, period, sensitivity, a):
+    """Gain scale k and offset g of D5' = k D5 + g a that put the model's delay at period on the
+    whole line's at two points of one code, from the unscaled model's delays at the lock period
+    there and the code's a."""
+    model, measured = _vector(model, "model delays"), _vector(measured, "whole-line delays")
+    if model.shape != (2,) or measured.shape != (2,):
+        raise FitError("the line scale needs two model and two whole-line delays")
+    if np.any(model <= 0) or np.any(measured <= 0) or not (a > 0 and 0 <= sensitivity < 1):
+        raise FitError("the delays and a must be positive and the period sensitivity below 1")
+    if abs(model[0] - model[1]) < 1e-3 * model.max():
+        raise FitError("the model gives the two whole-line points the same delay")
+    target = (measured - sensitivity * period) / (1 - sensitivity)
+    scale = (target[0] - target[1]) / (model[0] - model[1])
+    if not scale > 0:
+        raise FitError(f"the whole line's delay does not fall with vctl as the model's does (scale {scale:.3f})")
+    return float(scale), float((target[0] - scale * model[0]) / a)
+
+
+def scaled_delay(delay, scale, offset):
+    """The fit's delay section with every code's D5 moved to scale D5 + offset a."""
+    a = [float(value) for value in delay["a"]]
+    return {**delay,
+            "a": [scale * value for value in a],
+            "b": [scale * value + offset * first for value, first in zip(delay["b"], a)],
+            "corrections": [[scale * value for value in row] for row in delay["corrections"]]}
+
+
+def line_steps(line, code, fractions, period=1 / LINE_HZ):
+    steps = []
+    for number, fraction in enumerate(fractions):
+        settle = LINE_NEXT_SETTLE_S if number else LINE_FIRST_SETTLE_S
+        steps.append(line.Step(code, fraction, period, settle, period / CELLS, measured=LINE_EDGES))
+    return tuple(steps)
+
+
+def measure_line(conditions, folder, code, fractions):
+    """Mean rising ph0 to ph5 delay of the whole line at each fraction, in one run at 4 GHz."""
+    line = _line_module()
+    here = dataclasses.replace(conditions, folder=folder / "whole_line")
+    here.folder.mkdir(parents=True, exist_ok=True)
+    results, _, _ = line.simulate(line.Job(here, "whole_line", line_steps(line, code, fractions), "line"))
+    delays, spreads = [], []
+    for result in results:
+        # A point that passes no rising edge through the line is recorded as None, and the fit
+        # treats the line as unsettled there.
+        if not (len(result.rises) and np.all(np.isfinite(result.rises))):
+            delays.append(None)
+            spreads.append(None)
+            continue
+        delays.append(float(np.mean(result.rises)))
+        spreads.append(float(np.ptp(result.rises)))
+    return delays, spreads
+
+
+def fit_line(conditions, folder, found):
+    """Scale the fit's delays to the whole line. Returns the scaled delay section and the record."""
+    values = model_deck.checked(found)
+    vdd, period = values["vdd"], 1 / LINE_HZ
+    sensitivity = model_deck.period_sensitivity(values["swing_share"], values["swing_skew"], values["swing_width"])
+
+    def delay(code, fraction):
+        return at_period(model_deck.delay_d5(found, code, fraction * vdd, values), period, sensitivity)
+
+    code, fractions = line_point(delay, period)
+    measured, spreads = measure_line(conditions, folder, code, fractions)
+    model = [model_deck.delay_d5(found, code, fraction * vdd, values) for fraction in fractions]
+    settled = all(spread is not None and spread <= LINE_TOLERANCE_S for spread in spreads)
+    # A whole line whose delay still wanders gives no scale, and the fit keeps five one-cell delays.
+    # This happened at ff, where code 9 swung between 196 and 274 ps at 4 GHz for 3 ns.
+    scale, offset = line_scale(model, measured, period, sensitivity, values["a"][code]) if settled else (1.0, 0.0)
+    record = {"code": code, "fractions": fractions, "period": period, "rise": measured, "spread": spreads,
+              "settled": settled, "model": [at_period(value, period, sensitivity) for value in model],
+              "scale": scale, "offset": offset}
+    return scaled_delay(found["delay"], scale, offset), record
+
+
 # LIBERTY
 
 def liberty_cell(text, cell):
@@ -1077,7 +1212,7 @@ def fit_corner(conditions, folder, workers=1):
     # The up table is the settled source over the recovery target, so that the model's DC current
     # near the supply, target included, is the measured one.
     base = up / recovery_target(PUMP_KNOTS, recovery["top"], recovery["knee"], recovery["width"])
-    return {
+    found = {
         "corner": conditions.corner, "vdd": vdd,
         "delay": delay,
         "swing": swing,
@@ -1090,8 +1225,13 @@ def fit_corner(conditions, folder, workers=1):
         "window": {"low": WINDOW[0], "high": WINDOW[1]},
         "loop_capacitor": LOOP_FARADS * cpas,
         "measured": record,
-        "cpu_s": _cpu_seconds() - started,
     }
+    try:
+        found["delay"], found["measured"]["line"] = fit_line(conditions, folder, found)
+    except (FitError, LineError, WaveformError) as error:
+        raise BenchError(f"fit at {conditions.corner}: {error}") from None
+    found["cpu_s"] = _cpu_seconds() - started
+    return found
 
 
 # MODEL CHECKS
@@ -1202,10 +1342,14 @@ def line_delays(time, first, last, launches, period, vdd):
 
 def check_slopes(fit, folder):
     """Worst error of the model line's gain over 25 to 30% and 70 to 75% of vdd against the fit's
-    transistor points, each point run at its own lock period."""
+    transistor points scaled to the whole line, each point run at its own lock period."""
     values = model_deck.checked(fit)
     vdd = values["vdd"]
     window = fit["measured"]["window"]
+    # The window points are five one-cell delays, and the whole line's scale multiplies their gain.
+    scale = fit["measured"]["line"]["scale"]
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)) or not scale > 0:
+        raise BenchError(f"fit measured.line.scale = {scale!r} is not a positive number")
     points = []
     for code in fit["measured"]["slope_codes"]:
         for fraction in SLOPE_POINTS:
@@ -1234,7 +1378,7 @@ def check_slopes(fit, folder):
         transistor = [(float(fraction), delay) for fraction, delay in window[str(code)].items()]
         for low, high in (SLOPE_POINTS[:2], SLOPE_POINTS[2:]):
             errors.append(gain_error_pct(secant_gain(curve, low, high, vdd),
-                                         secant_gain(transistor, low, high, vdd)))
+                                         scale * secant_gain(transistor, low, high, vdd)))
     return worst(errors, "window gain error")
 
 

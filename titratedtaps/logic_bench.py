@@ -42,11 +42,11 @@ METER_CYCLES = 256
 METER_DIVIDER = 128  # the meter counts clk_logic / 16
 
 # SPEEDS
-# The speed input scales every cell's current. Code 15 at 25% of the supply is 847.7 ps at tt and
-# 547.0 ps at ff, against 160.8 and 122.1 ps for code 0 (the fit's one-cell transistor runs at
+# The speed input scales every cell's current. Code 15 at 25% of the supply is 851.4 ps at tt and
+# 540.6 ps at ff, against 157.7 and 113.8 ps for code 0 (the fit's one-cell transistor runs at
 # each corner, wire x1). The ratio grows with the code because the band capacitors carry the
 # passive spread, so the fast corner's search at 2.0 GHz follows the top band's ratio.
-FAST_SPEED = 847.7 / 547.0
+FAST_SPEED = 851.4 / 540.6
 # Code 0 with vctl at the supply is 124.3 ps at tt and 171.5 ps at ss (line bench, wire x2).
 SLOW_SPEED = 124.3 / 171.5
 CODE15_LOCK = 0.27  # lock point of band 15 in the window-edge case, fraction of vdd
@@ -962,8 +962,9 @@ def _bus_cases(setting):
 
 
 def _top_band_cases(setting):
-    """2.0 GHz from 0 V with the cells at the fast corner's speed, and with band 15's lock point
-    set just inside the window, both landing on code 15."""
+    """2.0 GHz from 0 V with the cells at the fast corner's speed, landing on the band that the
+    fitted line reaches first at that speed (code 14 or 15), and with band 15's lock point set just
+    inside the window, landing on code 15."""
     fit, vdd = setting.fit, setting.vdd
     edge_speed = model_deck.delay_d5(fit, 15, CODE15_LOCK * vdd) / 0.5e-9
     runs, cases = [], []
@@ -972,7 +973,8 @@ def _top_band_cases(setting):
         timeline = Timeline(TYPICAL_BUS_S)
         timeline.poll(stop_s, 4 * TYPICAL_BUS_S, (CODE_REGISTER,))
         runs.append(Run(name, 2.0e9, stop_s, timeline.bus(), speed=speed, stop_when_locked=True))
-        cases.append(Case(name, name, lambda result: check_landing(result, setting.table, vdd, 15),
+        band = 15 if name == "code15_edge" else landing_code(fit, 2.0e9, speed)
+        cases.append(Case(name, name, lambda result, band=band: check_landing(result, setting.table, vdd, band),
                           _speed_note(speed, 2.0e9, vdd)))
     return runs, cases
 

@@ -65,12 +65,9 @@ def decay(errors, settled_cycles=5):
     return ratio, -1 / math.log(ratio), final
 
 
-def peaking_db(errors, settled_cycles=5, points=512):
-    """Largest jitter transfer in dB, from the error sequence of a phase step.
-
-    The normalised error s[n] = (e[n] - final) / (e[0] - final) is the step response of 1 - H,
-    so H(z) = 1 - (1 - 1/z) S(z), evaluated from 0 to f_ref/2.
-    """
+def step_response(errors, settled_cycles=5):
+    """The normalised error s[n] = (e[n] - final) / (e[0] - final) of a phase step, with the final
+    value the mean of the last settled_cycles."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < settled_cycles + 4 or not np.all(np.isfinite(errors)):
         raise LoopGainError("the error sequence is too short or not finite")
@@ -78,8 +75,43 @@ def peaking_db(errors, settled_cycles=5, points=512):
     start = errors[0] - final
     if start == 0:
         raise LoopGainError("the first error equals the settled one")
-    step = (errors - final) / start
+    return (errors - final) / start
+
+
+def jitter_transfer(step, theta):
+    """H at theta = 2 pi f / f_ref from the normalised step response s of the error, which is the
+    step response of 1 - H, so H(z) = 1 - (1 - 1/z) S(z)."""
+    theta = np.atleast_1d(np.asarray(theta, dtype=float))
+    powers = np.exp(-1j * np.outer(theta, np.arange(len(step))))
+    return 1 - (1 - np.exp(-1j * theta)) * (powers @ step)
+
+
+def peaking_db(errors, settled_cycles=5, points=512):
+    """Largest jitter transfer in dB, from the error sequence of a phase step, from 0 to f_ref/2."""
+    step = step_response(errors, settled_cycles)
     theta = np.linspace(0, math.pi, points)
-    powers = np.exp(-1j * np.outer(theta, np.arange(step.size)))
-    transfer = 1 - (1 - np.exp(-1j * theta)) * (powers @ step)
-    return float(20 * np.log10(np.max(np.abs(transfer))))
+    return float(20 * np.log10(np.max(np.abs(jitter_transfer(step, theta)))))
+
+
+def step_reference_over_bandwidth(errors, settled_cycles=5, points=2048):
+    """f_ref / BW at the first -3 dB point of the jitter transfer, from the error sequence of a
+    phase step. The crossing found on a grid from 0 to f_ref/2 is refined by bisection."""
+    step = step_response(errors, settled_cycles)
+    half_power = 1 / math.sqrt(2)
+
+    def excess(theta):
+        return float(np.abs(jitter_transfer(step, theta))[0]) - half_power
+
+    theta = np.linspace(0, math.pi, points)
+    magnitude = np.abs(jitter_transfer(step, theta))
+    below = np.flatnonzero(magnitude < half_power)
+    if not below.size:
+        raise LoopGainError("the jitter transfer never falls 3 dB below f_ref/2")
+    low, high = theta[below[0] - 1], theta[below[0]]
+    for _ in range(60):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 2 * math.pi / ((low + high) / 2)

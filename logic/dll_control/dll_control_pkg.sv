@@ -5,8 +5,8 @@ package dll_control_pkg;
   // from the typical fit in tests/cases/model_fit_tt.json: each band's icp centres its loop gain
   // per cycle on 0.145 over the references from 2.0 to 4.0 GHz that it serves.
   localparam logic [63:0] PUMP_RESET = {
-    4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd1,
-    4'd3, 4'd3, 4'd4, 4'd4, 4'd5, 4'd7, 4'd12, 4'd15
+    4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd1, 4'd2,
+    4'd4, 4'd5, 4'd6, 4'd6, 4'd7, 4'd10, 4'd15, 4'd15
   };
 
   localparam logic [7:0] LOCK_COUNT_RESET     = 8'd8;

@@ -93,5 +93,19 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 ## Model fit
 
 - **The pump-gain deck stopped at ff.** The fit's PFD and pump transient ended at ff with a time step too small under KLU, and the iteration options of `pump_match` did not help. With the default solver, as `pump_match` runs, it finishes, and the whole ff fit took 204 s of CPU (its reset overlap, 9.1 ps, is the `pump_match` figure at ff).
-- **Open: the fit is too slow for three benches.** A full fit took 163 s of CPU at tt, 228 s at ss and 204 s at ff, where the CPU plan leaves about 90 s. The pump-gain deck takes most of it (about 100 s with nine PFD and pump pairs at tt, cut to seven).
+- **The fit was too slow for four benches.** A full fit took 163 s of CPU at tt, 228 s at ss and 204 s at ff. One window run for every measured code, in an order that only ever closes switches, one detector-and-pump run with a schedule of errors, and a pump DC sweep run down from the supply on the default solver (68 s up under KLU at ff, 5 s down) brought it to 65 to 74 s with the machine to itself. The whole-line point below adds 25 to 35 s.
+- **A code measured after a switch opened read fast.** A band or c3 switch that opens leaves a floating node that settles over 10 to 20 periods, so code 0 at 25% read 1.5 ps fast three periods after a step from code 8 (one-cell deck, ff). The window run now takes the codes in the order 0, 1, 3, 7, 15.
+- **The model loop had no detector input.** A rewrite of `dll_model.sp` dropped the bridge from `ref`, `ph0` and `ph5` into the detector and divider, so `vctl` never moved and there was no `clk_logic`. The fit's own checks test the parts alone and passed. The model runner's ngspice tests failed, and the bridge was put back.
+- **The model's loop gain was twice the transistors'.** The first fits gave a decay time constant of 2.4 cycles against 4.3 on the transistor loop (tt, code 4). The fit took the delay gain along the lock curve, while the loop sees it at a fixed period, where a faster line also runs at more cell delays a period. The model now carries the period term and `delay_gain` returns the gain at a fixed period.
+- **The one-cell deck runs slower than the whole line.** Five times one cell between its neighbours is 5 to 9% slower than the whole line with its buffers and loads at 4 GHz, so the model locked at 56% where the transistor loop locked at 41% (ss, code 2), with a 1.8 times larger delay gain there, and the `agree` bench missed by 36.6% at ss. The fit now runs the whole line at two control points near one period at 4 GHz and scales every code's delay to them. At ff the whole line at code 9 did not settle (its delay swung between 196 and 274 ps for 3 ns), so the ff fit keeps the one-cell delays unscaled.
+- **The transistor PFD's start-up hold lost the first edge in the agreement run.** Released with the line 30 to 60 ps short, the first `dn` pulse ran a whole period (DR38). The `agree` bench raises `pfd_en` while the bench switch still holds `vctl`, so that pulse goes into the held node, and releases `vctl` once the detector pairs the right edges. The hold itself is still open.
+- **Open: the pump's range is too small for the long bands.** With 7 + `icp` units the least pump setting still gives a loop gain above 0.268 a cycle (f_ref/BW below 20) on bands 13 to 15 at tt, whose delay gain is about five times that of band 0. The pump table was first a placeholder falling by one a band, which put the loop gain at 0.2 to 0.6. A pump current scaled down with `c3`, or a wider `icp` range, is the repair.
+
 - **The input dummy takes part in the loop.** The PFD compares `ph5` with the next `ph0`, and the dummy's own delay moves with `vctl` between the two edges, so the error decays as the larger root of r² - (1 - 0.8G)r + 0.2G = 0 rather than as 1 - G. At G = 0.16 the two differ by 4%, and at G = 0.5 the decay is no longer first order (model runs at 4 and 2 GHz with a hand-made tt parameter set). The model keeps the dummy, so the agreement bench compares like with like, and the bandwidth must come from this relation.
+
+## Logic
+
+- **A `q1` caught in the sampler's hold window stalled the search.** With the cells sped up to the fast corner's currents, code 0 at 0 V put `ph1` about 12 ps after `ph0`, inside the flip-flop's window (setup -16.8 ps, hold 39.3 ps at tt), so `q` read `00001`. The search treated that as neither short nor long and held at code 0 (logic bench, `fast_cells` and `code15_edge`). The line now reads far too short whenever `q3` to `q5` are low.
+- **The fast-corner case expected the wrong band.** The `fast_cells` case first expected the search to land on code 15 at 2.0 GHz, as the plan expected of the fast corner. With the fast corner's currents the fitted line reaches 2.0 GHz on code 14, and the `search` bench at ff landed on code 14 or 15 at 2.0 GHz depending on the fit. The case now expects the band that the fitted line reaches first at that speed, and `code15_edge` holds the landing on code 15.
+- **`d_source` drops its whole file silently** when its first event comes before about 0.15 ns. Every stimulus event of the model runner is at or after 0.5 ns.
+- **`d_cosim` failed to load its library from a relative path** and the run went on with every output at 0. The runner passes an absolute path.

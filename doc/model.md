@@ -12,13 +12,15 @@ D5(code, v) = a(code) · shape_c3(v) + b(code) + Σ c(code, k) · K(20 v/vdd −
 
 where shape_c3 is a Catmull-Rom curve through 21 knots for each c3 half and K is its kernel. The corrections c put each measured code's delay exactly on its transistor points at 25, 30, 70 and 75% of vdd, so the gain at both window edges is the measured one. The stage parameter is D5/5 over `delay_scale`, the stage delay that the cell mirror gives at the lock period for unit parameter.
 
+The one-cell deck sets the shape of D5, but the whole line at 4 GHz runs faster and with less gain than five of its cells. Every code's D5 is therefore moved to k · D5 + g · a(code), which scales a, b and the corrections, from two points of the whole line (`measured.line`). The points are taken on the code whose 4 GHz lock point lies nearest mid window, at the controls where the unscaled fit gives 1.05 T and 0.97 T, and k and g put the model's delay at 4 GHz (D5 moved by the period sensitivity below) on the whole line's rising ph0 to ph5 delay at both. A whole line that has not settled to within 1 ps at either point gives no scale, and the fit keeps k = 1 and g = 0 with `measured.line.settled` false.
+
 The bias lag is a first-order lag from `vctl` to the line whose time constant follows `vctl` through 11 knots.
 
 The loop sees the delay gain at a fixed reference period, not the slope of D5 along the lock curve. A line that gets faster also runs at more cell delays a period and slows down again, so
 
 Kdl = dD5/dv · (1 − dD5/dT)
 
-where dD5/dT is the mirror line's period sensitivity at its lock period (`model_deck.period_sensitivity`, 0.29 for the tt fit). `model_deck.delay_gain` and `loop_gain` return this gain. For code 4 near its 4 GHz lock point at tt it gives 1.35 ps per % of vdd, which the model line shows between 37% and 45% of vdd at 4 GHz, against 1.91 ps per % along the lock curve.
+where dD5/dT is the mirror line's period sensitivity at its lock period (`model_deck.period_sensitivity`, 0.29 for the tt fit). `model_deck.delay_gain` and `loop_gain` return this gain. For code 4 at 37.4% of vdd at tt the fit scaled to the whole line gives 1.16 ps per % of vdd, against the whole line's 1.15 ps per % between 37.4% and 45% at 4 GHz.
 
 ## Pump and detector
 
@@ -30,6 +32,7 @@ The pump's up and down sources follow tables against `vctl` scaled by 7 + `icp` 
 |---|---|---|
 | delay shape of each c3 half | `delay.shape0`, `delay.shape1` | DC sweep of `line_bias` into copies of the starving legs |
 | a, b and corrections of every code | `delay.a`, `delay.b`, `delay.corrections` | one-cell deck of the `line` bench, one run: codes 0, 3 and 7 at 25, 30, 70 and 75%, codes 1 and 15 at 25 and 75%, each near five cell delays a period; the band model gives the other codes |
+| whole-line scale k and offset g | `measured.line.scale`, `measured.line.offset` | the `line` bench's whole-line deck (line, phase buffers and loads) at 4 GHz, one run: 2.75 ns from the operating point to the first point, then 0.8 ns to the second |
 | swing share, skew, delay scale | `swing` | the same run, one point at 4 GHz with the line near 1.25 T and the same point near its lock period; the share from the ratio of their rising delays, the skew from the 4 GHz point's rising and falling delays |
 | edge-loss length | `swing.edge_loss` | the cell mirror of six stages at 4 GHz with the fitted swing |
 | bias lag against `vctl` | `bias.tau` | a 1.5 ns ramp of `vctl` into `line_bias` loaded by seven cells, against the DC sweep |
@@ -47,13 +50,13 @@ The window run takes the codes in the order 0, 1, 3, 7, 15 and every point of a 
 
 `fit.model_checks` runs the model alone and returns three figures in percent, each the worst case:
 
-- `slope_error_pct`: the model line's gain over 25 to 30% and 70 to 75% of vdd against the transistor points, for codes 0, 3 and 7, each point at its own lock period and read over three cycles with a 0.25 ps step;
+- `slope_error_pct`: the model line's gain over 25 to 30% and 70 to 75% of vdd against the transistor points times k, for codes 0, 3 and 7, each point at its own lock period and read over three cycles with a 0.25 ps step;
 - `pump_charge_error_pct`: the model detector and pump's charge slopes at ±3 and ±20 ps against the transistor ones;
 - `edge_loss_error_pct`: the length at which the model line loses its edges at 4 GHz against `swing.edge_loss`. A coarse run steps the line from 1 T in steps of 0.05 T, moving code and `vctl` so that each length is reached with `vctl` nearest mid supply, and a fine run places the loss within 0.01 T.
 
 ## Limits
 
-- The fit's delays are five times those of one cell between its neighbours. The whole transistor line at 4 GHz runs faster and with less gain: at tt, code 4, it gave 241.5 ps at 37.4% of vdd and 232.8 ps at 45% (1.15 ps per %), where the model gives 254.4 ps and 244.2 ps (1.35 ps per %). At ss, code 3, the whole line is 251.6 ps at 56.6% and 239.4 ps at 64.4%, so it locks at 4 GHz near 57% where the model locks near 64%.
+- The whole-line scale comes from one code at 4 GHz. Other codes and frequencies keep the one-cell shape, with their gain times k. At tt (code 5) k is 0.86 and at ss (code 2) 0.75. At ff the whole line at code 9 had not settled after 3 ns from the operating point (its delay wandered between 196 and 274 ps), so the ff fit keeps five one-cell delays.
 - The cell mirror, with the swing width fixed at 0.6, follows the one-cell deck's delay against period from six to four cell delays a period within 1.2% at tt. Its duty gain rises more slowly than the transistor line's, so the fitted edge-loss length (1.5 to 1.66 T across the corners) comes out above the 1.2 to 1.3 T at which the transistor line loses its edges. The model line itself loses its edges within 1% of the fitted length.
 - The recovery deck shows the up source's gain building up over about 2 ns as `vctl` comes down from the supply and then returning. The fitted target and times follow it within the figure recorded under `measured.pump.recovery_error_pct`, leaving out pulses with `vctl` above 85% of vdd. That figure is 9.3% at tt, 28.7% at ss and 17.2% at ff, so the recovery is only roughly right away from tt.
 - `loop_gain` counts the pump's DC unit current. Near zero error the detector and pump deliver more charge per ps than that (1.5, 1.7 and 1.4 times at tt, ss and ff with `icp` 6), and the model does too, so the model loop settles faster than `loop_gain` alone predicts.
