@@ -17,7 +17,7 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
                                              └─► code[3:0], icp[3:0], preset, pfd_en
 ```
 
-`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`) and passes its Icarus reset test, but its self-checking bench around the model is not built. The behavioural model's parts and block fits are written (`model/`, `titratedtaps/fit.py`) and are not yet run by any bench. The noise budget, the mismatch and ripple benches, the flow script and the faults are not built. Each stands on the open list, `signoff/pending`, with every specification row that is not met.
+`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and agrees with the transistor loop within 20%, and the logic passes its self-checking bench around the model and its reset test. The loop bandwidth misses f_ref/20 on the longest bands, because the pump's least setting is too strong for them. That row, the noise budget, the mismatch and ripple benches, the flow script, the faults and the review's repairs to the line and PFD stand on the open list, `signoff/pending`, with every specification row that is not met.
 
 ## Line
 
@@ -48,6 +48,11 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | same, wire ×2 (`range_wire2x`) | 25 to 75% | 39.3 to 56.2% | `line`, every corner, transistors |
 | overlap of adjacent codes (`overlap`) | at least 10% | 23.8% (ss) | `line`, every corner, transistors |
 | same, wire ×2 (`overlap_wire2x`) | at least 10% | 27.9% (ss) | `line`, every corner, transistors |
+| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | **f_ref/11.3** (band 14 at 2.0 GHz) to f_ref/30.9 at tt, 8 of 22 band edges below f_ref/20; f_ref/17.9 to f_ref/34.8 at ss, 3 of 18 below; f_ref/8.9 to f_ref/27.6 at ff over 7 band edges, and 9 band edges at ff not measured | `model`, every corner, model |
+| lock from reset (`lock_time`) | at most 1000 cycles | 268 to 487 (tt), 188 to 392 (ss), 404 to 656 (ff), every reference locked | `search`, every corner, model with `dll_control` |
+| model against transistors (`model_agreement`) | at most 20% | 2.4% (tt), 13.9% (ss), 16.3% (ff) on the decay's time constant | `agree`, every corner, model and transistors |
+| jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at tt and ss, **0.64 dB** at ff | `model`, model |
+| logic bench failures (`logic_bench`) | 0 | 0 of 19 cases | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | `logic`, Icarus reset test of the RTL |
 
 The line's own rows are in `signoff/titratedtaps.toml`:
@@ -114,9 +119,27 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 ## Logic and model
 
-`dll_control` presets the line to its shortest delay, releases the PFD, searches the band code on the window comparator and the tap sampler, tracks drift and judges lock on `q1 q2 q4` = `00x1`. Its registers and reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, Yosys (`read_slang`, `synth`) finds no latch in it, and the `logic` bench's Icarus reset test counts no unknown output bit after reset with 100 MHz and 1.25 GHz bus clocks. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range.
+`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1662 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
 
-The model's cell is a Verilog-A charge-and-threshold stage whose delay is D5(code, v) = a(code) shape(v) + b(code) over 21 knots from 0 V to the supply (`model/cell.va`, generated by `model/cell_va.py`). The pump, loop capacitor and bias lag are Verilog-A, and the PFD, window comparator, tap sampler and divider are XSPICE (`model/dll_model.sp`). `titratedtaps/fit.py` fits them from short transistor runs at the corner: the bias's DC current for the shape, the one-cell deck at both window edges for codes 0, 1, 2, 4, 7, 8 and 15, the pump and PFD for the charge slope, the currents against `vctl` and the recovery after the preset, and the kit's Liberty tables for the sampler's flip-flop. Run outside CI, the fit took 163, 228 and 204 s of CPU at tt, ss and ff. At tt and ss it came within 2.7% of every code's window-edge delays from the `line` bench's functions, and within 4.7% inside the window on the 5% staircases of codes 0, 7 and 15. It was not checked that way at ff. No bench runs the model yet.
+The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, two points of the whole line at 4 GHz that scale every code's delay, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. The fit took 97 to 113 s of CPU a corner in these runs (65 to 74 s before the whole-line points, with the machine to itself), against the plan's 75 s. At ff the whole line at code 9 did not settle, so the ff fit keeps its one-cell delays.
+
+| model figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| f_ref/BW, band edges below 20 | 11.3 to 30.9, 8 of 22 | 17.9 to 34.8, 3 of 18 | 8.9 to 27.6, 4 of 7 measured; 9 band edges not measured | `model` |
+| jitter peaking | 0 dB | 0 dB | **0.64 dB** | `model` |
+| window-edge delay gain against the fit's transistor staircase | 1.9% | 3.6% | 4.6% | `model` |
+| pump charge at ±3 and ±20 ps against the transistor pump | 0.20% | 0.44% | 0.01% | `model` |
+| edge-loss length against its fitted point | 0.6% | 2.0% | 0% | `model` |
+| lock from reset, 21 references | 268 to 487 cycles | 188 to 392 cycles | 404 to 656 cycles | `search` |
+| decay time constant, model / transistors | 4.77 / 4.66 cycles | 4.78 / 5.55 cycles | 7.32 / 6.30 cycles | `agree` |
+| model against transistors | 2.4% | 13.9% | 16.3% | `agree` |
+| model speed over the transistor loop, per simulated ns | 348 | 308 | 302 | `agree` |
+
+The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor PFD's start-up hold misses the first edge for a line that close to one period (DR38, open), so the transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges. The model's detector catches the first edge, and its PFD is raised at the release.
+
+The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. It misses f_ref/20 on the longest bands. Bands 10 to 15 already use the pump's least setting of 7 units, and their delay gain is about five times that of band 0, while 7 + `icp` units span 3.1 times. At ff it is worse: of 16 band edges, 7 gave a bandwidth (f_ref/8.9 to f_ref/27.6), 8 low-edge runs gave a jitter transfer that stays within 3 dB of unity up to f_ref/2, so no -3 dB point, and band 14's release had not settled after its run. The ff fit is not scaled to the whole line, and its model line runs several picoseconds faster than the fit's delay formula, so the bench moves a band's low-edge reference to the model line's own delay there. A pump current scaled down with `c3`, or a wider `icp` range, is the repair, and the row stays open with the count of unmeasured band edges (own row `model_bands_measured`).
+
+The logic bench fits the model at tt and closes the loop around `dll_control` in 19 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8). All 19 pass (`logic`, tt). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
 
 ## How the line bench works
 
@@ -143,14 +166,15 @@ The loop, leakage, buffer and window rows come from runs of these circuits; the 
 
 ## Running
 
-The project needs these tools on the path: ngspice 45 with the ASAP7 BSIM-CMG library in `$PDK_ROOT/asap7`, Python 3.11 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every other verdict, `SIGNOFF OPEN` included, leaves the design open.
+The project needs these tools on the path: ngspice 45 with the ASAP7 BSIM-CMG library in `$PDK_ROOT/asap7` and its `vlnggen` script, OpenVAF, Verilator, Icarus Verilog 13, Python 3.11 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every other verdict, `SIGNOFF OPEN` included, leaves the design open.
 
 ```
 make loop        # main job: the closed transistor loop at the typical corner
+make model       # main job of the model: fit, bandwidth and peaking at the typical corner
 make test        # the project's own tests (pytest)
 ```
 
-Every make target installs the Python packages of `requirements.txt` first. `make logic` runs the logic bench at tt, `make BENCH CORNER=ss` one block bench at one corner, `make line CORNER=ss` the line bench at wire ×1 and ×2, and `make signoff` the whole sign-off on both configurations. `make plots` redraws the two plots from the last `make signoff`. `.ci/run` installs what the project uses and runs the tests and the whole sign-off.
+Every make target installs the Python packages of `requirements.txt` first. `make search`, `make agree` and `make model` run the model's benches at one corner (`CORNER=ss`), `make logic` runs the logic bench at tt, `make BENCH CORNER=ss` one block bench at one corner, `make line CORNER=ss` the line bench at wire ×1 and ×2, and `make signoff` the whole sign-off on both configurations. `make plots` redraws the two plots from the last `make signoff`. `.ci/run` installs what the project uses and runs the tests and the whole sign-off.
 
 | configuration | holds |
 |---|---|
