@@ -24,7 +24,7 @@ Findings of the first review
      - With 2 to 5 pump units a band needing 2.56 units lands at f_ref/BW of 82 or 19.3, and the small-G formula misplaces the centre.
      - blocks bandwidth
      - Centre on the exact sampled-loop relation (G = 0.145) with 7 + ``icp`` units, steps of at most 1.15 times.
-     - The pump has 7 + ``icp`` units (``pump_match`` bench). The ``model`` bench measures f_ref/BW from the model's own step response for every band at both ends of the references it serves, at every corner (row ``bandwidth``).
+     - The pump has 7 + ``icp`` units (``pump_match`` bench). The ``model`` bench measures f_ref/BW from the model's own step response for every band at both ends of the references it serves, at every corner (row ``bandwidth``). The row is open: the longest bands fall below f_ref/20 even at the pump's least setting (``titratedtaps:spec:bandwidth``).
    * - DR3
      - The wrap-around spacing absorbs 0.8 of the static phase error and ``ph0``'s extra load, about 7 ps against 6 ps.
      - blocks spacing
@@ -240,7 +240,7 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - The model tied a cell's swing to its delay, so its line kept its edges to about 1.4 T where the transistors lose them at 1.1 to 1.2 T.
      - blocks agreement and lock time in the model
      - A swing state of its own in each model cell, with the edge-loss point fitted from a one-cell transistor point near 1.2 T at 4 GHz.
-     - The ``model`` bench's ``edge_loss_error_pct`` at every corner, and the ``agree`` bench.
+     - The ``model`` bench's ``edge_loss_error_pct`` at every corner, and the ``agree`` bench. The fitted edge-loss length itself is 1.5 to 1.66 T against the transistor line's 1.2 to 1.3 T, which stays open: ``review-model-edge-loss``.
    * - DR34
      - The model's pump had one gain at every phase error.
      - blocks agreement
@@ -255,7 +255,7 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - Bandwidth from the first-order formula is 8% optimistic at the fast end, and the bias adds a pole.
      - blocks bandwidth
      - Bandwidth from the model's own phase-step response for every band at both window edges.
-     - The ``model`` bench (row ``bandwidth``).
+     - The ``model`` bench (row ``bandwidth``, open on the longest bands: ``titratedtaps:spec:bandwidth``).
    * - DR37
      - The model's pump recovery started from the preset pin alone.
      - degrades lock time in the model
@@ -286,3 +286,5 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - blocks lock time
      - ``lock_time`` reads ``search.lock_cycles``.
      - Sign-off's own check that the project's copy of the locked limits matches the lock.
+
+Of the lesser points of this review, the non-monotonic step from code 7 to code 8 is covered by the logic bench case ``code8_step`` (the search steps past code 8 once and locks on code 9), and the landing control of every reference is printed by the ``search`` bench. ``code`` and ``icp`` come from flip-flops on ``clk_logic``, a ``01x1`` restart needs two successive patterns, the sticky bit is set only by a loss after a lock, manual mode releases from code 0, and two restart writes within one handshake round trip no longer cancel (``doc/dll_control.md``; the reset test and the logic bench run them, with no case of their own for the last two). A bus faster than about 1 GHz still reads reference lost after every reset until register 13 is written.
