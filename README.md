@@ -121,7 +121,7 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 `dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1662 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
 
-The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, two points of the whole line at 4 GHz that scale every code's delay, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. The fit took 97 to 113 s of CPU a corner in these runs (65 to 74 s before the whole-line points, with the machine to itself), against the plan's 75 s. At ff the whole line at code 9 did not settle, so the ff fit keeps its one-cell delays.
+The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, two points of the whole line at 4 GHz that scale every code's delay, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. The fit took 98 to 105 s of CPU a corner in the CI run (65 to 74 s before the whole-line points, with the machine to itself), against the plan's 75 s. At ff the whole line at code 9 did not settle, so the ff fit keeps its one-cell delays.
 
 | model figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -133,7 +133,7 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 | lock from reset, 21 references | 268 to 487 cycles | 188 to 392 cycles | 404 to 656 cycles | `search` |
 | decay time constant, model / transistors | 4.77 / 4.66 cycles | 4.78 / 5.55 cycles | 7.32 / 6.30 cycles | `agree` |
 | model against transistors | 2.4% | 13.9% | 16.3% | `agree` |
-| model speed over the transistor loop, per simulated ns | 348 | 308 | 302 | `agree` |
+| model speed over the transistor loop, per simulated ns | 328 | 318 | 277 | `agree` |
 
 The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor PFD's start-up hold misses the first edge for a line that close to one period (DR38, open), so the transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges. The model's detector catches the first edge, and its PFD is raised at the release.
 
@@ -185,12 +185,16 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores with nothing else running, took 854 s of wall time and 5389 s of user plus system time, 89.8 core-minutes, with the `logic` bench's reset test added (a few seconds). A second such run after the last code change took 871 s and 90.0 core-minutes. Its figures were those of the two earlier runs, which took 108.7 and 130.1 core-minutes, the second with two crossing loop runs sharing the machine. The 108.7 core-minute run also had the machine to itself, and why the two differ by 19 core-minutes on the same benches was not looked into. The split by bench below comes from that run.
+The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores with nothing else running, took 1168 s of wall time and 8536 s of user plus system time, 142.3 core-minutes, against the 200 that a 2-core machine allows. The split by bench below comes from the benches' own CPU counts in that run, and the rest by difference.
 
 | bench | core-minutes | plan |
 |---|---|---|
-| `loop`, six runs | 42.3 | 40 |
-| `line`, six runs | 47.5 | 36 |
-| block benches and tests, by difference | 18.9 | 25 |
+| `loop`, six runs | 38.0 | 36 |
+| `line`, six runs | 44.2 | 36 |
+| `model`, three corners, fits included | 13.5 | 6 |
+| `search`, three corners, fits included | 13.2 | 15 |
+| `agree`, three corners, fits included | 10.4 | 12 |
+| `logic`, fit, Verilator build, 19 cases and the reset test | 5.7 | 5 |
+| block benches and tests, by difference | 17.3 | 25 |
 
-Both benches are over their plan. The loop's ff low run takes 150 cycles for its two code steps, and the line bench needs at least two measured cycles a point at five or more cell delays a period plus settling, with the slow corner's periods the longest (622 s at ss, wire ×2). The whole run stays under the 200 core-minute limit that a 2-core machine sets, but the benches still to come (mismatch, model, agreement, noise, ripple, logic, flow and faults, about 100 core-minutes in the plan) would take it to the limit, so the line and loop benches should shrink first.
+Each model bench fits the model afresh at its corner, which took 98 to 105 s of CPU in this run, so the fits alone make up about 17 core-minutes. The `model` bench's phase steps run with a 0.2 ps step (0.19 s of CPU a simulated nanosecond, against 0.05 s in the `search` and `agree` runs), because a coarser step put kicks of 0.1 to 0.7 ps on the error. The transistor loop ran at 14.5 to 15.5 s of CPU a simulated nanosecond in the `agree` runs. The `line` and `loop` benches are still over their plan, and the benches still to come (mismatch, noise, ripple, flow and faults, about 63 core-minutes in the plan) would bring the whole run to about 205, so those two must come back to their estimates first.
