@@ -119,7 +119,7 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 ## Logic and model
 
-`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1662 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
+`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1658 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
 
 The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, two points of the whole line at 4 GHz that scale every code's delay, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. The fit took 98 to 105 s of CPU a corner in the CI run (65 to 74 s before the whole-line points, with the machine to itself), against the plan's 75 s. At ff the whole line at code 9 did not settle, so the ff fit keeps its one-cell delays.
 

@@ -209,7 +209,7 @@ In the instance the vector bits are listed MSB first, and the `.model` line sets
 |---|---|---|
 | `verilator --lint-only -Wall` on `dll_control` | Verilator 5.046, nothing waived | clean |
 | the same on `dll_control_cosim` as top | `--timescale 1ps/1ps` | clean |
-| `yosys` `read_slang`, `synth -top dll_control`, `check`, a select for latch cells | Yosys 0.69 | 0 problems, no latches, 1662 cells (448 flops) |
+| `yosys` `read_slang`, `synth -top dll_control`, `check`, a select for latch cells | Yosys 0.69 | 0 problems, no latches, 1658 cells (448 flops) |
 | drivers of the outputs after synthesis | `select` on the input cone of each output port | `code`, `icp`, `preset`, `pfd_en`, `locked` and `rdata` driven by flops only |
 | `logic/tests/reset_test.sv` | Icarus 13, 400 MHz `clk_logic`, 4000 cycles of a 100 MHz bus and 12000 of a 1.25 GHz bus | `unknown_outputs = 0` |
 | `vlnggen` build and start-up through `d_cosim`, a deck not kept in the project | 400 MHz and 100 MHz from pulse sources through `adc_bridge`, 5 ps step, `q` = 11000, `lo` low, `hi` fed from `preset`, status read | `preset` falls and `pfd_en` rises on the same edge 13.5 ns after `rst_n`, `locked` 9 logic cycles later, status reads 0x0041 |
