@@ -34,7 +34,7 @@ Findings of the first review
      - At 0.665 V a pump source at a window edge has 166 mV, and up and down currents part by 20 to 30%, giving 4 to 6 ps over the reset overlap.
      - blocks phase error
      - Replica pump and error amplifier. Reset overlap at most 15 ps at the slow corner, and t_rst times the current mismatch over Icp at most 1 ps at both edges.
-     - ``pump_match`` block bench at every corner at 25% and 75% of the supply (current match, charge at zero phase error, gain near zero error), and the ``loop`` bench's two runs at every corner, which lock at 29 to 35% and 55 to 63% of the supply at tt and ss and at 56% in the high run at ff. The ff low run does not lock (``titratedtaps:spec:lock``).
+     - ``pump_match`` block bench at every corner at 25% and 75% of the supply (current match, charge at zero phase error, gain near zero error), and the ``loop`` bench's two runs at every corner, which lock at 29.8 to 39.6% and 55.4 to 63.1% of the supply at every corner.
    * - DR5
      - Leakage of Icp/200 gives 1.25 ps of static phase error at 4 GHz.
      - degrades phase error margin
@@ -82,7 +82,7 @@ Findings of the second review
      - A cold start at 2 GHz drives ``vctl`` to 0 V, where the replica balances with no down current, so the error amplifier cuts the up source to zero and later ``up`` pulses deliver nothing.
      - blocks calibration
      - The pump keeps a minimum up current near nominal whenever ``vctl`` is below the window.
-     - ``up_at_zero`` row of the ``pump_match`` block bench at every corner, and the ``loop`` bench's low run, which steps the code up with ``vctl`` at 0 V at every corner (it does not lock at ff, listed under ``titratedtaps:spec:lock``).
+     - ``up_at_zero`` row of the ``pump_match`` block bench at every corner, and the ``loop`` bench's low run, which steps the code up with ``vctl`` at 0 V at every corner (it locks at every corner, at ff after the search's next step up).
    * - R2-2
      - A coherent 100 MHz bus clock samples a 200 MHz toggle at the same level every time, so a healthy 3.2 GHz reference reads as lost.
      - blocks lock
