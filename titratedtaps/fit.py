@@ -504,6 +504,11 @@ def _vector(values, name):
 
 # DECKS
 
+def _run_and_write(name, outputs):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {name}.txt {' '.join(outputs)}", ".endc", ".end", ""]
+
+
 def _deck(conditions, title, body, analysis, outputs, name, options=OPTIONS):
     return "\n".join([
         f"titratedtaps fit {title} at {conditions.corner}",
@@ -513,15 +518,7 @@ def _deck(conditions, title, body, analysis, outputs, name, options=OPTIONS):
         *body,
         "",
         analysis,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt {' '.join(outputs)}",
-        ".endc",
-        ".end",
-        "",
+        *_run_and_write(name, outputs),
     ])
 
 
@@ -1265,15 +1262,7 @@ def _model_deck(fit, title, body, stop, outputs, name, step=CHECK_STEP_S):
         *body,
         "",
         f".tran {step:g} {stop:.6e} 0 {step:g}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        f"wrdata {name}.txt {' '.join(outputs)}",
-        ".endc",
-        ".end",
-        "",
+        *_run_and_write(name, outputs),
     ])
 
 

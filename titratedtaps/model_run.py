@@ -1003,8 +1003,8 @@ def bandwidth_runs(fitted, folder, workers=WORKERS):
         except BenchError as error:
             unmeasured += 1
             print(f"* {run.label} not measured: {error}", flush=True)
-    print_figure("unmeasured_bands", unmeasured)
     if not measured:
+        print_figure("unmeasured_bands", unmeasured)
         raise BenchError("no band could be measured")
     runs, steps = [item[0] for item in measured], [item[1] for item in measured]
 
@@ -1020,7 +1020,6 @@ def bandwidth_runs(fitted, folder, workers=WORKERS):
         except LoopGainError as error:
             unmeasured += 1
             print(f"* {run.label} not measured: {error}", flush=True)
-            print_figure("unmeasured_bands", unmeasured)
             continue
         share = MEASURED_WINDOW[0 if run.edge == "low" else 1]
         where = f"{100 * share:g}% point" if run.window_edge else "reference range end"
@@ -1032,6 +1031,7 @@ def bandwidth_runs(fitted, folder, workers=WORKERS):
         print_figure("fref_over_bw", ratio)
         if worst is None or peaking > worst[0]:
             worst = (peaking, run)
+    print_figure("unmeasured_bands", unmeasured)
     if worst is None:
         raise BenchError("no band's step response gave a bandwidth")
     peaking, run = worst
