@@ -11,7 +11,7 @@ BLOCK_BENCHES := pump_match pump_leakage pfd_release tap_sampler divider window 
 # Bench or corner names of a sign-off configuration
 TOML_NAMES := import sys, tomllib; print(*(entry["name"] for entry in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))
 
-.PHONY: packages test loop line model search agree logic signoff crossings line_check plots $(BLOCK_BENCHES)
+.PHONY: packages test loop loop_2ghz line model search agree logic signoff crossings line_check plots $(BLOCK_BENCHES)
 
 # PYTHON PACKAGES
 # Every target installs what the project imports first, so a fresh virtual environment
@@ -25,6 +25,16 @@ test: packages
 # MAIN JOB: the closed transistor loop at one corner
 loop: packages
 	$(SIM) $(CONFIG) loop --corner $(CORNER)
+
+# LOOP AT 2.0 GHZ, outside CI
+# Every corner runs even after a failure, and make fails at the end.
+loop_2ghz: packages
+	@status=0; \
+	for corner in tt ss ff; do \
+	  echo "== loop_2ghz at $$corner"; \
+	  $(SIM) $(CONFIG) loop_2ghz --corner $$corner --out build/loop_2ghz/$$corner || status=1; \
+	done; \
+	exit $$status
 
 # LINE BENCH, one corner at wire x1 and x2
 line: packages

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at one corner: preset code and vctl, release, settle, judge lock."""
+"""Closed transistor loop at one corner: vctl preset to the supply, release, settle, judge lock."""
 
 import argparse
 import concurrent.futures
+import math
 import pathlib
 import resource
 import sys
@@ -14,9 +15,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from titratedtaps.bench import BenchError, Conditions, print_figure, run_ngspice  # noqa: E402
+from titratedtaps.model_run import pump_table  # noqa: E402
 from titratedtaps.waveform import (  # noqa: E402
     WaveformError, average_power, crossings, duty_cycle, edge_offsets, judge_lock, levels_at, phase_error,
-    read_wrdata)
+    read_wrdata, tap_spacings)
 
 REFERENCE_HZ = 4.0e9
 PERIOD_S = 1 / REFERENCE_HZ
@@ -27,46 +29,36 @@ LOGIC_EDGE_S = 20e-12
 LOGIC_OHMS = 1e3
 LOGIC_LOAD_FARADS = 0.5e-15
 STEP_S = 1e-12
-HOLD_S = 1.0e-9
-ENABLE_S = 1.1e-9
-CODE_STEP_CYCLES = 4
+HOLD_S = 0.5e-9
+ENABLE_S = 0.6e-9
 JUDGED_CYCLES = 20
-SAMPLE_DELAY_S = 0.8 * PERIOD_S
+SAMPLE_SHARE = 0.8  # of a period, from a judged ph0 edge to the read of its sampler outputs
+SETTLED_S = 0.5e-12
 PHASES = ["ph0", "ph1", "ph2", "ph3", "ph4", "ph5"]
 SAMPLES = ["q1", "q2", "q3", "q4", "q5"]
 JUDGED_SAMPLES = ["q1", "q2", "q4"]
 
 # PRESETS
-# Lock code, pump setting and record length of both runs at each corner. The high run holds
-# vctl at `vctl` (a fraction of vdd above the lock point, so the line starts short) and locks
-# near 70%. The low run holds vctl at 0 V on the next faster code, where the line is short,
-# and steps up to `code` once the PFD runs. The line is then long with vctl at 0 V, and the
-# pump's fixed up current lifts vctl until the loop locks near 30%. Where that band's lock point
-# sits at the window's lower edge, `search` makes the step that the search makes from there, one
-# code up, `search_cycles` reference cycles after the first. Codes come from open-loop runs of
-# the line at 4 GHz with its buffers; icp puts the loop gain per cycle near 0.2 from the delay
-# gain at the lock point, the corner's loop capacitor and 1.3 times the nominal pump current.
+# Band and record length of both runs, by reference and corner. Each run starts as every release
+# of the search does: vctl held at the supply, where every band is short of one period, and the
+# PFD enabled after the hold. The low run's band locks nearest 30% inside the window and the high
+# run's nearest 70%, from the line bench's window tables and then these runs. A record ends 20
+# judged cycles after the cycle from which the error stayed within SETTLED_S of its final value,
+# so a slower loop needs longer records. icp comes from the logic's pump table.
 PRESETS = {
-    "tt": {
-        "high": {"code": 7, "icp": 8, "vctl": 1.0, "cycles": 60},
-        "low": {"code": 4, "icp": 13, "cycles": 110},
+    4.0e9: {
+        "tt": {"low": {"code": 4, "cycles": 79}, "high": {"code": 9, "cycles": 82}},
+        "ss": {"low": {"code": 2, "cycles": 82}, "high": {"code": 4, "cycles": 69}},
+        "ff": {"low": {"code": 9, "cycles": 86}, "high": {"code": 11, "cycles": 90}},
+        # crossings, run by make crossings outside CI
+        "ss_cold": {"low": {"code": 2, "cycles": 90}, "high": {"code": 4, "cycles": 90}},
+        "ff_hot": {"low": {"code": 5, "cycles": 90}, "high": {"code": 7, "cycles": 90}},
     },
-    "ss": {
-        "high": {"code": 3, "icp": 12, "vctl": 1.0, "cycles": 60},
-        "low": {"code": 2, "icp": 15, "cycles": 110},
-    },
-    "ff": {
-        "high": {"code": 10, "icp": 2, "vctl": 1.0, "cycles": 60},
-        "low": {"code": 8, "icp": 7, "cycles": 150, "search": 9, "search_cycles": 40},
-    },
-    # crossings, run by make crossings outside CI
-    "ss_cold": {
-        "high": {"code": 4, "icp": 12, "vctl": 1.0, "cycles": 60},
-        "low": {"code": 2, "icp": 15, "cycles": 110},
-    },
-    "ff_hot": {
-        "high": {"code": 6, "icp": 6, "vctl": 1.0, "cycles": 60},
-        "low": {"code": 5, "icp": 10, "cycles": 110},
+    # make loop_2ghz, outside CI. At ff only code 15 reaches 500 ps inside the window.
+    2.0e9: {
+        "tt": {"low": {"code": 11, "cycles": 100}, "high": {"code": 14, "cycles": 100}},
+        "ss": {"low": {"code": 7, "cycles": 100}, "high": {"code": 11, "cycles": 100}},
+        "ff": {"low": {"code": 15, "cycles": 100}},
     },
 }
 
@@ -74,26 +66,22 @@ PARENTS = [ROOT / "circuits" / "delay_line.sp", ROOT / "circuits" / "dll_analog.
 STANDINS = {path.stem: path for path in sorted((ROOT / "model" / "standins").glob("*.sp"))}
 
 
-def cases(corner):
-    """Both runs at one corner, with the start code, the code step and the start of vctl filled in."""
-    presets = PRESETS.get(corner)
+def cases(corner, reference_hz=REFERENCE_HZ, table=None):
+    """The runs at one corner and reference, with icp from the pump table (the logic's own when None)."""
+    references = PRESETS.get(reference_hz)
+    if references is None:
+        known = ", ".join(f"{frequency / 1e9:g}" for frequency in PRESETS)
+        raise BenchError(f"loop: no preset codes at {reference_hz / 1e9:g} GHz (known: {known} GHz)")
+    presets = references.get(corner)
     if presets is None:
-        raise BenchError(f"loop: no preset codes for corner {corner!r} (known: {', '.join(PRESETS)})")
-    high, low = presets["high"], presets["low"]
-    if low["code"] < 1:
-        raise BenchError(f"loop: the low run at {corner} needs a faster code below {low['code']} to start from")
-    step_s = ENABLE_S + CODE_STEP_CYCLES * PERIOD_S
-    steps = [(step_s, low["code"])]
-    if "search" in low:
-        if low["search"] != low["code"] + 1:
-            raise BenchError(f"loop: the search step at {corner} must go one code up from {low['code']}")
-        steps.append((step_s + low["search_cycles"] * PERIOD_S, low["search"]))
-    return [
-        {"name": "high", "start_code": high["code"], "code": high["code"], "steps": (),
-         "icp": high["icp"], "vctl": high["vctl"], "cycles": high["cycles"]},
-        {"name": "low", "start_code": low["code"] - 1, "code": steps[-1][1], "steps": tuple(steps),
-         "icp": low["icp"], "vctl": 0.0, "cycles": low["cycles"]},
-    ]
+        raise BenchError(f"loop: no preset codes for corner {corner!r} at {reference_hz / 1e9:g} GHz "
+                         f"(known: {', '.join(references)})")
+    table = pump_table() if table is None else table
+    if len(table) != 16:
+        raise BenchError(f"loop: the pump table holds {len(table)} entries, not 16")
+    return [{"name": name, "code": presets[name]["code"], "icp": int(table[presets[name]["code"]]), "vctl": 1.0,
+             "cycles": presets[name]["cycles"], "period_s": 1 / reference_hz} for name in ("low", "high")
+            if name in presets]
 
 
 def bits(value, width=4):
@@ -116,10 +104,13 @@ def logic_input(name, start, steps, vdd):
 
 def deck(conditions, case, standins):
     vdd = conditions.vdd
-    half_period = PERIOD_S / 2
+    period = case.get("period_s", PERIOD_S)
+    half_period = period / 2
+    if case.get("steps") or case.get("start_code", case["code"]) != case["code"]:
+        raise BenchError(f"loop: run {case['name']} steps its code, and the deck holds one code for the whole run")
     inputs = []
-    for bit, start in enumerate(bits(case["start_code"])):
-        inputs += logic_input(f"c{bit}", start, [(at, bits(code)[bit]) for at, code in case["steps"]], vdd)
+    for bit, level in enumerate(bits(case["code"])):
+        inputs += logic_input(f"c{bit}", level, [], vdd)
     for bit, level in enumerate(bits(case["icp"])):
         inputs += logic_input(f"icp{bit}", level, [], vdd)
     inputs += logic_input("preset", 0, [], vdd)
@@ -130,7 +121,7 @@ def deck(conditions, case, standins):
     includes.append(conditions.includes())
     includes += [f'.include "{path}"' for path in PARENTS]
     outputs = " ".join(f"v({name})" for name in PHASES + SAMPLES + ["vctl"]) + " i(vsupply)"
-    stop = case["cycles"] * PERIOD_S
+    stop = case["cycles"] * period
     held = case["vctl"] * vdd
     hold_s = case.get("hold_s", HOLD_S)
     return "\n".join([
@@ -140,7 +131,7 @@ def deck(conditions, case, standins):
         # operating point singular; 1 Tohm adds under 1 pA a node.
         ".option method=trap klu rshunt=1e12 itl1=1000",
         f"Vsupply vdd 0 {vdd:g}",
-        f"Vref source 0 pulse(0 {vdd:g} {2 * EDGE_S:g} {EDGE_S:g} {EDGE_S:g} {half_period - EDGE_S:g} {PERIOD_S:g})",
+        f"Vref source 0 pulse(0 {vdd:g} {2 * EDGE_S:g} {EDGE_S:g} {EDGE_S:g} {half_period - EDGE_S:g} {period:g})",
         f"Rref source ref {SOURCE_OHMS:g}",
         f"Cpad ref 0 {PAD_FARADS:g}",
         *inputs,
@@ -171,36 +162,54 @@ def deck(conditions, case, standins):
 def measure(conditions, case, folder):
     waves = read_wrdata(folder / f"{case['name']}.txt")
     time, vdd, level = waves["time"], conditions.vdd, conditions.vdd / 2
+    period = case.get("period_s", PERIOD_S)
+    enable_s = case.get("enable_s", ENABLE_S)
 
     # JUDGED CYCLES
-    # Each judged ph0 edge has its sampler outputs read SAMPLE_DELAY_S later, inside the record.
+    # Each judged ph0 edge has its sampler outputs read later in the same period, inside the record.
+    sample_delay = SAMPLE_SHARE * period
     ph0_rises = crossings(time, waves["ph0"], level, "rise")
-    judged = ph0_rises[ph0_rises + SAMPLE_DELAY_S <= time[-1]][-JUDGED_CYCLES:]
-    first, last = judged[0] - PERIOD_S / 2, judged[-1] + PERIOD_S / 2
+    judged = ph0_rises[ph0_rises + sample_delay <= time[-1]][-JUDGED_CYCLES:]
+    if len(judged) < JUDGED_CYCLES:
+        raise WaveformError(f"{len(judged)} ph0 edges with their samples inside the record, fewer than {JUDGED_CYCLES}")
+    first, last = judged[0] - period / 2, judged[-1] + period / 2
 
-    edges, errors = phase_error(time, waves["ph0"], waves["ph5"], level, PERIOD_S)
+    edges, errors = phase_error(time, waves["ph0"], waves["ph5"], level, period)
     spacing_edges, spacings = edge_offsets(time, waves["ph0"], waves["ph1"], level)
-    patterns = np.column_stack([levels_at(time, waves[name], judged + SAMPLE_DELAY_S, level) for name in SAMPLES])
+    patterns = np.column_stack([levels_at(time, waves[name], judged + sample_delay, level) for name in SAMPLES])
     judged_columns = [SAMPLES.index(name) for name in JUDGED_SAMPLES]
     lock = judge_lock(errors[(edges > first) & (edges < last)],
                       spacings[(spacing_edges > first) & (spacing_edges < last)],
                       patterns[:, judged_columns], np.interp(judged, time, waves["vctl"]),
-                      PERIOD_S, vdd, cycles=JUDGED_CYCLES)
+                      period, vdd, cycles=JUDGED_CYCLES)
 
-    start = judged[0]
-    inside = time >= start
-    duties = [duty_cycle(time[inside], waves[name][inside], level) for name in PHASES[1:]]
-    released = case["steps"][0][0] if case["steps"] else ENABLE_S
+    # SETTLING
+    released = edges[edges > enable_s]
+    away = np.flatnonzero(np.abs(errors[edges > enable_s] - lock.error) > SETTLED_S)
+    settled = away[-1] + 1 if away.size else 0
+    settled_cycle = released[settled] / period if settled < released.size else math.inf
+
+    # SPACING AND DUTY
+    rises = [crossings(time, waves[name], level, "rise") for name in PHASES[1:]]
+    gaps, starts = tap_spacings(rises, judged[0], min(judged[-1] + period, time[-1]))
+    spacing_errors = np.abs(gaps - period / 5)
+    worst = int(np.argmax(spacing_errors))
+    inside = time >= judged[0]
+    duties = [duty_cycle(time[inside], waves[name][inside], level) for name in PHASES]
     return {
         "locked": lock.locked,
         "spacing_ok": lock.spacing_ok,
         "pattern_ok": lock.pattern_ok,
         "phase_error_ps": abs(lock.error) * 1e12,
         "spread_ps": lock.spread * 1e12,
-        "start_error_ps": errors[edges > released + PERIOD_S][0] * 1e12,
+        "start_error_ps": errors[edges > enable_s + period][0] * 1e12,
         "control_pct": 100 * waves["vctl"][-1] / vdd,
-        "power_mw": average_power(time, waves["i(vsupply)"], vdd, start, judged[-1]) * 1e3,
+        "power_mw": average_power(time, waves["i(vsupply)"], vdd, judged[0], judged[-1]) * 1e3,
         "duty_pct": duties,
+        "spacing_error_ps": float(spacing_errors[worst]) * 1e12,
+        "worst_spacing": f"{PHASES[1 + starts[worst]]} to {PHASES[1 + (starts[worst] + 1) % len(rises)]}",
+        "settled_cycle": settled_cycle,
+        "judged_cycle": judged[0] / period,
         "pattern": "".join(str(bit) for bit in patterns[-1]),
     }
 
@@ -211,7 +220,7 @@ def run_case(conditions, case, standins):
     run_ngspice(deck(conditions, case, standins), folder, case["name"], timeout_s=3600)
     finished, spent = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     result = measure(conditions, case, folder)
-    simulated_ns = case["cycles"] * PERIOD_S * 1e9
+    simulated_ns = case["cycles"] * case["period_s"] * 1e9
     result["seconds_per_ns"] = (finished - started) / simulated_ns
     result["cpu_s"] = (spent.ru_utime - used.ru_utime) + (spent.ru_stime - used.ru_stime)
     return result
@@ -219,24 +228,26 @@ def run_case(conditions, case, standins):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reference-ghz", type=float, default=REFERENCE_HZ / 1e9,
+                        choices=[frequency / 1e9 for frequency in PRESETS], help="reference frequency")
     parser.add_argument("--standin", action="append", default=[], choices=sorted(STANDINS),
                         help="replace one block with its behavioural stand-in")
     arguments = parser.parse_args()
 
     try:
         conditions = Conditions.from_environment()
-        runs = cases(conditions.corner)
+        runs = cases(conditions.corner, arguments.reference_ghz * 1e9)
     except BenchError as error:
         raise SystemExit(str(error)) from None
 
     with concurrent.futures.ProcessPoolExecutor(max_workers=len(runs)) as pool:
         futures = [pool.submit(run_case, conditions, case, arguments.standin) for case in runs]
 
-    failed = []
+    failed, spacing_errors = [], []
     for case, future in zip(runs, futures):
-        start = " stepped to ".join(f"code {code}" for code in [case["start_code"], *(code for _, code in case["steps"])])
-        print(f"* run {case['name']}: {start}, icp {case['icp']}, vctl held at {case['vctl']:.2f} vdd, "
-              f"{case['cycles']} cycles")
+        print(f"* run {case['name']}: code {case['code']}, icp {case['icp']} from the pump table, vctl held at "
+              f"{case['vctl']:.2f} vdd until {HOLD_S * 1e9:g} ns, pfd_en at {ENABLE_S * 1e9:g} ns, "
+              f"{case['cycles']} cycles at {arguments.reference_ghz:g} GHz")
         try:
             result = future.result()
         except (BenchError, WaveformError) as error:
@@ -245,15 +256,22 @@ def main():
             continue
         print(f"* {result['seconds_per_ns']:.1f} s per simulated ns, {result['cpu_s']:.0f} s of CPU, "
               f"q1 to q5 read {result['pattern']} at the end")
+        settled = result["settled_cycle"]
+        settled = f"from cycle {settled:.0f}" if math.isfinite(settled) else "at no cycle"
+        print(f"* error within {SETTLED_S * 1e12:g} ps of its judged mean {settled}, judged from cycle "
+              f"{result['judged_cycle']:.0f}; worst spacing error {result['spacing_error_ps']:.2f} ps, "
+              f"{result['worst_spacing']}")
         for name in ["locked", "spacing_ok", "pattern_ok", "phase_error_ps", "spread_ps", "start_error_ps",
                      "control_pct", "power_mw"]:
             print_figure(name, result[name])
         for value in result["duty_pct"]:
             print_figure("duty_pct", value)
+        spacing_errors.append(result["spacing_error_ps"])
     spent = sum(future.result()["cpu_s"] for future in futures if future.exception() is None)
     print(f"* {spent / 60:.1f} core-minutes in the runs that finished")
     if failed:
         raise SystemExit(f"loop: run {', '.join(failed)} at {conditions.corner} gave no figures")
+    print_figure("spacing_nominal_ps", max(spacing_errors))
 
 
 if __name__ == "__main__":

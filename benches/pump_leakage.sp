@@ -7,11 +7,11 @@ vcode_hi code_hi 0 {vdd}
 vcode_lo code_lo 0 0
 
 * IDLE PUMP AND LINE BIAS AT EACH WINDOW EDGE
-* icp = 6, the lowest code the loop uses at 4 GHz, gives the smallest Icp
-xpl code_lo code_lo code_lo code_hi code_hi code_lo code_lo vlow vdd 0 charge_pump
+* icp = 0, 4 units, gives the smallest Icp of any band
+xpl code_lo code_lo code_lo code_lo code_lo code_lo code_lo vlow vdd 0 charge_pump
 xbl vlow vbnl vbpl vdd 0 line_bias
 vlow vlow 0 {0.25*vdd}
-xph code_lo code_lo code_lo code_hi code_hi code_lo code_lo vhigh vdd 0 charge_pump
+xph code_lo code_lo code_lo code_lo code_lo code_lo code_lo vhigh vdd 0 charge_pump
 xbh vhigh vbnh vbph vdd 0 line_bias
 vhigh vhigh 0 {0.75*vdd}
 
@@ -36,7 +36,7 @@ cw_loh loh 0 {0.15f*wire}
 cw_hih hih 0 {0.15f*wire}
 
 * NOMINAL CURRENT, DN ONLY AT MID WINDOW
-xref code_lo code_hi code_lo code_hi code_hi code_lo code_lo vmid vdd 0 charge_pump
+xref code_lo code_hi code_lo code_lo code_lo code_lo code_lo vmid vdd 0 charge_pump
 vmid vmid 0 {0.5*vdd}
 
 .control

@@ -38,20 +38,22 @@ crefm refm 0 {10f*cpas}
 cfbm fbm 0 {10f*cpas}
 
 * PFD INTO PUMP, VCTL HELD AT EACH WINDOW EDGE
+* icp = 9 (13 units), the current at which the offset rows were set; at 4 GHz the pump table
+* gives 8 to 19 units, and the offset grows as the current falls
 xpfdl refl fbl pfd_en upl dnl vddp 0 pfd
-xcpl upl dnl code_lo code_hi code_hi code_lo code_lo vlow vdd 0 charge_pump
+xcpl upl dnl code_hi code_lo code_lo code_hi code_lo vlow vdd 0 charge_pump
 vlow vlow 0 {0.25*vdd}
 xpfdh refh fbh pfd_en uph dnh vddp 0 pfd
-xcph uph dnh code_lo code_hi code_hi code_lo code_lo vhigh vdd 0 charge_pump
+xcph uph dnh code_hi code_lo code_lo code_hi code_lo vhigh vdd 0 charge_pump
 vhigh vhigh 0 {0.75*vdd}
 
 * PFD INTO PUMP AT MID WINDOW, FB SHIFTED
 * A pump that swallows the short pulses has no gain here
 xpfdp refp fbp pfd_en upp dnp vddp 0 pfd
-xcpp upp dnp code_lo code_hi code_hi code_lo code_lo vplus vdd 0 charge_pump
+xcpp upp dnp code_hi code_lo code_lo code_hi code_lo vplus vdd 0 charge_pump
 vplus vplus 0 {0.5*vdd}
 xpfdm refm fbm pfd_en upm dnm vddp 0 pfd
-xcpm upm dnm code_lo code_hi code_hi code_lo code_lo vminus vdd 0 charge_pump
+xcpm upm dnm code_hi code_lo code_lo code_hi code_lo vminus vdd 0 charge_pump
 vminus vminus 0 {0.5*vdd}
 
 * WIRE ON THE PFD TO PUMP NETS
@@ -67,13 +69,13 @@ cw_dnm dnm 0 {0.15f*wire}
 * STATIC PUMPS
 * One pump at each control voltage, all switched by sup and sdn. Both are on here, for the
 * transient's own operating point; up only and dn only are set by alter.
-xsz sup sdn code_lo code_hi code_hi code_lo code_lo vsz vdd 0 charge_pump
+xsz sup sdn code_hi code_lo code_lo code_hi code_lo vsz vdd 0 charge_pump
 vsz vsz 0 0.02
-xsl sup sdn code_lo code_hi code_hi code_lo code_lo vsl vdd 0 charge_pump
+xsl sup sdn code_hi code_lo code_lo code_hi code_lo vsl vdd 0 charge_pump
 vsl vsl 0 {0.25*vdd}
-xsm sup sdn code_lo code_hi code_hi code_lo code_lo vsm vdd 0 charge_pump
+xsm sup sdn code_hi code_lo code_lo code_hi code_lo vsm vdd 0 charge_pump
 vsm vsm 0 {0.5*vdd}
-xsh sup sdn code_lo code_hi code_hi code_lo code_lo vsh vdd 0 charge_pump
+xsh sup sdn code_hi code_lo code_lo code_hi code_lo vsh vdd 0 charge_pump
 vsh vsh 0 {0.75*vdd}
 vsup sup 0 {vdd}
 vsdn sdn 0 {vdd}

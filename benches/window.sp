@@ -32,11 +32,11 @@ Vset75 set75 0 {0.75*vdd}
 Rset75 set75 vctl_high 100meg
 
 * COMPARATORS
-Cvctl_low vctl_low 0 {60f*cpas}
+Cvctl_low vctl_low 0 {120f*cpas}
 Xlow vctl_low clk lo_low hi_low vdd_low 0 window_comparator
 Clo_low lo_low 0 1f
 Chi_low hi_low 0 1f
-Cvctl_high vctl_high 0 {60f*cpas}
+Cvctl_high vctl_high 0 {120f*cpas}
 Xhigh vctl_high clk lo_high hi_high vdd_high 0 window_comparator
 Clo_high lo_high 0 1f
 Chi_high hi_high 0 1f

@@ -6,10 +6,11 @@ Nref1 nref nref nrefm vss nmos_lvt l=20n nfin=4
 Nref2 nrefm nref vss vss nmos_lvt l=20n nfin=4
 
 * CURRENT CODE
-* Units of 0.75 uA sum into the pb diode, 7 always on plus the binary legs
-Nu7a nu7 nref nu7m vss nmos_lvt l=20n nfin=7
-Nu7b nu7m nref vss vss nmos_lvt l=20n nfin=7
-Nk7 pb vdd nu7 vss nmos_lvt l=20n nfin=7 $ always-on copy of the code switches
+* Units of 0.75 uA sum into the pb diode, 4 always on plus the binary legs. The 4 to 19 units
+* span the 4.75 times in loop gain from band 2 at ss to band 15 at ff (model bench).
+Nuba nub nref nubm vss nmos_lvt l=20n nfin=4
+Nubb nubm nref vss vss nmos_lvt l=20n nfin=4
+Nkb pb vdd nub vss nmos_lvt l=20n nfin=4 $ always-on copy of the code switches
 Nu0a nu0 nref nu0m vss nmos_lvt l=20n nfin=1
 Nu0b nu0m nref vss vss nmos_lvt l=20n nfin=1
 Nk0 pb icp0 nu0 vss nmos_lvt l=20n nfin=1
@@ -133,8 +134,8 @@ Npr2 vctl presetb prm vdd pmos_rvt l=20n nfin=2
 * WIRE LOAD
 Cw_nref nref vss {0.15f*wire}
 Cw_nrefm nrefm vss {0.15f*wire}
-Cw_nu7 nu7 vss {0.15f*wire}
-Cw_nu7m nu7m vss {0.15f*wire}
+Cw_nub nub vss {0.15f*wire}
+Cw_nubm nubm vss {0.15f*wire}
 Cw_nu0 nu0 vss {0.15f*wire}
 Cw_nu0m nu0m vss {0.15f*wire}
 Cw_nu1 nu1 vss {0.15f*wire}

@@ -45,7 +45,7 @@ Ndn4b dpb4 dpa4 vss vss nmos_lvt l=20n nfin=3
 * LOOP
 Xpfd ph0 ph5 pfd_en up dn vdd vss pfd
 Xpump up dn icp0 icp1 icp2 icp3 preset vctl vdd vss charge_pump
-Cloop vctl vss {60f*cpas}
+Cloop vctl vss {120f*cpas} $ with 4 to 19 pump units, centres the longest and shortest bands' loop gain
 
 * LOGIC INTERFACE
 Xdiv ref_clk clk_logic vdd vss tspc_div8

@@ -23,7 +23,7 @@ Findings of the first review
    * - DR2
      - With 2 to 5 pump units a band needing 2.56 units lands at f_ref/BW of 82 or 19.3, and the small-G formula misplaces the centre.
      - blocks bandwidth
-     - Centre on the exact sampled-loop relation (G = 0.145) with 7 + ``icp`` units, steps of at most 1.15 times.
+     - Centre on the exact sampled-loop relation with 4 + ``icp`` units into 120 fF. The plan's 7 + ``icp`` units span 3.1 times, and the long bands need 4.75.
      - The pump has 7 + ``icp`` units (``pump_match`` bench). The ``model`` bench measures f_ref/BW from the model's own step response for every band at both ends of the references it serves, at every corner (row ``bandwidth``). The row is open: the longest bands fall below f_ref/20 even at the pump's least setting (``titratedtaps:spec:bandwidth``).
    * - DR3
      - The wrap-around spacing absorbs 0.8 of the static phase error and ``ph0``'s extra load, about 7 ps against 6 ps.
@@ -225,7 +225,7 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - A reference stop with the range check on ended in calibration failed for good.
      - degrades failure handling
      - A reference loss clears the meter, and the sequencer waits in preset for a fresh in-range count.
-     - Logic bench case ``range_relock``.
+     - Logic bench case ``range_relock``: the reference stops for two range-meter windows with the range check on, status reads reference lost during the stop, and the loop relocks with no calibration failed.
    * - DR31
      - A lock count of 100 could never be reached, because the lock watchdog counted it too.
      - degrades register 12
@@ -270,7 +270,7 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - After a step up, ``hi`` from the preset itself stepped the code back down.
      - blocks range and lock time
      - Reading ``hi`` ends the preset, and ``hi`` is ignored after a release until the window or ``lo`` has been read once.
-     - Logic bench case ``slow_cells`` (a step up at 4.0 GHz with the cells at the slow corner's speed does not step back down), and the ``search`` bench.
+     - Logic bench cases ``slow_cells`` (a step up at 4.0 GHz with the cells at 0.725 of their speed, whose presets reach above 75%, does not step back down) and ``slow_descent`` (the same with the pump table halved, so that ``vctl`` still reads above 75% one logic cycle after a release; the case fails itself if no such reading happened), and the ``search`` bench.
    * - DR40
      - With a two-flop synchroniser on the comparator a step took 40 reference cycles.
      - degrades lock time
@@ -287,4 +287,6 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - ``lock_time`` reads ``search.lock_cycles``.
      - Sign-off's own check that the project's copy of the locked limits matches the lock.
 
-Of the lesser points of this review, the non-monotonic step from code 7 to code 8 is covered by the logic bench case ``code8_step`` (the search steps past code 8 once and locks on code 9), and the landing control of every reference is printed by the ``search`` bench. ``code`` and ``icp`` come from flip-flops on ``clk_logic``, a ``01x1`` restart needs two successive patterns, the sticky bit is set only by a loss after a lock, manual mode releases from code 0, and two restart writes within one handshake round trip no longer cancel (``doc/dll_control.md``; the reset test and the logic bench run them, with no case of their own for the last two). A bus faster than about 1 GHz still reads reference lost after every reset until register 13 is written.
+Each logic case for DR28 to DR32, DR39 to DR41 was also run once, outside CI, against a copy of the RTL with only its own fix taken out, and failed there. Taking out only the rule that ignores ``hi`` after a preset still passes ``slow_cells``, because ``vctl`` is below 75% one logic cycle after each release at that speed, which is why ``slow_descent`` exists. The old ``range_relock`` stop of 48 bus cycles passed with the DR30 bug in place, so the stop now lasts two meter windows.
+
+Of the lesser points of this review, the non-monotonic step from code 7 to code 8 is covered by the logic bench cases ``code8_reach`` and ``code8_faster``: at 2.86 GHz the first locks on code 8 at the fit's speed, and the second repeats it with the cells sped up 1.123 times just after the step into code 8, which makes code 8 faster than code 7 at 25%, and must hold code 8 for exactly one step and lock on code 9 (the tt fit has code 8 longer than code 7, so a plain search can't show the step), and the landing control of every reference is printed by the ``search`` bench. ``code`` and ``icp`` come from flip-flops on ``clk_logic``, a ``01x1`` restart needs two successive patterns, the sticky bit is set only by a loss after a lock, manual mode releases from code 0, and two restart writes within one handshake round trip no longer cancel (``doc/dll_control.md``; the reset test and the logic bench run them, with no case of their own for the last two). A bus faster than about 1 GHz still reads reference lost after every reset until register 13 is written.

@@ -9,6 +9,7 @@ electrical recovery, up_switch, dn_switch;
 // FIT
 parameter real vdd_fit = 0.7 from (0:inf);
 parameter real unit = 4.2e-6 from [0:inf);
+parameter real base_units = 4 from [0:inf);  // units always on, the icp legs add to them
 parameter real up_0 = 1.0;
 parameter real up_1 = 1.0;
 parameter real up_2 = 1.0;
@@ -71,7 +72,7 @@ analog begin
   rail = max(V(vdd, vss), 0.1*vdd_fit);
 
   // UNITS
-  unit_count = 7 + level(V(icp0, vss)/rail) + 2*level(V(icp1, vss)/rail)
+  unit_count = base_units + level(V(icp0, vss)/rail) + 2*level(V(icp1, vss)/rail)
     + 4*level(V(icp2, vss)/rail) + 8*level(V(icp3, vss)/rail);
 
   // SWITCHES

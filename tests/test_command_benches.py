@@ -74,8 +74,7 @@ def test_loop_deck_follows_the_corner_supply(tmp_path):
 
 
 def probe(**changes):
-    return {"name": "probe", "start_code": 0b1010, "code": 0b1010, "steps": (), "icp": 0b0110, "vctl": 0.5,
-            "cycles": 40} | changes
+    return {"name": "probe", "code": 0b1010, "icp": 0b0110, "vctl": 0.5, "cycles": 40} | changes
 
 
 def test_loop_deck_sets_code_and_pump_levels(tmp_path):
@@ -83,17 +82,23 @@ def test_loop_deck_sets_code_and_pump_levels(tmp_path):
     text = loop.deck(conditions, probe(), [])
     levels = dict(re.findall(r"(?m)^V(c\d|icp\d) \1_drive 0 (\S+)$", text))
     assert levels == {"c0": "0", "c1": "0.7", "c2": "0", "c3": "0.7", "icp0": "0", "icp1": "0.7", "icp2": "0.7", "icp3": "0"}
+    assert re.search(r"(?m)^Rc2 c2_drive c2 1000$", text)
     assert ".ic v(vctl)=0.35" in text
     assert re.search(r"(?m)^\.tran 1e-12 1e-08 0 1e-12 uic$", text)
 
 
-def test_loop_deck_steps_the_code_with_a_real_edge(tmp_path):
+def test_loop_deck_runs_at_the_case_reference(tmp_path):
     conditions = Conditions.from_environment(environment(tmp_path, header()))
-    text = loop.deck(conditions, probe(start_code=0b0011, code=0b0100, steps=((2e-9, 0b0100),)), [])
-    steps = dict(re.findall(r"(?m)^V(c\d) \1_drive 0 (.+)$", text))
-    assert steps == {"c0": "pwl(0 0.7 2e-09 0.7 2.02e-09 0)", "c1": "pwl(0 0.7 2e-09 0.7 2.02e-09 0)",
-                     "c2": "pwl(0 0 2e-09 0 2.02e-09 0.7)", "c3": "0"}
-    assert re.search(r"(?m)^Rc2 c2_drive c2 1000$", text)
+    text = loop.deck(conditions, probe(period_s=500e-12), [])
+    assert re.search(r"(?m)^Vref source 0 pulse\(0 0\.7 3e-11 1\.5e-11 1\.5e-11 2\.35e-10 5e-10\)$", text)
+    assert re.search(r"(?m)^\.tran 1e-12 2e-08 0 1e-12 uic$", text)
+
+
+@pytest.mark.parametrize("changes", [{"steps": ((2e-9, 0b1011),)}, {"start_code": 0b1001}])
+def test_loop_deck_holds_one_code(tmp_path, changes):
+    conditions = Conditions.from_environment(environment(tmp_path, header()))
+    with pytest.raises(BenchError, match="one code"):
+        loop.deck(conditions, probe(**changes), [])
 
 
 def test_loop_deck_raises_pfd_en_after_the_hold(tmp_path):
@@ -105,40 +110,7 @@ def test_loop_deck_raises_pfd_en_after_the_hold(tmp_path):
     assert float(enable[1]) > float(release[2])
     assert float(enable[2]) - float(enable[1]) == pytest.approx(20e-12)
     assert re.search(r"(?m)^Rpfd_en pfd_en_drive pfd_en 1000$", text)
-
-
-def test_loop_low_run_starts_one_code_faster_from_0_volts():
-    high, low = loop.cases("tt")
-    assert (high["name"], low["name"]) == ("high", "low")
-    assert high["start_code"] == high["code"] and high["steps"] == () and high["vctl"] > 0.75
-    (step_s, code), = low["steps"]
-    assert low["start_code"] == code - 1 == low["code"] - 1 and low["vctl"] == 0.0
-    assert loop.ENABLE_S < step_s < low["cycles"] * loop.PERIOD_S
-
-
-def test_loop_search_step_goes_one_code_up_after_the_first(tmp_path, monkeypatch):
-    monkeypatch.setitem(loop.PRESETS, "ff", {"high": {"code": 10, "icp": 2, "vctl": 1.0, "cycles": 60},
-                                              "low": {"code": 8, "icp": 7, "cycles": 150, "search": 9,
-                                                      "search_cycles": 40}})
-    low = loop.cases("ff")[1]
-    (first_s, first), (second_s, second) = low["steps"]
-    assert (low["start_code"], first, second) == (first - 1, second - 1, low["code"])
-    assert loop.ENABLE_S < first_s < second_s < low["cycles"] * loop.PERIOD_S
-    conditions = Conditions.from_environment(environment(tmp_path, header()))
-    text = loop.deck(conditions, low, [])
-    levels = dict(re.findall(r"(?m)^V(c\d) \1_drive 0 (.+)$", text))
-    assert (low["start_code"], first, second) == (7, 8, 9)
-    assert levels == {"c0": "pwl(0 0.7 2.1e-09 0.7 2.12e-09 0 1.21e-08 0 1.212e-08 0.7)",
-                      "c1": "pwl(0 0.7 2.1e-09 0.7 2.12e-09 0)", "c2": "pwl(0 0.7 2.1e-09 0.7 2.12e-09 0)",
-                      "c3": "pwl(0 0 2.1e-09 0 2.12e-09 0.7)"}
-
-
-def test_loop_search_step_must_be_one_code_up(monkeypatch):
-    monkeypatch.setitem(loop.PRESETS, "ff", {"high": {"code": 10, "icp": 2, "vctl": 1.0, "cycles": 60},
-                                              "low": {"code": 8, "icp": 7, "cycles": 150, "search": 10,
-                                                      "search_cycles": 40}})
-    with pytest.raises(BenchError, match="one code up"):
-        loop.cases("ff")
+    assert re.search(r"(?m)^Vpreset preset_drive 0 0$", text)
 
 
 @pytest.mark.parametrize("corner", ["sf", "TT", ""])

@@ -148,8 +148,9 @@ def test_loop_gain():
     sensitivity = model_deck.period_sensitivity(0.8, 0.02, 0.6)
     assert 0.1 < sensitivity < 0.5
     assert model_deck.delay_gain(fit, 0, 0.35) == pytest.approx(kdl * (1 - sensitivity), rel=1e-6)
+    # icp 3 on 4 base units is 7 units
     assert model_deck.loop_gain(fit, 0, 3, 0.35) == pytest.approx(
-        4.2e-6 * 10 * kdl * (1 - sensitivity) / 60e-15, rel=1e-6)
+        4.2e-6 * 7 * kdl * (1 - sensitivity) / 60e-15, rel=1e-6)
 
 
 def test_period_sensitivity_grows_with_the_swing_share():

@@ -6,18 +6,21 @@ from titratedtaps import pump_table
 
 
 def test_setting_centres_the_gain():
-    # 0.145 needs exactly 10 units at 0.0145 a unit, which is icp 3
-    assert pump_table.band_setting([0.0145]) == 3
-    assert pump_table.band_setting([0.0145 * 10 / 22]) == 15
-    assert pump_table.band_setting([0.0145 * 10 / 7]) == 0
+    # the target needs exactly 10 units at a tenth of it a unit, which is icp 6 on 4 base units
+    target = pump_table.TARGET_GAIN
+    assert pump_table.BASE_UNITS == 4
+    assert pump_table.band_setting([target / 10]) == 6
+    assert pump_table.band_setting([target / 19]) == 15
+    assert pump_table.band_setting([target / 4]) == 0
 
 
 def test_setting_balances_the_worst_point_in_both_orders():
-    low, high = 0.0145 * 10 / 14, 0.0145 * 10 / 9  # best single settings icp 7 and icp 2
+    target = pump_table.TARGET_GAIN
+    low, high = target / 14, target / 9  # best single settings icp 10 and icp 5
     for gains in ([low, high], [high, low]):
         icp = pump_table.band_setting(gains)
-        assert icp in (4, 5)
-        ratio = [(7 + icp) * gain / 0.145 for gain in gains]
+        assert icp in (7, 8)
+        ratio = [(4 + icp) * gain / target for gain in gains]
         assert max(ratio) > 1 > min(ratio)
 
 

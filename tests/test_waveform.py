@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from titratedtaps.waveform import (Lock, WaveformError, average_power, crossings, duty_cycle, edge_offsets,
-                                   judge_lock, levels_at, phase_error, read_wrdata)
+                                   judge_lock, levels_at, phase_error, read_wrdata, tap_spacings)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
@@ -152,6 +152,54 @@ def test_levels_at(time):
     np.testing.assert_array_equal(levels_at(time, values, [10e-12, 80e-12, 200e-12, 330e-12], LEVEL), [0, 1, 0, 1])
     with pytest.raises(WaveformError):
         levels_at(time, values, [time[-1] + 1e-12], LEVEL)
+
+
+def tap_edges(offsets, cycles=8, period=250e-12, start=20e-12):
+    """Rising edges of taps at the given offsets within each period."""
+    return [start + np.asarray(offset) + period * np.arange(cycles) for offset in offsets]
+
+
+def test_tap_spacings_include_the_wrap_around():
+    # ph1 to ph5 at 50, 99, 151, 200 and 250 ps after ph0: the wrap from ph5 to the next ph1 is 50 ps.
+    rises = tap_edges([50e-12, 99e-12, 151e-12, 200e-12, 250e-12])
+    spacings, taps = tap_spacings(rises, 0, 1.5e-9)
+    assert list(taps[:6]) == [0, 1, 2, 3, 4, 0]
+    np.testing.assert_allclose(spacings[:5], [49e-12, 52e-12, 49e-12, 50e-12, 50e-12], atol=1e-18)
+    np.testing.assert_allclose(spacings[taps == 4], 50e-12, atol=1e-18)
+
+
+def test_tap_spacings_see_a_long_wrap_around():
+    # ph5 early by 4 ps moves the wrap to the next ph1 by the same 4 ps.
+    spacings, taps = tap_spacings(tap_edges([50e-12, 100e-12, 150e-12, 200e-12, 246e-12]), 0, 1.5e-9)
+    np.testing.assert_allclose(spacings[taps == 3], 46e-12, atol=1e-18)
+    np.testing.assert_allclose(spacings[taps == 4], 54e-12, atol=1e-18)
+
+
+def test_tap_spacings_keep_to_the_window():
+    rises = tap_edges([50e-12, 100e-12, 150e-12, 200e-12, 250e-12])
+    spacings, taps = tap_spacings(rises, 530e-12, 780e-12)
+    assert list(taps) == [0, 1, 2, 3]
+    assert len(spacings) == 4
+
+
+@pytest.mark.parametrize("change", ["swap", "missing", "extra"])
+def test_tap_spacings_refuse_edges_out_of_turn(change):
+    rises = tap_edges([50e-12, 100e-12, 150e-12, 200e-12, 250e-12])
+    if change == "swap":
+        rises[1], rises[2] = rises[2], rises[1]
+    elif change == "missing":
+        rises[3] = np.delete(rises[3], 4)
+    else:
+        rises[2] = np.sort(np.append(rises[2], rises[2][3] + 10e-12))
+    with pytest.raises(WaveformError, match="out of turn"):
+        tap_spacings(rises, 0, 2e-9)
+
+
+def test_tap_spacings_need_edges():
+    with pytest.raises(WaveformError):
+        tap_spacings(tap_edges([50e-12]), 0, 2e-9)
+    with pytest.raises(WaveformError):
+        tap_spacings([np.array([]), np.array([])], 0, 2e-9)
 
 
 # DUTY CYCLE

@@ -22,7 +22,7 @@ PUMP_KNOTS = np.round(np.linspace(0, 1, 11), 6)
 BIAS_KNOTS = np.round(np.linspace(0, 1, 11), 6)
 MID = 0.5
 CODES = tuple(range(16))
-LOOP_FARADS = 60e-15
+LOOP_FARADS = 120e-15
 TIMEOUT_S = 1800
 STEP_S = 1e-12
 OPTIONS = ".option method=trap klu rshunt=1e12 minbreak=1e-15"
@@ -93,7 +93,7 @@ LINE_EDGES = 4
 LINE_TOLERANCE_S = 1e-12  # between a point's two rising delays
 
 # PUMP
-PUMP_ICP = 6  # pump_match's setting
+PUMP_ICP = 9  # pump_match's setting
 PERIOD_S = 250e-12
 EDGE_S = 15e-12
 WARM_CYCLES = 3
@@ -640,7 +640,7 @@ def recovery_deck(conditions, name):
             f"vdn dn 0 pulse(0 {vdd:g} {first + PERIOD_S / 2:g} {EDGE_S:g} {EDGE_S:g} {DN_PULSE_S - EDGE_S:g} "
             f"{PERIOD_S:g})",
             f"xcp up dn {_icp_nets(PUMP_ICP)} preset vctl vdd 0 charge_pump",
-            "vmeter vctl vcap 0", "cloop vcap 0 {60f*cpas}",
+            "vmeter vctl vcap 0", "cloop vcap 0 {120f*cpas}",
             ".option gmin=1e-15 itl1=1000 itl2=1000",
             *_wire(["up", "dn", "preset", "vctl"])]
     return _deck(conditions, "pump recovery", body, f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}",
@@ -1197,9 +1197,9 @@ def fit_corner(conditions, folder, workers=1):
 
         delay, swing, record = fit_delay(vdd, shapes, points, edge, split)
         small, large = sorted(slopes)
-        switch_tau, unit = fit_switch(slopes[small], slopes[large], small, large, overlap, 7 + PUMP_ICP)
+        switch_tau, unit = fit_switch(slopes[small], slopes[large], small, large, overlap, model_deck.PUMP_BASE_UNITS + PUMP_ICP)
         pulse = float(model_deck.switch_charge([UP_PULSE_S], switch_tau)[0])
-        settled_charge = unit * (7 + PUMP_ICP) * pulse * np.interp(fractions, PUMP_KNOTS, up)
+        settled_charge = unit * (model_deck.PUMP_BASE_UNITS + PUMP_ICP) * pulse * np.interp(fractions, PUMP_KNOTS, up)
         recovery = fit_recovery(times, fractions, charges, settled_charge)
     except (FitError, LineError, WaveformError) as error:
         raise BenchError(f"fit at {conditions.corner}: {error}") from None

@@ -1,6 +1,7 @@
 import concurrent.futures
 import dataclasses
 import math
+import os
 import re
 import resource
 from pathlib import Path
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PACKAGE = ROOT / "logic" / "dll_control" / "dll_control_pkg.sv"
 
 WORKERS = 4
+WORKERS_VARIABLE = "TITRATEDTAPS_WORKERS"  # a smaller pool on a shared machine
 WINDOW = (0.25, 0.75)  # comparator thresholds, fractions of vdd
 RESET_RELEASE_S = 2e-9
 
@@ -40,6 +42,9 @@ FASTEST_BUS_S = 0.8e-9
 FASTEST_WATCHDOG = 64  # a 1.25 GHz bus needs at least 19 at a 2.0 GHz reference
 METER_CYCLES = 256
 METER_DIVIDER = 128  # the meter counts clk_logic / 16
+# The relock's stop holds a whole meter window, whose count of 0 would fail calibration if the
+# meter kept it across the loss.
+RELOCK_STOP_CYCLES = 2 * METER_CYCLES + 16
 
 # SPEEDS
 # The speed input scales every cell's current. Code 15 at 25% of the supply is 851.4 ps at tt and
@@ -50,6 +55,9 @@ FAST_SPEED = 851.4 / 540.6
 # Code 0 with vctl at the supply is 124.3 ps at tt and 171.5 ps at ss (line bench, wire x2).
 SLOW_SPEED = 124.3 / 171.5
 CODE15_LOCK = 0.27  # lock point of band 15 in the window-edge case, fraction of vdd
+# Code 7 short of the period, and code 8 after the speed step faster than code 7 before it, each
+# by this ratio at the window's lower edge.
+CODE8_MARGIN = 1.04
 DRIFT_LOCK = 0.80  # where each drift step moves the lock point of the band in use, fraction of vdd
 # Written after the first lock at 4.0 GHz, so that the search and two drift steps keep the loop out
 # of lock for about 250 logic cycles, past the 225 that the lock watchdog then allows from one start.
@@ -565,9 +573,9 @@ def check_step_through(result, frequency_hz, vdd, band):
     return []
 
 
-def check_relock(result, stop, range_value, frequency_hz, bus_period_s):
+def check_relock(result, stop, range_value, frequency_hz, bus_period_s, watchdog=None):
     """Range check on across a reference stop: the loop locks again and never fails."""
-    failures = check_stop(result, stop, frequency_hz, bus_period_s)
+    failures = check_stop(result, stop, frequency_hz, bus_period_s, watchdog)
     ranges = [value for _, value in reads_of(result, REFERENCE_RANGE, stop[1])]
     if not ranges or ranges[-1] != range_value:
         failures.append(f"register 14 read {[hex(value) for value in ranges]}, {range_value:#06x} written")
@@ -589,8 +597,28 @@ def check_lock_count(result, frequency_hz, lock_count):
     return failures + _no_failed_reads(result)
 
 
-def check_dropout(result, stop):
-    """A short reference dropout while locked clears locked, and lock comes back."""
+def check_no_restart(result, end_s):
+    """Up to end_s the code only stepped up one band at a time and, after the first release, preset
+    rose only with a step up, so neither a restart nor a watchdog retry came between."""
+    codes = checked_steps(result, "code")
+    steps = changes(codes, end_s=end_s)
+    failures = []
+    if any(after != before + 1 for _, before, after in steps):
+        failures.append(f"search went {sequence(codes, end_s=end_s)}")
+    released = rises(checked_steps(result, "pfd_en"), end_s=end_s)
+    if not released:
+        return failures + [f"pfd_en never rose before {ns(end_s)}"]
+    ups = [when for when, _, _ in steps]
+    for rise in rises(checked_steps(result, "preset"), released[0], end_s):
+        if not any(abs(rise - when) <= EDGE_S for when in ups):
+            failures.append(f"preset rose at {ns(rise)} without a step up")
+            break
+    return failures
+
+
+def check_dropout(result, stop, lock_count=0, frequency_hz=None):
+    """A short reference dropout while locked clears locked, and lock comes back. Every code step
+    after it clears locked, a step up presets, and the relock waits out the lock count."""
     start_s, _ = stop
     locked = checked_steps(result, "locked")
     if not value_at(locked, start_s):
@@ -598,11 +626,43 @@ def check_dropout(result, stop):
     cleared = falls(locked, start_s)
     if not cleared:
         return ["locked never cleared after the dropout"]
-    if first_lock(result, cleared[0]) is None:
+    again = first_lock(result, cleared[0])
+    if again is None:
         return [f"locked cleared at {ns(cleared[0])} and never rose again"]
+
+    failures = []
+    codes = checked_steps(result, "code")
+    presets = rises(checked_steps(result, "preset"), start_s)
+    for when, before, after in changes(codes, start_s):
+        if value_at(locked, when + EDGE_S):
+            failures.append(f"locked held through the step to band {after} at {ns(when)}")
+        if after > before and not any(abs(rise - when) <= EDGE_S for rise in presets):
+            failures.append(f"the step up to band {after} at {ns(when)} did not preset")
+    if frequency_hz and lock_count:
+        moves = [when for when, _, _ in changes(codes, start_s, again)]
+        last = max(moves + rises(checked_steps(result, "pfd_en"), start_s, again), default=cleared[0])
+        held = (again - last) * frequency_hz / LOGIC_DIVIDER
+        if held < lock_count - STEP_TOLERANCE / LOGIC_DIVIDER:
+            failures.append(f"relock {held:.1f} logic cycles after the last step, under the lock count {lock_count}")
     if not value_at(locked, math.inf):
-        return ["not locked at the end"]
-    return []
+        failures.append("not locked at the end")
+    return failures
+
+
+def check_faster_band(result, table, vdd, frequency_hz, step, band):
+    """The band that the cells' speed step made faster than the band below it is held for one
+    search step, like any band short of the period, and the search lands on the given band."""
+    into = [when for when, _, after in changes(checked_steps(result, "code")) if after == step.band]
+    if not into:
+        return [f"the search never stepped into band {step.band}"]
+    if into[0] >= step.start_s:
+        raise CaseFailure(f"the step into band {step.band} came at {ns(into[0])}, after the cells sped up at "
+                          f"{ns(step.start_s)}")
+    released = rises(checked_steps(result, "pfd_en"), into[0])
+    if released and released[0] <= step.end_s:
+        raise CaseFailure(f"band {step.band} was released at {ns(released[0])}, before the cells' speed step ended at "
+                          f"{ns(step.end_s)}")
+    return check_landing(result, table, vdd, band) + check_step_through(result, frequency_hz, vdd, step.band)
 
 
 def check_no_step_back(result, vdd):
@@ -622,6 +682,26 @@ def check_no_step_back(result, vdd):
         if peak < WINDOW[1] * vdd:
             failures.append(f"the preset after the step at {ns(when)} reached only {peak / vdd:.1%} of vdd")
     return failures
+
+
+def check_high_ignored(result, frequency_hz):
+    """Some release after a step up left vctl above the window at the comparator's next decision,
+    a reading that the sequencer must ignore rather than step down on."""
+    signals = getattr(result, "signals", None)
+    high = [(when, value) for when, value in (signals or {}).get("hi", ()) if value is not None]
+    if not high:
+        raise CaseFailure("the result holds no record of the comparator's hi")
+    codes, enabled = checked_steps(result, "code"), checked_steps(result, "pfd_en")
+    releases = []
+    for when, before, after in changes(codes):
+        found = rises(enabled, when)
+        if after > before and found:
+            releases.append(found[0])
+    cycle = LOGIC_DIVIDER / frequency_hz
+    if not any(value_at(high, release + 1.5 * cycle) for release in releases):
+        return [f"none of {len(releases)} releases after a step up read hi a logic cycle later, so the case can't "
+                f"show that the reading is ignored"]
+    return []
 
 
 def check_drift(result, frequency_hz, bus_period_s, drift_start_s):
@@ -648,6 +728,16 @@ def check_drift(result, frequency_hz, bus_period_s, drift_start_s):
         if decode_status(value).loss:
             failures.append(f"status read {value:#06x} at {ns(when)} shows a sticky loss of lock")
     return failures
+
+
+def check_outlasts_watchdog(result, frequency_hz, limit):
+    """The drift case can tell a lock watchdog that restarts at each drift step from one that never
+    does only if the loop spent more than the latter's limit out of lock."""
+    spent = unlocked_logic_cycles(result, frequency_hz)
+    if spent <= limit:
+        return [f"{spent:.0f} logic cycles out of lock, within the {limit} of a lock watchdog that never restarts, "
+                f"so the drift steps can't show it"]
+    return []
 
 
 def unlocked_logic_cycles(result, frequency_hz):
@@ -790,6 +880,26 @@ class Run:
     stops: tuple = ()
     speed: object = 1.0
     stop_when_locked: bool = False
+    follows: str = ""  # a run whose result sets this run's speed
+    speed_after: object = None  # speed_after(result of follows) -> speed
+
+
+class SpeedStep:
+    """Cells sped up by a factor within the logic cycle after a run stepped into a band. The run
+    that follows repeats the same stimulus up to that step, so it steps at the same edge."""
+
+    def __init__(self, band, factor, frequency_hz):
+        self.band, self.factor, self.frequency_hz = band, factor, frequency_hz
+        self.start_s = self.end_s = None
+
+    def __call__(self, result):
+        into = [when for when, _, after in changes(checked_steps(result, "code")) if after == self.band]
+        if not into:
+            raise CaseFailure(f"the run never stepped into band {self.band}, so the speed step has no time")
+        period = 1 / self.frequency_hz
+        self.start_s = between_edges(into[0] + period, self.frequency_hz)
+        self.end_s = between_edges(into[0] + LOGIC_DIVIDER * period, self.frequency_hz)
+        return (0.0, 1.0), (self.start_s, 1.0), (self.end_s, self.factor)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -822,7 +932,8 @@ def _lock_cases(setting):
         runs.append(Run(name, frequency_hz, stop_s, timeline.bus()))
         cases.append(Case(name, name, lambda result, frequency_hz=frequency_hz, bus_period_s=bus_period_s: check_lock(
             result, table, vdd, frequency_hz, bus_period_s), _lock_note(frequency_hz, vdd)))
-    cases.append(Case("step_spacing", "lock_2g0", lambda result: check_spacing(result, 2.0e9, vdd)))
+    cases.append(Case("step_spacing", "lock_2g0", lambda result: check_spacing(result, 2.0e9, vdd),
+                      _spacing_note(2.0e9)))
 
     # Each drift slows the cells until the band in use would lock at DRIFT_LOCK, above the window.
     frequency_hz, bus_period_s = 4.0e9, FAST_BUS_S
@@ -851,10 +962,20 @@ def _lock_cases(setting):
     cases += [
         Case("lock_4g0", "lock_4g0", lambda result: check_lock(Cut(result, profile[1][0]), table, vdd, 4.0e9,
                                                                FAST_BUS_S), _lock_note(4.0e9, vdd)),
-        Case("drift_steps", "lock_4g0", lambda result: check_drift(result, 4.0e9, FAST_BUS_S, drift_start),
+        Case("drift_steps", "lock_4g0", lambda result: check_drift(result, 4.0e9, FAST_BUS_S, drift_start)
+             + check_outlasts_watchdog(result, 4.0e9, LOCK_WATCHDOG + max(0, DRIFT_LOCK_COUNT - lock_count)),
              drift_note),
     ]
     return runs, cases
+
+
+def _spacing_note(frequency_hz):
+    def note(result):
+        lock_s = first_lock(result)
+        spacings = step_spacings(checked_steps(result, "code"), frequency_hz,
+                                 end_s=math.inf if lock_s is None else lock_s)
+        return f"search steps {', '.join(f'{value:.1f}' for value in spacings)} reference cycles apart"
+    return note
 
 
 def _lock_note(frequency_hz, vdd):
@@ -957,7 +1078,8 @@ def _bus_cases(setting):
         Case("coherent_bus", coherent.name, check_never_lost, _lock_note(3.2e9, setting.vdd)),
         Case("fast_bus", fast.name, lambda result: check_never_lost(result, {WATCHDOG_COUNT: FASTEST_WATCHDOG})),
         Case("lock_count_100", fast.name, lambda result: check_written(result, {LOCK_COUNT: long_count})
-             + check_lock_count(result, 2.0e9, long_count), _lock_note(2.0e9, setting.vdd)),
+             + check_lock_count(result, 2.0e9, long_count)
+             + check_no_restart(result, first_lock(result) or result.simulated_s), _lock_note(2.0e9, setting.vdd)),
     ]
 
 
@@ -1010,8 +1132,8 @@ def _manual_cases(setting):
 
 
 def _range_relock_cases(setting):
-    """Range check written once locked at 4.0 GHz, then the reference stopped and restarted: the
-    sequencer waits for a fresh count and locks again."""
+    """Range check written once locked at 4.0 GHz, then the reference stopped for two meter windows
+    and restarted: the sequencer waits for a fresh count and locks again."""
     fit, lock_count = setting.fit, setting.lock_count
     frequency_hz, bus_period_s = 4.0e9, RELOCK_BUS_S
     value = range_register(bus_period_s)
@@ -1019,13 +1141,13 @@ def _range_relock_cases(setting):
     timeline.write(0.0, WATCHDOG_COUNT, RELOCK_WATCHDOG)
     written = timeline.write(lock_bound_s(fit, frequency_hz, lock_count), REFERENCE_RANGE, value)
     start_s = written + round_trip_s(frequency_hz, bus_period_s)
-    stop = (start_s, start_s + (RELOCK_WATCHDOG + 16) * bus_period_s)
+    stop = (start_s, start_s + RELOCK_STOP_CYCLES * bus_period_s)
     measured = stop[1] + round_trip_s(frequency_hz, bus_period_s) + (METER_CYCLES + 4) * bus_period_s
     stop_s = lock_bound_s(fit, frequency_hz, lock_count, start_s=measured) + readback_s(frequency_hz, bus_period_s)
     timeline.poll(stop_s, 16 * bus_period_s, (STATUS, REFERENCE_RANGE))
     run = Run("range_relock", frequency_hz, stop_s, timeline.bus(), stops=(stop,))
-    return [run], [Case("range_relock", run.name, lambda result: check_relock(result, stop, value, frequency_hz,
-                                                                              bus_period_s))]
+    return [run], [Case("range_relock", run.name, lambda result: check_relock(
+        result, stop, value, frequency_hz, bus_period_s, RELOCK_WATCHDOG))]
 
 
 def _dropout_cases(setting):
@@ -1039,39 +1161,78 @@ def _dropout_cases(setting):
     timeline = Timeline(TYPICAL_BUS_S)
     timeline.poll(stop_s, 2 * TYPICAL_BUS_S, (STATUS,))
     run = Run("dropout", frequency_hz, stop_s, timeline.bus(), stops=(stop,))
-    return [run], [Case("dropout", run.name, lambda result: check_dropout(result, stop))]
+    return [run], [Case("dropout", run.name, lambda result: check_dropout(result, stop, lock_count, frequency_hz)
+                        + check_never_lost(result))]
 
 
 def _search_cases(setting):
-    """A step up at 4.0 GHz with the cells at the slow corner's speed, whose preset reads hi, and
-    a reference just beyond band 7 and band 8, which are nearly equal in the tt fit, so that the
-    search steps through code 8 to code 9."""
-    fit, vdd, lock_count = setting.fit, setting.vdd, setting.lock_count
+    """Steps up at 4.0 GHz with the cells at the slow corner's speed, whose preset reads hi. In the
+    second run the pump table is halved first, so that vctl is still above the window at the
+    comparator's first decision after a release."""
+    fit, vdd, table, lock_count = setting.fit, setting.vdd, setting.table, setting.lock_count
     frequency_hz = 4.0e9
     stop_s = lock_bound_s(fit, frequency_hz, lock_count, SLOW_SPEED) + STEP_CYCLES / frequency_hz
     slow = Run("slow_cells", frequency_hz, stop_s, Timeline(TYPICAL_BUS_S).bus(), speed=SLOW_SPEED,
                stop_when_locked=True)
 
-    reach = max(model_deck.delay_d5(fit, code, WINDOW[0] * vdd) for code in (7, 8))
-    frequency_hz = 1 / (1.05 * reach)
-    band = landing_code(fit, frequency_hz)
-    if band < 9:
-        raise BenchError(f"at {frequency_hz:g} Hz the fit lands on band {band}, not past code 8")
-    stop_s = lock_bound_s(fit, frequency_hz, lock_count) + STEP_CYCLES / frequency_hz
-    timeline = Timeline(TYPICAL_BUS_S)
-    timeline.poll(stop_s, 4 * TYPICAL_BUS_S, (CODE_REGISTER,))
-    step8 = Run("code8_step", frequency_hz, stop_s, timeline.bus(), stop_when_locked=True)
+    halved = tuple(entry // 2 for entry in table)
+    timeline = Timeline(FAST_BUS_S)
+    for address in range(PUMP_FIRST, PUMP_LAST + 1):
+        timeline.write(0.0, address, pump_register(halved, address))
+    stop_s += STEP_CYCLES / frequency_hz
+    weak = Run("slow_descent", frequency_hz, stop_s, timeline.bus(), speed=SLOW_SPEED, stop_when_locked=True)
 
-    return [slow, step8], [
+    def check_weak(result):
+        lock_s = first_lock(result)
+        failures = check_no_step_back(result, vdd) + check_high_ignored(result, frequency_hz)
+        return failures + (_lock_state(result, halved, vdd, lock_s)[1] if lock_s is not None else [])
+
+    return [slow, weak], [
         Case("slow_cells", slow.name, lambda result: check_no_step_back(result, vdd),
-             _speed_note(SLOW_SPEED, 4.0e9, vdd)),
-        Case("code8_step", step8.name, lambda result: check_landing(result, setting.table, vdd, band)
-             + check_step_through(result, frequency_hz, vdd, 8), _lock_note(frequency_hz, vdd)),
+             _speed_note(SLOW_SPEED, frequency_hz, vdd)),
+        Case("slow_descent", weak.name, check_weak, _speed_note(SLOW_SPEED, frequency_hz, vdd)),
+    ]
+
+
+def _code8_cases(setting):
+    """A reference that code 7 falls short of, run at the fit's speed and again with the cells sped
+    up just after the step into code 8, so that code 8 is then faster than code 7 was. The second
+    search holds code 8 for one step and lands on code 9."""
+    fit, vdd, table, lock_count = setting.fit, setting.vdd, setting.table, setting.lock_count
+    reach = {code: model_deck.delay_d5(fit, code, WINDOW[0] * vdd) for code in (7, 8, 9)}
+    frequency_hz = 1 / (CODE8_MARGIN * reach[7])
+    factor = CODE8_MARGIN * reach[8] / reach[7]
+    band = landing_code(fit, frequency_hz, factor)
+    if band != 9 or reach[9] / factor < CODE8_MARGIN / frequency_hz:
+        raise BenchError(f"with code 8 sped up {factor:.3f} times, band 9 can't reach {frequency_hz:g} Hz "
+                         f"with margin")
+
+    runs, step = [], SpeedStep(8, factor, frequency_hz)
+    for name, speed, follows in (("code8_reach", 1.0, ""), ("code8_faster", factor, "code8_reach")):
+        stop_s = lock_bound_s(fit, frequency_hz, lock_count, speed) + STEP_CYCLES / frequency_hz
+        timeline = Timeline(TYPICAL_BUS_S)
+        timeline.poll(stop_s, 4 * TYPICAL_BUS_S, (CODE_REGISTER,))
+        runs.append(Run(name, frequency_hz, stop_s, timeline.bus(), stop_when_locked=True, follows=follows,
+                        speed_after=step if follows else None))
+
+    lock_note = _lock_note(frequency_hz, vdd)
+
+    def note(result):
+        found = lock_note(result)
+        return (f"code 8 at {reach[8] / factor * 1e12:.1f} ps against code 7 at {reach[7] * 1e12:.1f} ps at the "
+                f"window's lower edge, the cells sped up {factor:.3f} times from {ns(step.start_s)}"
+                + (f", {found}" if found else ""))
+
+    return runs, [
+        Case("code8_reach", "code8_reach", lambda result: check_landing(
+            result, table, vdd, landing_code(fit, frequency_hz)), lock_note),
+        Case("code8_faster", "code8_faster", lambda result: check_faster_band(
+            result, table, vdd, frequency_hz, step, band), note),
     ]
 
 
 BUILDERS = (_lock_cases, _range_cases, _stop_cases, _bus_cases, _top_band_cases, _manual_cases,
-            _range_relock_cases, _dropout_cases, _search_cases)
+            _range_relock_cases, _dropout_cases, _search_cases, _code8_cases)
 
 
 def plan(fit, vdd, builders=BUILDERS):
@@ -1113,24 +1274,54 @@ def run_one(fit, folder, run):
 
 
 def run_all(fit, folder, runs, workers=None):
-    """Results by run name; a run that raised keeps its error in place of a result."""
+    """Results by run name; a run that raised keeps its error in place of a result. A run that
+    follows another starts when that one has finished, with its speed made from that result."""
     results = {}
+    followers = [run for run in runs if run.follows]
+    for run in followers:
+        if run.follows not in {other.name for other in runs if not other.follows}:
+            results[run.name] = BenchError(f"{run.name} follows {run.follows!r}, which is not a first run")
+
+    # Leaders first, then the longest, since CPU follows simulated time.
+    leaders = {run.follows for run in followers}
+    ordered = sorted((run for run in runs if not run.follows), key=lambda run: (run.name not in leaders, -run.stop_s))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers or WORKERS)) as pool:
-        ordered = sorted(runs, key=lambda run: -run.stop_s)  # CPU follows simulated time
-        futures = {pool.submit(run_one, fit, Path(folder) / run.name, run): run for run in ordered}
-        for future in concurrent.futures.as_completed(futures):
-            try:
-                results[futures[future].name] = future.result()
-            except (BenchError, OSError, ValueError) as error:
-                results[futures[future].name] = error
+        pending = {pool.submit(run_one, fit, Path(folder) / run.name, run): run for run in ordered}
+        while pending:
+            done, _ = concurrent.futures.wait(pending, return_when=concurrent.futures.FIRST_COMPLETED)
+            for future in done:
+                run = pending.pop(future)
+                try:
+                    results[run.name] = future.result()
+                except (BenchError, OSError, ValueError) as error:
+                    results[run.name] = error
+                for follower in (other for other in followers if other.follows == run.name):
+                    try:
+                        if isinstance(results[run.name], Exception):
+                            raise BenchError(f"{run.name}, which sets its speed, failed")
+                        started = dataclasses.replace(follower, speed=follower.speed_after(results[run.name]))
+                    except (BenchError, CaseFailure) as error:
+                        results[follower.name] = error
+                        continue
+                    pending[pool.submit(run_one, fit, Path(folder) / follower.name, started)] = follower
     return results
+
+
+def pool_size(environment=None):
+    """Model runs at once: WORKERS, or the count in TITRATEDTAPS_WORKERS."""
+    text = (os.environ if environment is None else environment).get(WORKERS_VARIABLE)
+    if text is None:
+        return WORKERS
+    if not text.strip().isdigit() or int(text) < 1:
+        raise BenchError(f"{WORKERS_VARIABLE} = {text!r} is not a positive whole number")
+    return int(text)
 
 
 def logic_cases(conditions, workers=None):
     """Fit the model at the corner, run every case around dll_control and return how many failed."""
     from titratedtaps.fit import fit_corner
 
-    workers = workers or WORKERS
+    workers = workers or pool_size()
     folder = Path(conditions.folder) / "logic_cases"
     folder.mkdir(parents=True, exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

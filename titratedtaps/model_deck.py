@@ -23,6 +23,7 @@ PUMP_KNOTS = 11
 BIAS_KNOTS = 11
 CORRECTED_KNOTS = (5, 6, 14, 15)  # 25, 30, 70 and 75% of vdd
 CODES = 16
+PUMP_BASE_UNITS = 4  # the charge pump's always-on units; icp adds 0 to 15 more
 
 # XSPICE TIMING
 # Fixed delays in model/dll_model.sp, in seconds. A d_dff output moves after its clock or reset
@@ -194,9 +195,9 @@ def delay_gain(fit, code, v, step=1e-4):
 
 
 def loop_gain(fit, code, icp, v):
-    """G per reference cycle, the pump unit times 7 + icp times Kdl over the loop capacitor."""
+    """G per reference cycle, the pump unit times PUMP_BASE_UNITS + icp times Kdl over the loop capacitor."""
     values = checked(fit)
-    return values["unit"] * (7 + icp) * delay_gain(fit, code, v) / values["loop_capacitor"]
+    return values["unit"] * (PUMP_BASE_UNITS + icp) * delay_gain(fit, code, v) / values["loop_capacitor"]
 
 
 # CELL MIRROR
@@ -418,7 +419,7 @@ def model_cards(fit, crossing_step=CROSSING_STEP):
     lag.update({f"tau_{index}": value for index, value in enumerate(values["bias_tau"])})
     lines.append(_card("dll_model_lag", "dll_bias_lag", lag))
 
-    pump = {"vdd_fit": values["vdd"], "unit": values["unit"], "switch_tau": values["switch_tau"],
+    pump = {"vdd_fit": values["vdd"], "unit": values["unit"], "base_units": PUMP_BASE_UNITS, "switch_tau": values["switch_tau"],
             "switch_width": SWITCH_WIDTH, "recovery_top": values["recovery_top"],
             "recovery_knee": values["recovery_knee"], "recovery_width": values["recovery_width"],
             "recovery_tau": values["recovery_tau"], "recovery_rise": values["recovery_rise"]}

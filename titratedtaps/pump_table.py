@@ -13,12 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from titratedtaps import model_deck  # noqa: E402
 
-TARGET_GAIN = 0.145  # f_ref/BW of 40 on the sampled first-order loop
+# f_ref/BW of 52 on the sampled first-order loop. The model bench's step response reads 0.6 to
+# 0.95 of that formula's f_ref/BW, so the bands land near 40.
+TARGET_GAIN = 0.114
 REFERENCES_HZ = (2.0e9, 4.0e9)
 WINDOW = (0.25, 0.75)
 POINTS = 21
 SETTINGS = range(16)
-BASE_UNITS = 7
+BASE_UNITS = model_deck.PUMP_BASE_UNITS
 
 
 def served_fractions(fit, code, references=REFERENCES_HZ, window=WINDOW, points=POINTS):

@@ -140,6 +140,31 @@ def edge_offsets(time, ref, tap, level):
     return ref_rises[kept], tap_rises[following[kept]] - ref_rises[kept]
 
 
+def tap_spacings(rises, start, stop):
+    """Time between each rising tap edge and the next one around the period, wrap-around included.
+
+    rises holds the rising edges of each tap in their order along the line (ph1 to ph5). Inside
+    [start, stop] the edges must come in that order, the last tap followed by the first again.
+    Returns the spacings and, for each, the index in rises of the tap whose edge starts it.
+    """
+    if len(rises) < 2:
+        raise WaveformError(f"{len(rises)} taps, and a spacing needs two")
+    times = np.concatenate([np.asarray(edges, dtype=float) for edges in rises])
+    taps = np.concatenate([np.full(len(edges), index) for index, edges in enumerate(rises)])
+    inside = (times >= start) & (times <= stop)
+    order = np.argsort(times[inside], kind="stable")
+    times, taps = times[inside][order], taps[inside][order]
+    if len(times) < 2:
+        raise WaveformError(f"{len(times)} tap edges between {start:g} and {stop:g} s, too few for a spacing")
+
+    # A missing, extra or swapped edge breaks the turn order.
+    broken = np.flatnonzero((taps[1:] - taps[:-1]) % len(rises) != 1)
+    if broken.size:
+        at = broken[0]
+        raise WaveformError(f"tap {taps[at + 1]} follows tap {taps[at]} at {times[at + 1]:g} s, out of turn")
+    return np.diff(times), taps[:-1]
+
+
 def levels_at(time, values, moments, level):
     """Logic levels of values at the given moments, 1 above level and 0 below."""
     time, values = _pair(time, values)

@@ -11,7 +11,7 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
           │            │ph0                   │ph5
           │            └──────► pfd ◄─────────┘
           │                      │ up, dn
-          │        charge_pump ──► vctl (60 fF) ──► line_bias ──► vbn, vbp
+          │        charge_pump ──► vctl (120 fF) ──► line_bias ──► vbn, vbp
           └─► tspc_div8 ─► clk_logic ─► dll_control ◄─ window_comparator(vctl)
                                              │      ◄─ tap_sampler(ph1…ph5 at ph0)
                                              └─► code[3:0], icp[3:0], preset, pfd_en

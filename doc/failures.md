@@ -99,7 +99,8 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The model's loop gain was twice the transistors'.** The first fits gave a decay time constant of 2.4 cycles against 4.3 on the transistor loop (tt, code 4). The fit took the delay gain along the lock curve, while the loop sees it at a fixed period, where a faster line also runs at more cell delays a period. The model now carries the period term and `delay_gain` returns the gain at a fixed period.
 - **The one-cell deck runs slower than the whole line.** Five times one cell between its neighbours is 5 to 9% slower than the whole line with its buffers and loads at 4 GHz, so the model locked at 56% where the transistor loop locked at 41% (ss, code 2), with a 1.8 times larger delay gain there, and the `agree` bench missed by 36.6% at ss. The fit now runs the whole line at two control points near one period at 4 GHz and scales every code's delay to them. At ff the whole line at code 9 did not settle (its delay swung between 196 and 274 ps for 3 ns), so the ff fit keeps the one-cell delays unscaled.
 - **The transistor PFD's start-up hold lost the first edge in the agreement run.** Released with the line 30 to 60 ps short, the first `dn` pulse ran a whole period (DR38). The `agree` bench raises `pfd_en` while the bench switch still holds `vctl`, so that pulse goes into the held node, and releases `vctl` once the detector pairs the right edges. The hold itself is still open.
-- **Open: the pump's range is too small for the long bands.** With 7 + `icp` units the least pump setting still gives a loop gain above 0.268 a cycle (f_ref/BW below 20) on bands 13 to 15 at tt, whose delay gain is about five times that of band 0. The pump table was first a placeholder falling by one a band, which put the loop gain at 0.2 to 0.6. A pump current scaled down with `c3`, or a wider `icp` range, is the repair.
+- **The pump's range was too small for the long bands.** With 7 + `icp` units the least pump setting still gave f_ref/BW of 11.3 on band 14 at tt, and 8 of 22 band edges fell below f_ref/20 there, because the long bands' delay gain is about five times band 0's and 7 + `icp` units span 3.1 times (`model` bench, every corner). Halving the reference current gave the range but moved the pump's charge at zero error to +1.45 / +2.64 ps at tt (against ±0.4). The pump now gives 4 + `icp` units of the old current into 120 fF, which spans 4.75 times at the old current density. Its offset rows hold at 13 units, the current they were set at, and the table puts the bands that serve 4 GHz at 8 to 19 units.
+- **A wider preset switch stopped the pump's operating point at ff.** Three or four fins in the preset stack, or two stacks of two, gave `pump_match` and the fit's pump DC deck no operating point at ff (timestep too small, singular matrix at the stack's middle node). The single two-fin stack stays, so the preset lifts 120 fF in about twice the time it lifted 60 fF.
 
 - **The input dummy takes part in the loop.** The PFD compares `ph5` with the next `ph0`, and the dummy's own delay moves with `vctl` between the two edges, so the error decays as the larger root of r² - (1 - 0.8G)r + 0.2G = 0 rather than as 1 - G. At G = 0.16 the two differ by 4%, and at G = 0.5 the decay is no longer first order (model runs at 4 and 2 GHz with a hand-made tt parameter set). The model keeps the dummy, so the agreement bench compares like with like, and the bandwidth must come from this relation.
 

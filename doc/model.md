@@ -24,7 +24,7 @@ where dD5/dT is the mirror line's period sensitivity at its lock period (`model_
 
 ## Pump and detector
 
-The pump's up and down sources follow tables against `vctl` scaled by 7 + `icp` units. Each switch follows its detector pulse through a first-order lag and a tanh turn-on, so a pulse near the reset overlap carries more charge per picosecond of error than a long one, as the transistor detector and pump do. The up source's gain is a third state that follows a target set by `vctl`: near the supply the replica can't balance and the target rises, and once `vctl` has come down the gain returns with a fitted time constant. The DC up table is stored over that target, so the DC current near the supply is the measured one.
+The pump's up and down sources follow tables against `vctl` scaled by 4 + `icp` units. Each switch follows its detector pulse through a first-order lag and a tanh turn-on, so a pulse near the reset overlap carries more charge per picosecond of error than a long one, as the transistor detector and pump do. The up source's gain is a third state that follows a target set by `vctl`: near the supply the replica can't balance and the target rises, and once `vctl` has come down the gain returns with a fitted time constant. The DC up table is stored over that target, so the DC current near the supply is the measured one.
 
 ## Fitted parameters
 
@@ -69,4 +69,4 @@ The window run takes the codes in the order 0, 1, 3, 7, 15 and every point of a 
 python3 -c 'import json, sys; from titratedtaps.bench import Conditions; from titratedtaps import fit; found = fit.fit_corner(Conditions.from_environment(), sys.argv[1], 1); open("tests/cases/model_fit_tt.json", "w").write(json.dumps(found, indent=1) + "\n")' RUN_FOLDER
 ```
 
-`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.145 on a log scale, with the pump's measured charge per picosecond near zero error rather than its DC unit current.
+`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.114 on a log scale, with the pump's measured charge per picosecond near zero error rather than its DC unit current. That gain gives f_ref/BW of 52 by the first-order relation. The model's own step response reads 0.6 to 0.95 of it, because the pump's slope rises again below a few picoseconds of error and a cell's swing carries part of a delay step into the next edge, so the bands land between f_ref/30 and f_ref/60 (`model` bench, tt and ss).
