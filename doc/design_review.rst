@@ -185,7 +185,7 @@ Findings of the review of the first loop and of the revised plan
 Findings of the review of the corner line, the logic and the model
 ------------------------------------------------------------------
 
-The logic and model findings are built into ``dll_control`` and the model, each with the case that covers it. The line, PFD and loop findings (DR25 to DR27 and DR38) are the next repairs and stand on the open list until they are built.
+The logic and model findings are built into ``dll_control`` and the model, each with the case that covers it. The loop's runs from short (DR27) are built. The PFD's start-up hold (DR38) is repaired outside the tree and waits for the model's fit to follow it. The equal edges of the line (DR25, DR26) are not, and stand on the open list with the loop bench's own rows that hold them.
 
 .. list-table::
    :header-rows: 1
@@ -200,17 +200,17 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - In lock at 4 GHz the rising taps' adjacent spacings alternate around T/5 by ±1.7 ps at tt, ±2.4 ps at ss and ±3.5 ps at ff, and by ±5.1 ps at ff at 2.0 GHz, because the two halves carry alternate taps.
      - blocks spacing
      - Match each half's rise and fall (fin ratio, transmission gate split, cross-coupling) to within 1 ps of T/5 at every corner at 2.0 and 4.0 GHz.
-     - Open: ``review-equal-edges``.
+     - Open: ``review-equal-edges`` and the ``loop`` bench's own row ``spacing_nominal`` (at most 1.0 ps, every corner).
    * - DR26
      - The odd taps' duty falls along the line, to 47.16% on ``ph5`` at ss and 46.85% with doubled wire.
      - blocks duty with mismatch
      - The equal edges of DR25, every duty within 48 to 52% without mismatch.
-     - Open: ``review-equal-edges``.
+     - Open: ``review-equal-edges`` and the ``loop`` bench's own row ``duty_nominal`` (48 to 52%, every corner).
    * - DR27
      - A code step into a line longer than T at ff rang for 22 cycles with ±40 ps of error.
      - blocks lock robustness, agreement, lock time
      - Every step up presets ``vctl`` and releases the PFD, so the line approaches one period from below.
-     - Built into ``dll_sequencer`` and run by the ``search`` bench at every reference and corner and the logic bench's ``lock_2g0``, ``lock_3g0``, ``lock_4g0`` and ``drift_steps``. The ``loop`` bench's runs from the supply are open: ``review-loop-from-short``.
+     - Built into ``dll_sequencer`` and run by the ``search`` bench at every reference and corner and the logic bench's ``lock_2g0``, ``lock_3g0``, ``lock_4g0`` and ``drift_steps``. Both ``loop`` runs at every corner start with ``vctl`` preset high, the line short, ``pfd_en`` raised by a logic edge after the preset ends and no code step inside the run, one landing near 30% and one near 70% (rows ``lock_typical``, ``lock``, ``phase_error``, ``duty``, ``power``). ``make loop_2ghz`` runs the same at 2.0 GHz outside CI.
    * - DR28
      - Search steps came 5 logic cycles apart, not 4, so 40 reference cycles a step.
      - blocks lock time margin
@@ -265,7 +265,7 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - The PFD's start-up hold arms too late for a line near one period, so the first ``dn`` pulse runs a whole period long (ss at 2.0 GHz, 36 to 56 ps short; also seen at tt with the line 41 to 61 ps short in the ``agree`` bench's first runs).
      - blocks DR27's release
      - The hold must catch the first ``ph0`` edge after the first ``ph5`` edge for any line from 15 ps short of T to T/2.
-     - Open: ``review-startup-hold``. The ``agree`` bench raises ``pfd_en`` while ``vctl`` is still held, so its comparison does not depend on the start-up pulse.
+     - Open: ``review-startup-hold``. A reworked hold met a first lone ``dn`` within 0.4 to 1.4 ps of T - D at every corner (``pfd_release`` reworked to release 15, 30 and 60 ps short at 2.0 and 4.0 GHz), but the model's fit can't represent the detector and pump with it, so it is not built yet. The ``agree`` bench raises ``pfd_en`` while ``vctl`` is still held, so its comparison does not depend on the start-up pulse.
    * - DR39
      - After a step up, ``hi`` from the preset itself stepped the code back down.
      - blocks range and lock time
