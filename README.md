@@ -17,7 +17,7 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
                                              └─► code[3:0], icp[3:0], preset, pfd_en
 ```
 
-`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and agrees with the transistor loop within 20%, and the logic passes its self-checking bench around the model and its reset test. The loop bandwidth misses f_ref/20 on the longest bands, because the pump's least setting is too strong for them. That row, the noise budget, the mismatch and ripple benches, the flow script, the faults and the review's repairs to the line and PFD stand on the open list, `signoff/pending`, with every specification row that is not met.
+`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and agrees with the transistor loop within 20%, and the logic passes its self-checking bench around the model and its reset test. The pump gives 4 + `icp` units into 120 fF, which holds the loop bandwidth within f_ref/20 to f_ref/80 at tt and ss. At ff the model's low-edge runs slide into the bias clamp and miss. That row, the noise budget, the mismatch and ripple benches, the flow script, the faults, the equal edges of the line and the PFD's start-up hold stand on the open list, `signoff/pending`, with every specification row that is not met.
 
 ## Line
 
@@ -35,7 +35,7 @@ Five-cell delay against `vctl` at tt, ss and ff with wire ×1 (`line` bench, tra
 
 ## Results
 
-Figures come from the schematic transistors (no layout is extracted on ASAP7) through the benches named beside them, in the clean-clone CI run recorded under Run time. The loop runs at 4.0 GHz at every corner. Its high run holds `vctl` at the supply and releases the loop with the line short, and its low run starts one code faster with `vctl` at 0 V, steps the code up once the PFD runs, and lets the pump's fixed up current lift `vctl`. At ff the band entered that way (code 8) settles at the window's lower edge, so the low run there also makes the search's next step up, 40 cycles after the first.
+Figures come from the schematic transistors (no layout is extracted on ASAP7) through the benches named beside them, in the clean-clone CI run recorded under Run time. The loop runs at 4.0 GHz at every corner. Both runs start as every release of the search does: `vctl` preset high, the line short on its code, `pfd_en` raised by a logic edge after the preset ends, and no code step inside the run. One run lands near 30% of the supply and one near 70%, and each takes its `icp` from the pump table.
 
 | row | limit | measured | run |
 |---|---|---|---|
@@ -83,7 +83,7 @@ Each analog block is one hand-written SPICE subcircuit in `circuits/`, with the 
 | `line_bias` | `vctl vbn vbp vdd vss` | resistor ladder, floor leg and two degenerated differential pairs on ladder taps, into a mirror |
 | `phase_buffer` | `in out vdd vss` | two-stage buffer into the 10 fF sampling-switch load |
 | `pfd` | `ref fb pfd_en up dn vdd vss` | tri-state detector, reset delay, start-up hold on `up` |
-| `charge_pump` | `up dn icp0 icp1 icp2 icp3 preset vctl vdd vss` | current steering, replica and error amplifier, 7 + `icp` units of 3 µA, preset switch |
+| `charge_pump` | `up dn icp0 icp1 icp2 icp3 preset vctl vdd vss` | current steering, replica and error amplifier, 4 + `icp` units of 3 µA, preset switch |
 | `tspc_div8` | `clk out vdd vss` | three TSPC divide-by-2 stages |
 | `window_comparator` | `vctl clk lo hi vdd vss` | clocked comparators at 25% and 75% of `vdd` behind preamplifiers |
 | `tap_sampler` | `clk ph1 ph2 ph3 ph4 ph5 q1 q2 q3 q4 q5 vdd vss` | kit flip-flops sampling `ph1` to `ph5` at `ph0` through one clock buffer |

@@ -102,7 +102,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The pump's range was too small for the long bands.** With 7 + `icp` units the least pump setting still gave f_ref/BW of 11.3 on band 14 at tt, and 8 of 22 band edges fell below f_ref/20 there, because the long bands' delay gain is about five times band 0's and 7 + `icp` units span 3.1 times (`model` bench, every corner). Halving the reference current gave the range but moved the pump's charge at zero error to +1.45 / +2.64 ps at tt (against ±0.4). The pump now gives 4 + `icp` units of the old current into 120 fF, which spans 4.75 times at the old current density. Its offset rows hold at 13 units, the current they were set at, and the table puts the bands that serve 4 GHz at 8 to 19 units.
 - **A wider preset switch stopped the pump's operating point at ff.** Three or four fins in the preset stack, or two stacks of two, gave `pump_match` and the fit's pump DC deck no operating point at ff (timestep too small, singular matrix at the stack's middle node). The single two-fin stack stays, so the preset lifts 120 fF in about twice the time it lifted 60 fF.
 
-- **The reworked start-up hold stopped the model's fit.** With a reworked PFD whose first lone `dn` came within 1.5 ps of T - D at every corner, the fit at tt measured a pump-and-detector slope ratio of 1.234 between ±3 and ±20 ps of error, beyond the 1.146 that the model's switch mirror reaches at that reset overlap, so every model bench stopped. The old PFD stays until the fit's switch model covers the new detector.
+- **The reworked start-up hold stopped the model's fit.** A reworked PFD put the first lone `dn` within 1.3 ps of T - D at every corner (`pfd_release`), but the fit's gain deck reads the reset overlap on the first pulse after `pfd_en` rises. The reworked hold synchronises `pfd_en` to `fb`, so that pulse comes at zero error with the line a whole period long, outside the hold's range, and reads 23.8 ps wide at tt. The switch mirror then reaches only 1.146 against the measured slope ratio of 1.234, and every model bench stopped. One more warm cycle gives 11.26 ps and a reach of 1.291. The old PFD stays until the fit takes that cycle.
 - **Scratch fits ran on a stale netlist.** Fits run outside sign-off read a netlist copied by an earlier sign-off run, so they measured the old 7 + `icp` pump through the new 4 + `icp` constants and put the unit 1.22 times high. The pump table is generated again from a fit on the current netlist.
 
 - **The input dummy takes part in the loop.** The PFD compares `ph5` with the next `ph0`, and the dummy's own delay moves with `vctl` between the two edges, so the error decays as the larger root of r² - (1 - 0.8G)r + 0.2G = 0 rather than as 1 - G. At G = 0.16 the two differ by 4%, and at G = 0.5 the decay is no longer first order (model runs at 4 and 2 GHz with a hand-made tt parameter set). The model keeps the dummy, so the agreement bench compares like with like, and the bandwidth must come from this relation.
