@@ -39,19 +39,21 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 
 | row | limit | measured | run |
 |---|---|---|---|
-| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 63.1% (code 7) and 29.8% (code 4) | `loop`, tt, transistors |
-| lock at every corner (`lock`) | locked | locked in both runs at every corner: ss 56.6% on code 3 and 39.6% on code 2, ff 55.4% on code 10 and 39.6% on code 9 (stepped 7, 8, 9) | `loop`, every corner, transistors |
-| static phase error | at most 4 ps | 0.27 to 0.64 ps | `loop`, every corner, transistors |
-| duty of `ph1` to `ph5` | 47 to 53% | 47.16 to 49.9% (47.16% on `ph5` at ss) | `loop`, every corner, transistors |
-| power in lock | at most 1.5 mW | 0.55 and 0.58 mW | `loop`, tt, transistors |
+| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 29.8% (code 4) and 69.3% (code 9) | `loop`, tt, transistors |
+| lock at every corner (`lock`) | locked | locked in both runs at every corner: ss 39.7% on code 2 and 73.7% on code 4, ff 39.6% on code 9 and 64.4% on code 11 | `loop`, every corner, transistors |
+| static phase error | at most 4 ps | 0.16 to 0.55 ps | `loop`, every corner, transistors |
+| duty of `ph1` to `ph5` | 47 to 53% | 47.30 to 50.06% (47.30% on `ph5` at ss) | `loop`, every corner, transistors |
+| power in lock | at most 1.5 mW | 0.49 and 0.55 mW | `loop`, tt, transistors |
+| adjacent spacing without mismatch (`spacing_nominal`, own row) | at most 1.0 ps | **2.54 ps** (tt), **2.73 ps** (ss), **3.51 ps** (ff) | `loop`, every corner, transistors |
+| duty of `ph0` to `ph5` without mismatch (`duty_nominal`, own row) | 48 to 52% | 48.26 to 49.50% (tt), **47.30** to 50.06% (ss), **47.83** to 49.79% (ff) | `loop`, every corner, transistors |
 | control at lock, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 35.7 to 57.5% | `line`, every corner, transistors |
 | same, wire ×2 (`range_wire2x`) | 25 to 75% | 39.3 to 56.2% | `line`, every corner, transistors |
 | overlap of adjacent codes (`overlap`) | at least 10% | 23.8% (ss) | `line`, every corner, transistors |
 | same, wire ×2 (`overlap_wire2x`) | at least 10% | 27.9% (ss) | `line`, every corner, transistors |
-| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | **f_ref/11.3** (band 14 at 2.0 GHz) to f_ref/30.9 at tt, 8 of 22 band edges below f_ref/20; f_ref/17.9 to f_ref/34.8 at ss, 3 of 18 below; f_ref/8.9 to f_ref/27.6 at ff over 7 band edges, and 9 band edges at ff not measured | `model`, every corner, model |
+| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.1 to f_ref/48.7 at tt (22 band edges), f_ref/26.5 to f_ref/51.6 at ss (18); at ff f_ref/35.3 to f_ref/62.2 over 13 band edges, **f_ref/207** on band 14's low edge, and bands 8 and 9 at their low edges not measured | `model`, every corner, model |
 | lock from reset (`lock_time`) | at most 1000 cycles | 268 to 487 (tt), 188 to 392 (ss), 404 to 656 (ff), every reference locked | `search`, every corner, model with `dll_control` |
 | model against transistors (`model_agreement`) | at most 20% | 2.4% (tt), 13.9% (ss), 16.3% (ff) on the decay's time constant | `agree`, every corner, model and transistors |
-| jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at tt and ss, **0.64 dB** at ff | `model`, model |
+| jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
 | logic bench failures (`logic_bench`) | 0 | 0 of 19 cases | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | `logic`, Icarus reset test of the RTL |
 
@@ -125,8 +127,8 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 
 | model figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| f_ref/BW, band edges below 20 | 11.3 to 30.9, 8 of 22 | 17.9 to 34.8, 3 of 18 | 8.9 to 27.6, 4 of 7 measured; 9 band edges not measured | `model` |
-| jitter peaking | 0 dB | 0 dB | **0.64 dB** | `model` |
+| f_ref/BW, band edges outside 20 to 80 | 29.1 to 48.7, 0 of 22 | 26.5 to 51.6, 0 of 18 | 35.3 to 207, 1 of 14 measured; 2 band edges not measured | `model` |
+| jitter peaking | 0 dB | 0 dB | 0 dB | `model` |
 | window-edge delay gain against the fit's transistor staircase | 1.9% | 3.6% | 4.6% | `model` |
 | pump charge at ±3 and ±20 ps against the transistor pump | 0.20% | 0.44% | 0.01% | `model` |
 | edge-loss length against its fitted point | 0.6% | 2.0% | 0% | `model` |
@@ -137,7 +139,7 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 
 The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor PFD's start-up hold misses the first edge for a line that close to one period (DR38, open), so the transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges. The model's detector catches the first edge, and its PFD is raised at the release.
 
-The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. It misses f_ref/20 on the longest bands. Bands 10 to 15 already use the pump's least setting of 7 units, and their delay gain is about five times that of band 0, while 7 + `icp` units span 3.1 times. At ff it is worse: of 16 band edges, 7 gave a bandwidth (f_ref/8.9 to f_ref/27.6), 8 low-edge runs gave a jitter transfer that stays within 3 dB of unity up to f_ref/2, so no -3 dB point, and band 14's release had not settled after its run. The ff fit is not scaled to the whole line, and its model line runs several picoseconds faster than the fit's delay formula, so the bench moves a band's low-edge reference to the model line's own delay there. A pump current scaled down with `c3`, or a wider `icp` range, is the repair, and the row stays open with the count of unmeasured band edges (own row `model_bands_measured`).
+The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.114 from the tt fit, which the step response reads as f_ref/30 to f_ref/50. The row is met at tt and ss. At ff every miss is a low-edge run at 27%: there the ff model line is already in the bias clamp, so `vctl` slides towards 10% with the delay unchanged and the loop never answers the step (band 8 measured from 35% gives f_ref/32 in a scratch run). The ff fit is not scaled to the whole line, and its model line runs several picoseconds faster than the fit's delay formula, so the bench moves a band's low-edge reference to the model line's own delay there, which puts it in the clamp. The row stays open with the count of unmeasured band edges (own row `model_bands_measured`).
 
 The logic bench fits the model at tt and closes the loop around `dll_control` in 19 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8). All 19 pass (`logic`, tt). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
 
