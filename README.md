@@ -51,10 +51,10 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | overlap of adjacent codes (`overlap`) | at least 10% | 23.8% (ss) | `line`, every corner, transistors |
 | same, wire ×2 (`overlap_wire2x`) | at least 10% | 27.9% (ss) | `line`, every corner, transistors |
 | loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.1 to f_ref/48.7 at tt (22 band edges), f_ref/26.5 to f_ref/51.6 at ss (18); at ff f_ref/35.3 to f_ref/62.2 over 13 band edges, **f_ref/207** on band 14's low edge, and bands 8 and 9 at their low edges not measured | `model`, every corner, model |
-| lock from reset (`lock_time`) | at most 1000 cycles | 268 to 487 (tt), 188 to 392 (ss), 404 to 656 (ff), every reference locked | `search`, every corner, model with `dll_control` |
-| model against transistors (`model_agreement`) | at most 20% | 2.4% (tt), 13.9% (ss), 16.3% (ff) on the decay's time constant | `agree`, every corner, model and transistors |
+| lock from reset (`lock_time`) | at most 1000 cycles | 300 to 503 (tt), 228 to 408 (ss), 428 to 680 (ff), every reference locked | `search`, every corner, model with `dll_control` |
+| model against transistors (`model_agreement`) | at most 20% | 14.0% (tt), 4.5% (ss), 4.8% (ff) on the decay's time constant | `agree`, every corner, model and transistors |
 | jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
-| logic bench failures (`logic_bench`) | 0 | 0 of 19 cases | `logic`, tt, model with `dll_control` |
+| logic bench failures (`logic_bench`) | 0 | **2 of 21 cases** (`fast_cells`, `reference_stop` end before lock) | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | `logic`, Icarus reset test of the RTL |
 
 The line's own rows are in `signoff/titratedtaps.toml`:
@@ -132,10 +132,10 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 | window-edge delay gain against the fit's transistor staircase | 1.9% | 3.6% | 4.6% | `model` |
 | pump charge at ±3 and ±20 ps against the transistor pump | 0.20% | 0.44% | 0.01% | `model` |
 | edge-loss length against its fitted point | 0.6% | 2.0% | 0% | `model` |
-| lock from reset, 21 references | 268 to 487 cycles | 188 to 392 cycles | 404 to 656 cycles | `search` |
-| decay time constant, model / transistors | 4.77 / 4.66 cycles | 4.78 / 5.55 cycles | 7.32 / 6.30 cycles | `agree` |
-| model against transistors | 2.4% | 13.9% | 16.3% | `agree` |
-| model speed over the transistor loop, per simulated ns | 328 | 318 | 277 | `agree` |
+| lock from reset, 21 references | 300 to 503 cycles | 228 to 408 cycles | 428 to 680 cycles | `search` |
+| decay time constant, model / transistors | see `agree` log | see `agree` log | see `agree` log | `agree` |
+| model against transistors | 14.0% | 4.5% | 4.8% | `agree` |
+| model speed over the transistor loop, per simulated ns | 344 | 311 | 258 | `agree` |
 
 The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor PFD's start-up hold misses the first edge for a line that close to one period (DR38, open), so the transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges. The model's detector catches the first edge, and its PFD is raised at the release.
 
@@ -187,7 +187,7 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores with nothing else running, took 1168 s of wall time and 8536 s of user plus system time, 142.3 core-minutes, against the 200 that a 2-core machine allows. The split by bench below comes from the benches' own CPU counts in that run, and the rest by difference.
+The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores shared with other simulation jobs, took 1725 s of wall time and 7666 s of user plus system time, 127.8 core-minutes, against the 200 that a 2-core machine allows. The `loop` bench took 36.0 core-minutes (717, 637 and 808 s at tt, ss and ff) and the `model` bench 19.7 (436, 401 and 342 s, fits included). The split below is from the earlier run and is not yet measured again for the other benches.
 
 | bench | core-minutes | plan |
 |---|---|---|
