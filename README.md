@@ -133,7 +133,7 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 | pump charge at ±3 and ±20 ps against the transistor pump | 0.20% | 0.44% | 0.01% | `model` |
 | edge-loss length against its fitted point | 0.6% | 2.0% | 0% | `model` |
 | lock from reset, 21 references | 300 to 503 cycles | 228 to 408 cycles | 428 to 680 cycles | `search` |
-| decay time constant, model / transistors | see `agree` log | see `agree` log | see `agree` log | `agree` |
+| decay time constant, model / transistors | 6.43 / 7.48 cycles | 9.44 / 9.89 cycles | 8.42 / 8.85 cycles | `agree` |
 | model against transistors | 14.0% | 4.5% | 4.8% | `agree` |
 | model speed over the transistor loop, per simulated ns | 344 | 311 | 258 | `agree` |
 
