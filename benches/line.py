@@ -69,7 +69,7 @@ POWER_HZ = 4.0e9
 PLAIN_CORNER = "tt"
 PLAIN_WIRE = 1.0
 POWER_CYCLES = 4
-LINE_CELLS = 8  # five cells, the input dummy and two output dummies
+LINE_CELLS = 7  # five cells and the two dummies
 CHECK_POINTS = ((0, 0.75), (15, 0.25))
 WORKERS = 2
 

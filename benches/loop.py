@@ -43,16 +43,13 @@ JUDGED_SAMPLES = ["q1", "q2", "q4"]
 # of the search does: vctl held at the supply, where every band is short of one period, and the
 # PFD enabled after the hold. The low run's band locks nearest 30% inside the window and the high
 # run's nearest 70%, from the line bench's window tables and then these runs. A record ends 20
-# judged cycles, and two more, after the cycle from which the error stayed within SETTLED_S of
-# its final value. Wherever the line started 61 ps short of a period or less, the PFD lost its
-# first up edge and vctl fell by 10% of the supply in that first pulse, which shortens the
-# descent. A first pulse of normal width or a slower loop needs longer records. icp comes from
-# the logic's pump table.
+# judged cycles after the cycle from which the error stayed within SETTLED_S of its final value,
+# so a slower loop needs longer records. icp comes from the logic's pump table.
 PRESETS = {
     4.0e9: {
-        "tt": {"low": {"code": 4, "cycles": 75}, "high": {"code": 9, "cycles": 68}},
-        "ss": {"low": {"code": 2, "cycles": 81}, "high": {"code": 4, "cycles": 53}},
-        "ff": {"low": {"code": 9, "cycles": 76}, "high": {"code": 11, "cycles": 72}},
+        "tt": {"low": {"code": 4, "cycles": 79}, "high": {"code": 9, "cycles": 82}},
+        "ss": {"low": {"code": 2, "cycles": 82}, "high": {"code": 4, "cycles": 69}},
+        "ff": {"low": {"code": 9, "cycles": 86}, "high": {"code": 11, "cycles": 90}},
         # crossings, run by make crossings outside CI
         "ss_cold": {"low": {"code": 2, "cycles": 90}, "high": {"code": 4, "cycles": 90}},
         "ff_hot": {"low": {"code": 5, "cycles": 90}, "high": {"code": 7, "cycles": 90}},

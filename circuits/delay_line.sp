@@ -7,9 +7,6 @@ Xcell3 p2 n2 p3 n3 tap3 vbn vbp c0 c1 c2 c3 vdd vss delay_cell
 Xcell4 p3 n3 p4 n4 tap4 vbn vbp c0 c1 c2 c3 vdd vss delay_cell
 Xcell5 p4 n4 p5 n5 tap5 vbn vbp c0 c1 c2 c3 vdd vss delay_cell
 Xoutput p5 n5 p6 n6 tap6 vbn vbp c0 c1 c2 c3 vdd vss delay_cell
-* A second output dummy loads the first as a cell loads the next. With one, cell 5 ran up to 1 ps
-* slow, and the dummies' kicks on the shared bias made the cells' delays alternate (2 GHz, codes 9 to 15).
-Xoutput2 p6 n6 p7 n7 tap7 vbn vbp c0 c1 c2 c3 vdd vss delay_cell
 
 * WIRE
 Cw_p0 p0 vss {0.15f*wire}
@@ -27,7 +24,4 @@ Cw_n5 n5 vss {0.15f*wire}
 Cw_p6 p6 vss {0.15f*wire}
 Cw_n6 n6 vss {0.15f*wire}
 Cw_tap6 tap6 vss {0.15f*wire}
-Cw_p7 p7 vss {0.15f*wire}
-Cw_n7 n7 vss {0.15f*wire}
-Cw_tap7 tap7 vss {0.15f*wire}
 .ends

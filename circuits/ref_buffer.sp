@@ -7,7 +7,7 @@ Nn0 r ref vss vss nmos_lvt l=20n nfin=4
 * The always-on pass gate stands in for one inverter delay, so both outputs are two stages from r.
 Npg r vss b vdd pmos_rvt l=20n nfin=1 $ regular threshold, since a low-threshold gate ran 2 ps ahead
 Nng r vdd b vss nmos_rvt l=20n nfin=1
-Np1 ref_p b vdd vdd pmos_lvt l=20n nfin=2 $ about 1 fF: the line's 8+5-fin input (0.8 fF) and its wire
+Np1 ref_p b vdd vdd pmos_lvt l=20n nfin=2 $ about 1 fF: the line's 8+6-fin input (0.8 fF) and its wire
 Nn1 ref_p b vss vss nmos_lvt l=20n nfin=2
 Nd1 vss b vss vss nmos_lvt l=20n nfin=1 $ gate load trims the pass gate path by about 1 ps
 Nd2 vdd b vdd vdd pmos_lvt l=20n nfin=1
