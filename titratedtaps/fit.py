@@ -96,7 +96,7 @@ LINE_TOLERANCE_S = 1e-12  # between a point's two rising delays
 PUMP_ICP = 9  # pump_match's setting
 PERIOD_S = 250e-12
 EDGE_S = 15e-12
-WARM_CYCLES = 3
+WARM_CYCLES = 4  # the start-up hold widens the first pulses after pfd_en rises
 # Errors of the gain schedule, one cycle each, in mirrored order so that a slow drift of the
 # pump's offset cancels from each slope.
 ERRORS_PS = (3, 3, -3, -3, 3, 3, 20, -20, -20, 20)
