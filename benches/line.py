@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import itertools
 import math
 import pathlib
 import resource
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from titratedtaps.bench import BenchError, Conditions, print_figure, run_ngspice  # noqa: E402
 from titratedtaps.line import (  # noqa: E402
     CELLS, WINDOW, LineError, best_control, gain_evenness, local_gains, nearest_stair, overlaps_pct, pair_crossings,
-    settled_delay, shaped_curve, step_ratios, window_ratios)
+    settled_delay, settled_step, shaped_curve, smallest_code_step, step_ratios, window_ratios)
 from titratedtaps.waveform import WaveformError, average_power, crossings, read_wrdata  # noqa: E402
 
 # STIMULUS
@@ -53,7 +54,9 @@ PROBE_PERIOD_S = 1.2e-9
 PROBE_OVER_DELAY = 6.0
 CHECK_SETTLE_S = 4e-9  # the whole line's open plates pump for about 20 periods at code 0 (ss)
 TOLERANCE_S = 0.1e-12
-MEASURED_EDGES = 4
+# Three edges a step: the direction measured twice shows the step has settled, and the other
+# direction's edge lies between them.
+MEASURED_EDGES = 3
 # A source edge reaches the cell's output after the reference buffer and two cell delays, and
 # the line's last tap after six.
 CELL_REACH = 2.2
@@ -61,11 +64,18 @@ LINE_REACH = 6.6
 REACH_MARGIN_S = 30e-12
 
 # POINTS
+# Only the gain rows need the whole staircase, and they are read with wire x1. With other wire
+# loads the staircase only gives the window's shape for the control at lock, so it covers the
+# window, and code 0 runs on to vdd for the preset delay.
 FRACTIONS = np.round(np.linspace(0, 1, 21), 6)
+FULL_STAIR_WIRE = 1.0
+PRESET_CODE = 0
+PLAIN_FRACTIONS = np.round(np.linspace(0, 1, 11), 6)  # the plain cell has no row and is only plotted
 STAIR_CODES = (0, 7, 15)
 CODES = tuple(range(16))
 REFERENCES_HZ = tuple(round(2.0e9 + 0.1e9 * step) for step in range(21))
 POWER_HZ = 4.0e9
+POWER_WIRE = 1.0
 PLAIN_CORNER = "tt"
 PLAIN_WIRE = 1.0
 POWER_CYCLES = 4
@@ -351,7 +361,7 @@ def slowest(result):
 
 def settled(result, where):
     try:
-        return settled_delay(result.rises, TOLERANCE_S), settled_delay(result.falls, TOLERANCE_S)
+        return settled_step(result.rises, result.falls, TOLERANCE_S)
     except LineError as error:
         raise BenchError(f"{where}, code {result.step.code} at {100 * result.step.fraction:g}% of vdd: {error}") from None
 
@@ -365,7 +375,7 @@ def unsettled(results):
     found = []
     for result in results:
         try:
-            settled_delay(result.rises, TOLERANCE_S), settled_delay(result.falls, TOLERANCE_S)
+            settled_step(result.rises, result.falls, TOLERANCE_S)
         except LineError:
             found.append(result)
     return found
@@ -395,9 +405,10 @@ def lengthened(job, results):
         longest = {}
         for result in results:
             longest[result.step.code] = max(longest.get(result.step.code, 0.0), slowest(result))
-        steps = [dataclasses.replace(result.step, expected=max(result.step.expected, longest[result.step.code]),
-                                     period=max(result.step.period, PERIOD_OVER_DELAY * longest[result.step.code]))
-                 for result in results]
+        lead = list(itertools.takewhile(lambda step: not step.measured, job.steps))
+        steps = lead + [dataclasses.replace(result.step, expected=max(result.step.expected, longest[result.step.code]),
+                                            period=max(result.step.period, PERIOD_OVER_DELAY * longest[result.step.code]))
+                        for result in results]
         return dataclasses.replace(job, name=f"{job.name}_again", steps=tuple(steps))
 
     steps = []
@@ -456,13 +467,27 @@ def probe(conditions, points, name):
     return {point: delay for point, (delay, _) in estimates.items()}
 
 
-def stair_steps(delays):
+def stair_fractions(code, full):
+    """The staircase points of one code, the whole staircase or the window's."""
+    if full:
+        return FRACTIONS
+    top = 1.0 if code == PRESET_CODE else WINDOW[1]
+    return FRACTIONS[(FRACTIONS > WINDOW[0] - 1e-9) & (FRACTIONS < top + 1e-9)]
+
+
+def stair_steps(delays, full=True):
     """Codes 0, 7 and 15 on the vctl staircase, up, down and up again, so that between codes only
-    the code jumps."""
+    the code jumps. A staircase that starts above 0 V starts from an unmeasured step at code 0
+    and 0 V, where every deck's operating point is found."""
     steps = []
     for number, code in enumerate(STAIR_CODES):
-        fractions = FRACTIONS if number % 2 == 0 else FRACTIONS[::-1]
-        steps += staircase(code, fractions, delays[code], first=not steps)
+        fractions = stair_fractions(code, full)
+        fractions = fractions if number % 2 == 0 else fractions[::-1]
+        first = not steps
+        if first and fractions[0] > 0:
+            start, = staircase(PRESET_CODE, [0.0], delays[PRESET_CODE], first=True)
+            steps.append(dataclasses.replace(start, settle=0.0, measured=0))
+        steps += staircase(code, fractions, delays[code], first=first)
     return steps
 
 
@@ -480,8 +505,8 @@ def plain_steps(delays, codes, upper):
     codes that still give a delay at the bottom of the upper part, because the plain cell only
     gets slower as vctl falls. Both parts start at vdd, the lower one with an unmeasured step,
     since with vbn near 0 V the plain cell's nodes float and the operating point fails."""
-    split = len(FRACTIONS) // 2
-    fractions = FRACTIONS[::-1][:split + 1] if upper else FRACTIONS[::-1][split + 1:]
+    split = len(PLAIN_FRACTIONS) // 2
+    fractions = PLAIN_FRACTIONS[::-1][:split + 1] if upper else PLAIN_FRACTIONS[::-1][split + 1:]
     steps = []
     if not upper:
         steps = staircase(codes[0], [1.0], delays[codes[0]], first=True)
@@ -520,8 +545,8 @@ def table_estimates(stair, fraction):
             (1 if code in known else INTERPOLATION_MARGIN) for code in CODES}
 
 
-def staircases(conditions, estimates, with_plain):
-    jobs = [Job(conditions, "stair", tuple(stair_steps(estimates)))]
+def staircases(conditions, estimates, with_plain, full):
+    jobs = [Job(conditions, "stair", tuple(stair_steps(estimates, full)))]
     if with_plain:
         jobs.append(Job(conditions, "plain_upper", tuple(plain_steps(estimates, STAIR_CODES, True)), "plain"))
     results = run_checked(jobs)
@@ -588,7 +613,7 @@ def plain_delays(results):
             plain[result.step.code][point] = "beyond the period"
         else:
             try:
-                rise, fall = settled_delay(result.rises, TOLERANCE_S), settled_delay(result.falls, TOLERANCE_S)
+                rise, fall = settled_step(result.rises, result.falls, TOLERANCE_S)
             except LineError:
                 plain[result.step.code][point] = "not settled"
                 continue
@@ -597,17 +622,20 @@ def plain_delays(results):
 
 
 def control_figures(stair, slow, fast):
-    """Best code and its control, as a fraction of vdd, for every reference."""
+    """Best code and its control, as a fraction of vdd, for every reference, over the staircase
+    points that every staircase code has."""
+    fractions = sorted(set.intersection(*(set(stair[code]) for code in STAIR_CODES)))
     curves = {}
     for code in CODES:
         shape = nearest_stair(code, STAIR_CODES)
-        curves[code] = shaped_curve(FRACTIONS, [stair[shape][fraction][0] for fraction in FRACTIONS],
+        curves[code] = shaped_curve(fractions, [stair[shape][fraction][0] for fraction in fractions],
                                     slow[code], fast[code])
-    return {frequency: best_control(FRACTIONS, curves, 1 / frequency) for frequency in REFERENCES_HZ}
+    return {frequency: best_control(fractions, curves, 1 / frequency) for frequency in REFERENCES_HZ}
 
 
-def report(conditions, stair_results, plain_results, table_results):
-    """Print every figure; returns the analysis errors, after printing what could be worked out."""
+def report(conditions, stair_results, plain_results, table_results, full=True):
+    """Print every figure; returns the analysis errors, after printing what could be worked out.
+    The gain evenness is only read from a whole staircase."""
     errors = []
     vdd = conditions.vdd
 
@@ -628,26 +656,34 @@ def report(conditions, stair_results, plain_results, table_results):
         print_figure("step_ratio", value)
     for value in overlaps_pct(slow_row, fast_row):
         print_figure("overlap_pct", value)
+    ratio, code, fraction = smallest_code_step(slow_row, fast_row)
+    print(f"* smallest code step: code {code + 1} over code {code} at {100 * fraction:g}% of vdd")
+    print_figure("min_code_step_ratio", ratio)
 
     # Staircases and delay gain
     stair = stair_delays(stair_results)
     worst = {"rise": [0.0, 0.0], "fall": [0.0, 0.0]}
     for code in STAIR_CODES:
+        fractions = sorted(stair[code])
         for edge, column in (("rise", 0), ("fall", 1)):
             prefix = "" if edge == "rise" else "fall_"
-            delays = [stair[code][fraction][column] for fraction in FRACTIONS]
-            for fraction, delay in zip(FRACTIONS, delays):
+            delays = [stair[code][fraction][column] for fraction in fractions]
+            for fraction, delay in zip(fractions, delays):
                 print_figure(f"stair_d_{prefix}code{code}_{label(fraction)}", delay * 1e12)
-            gains = local_gains(FRACTIONS, delays, vdd)
-            for fraction, gain in zip(FRACTIONS, gains):
+            gains = local_gains(fractions, delays, vdd)
+            for fraction, gain in zip(fractions, gains):
                 print_figure(f"kdl_{prefix}code{code}_{label(fraction)}", gain * 1e9)
+            if not full:
+                continue
             try:
-                ratio, outside = gain_evenness(FRACTIONS, gains)
+                ratio, outside = gain_evenness(fractions, gains)
             except LineError as error:
                 errors.append(f"code {code}, {edge}: {error}")
                 continue
             worst[edge] = [max(worst[edge][0], ratio), max(worst[edge][1], outside)]
-    if not errors:
+    if not full:
+        print("* staircase over the window only, so no gain evenness")
+    elif not errors:
         print_figure("kdl_ratio", worst["rise"][0])
         print_figure("kdl_outside_over_max", worst["rise"][1])
         print_figure("kdl_ratio_fall", worst["fall"][0])
@@ -660,15 +696,15 @@ def report(conditions, stair_results, plain_results, table_results):
         print(f"* plain cell not run: it is only plotted, at {PLAIN_CORNER} with wire x{PLAIN_WIRE:g}")
     plain = plain_delays(plain_results)
     for code in STAIR_CODES if plain_results else ():
-        skipped = [label(fraction) for fraction in FRACTIONS if fraction not in plain[code]]
+        skipped = [label(fraction) for fraction in PLAIN_FRACTIONS if fraction not in plain[code]]
         if skipped:
-            print(f"* plain cell, code {code}, not run below {label(FRACTIONS[len(FRACTIONS) // 2])}, "
+            print(f"* plain cell, code {code}, not run below {label(PLAIN_FRACTIONS[len(PLAIN_FRACTIONS) // 2])}, "
                   f"which already gave no delay: {' '.join(skipped)}")
         for reason in ("no edge", "beyond the period", "not settled"):
-            points = [label(fraction) for fraction in FRACTIONS if plain[code].get(fraction) == reason]
+            points = [label(fraction) for fraction in PLAIN_FRACTIONS if plain[code].get(fraction) == reason]
             if points:
                 print(f"* plain cell, code {code}, {reason}: {' '.join(points)}")
-        for fraction in FRACTIONS:
+        for fraction in PLAIN_FRACTIONS:
             if isinstance(plain[code].get(fraction), tuple):
                 rise, fall = plain[code][fraction]
                 print_figure(f"plain_d_code{code}_{label(fraction)}", rise * 1e12)
@@ -726,17 +762,22 @@ def main():
                                                                 "probe").items()}
         # The plain cell has no row and is only plotted, at tt with wire x1, so it runs there alone.
         with_plain = conditions.corner == PLAIN_CORNER and wire_scale == PLAIN_WIRE
-        stair_results, upper_results = staircases(conditions, estimates, with_plain)
+        full = wire_scale == FULL_STAIR_WIRE
+        stair_results, upper_results = staircases(conditions, estimates, with_plain, full)
         stair = stair_delays(stair_results)
-        bottom = FRACTIONS[len(FRACTIONS) // 2]
+        bottom = PLAIN_FRACTIONS[len(PLAIN_FRACTIONS) // 2]
         upper = plain_delays(upper_results)
         alive = tuple(code for code in STAIR_CODES if isinstance(upper[code].get(bottom), tuple))
         table_results, lower_results = tables(
             conditions, {code: {fraction: [value / CELLS for value in stair[code][fraction]] for fraction in WINDOW}
                          for code in STAIR_CODES}, estimates, alive)
         errors, controls, stair, slow, fast = report(conditions, stair_results, upper_results + lower_results,
-                                                     table_results)
+                                                     table_results, full)
 
+        # Power is budgeted with wire x1 only.
+        if wire_scale != POWER_WIRE:
+            print(f"* power not run: its rows are read with wire x{POWER_WIRE:g}")
+            return
         code, fraction = controls[POWER_HZ]
         line_power, bias_power = power(conditions, code, min(max(fraction, 0.0), 1.0), fast[code] / CELLS)
         print(f"* power at 4 GHz: code {code}, {100 * min(max(fraction, 0.0), 1.0):.1f}% of vdd")

@@ -9,9 +9,10 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import line as bench  # noqa: E402
-from titratedtaps.line import (LineError, best_control, gain_evenness, local_gains, lock_control,  # noqa: E402
-                               nearest_stair, overlaps_pct, pair_crossings, settled_delay, shaped_curve, step_ratios,
-                               window_ratios)
+from titratedtaps.line import (LineError, best_control, code_step_ratios, gain_evenness, local_gains,  # noqa: E402
+                               lock_control, nearest_stair, overlaps_pct, pair_crossings, settled_delay, settled_step,
+                               shaped_curve,
+                               smallest_code_step, step_ratios, window_ratios)
 from titratedtaps.waveform import WaveformError, read_wrdata  # noqa: E402
 
 PS = 1e-12
@@ -64,6 +65,29 @@ def test_pair_crossings_refuses_bad_input(first, second, within):
         pair_crossings(first, second, [0.0], within=within)
 
 
+@pytest.mark.parametrize("rises, falls, found", [
+    ([50.08, 50.02], [48.0], (50.02, 48.0)),
+    ([50.02], [47.95, 48.0], (50.02, 48.0)),
+    ([50.08, 50.02], [47.95, 48.0], (50.02, 48.0)),
+])
+def test_settled_step_checks_the_direction_measured_twice(rises, falls, found):
+    assert settled_step(np.array(rises) * PS, np.array(falls) * PS, 0.1 * PS) == pytest.approx(
+        (found[0] * PS, found[1] * PS))
+
+
+@pytest.mark.parametrize("rises, falls, reason", [
+    ([50.3, 50.0], [48.0], "differ"),
+    ([50.0], [48.3, 48.0], "differ"),
+    ([50.0], [48.0], "settled"),
+    ([50.0, 50.0, 50.0], [48.0], "alternating"),
+    ([], [48.0, 48.0], "rising and a falling"),
+    ([50.0, np.nan], [48.0], "missing"),
+])
+def test_settled_step_refuses_an_unsettled_or_garbled_step(rises, falls, reason):
+    with pytest.raises(LineError, match=reason):
+        settled_step(np.array(rises) * PS, np.array(falls) * PS, 0.1 * PS)
+
+
 def test_settled_delay_takes_the_last_edge():
     assert settled_delay([50.3 * PS, 50.00 * PS, 50.08 * PS], 0.1 * PS) == pytest.approx(50.08 * PS)
 
@@ -87,6 +111,31 @@ def test_window_figures():
     np.testing.assert_allclose(window_ratios(slow, fast), [1.25, 1.32, 360 / 280])
     np.testing.assert_allclose(overlaps_pct(slow, fast), [10.0, 100 * (300 / 280 - 1)])
     np.testing.assert_allclose(step_ratios(fast), [250 / 1.1 / 200, 280 * 1.1 / 250])
+
+
+def test_code_step_ratios_at_both_window_edges():
+    slow = np.array([300.0, 360.0, 342.0])
+    fast = np.array([200.0, 250.0, 275.0])
+    np.testing.assert_allclose(code_step_ratios(slow, fast), [1.2, 0.95, 1.25, 1.1])
+
+
+@pytest.mark.parametrize("slow, fast, found", [
+    ([300.0, 360.0, 342.0], [200.0, 250.0, 275.0], (0.95, 1, 0.25)),
+    ([300.0, 360.0, 396.0], [200.0, 190.0, 275.0], (0.95, 0, 0.75)),
+])
+def test_smallest_code_step_names_its_code_and_edge(slow, fast, found):
+    ratio, code, edge = smallest_code_step(slow, fast)
+    assert (ratio, code, edge) == (pytest.approx(found[0]), found[1], found[2])
+
+
+@pytest.mark.parametrize("slow, fast", [
+    ([250.0], [200.0]),
+    ([250.0, np.nan], [200.0, 220.0]),
+    ([250.0, 300.0, 330.0], [200.0, 220.0]),
+])
+def test_code_step_ratios_refuse_bad_delays(slow, fast):
+    with pytest.raises(LineError):
+        code_step_ratios(slow, fast)
 
 
 @pytest.mark.parametrize("slow, fast", [
@@ -187,7 +236,7 @@ def test_plan_alternates_edges_and_settles_before_measuring():
     schedule = bench.plan(steps, bench.CELL_REACH)
     assert np.allclose(np.diff(schedule.edges), 200 * PS)
     for change, step, (rises, falls) in zip(schedule.changes, steps, schedule.measured):
-        assert len(rises) == len(falls) == 2
+        assert len(rises) + len(falls) == bench.MEASURED_EDGES and abs(len(rises) - len(falls)) == 1
         assert min(rises + falls) >= change + step.settle - 1e-15
         rising = [schedule.edges.index(time) % 2 == 0 for time in rises]
         falling = [schedule.edges.index(time) % 2 == 1 for time in falls]
@@ -228,9 +277,35 @@ def test_plain_staircase_starts_at_vdd_and_runs_down():
     upper = bench.plain_steps(delays, bench.STAIR_CODES, upper=True)
     lower = bench.plain_steps(delays, (7,), upper=False)
     assert upper[0].fraction == 1.0 and upper[0].measured
-    assert [step.fraction for step in upper[:11]] == pytest.approx(np.linspace(1, 0.5, 11))
+    assert [step.fraction for step in upper[:6]] == pytest.approx(np.linspace(1, 0.5, 6))
     assert lower[0].fraction == 1.0 and not lower[0].measured
-    assert [step.fraction for step in lower[1:]] == pytest.approx(np.linspace(0.45, 0, 10))
+    assert [step.fraction for step in lower[1:]] == pytest.approx(np.linspace(0.4, 0, 5))
+
+
+def test_whole_staircase_runs_every_point_from_0_v():
+    steps = bench.stair_steps({code: 50 * PS for code in bench.STAIR_CODES}, full=True)
+    assert steps[0].fraction == 0.0 and all(step.measured for step in steps)
+    for code in bench.STAIR_CODES:
+        points = sorted(step.fraction for step in steps if step.code == code)
+        assert points == pytest.approx(np.linspace(0, 1, 21))
+
+
+def test_window_staircase_keeps_the_window_and_the_preset_point():
+    steps = bench.stair_steps({code: 50 * PS for code in bench.STAIR_CODES}, full=False)
+    assert (steps[0].code, steps[0].fraction, steps[0].measured) == (0, 0.0, 0)
+    assert steps[1].settle >= bench.START_SETTLE_PERIODS * steps[1].period
+    measured = [step for step in steps if step.measured]
+    assert sorted(step.fraction for step in measured if step.code == 0) == pytest.approx(np.linspace(0.25, 1, 16))
+    for code in (7, 15):
+        assert sorted(step.fraction for step in measured if step.code == code) == pytest.approx(
+            np.linspace(0.25, 0.75, 11))
+
+
+def test_a_whole_rerun_keeps_the_unmeasured_start():
+    steps = bench.stair_steps({code: 50 * PS for code in bench.STAIR_CODES}, full=False)
+    found = results([step for step in steps if step.measured], [70 * PS] * (len(steps) - 1))
+    job = bench.lengthened(bench.Job(None, "stair", tuple(steps)), found)
+    assert job.steps[0] == steps[0] and len(job.steps) == len(steps)
 
 
 def results(steps, delays):

@@ -56,6 +56,22 @@ def settled_delay(delays, tolerance):
     return float(delays[-1])
 
 
+def settled_step(rises, falls, tolerance):
+    """Rising and falling delays of a step whose measured edges alternate. Each direction measured
+    twice or more must agree on its last two within tolerance. A direction measured once lies
+    between the other's two, so it is taken as settled with them."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    if rises.ndim != 1 or falls.ndim != 1 or not (len(rises) and len(falls)):
+        raise LineError("a step needs a rising and a falling delay")
+    if max(len(rises), len(falls)) < 2 or abs(len(rises) - len(falls)) > 1:
+        raise LineError(f"{len(rises)} rising and {len(falls)} falling delays do not show an alternating, "
+                        f"settled step")
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise LineError("an edge of the step is missing")
+    return tuple(settled_delay(delays, tolerance) if len(delays) > 1 else float(delays[0])
+                 for delays in (rises, falls))
+
+
 # WINDOW FIGURES
 
 def window_ratios(slow, fast):
@@ -78,6 +94,23 @@ def step_ratios(fast):
     if len(fast) < 2:
         raise LineError("a step ratio needs two codes or more")
     return fast[1:] / fast[:-1]
+
+
+def code_step_ratios(slow, fast):
+    """Delay of each code over the code below it at the same control, at the low window edge
+    and then at the high one. A ratio of 1 or less is a step that does not lengthen the line."""
+    slow, fast = _delays(slow, fast)
+    if len(slow) < 2:
+        raise LineError("a code step needs two codes or more")
+    return np.concatenate([slow[1:] / slow[:-1], fast[1:] / fast[:-1]])
+
+
+def smallest_code_step(slow, fast, window=WINDOW):
+    """The smallest code step ratio, the lower code of that step and the window edge it was read at."""
+    ratios = code_step_ratios(slow, fast)
+    index = int(np.argmin(ratios))
+    steps = len(ratios) // 2
+    return float(ratios[index]), index % steps, window[index // steps]
 
 
 def _delays(slow, fast):
