@@ -210,3 +210,28 @@ def test_code8_runs_from_the_typical_fit():
     assert reach[7] < period < reach[9] / factor
     assert reach[8] / factor < reach[7] / 1.03
     assert [case.name for case in cases] == ["code8_reach", "code8_faster"]
+
+
+def test_slow_descent_dips_band_1_short_of_the_period():
+    fit = json.loads((ROOT / "tests" / "cases" / "model_fit_tt.json").read_text())
+    setting = bench.Setting(fit, fit["vdd"], TABLE, 8, 16)
+    runs, cases = bench._search_cases(setting)
+    assert [run.name for run in runs] == ["slow_cells", "slow_descent"]
+    dip = runs[1].speed_after
+    assert runs[1].follows == "slow_cells" and dip.band == 1 and dip.speed == bench.SLOW_SPEED
+    supply = bench.model_deck.delay_d5(fit, 1, fit["vdd"]) / (dip.speed * dip.factor)
+    assert supply * runs[1].frequency_hz == pytest.approx(bench.DIP_DELAY)
+    assert [case.name for case in cases] == ["slow_cells", "slow_descent"]
+
+
+def test_top_band_cases_hold_the_fast_run_to_the_budget():
+    fit = json.loads((ROOT / "tests" / "cases" / "model_fit_tt.json").read_text())
+    setting = bench.Setting(fit, fit["vdd"], TABLE, 8, 16)
+    runs, cases = bench._top_band_cases(setting)
+    assert [(case.name, case.run) for case in cases] == [
+        ("fast_cells", "fast_cells"), ("code15_edge", "code15_edge"), ("search_budget", "fast_cells"),
+        ("search_gear", "fast_cells")]
+    fast = runs[0]
+    band = bench.landing_code(fit, 2.0e9, bench.FAST_SPEED)
+    budget_s = bench.RESET_RELEASE_S + bench.lock_budget_cycles(band, 8) / 2.0e9
+    assert fast.stop_s > budget_s

@@ -206,6 +206,15 @@ def test_lock_fails(change, seen):
     assert any(seen in failure for failure in failures), failures
 
 
+def test_icp_leaves_the_search_setting_on_the_lock_edge():
+    geared = ((0.0, 15), (200 * NS, 13))
+    assert check_lock(locked_result(icp=geared)) == []
+    late = ((0.0, 15), (200 * NS, 15), (201 * NS, 13))
+    assert any("icp 15" in failure for failure in check_lock(locked_result(icp=late)))
+    moved = ((0.0, 15), (200 * NS, 13), (300 * NS, 12))
+    assert any("icp moved to 12" in failure for failure in check_lock(locked_result(icp=moved)))
+
+
 def test_lock_without_a_late_read_fails():
     with pytest.raises(CaseFailure):
         check_lock(locked_result(reads=((250 * NS, 2, 0x41), (260 * NS, 3, 0x182))))
@@ -297,6 +306,61 @@ def test_dropout():
                                                           (600 * NS, 1))), stop) == []
     assert bench.check_dropout(Result(*flat(0.3), locked=((0.0, 0), (100 * NS, 1))), stop)
     assert bench.check_dropout(Result(*flat(0.3), locked=((0.0, 0), (100 * NS, 1), (420 * NS, 0))), stop)
+
+
+# SEARCH BUDGET AND GEAR
+
+def test_lock_budget_counts_the_plan():
+    assert bench.lock_budget_cycles(15, 8) == 672
+    assert bench.lock_budget_cycles(10, 8) == 512
+    assert bench.lock_budget_cycles(0, 0) == 56 + 72 + 8
+
+
+def budget_result(lock_cycles, icp=None):
+    lock_s = bench.RESET_RELEASE_S + lock_cycles / 2.0e9
+    code = tuple([(0.0, 0)] + [((50 + 16 * band) * NS, band) for band in range(1, 16)])
+    return Result(*flat(0.3), code=code, icp=icp or ((0.0, 0), (1.5 * NS, 15), (lock_s, TABLE[15])),
+                  locked=((0.0, 0), (lock_s, 1)))
+
+
+def test_search_budget():
+    assert bench.check_search_budget(budget_result(640), 2.0e9, 15, 8) == []
+    assert bench.check_search_budget(budget_result(672), 2.0e9, 15, 8) == []
+    failures = bench.check_search_budget(budget_result(680), 2.0e9, 15, 8)
+    assert failures and "over the budget of 672" in failures[0]
+    assert bench.check_search_budget(budget_result(640), 2.0e9, 14, 8) == []
+    assert bench.check_search_budget(budget_result(640), 2.0e9, 13, 8)
+    assert bench.check_search_budget(budget_result(640), 4.0e9, 15, 8)  # 640 cycles at 2 GHz are 1280 at 4 GHz
+    unlocked = dataclasses.replace(budget_result(640), locked=((0.0, 0),))
+    assert "never rose" in bench.check_search_budget(unlocked, 2.0e9, 15, 8)[0]
+
+
+def test_search_gear():
+    assert bench.check_search_gear(budget_result(640), TABLE, VDD) == []
+    lock_s = bench.RESET_RELEASE_S + 640 / 2.0e9
+    tabled = ((0.0, 15), (100 * NS, 14), (116 * NS, 13), (lock_s, TABLE[15]))
+    assert "icp went [15, 14, 13]" in bench.check_search_gear(budget_result(640, tabled), TABLE, VDD)[0]
+    stuck = ((0.0, 15),)
+    assert any("pump table gives" in failure for failure in
+               bench.check_search_gear(budget_result(640, stuck), TABLE, VDD))
+    unlocked = dataclasses.replace(budget_result(640), locked=((0.0, 0),))
+    assert bench.check_search_gear(unlocked, TABLE, VDD)
+
+
+def test_speed_dip_spans_the_first_sample_after_the_release():
+    result = Result(*flat(0.3), code=((0.0, 0), (100 * NS, 1), (140 * NS, 2)),
+                    pfd_en=((0.0, 0), (50 * NS, 1), (100 * NS, 0), (104 * NS, 1)))
+    dip = bench.SpeedDip(1, 0.8, 0.5, 4.0e9)
+    profile = dip(result)
+    assert [value for _, value in profile] == pytest.approx([0.8, 0.8, 0.4, 0.4, 0.8])
+    times = [when for when, _ in profile]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert 100 * NS < dip.start_s < 101 * NS
+    assert 106 * NS < dip.end_s < 107 * NS  # past the sample 8 cycles after the release
+    with pytest.raises(CaseFailure):
+        bench.SpeedDip(3, 0.8, 0.5, 4.0e9)(result)
+    with pytest.raises(CaseFailure):
+        bench.SpeedDip(2, 0.8, 0.5, 4.0e9)(result)  # band 2 never released
 
 
 # STIMULUS

@@ -24,6 +24,7 @@ LOGIC_DIVIDER = 8
 STEP_CYCLES = 32
 RELEASE_CYCLES = 56
 CROSSING_CYCLES = 72  # the landing band's climb into the window at the lowest loop gain
+SEARCH_ICP = 15  # pump setting from reset until lock, the table's once locked
 RAIL_CYCLES = 8  # logic cycles outside the window before a loss of lock with no step allowed
 LOCK_WATCHDOG = 125  # logic cycles, and the lock count beyond its reset value
 STEP_TOLERANCE = 0.25  # reference cycles, for the bridges' and flops' few picoseconds
@@ -58,6 +59,9 @@ CODE15_LOCK = 0.27  # lock point of band 15 in the window-edge case, fraction of
 # Code 7 short of the period, and code 8 after the speed step faster than code 7 before it, each
 # by this ratio at the window's lower edge.
 CODE8_MARGIN = 1.04
+# At the search's pump setting vctl leaves the window's top within a logic cycle of a release at
+# 4.0 GHz. Cells slowed until the band at the supply is this fraction of the period hold it above.
+DIP_DELAY = 0.93
 DRIFT_LOCK = 0.80  # where each drift step moves the lock point of the band in use, fraction of vdd
 # Written after the first lock at 4.0 GHz, so that the search and two drift steps keep the loop out
 # of lock for about 250 logic cycles, past the 225 that the lock watchdog then allows from one start.
@@ -330,8 +334,9 @@ def check_lock(result, table, vdd, frequency_hz, bus_period_s):
     if lock_s is None:
         return [f"locked never rose in {ns(result.simulated_s)}"]
     code, failures = _lock_state(result, table, vdd, lock_s)
-    for name in ("code", "icp"):
-        moved = changes(checked_steps(result, name), lock_s)
+    # icp leaves the search setting on the lock edge itself
+    for name, after_s in (("code", lock_s), ("icp", lock_s + EDGE_S)):
+        moved = changes(checked_steps(result, name), after_s)
         if moved:
             failures.append(f"{name} moved to {moved[0][2]} at {ns(moved[0][0])} after lock")
     if falls(checked_steps(result, "locked"), lock_s):
@@ -665,6 +670,31 @@ def check_faster_band(result, table, vdd, frequency_hz, step, band):
     return check_landing(result, table, vdd, band) + check_step_through(result, frequency_hz, vdd, step.band)
 
 
+def check_search_budget(result, frequency_hz, band, lock_count):
+    """Lock on the band within the plan's lock budget, counted from the reset."""
+    budget = lock_budget_cycles(band, lock_count)
+    lock_s = first_lock(result)
+    if lock_s is None:
+        return [f"locked never rose in {ns(result.simulated_s)}, against a budget of {budget} reference cycles"]
+    taken = (lock_s - RESET_RELEASE_S) * frequency_hz
+    if taken > budget + STEP_TOLERANCE:
+        return [f"lock {taken:.1f} reference cycles after the reset, over the budget of {budget} for band {band}"]
+    return []
+
+
+def check_search_gear(result, table, vdd):
+    """icp holds the search setting from the reset's release until lock and takes the pump table's
+    entry on the lock edge."""
+    lock_s = first_lock(result)
+    if lock_s is None:
+        return [f"locked never rose in {ns(result.simulated_s)}"]
+    failures = []
+    settings = sequence(checked_steps(result, "icp"), RESET_RELEASE_S, lock_s - EDGE_S)
+    if settings != [SEARCH_ICP]:
+        failures.append(f"icp went {settings} before lock at {ns(lock_s)}, not {SEARCH_ICP} throughout")
+    return failures + _lock_state(result, table, vdd, lock_s)[1]
+
+
 def check_no_step_back(result, vdd):
     """Steps up whose preset reads hi never step back down."""
     lock_s = first_lock(result)
@@ -770,12 +800,17 @@ def landing_code(fit, frequency_hz, speed=1.0):
     return 15
 
 
+def lock_budget_cycles(steps, lock_count):
+    """Reference cycles from a start to lock after the given number of search steps: the release,
+    the steps, the landing band's climb into the window and the lock count."""
+    return RELEASE_CYCLES + STEP_CYCLES * steps + CROSSING_CYCLES + LOGIC_DIVIDER * max(lock_count, 1)
+
+
 def lock_bound_s(fit, frequency_hz, lock_count, speed=1.0, start_s=RESET_RELEASE_S):
-    """Latest expected lock after a start: the release, one step more than the landing band
-    needs, the climb into the window and the lock count."""
+    """Latest expected lock after a start: the lock budget with one step more than the landing
+    band needs."""
     steps = landing_code(fit, frequency_hz, speed) + 1
-    cycles = RELEASE_CYCLES + STEP_CYCLES * steps + CROSSING_CYCLES + LOGIC_DIVIDER * max(lock_count, 1)
-    return start_s + cycles / frequency_hz
+    return start_s + lock_budget_cycles(steps, lock_count) / frequency_hz
 
 
 def between_edges(time_s, frequency_hz):
@@ -900,6 +935,30 @@ class SpeedStep:
         self.start_s = between_edges(into[0] + period, self.frequency_hz)
         self.end_s = between_edges(into[0] + LOGIC_DIVIDER * period, self.frequency_hz)
         return (0.0, 1.0), (self.start_s, 1.0), (self.end_s, self.factor)
+
+
+class SpeedDip:
+    """Cells slowed by a factor from just after a run stepped into a band until past the
+    comparator's first sample after that band's release, then back. The run that follows repeats
+    the same stimulus up to the dip, so it steps and releases at the same edges."""
+
+    def __init__(self, band, speed, factor, frequency_hz):
+        self.band, self.speed, self.factor, self.frequency_hz = band, speed, factor, frequency_hz
+        self.start_s = self.end_s = None
+
+    def __call__(self, result):
+        into = [when for when, _, after in changes(checked_steps(result, "code")) if after == self.band]
+        if not into:
+            raise CaseFailure(f"the run never stepped into band {self.band}, so the speed dip has no time")
+        released = rises(checked_steps(result, "pfd_en"), into[0])
+        if not released:
+            raise CaseFailure(f"band {self.band} was never released, so the speed dip has no end")
+        period = 1 / self.frequency_hz
+        self.start_s = between_edges(into[0] + period, self.frequency_hz)
+        self.end_s = between_edges(released[0] + (LOGIC_DIVIDER + 2) * period, self.frequency_hz)
+        slowed = self.speed * self.factor
+        return ((0.0, self.speed), (self.start_s, self.speed), (self.start_s + 3 * period, slowed),
+                (self.end_s, slowed), (self.end_s + 4 * period, self.speed))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -1086,7 +1145,9 @@ def _bus_cases(setting):
 def _top_band_cases(setting):
     """2.0 GHz from 0 V with the cells at the fast corner's speed, landing on the band that the
     fitted line reaches first at that speed (code 14 or 15), and with band 15's lock point set just
-    inside the window, landing on code 15."""
+    inside the window, landing on code 15. The first run's lock is also held to the plan's budget
+    with no step to spare, which the long bands' descents at their small table settings overran,
+    and its icp to the search setting until lock."""
     fit, vdd = setting.fit, setting.vdd
     edge_speed = model_deck.delay_d5(fit, 15, CODE15_LOCK * vdd) / 0.5e-9
     runs, cases = [], []
@@ -1098,7 +1159,25 @@ def _top_band_cases(setting):
         band = 15 if name == "code15_edge" else landing_code(fit, 2.0e9, speed)
         cases.append(Case(name, name, lambda result, band=band: check_landing(result, setting.table, vdd, band),
                           _speed_note(speed, 2.0e9, vdd)))
+
+    band = landing_code(fit, 2.0e9, FAST_SPEED)
+    cases += [
+        Case("search_budget", "fast_cells", lambda result: check_search_budget(result, 2.0e9, band, setting.lock_count),
+             _budget_note(2.0e9, band, setting.lock_count)),
+        Case("search_gear", "fast_cells", lambda result: check_search_gear(result, setting.table, vdd)),
+    ]
     return runs, cases
+
+
+def _budget_note(frequency_hz, band, lock_count):
+    def note(result):
+        lock_s = first_lock(result)
+        spacings = step_spacings(checked_steps(result, "code"), frequency_hz,
+                                 end_s=math.inf if lock_s is None else lock_s)
+        taken = "no lock" if lock_s is None else f"lock {(lock_s - RESET_RELEASE_S) * frequency_hz:.0f}"
+        return (f"search steps {', '.join(f'{value:.0f}' for value in spacings)} reference cycles apart, {taken} "
+                f"against a budget of {lock_budget_cycles(band, lock_count)} for band {band}")
+    return note
 
 
 def _speed_note(speed, frequency_hz, vdd):
@@ -1166,9 +1245,10 @@ def _dropout_cases(setting):
 
 
 def _search_cases(setting):
-    """Steps up at 4.0 GHz with the cells at the slow corner's speed, whose preset reads hi. In the
-    second run the pump table is halved first, so that vctl is still above the window at the
-    comparator's first decision after a release."""
+    """Steps up at 4.0 GHz with the cells at the slow corner's speed, whose preset reads hi. The
+    second run slows the cells further around the release into band 1, so that vctl is still above
+    the window at the comparator's first decision after it. Its pump table is halved first, and
+    lock must take the written entry."""
     fit, vdd, table, lock_count = setting.fit, setting.vdd, setting.table, setting.lock_count
     frequency_hz = 4.0e9
     stop_s = lock_bound_s(fit, frequency_hz, lock_count, SLOW_SPEED) + STEP_CYCLES / frequency_hz
@@ -1180,17 +1260,29 @@ def _search_cases(setting):
     for address in range(PUMP_FIRST, PUMP_LAST + 1):
         timeline.write(0.0, address, pump_register(halved, address))
     stop_s += STEP_CYCLES / frequency_hz
-    weak = Run("slow_descent", frequency_hz, stop_s, timeline.bus(), speed=SLOW_SPEED, stop_when_locked=True)
+    band = 1
+    factor = model_deck.delay_d5(fit, band, vdd) / SLOW_SPEED * frequency_hz / DIP_DELAY
+    dip = SpeedDip(band, SLOW_SPEED, factor, frequency_hz)
+    weak = Run("slow_descent", frequency_hz, stop_s, timeline.bus(), speed=SLOW_SPEED, stop_when_locked=True,
+               follows="slow_cells", speed_after=dip)
 
     def check_weak(result):
+        into = [when for when, _, after in changes(checked_steps(result, "code")) if after == band]
+        if not into or into[0] >= dip.start_s:
+            raise CaseFailure(f"the step into band {band} did not come before the speed dip at {ns(dip.start_s)}")
         lock_s = first_lock(result)
         failures = check_no_step_back(result, vdd) + check_high_ignored(result, frequency_hz)
         return failures + (_lock_state(result, halved, vdd, lock_s)[1] if lock_s is not None else [])
 
+    speed_note = _speed_note(SLOW_SPEED, frequency_hz, vdd)
+
+    def dip_note(result):
+        return (f"{speed_note(result)}, and {factor:.3f} times that from {ns(dip.start_s)} to {ns(dip.end_s)}, "
+                f"where band {band} is {DIP_DELAY:.0%} of the period at the supply")
+
     return [slow, weak], [
-        Case("slow_cells", slow.name, lambda result: check_no_step_back(result, vdd),
-             _speed_note(SLOW_SPEED, frequency_hz, vdd)),
-        Case("slow_descent", weak.name, check_weak, _speed_note(SLOW_SPEED, frequency_hz, vdd)),
+        Case("slow_cells", slow.name, lambda result: check_no_step_back(result, vdd), speed_note),
+        Case("slow_descent", weak.name, check_weak, dip_note),
     ]
 
 

@@ -44,6 +44,7 @@ module dll_sequencer
   localparam logic [2:0] WRONG_READINGS  = 3'd4;
   localparam logic [3:0] RAIL_READINGS   = 4'd8;
   localparam logic [8:0] LOCK_TIMEOUT    = 9'd125;
+  localparam logic [3:0] SEARCH_ICP      = 4'd15;   // pump setting until lock, the largest
 
   // STATE
   logic [4:0] preset_count;
@@ -297,7 +298,7 @@ module dll_sequencer
     if (!reset_n) begin
       state        <= STATE_PRESET;
       code         <= 4'd0;
-      icp          <= PUMP_RESET[3:0];
+      icp          <= SEARCH_ICP;
       preset_count <= 5'd0;
       start_preset <= 1'b1;
       settle_left  <= 3'd0;
@@ -318,7 +319,9 @@ module dll_sequencer
     end else begin
       state        <= state_next;
       code         <= code_next;
-      icp          <= pump_table[{code_next, 2'b00} +: 4];
+      // The search runs the pump at its largest setting to shorten each descent from the preset.
+      // The table's setting, which sets the locked bandwidth, comes in with locked.
+      icp          <= state_next == STATE_LOCKED ? pump_table[{code_next, 2'b00} +: 4] : SEARCH_ICP;
       preset_count <= preset_count_next;
       start_preset <= start_preset_next;
       settle_left  <= settle_left_next;

@@ -8,7 +8,7 @@
 - `dll_sync` and `dll_reset_sync` are the two-flop synchronisers.
 - `dll_control_pkg` holds the reset values and the state encodings.
 
-Every output is a flop on its own clock. `code`, `icp`, `preset`, `pfd_en` and `locked` change only on the rising edge of `clk_logic` (or asynchronously at a reset), and `icp` is registered together with the code it belongs to.
+Every output is a flop on its own clock. `code`, `icp`, `preset`, `pfd_en` and `locked` change only on the rising edge of `clk_logic` (or asynchronously at a reset), and `icp` is registered together with the code and the lock state it belongs to.
 
 ## Ports
 
@@ -24,7 +24,7 @@ Every output is a flop on its own clock. `code`, `icp`, `preset`, `pfd_en` and `
 | `write` | in | 1 | write strobe, one `clk_bus` cycle |
 | `rdata` | out | 16 | read data of `addr`, registered on `clk_bus` |
 | `code` | out | 4 | band code to the line |
-| `icp` | out | 4 | pump setting, the pump table entry of the band in `code` |
+| `icp` | out | 4 | pump setting, 15 until lock and then the pump table entry of the band in `code` |
 | `preset` | out | 1 | presets `vctl` to the supply |
 | `pfd_en` | out | 1 | enables the PFD |
 | `locked` | out | 1 | lock status on `clk_logic` |
@@ -52,7 +52,7 @@ A preset that has not read `hi` by its 16th edge restarts the sequence. At a sta
 
 The search steps the code up from 0. Every step up repeats the release: on the step's edge the code changes, `pfd_en` falls and `preset` rises. The preset then ends on the first edge from the second after the step at which `hi` is read, and the PFD is released on that edge. A step down keeps `pfd_en` high and needs no preset, because the shorter band leaves the line short.
 
-The first decision comes on the second edge after a release and on the fourth edge after a step down. Because the comparator's flop on the falling edge hands over a sample taken on the rising edge before, the decision on the fourth edge after a step up reads `vctl` one logic cycle after the release when `hi` was read at the earliest. Steps are then exactly 32 reference cycles apart. A slower preset moves the release, and with it the decision, by whole logic cycles.
+The first decision comes on the second edge after a release and on the fourth edge after a step down. Because the comparator's flop on the falling edge hands over a sample taken on the rising edge before, the decision on the fourth edge after a step up reads `vctl` one logic cycle after the release when `hi` was read at the earliest. Steps are then exactly 32 reference cycles apart, provided `vctl` has fallen below the window by the comparator's sample one logic cycle after the release. A slower preset or a slower descent moves the decision by whole logic cycles.
 
 The comparator reads the preset itself, so after a release `hi` is ignored until the comparator has read the window or `lo` once. The first such reading is used for the decision on that edge. Each later decision reads the synchronised `q` and the comparator:
 
@@ -85,6 +85,14 @@ While locked, the search rules go on tracking drift. The line short with `lo` st
 
 A restart or a failure after a lock, before the next start, is also a loss of lock, so one during the re-lock after a drift step sets the sticky bit.
 
+## Pump setting
+
+The search runs the pump at its largest setting. `icp` is 15 from reset through every preset, release, step and lock count, and it takes the pump table's entry for the band on the edge that raises `locked`. Every edge that clears `locked` returns it to 15, so a drift step, a loss of lock, a restart, a reference loss and calibration failed all run at 15. The locked loop keeps the bandwidth that the table sets, while each descent from the preset runs on 19 pump units instead of the table's 5 to 19.
+
+The descent sets the length of a step. The preset at a step up takes 16 reference cycles at least, so a 32-cycle step needs `vctl` below the window within 8 cycles of the release. On the long bands the table's settings of 2 to 4 took up to 66 cycles for that at 2.0 GHz, and 19 units take about a third as long. With the typical fit and the cells at the fast corner's speed, bands 0 to 11 descend in 3 to 6 cycles and bands 12, 13 and 14 in 8, 10 and 22, so those three steps take 40 to 48 cycles. Band 14 falls short of the period by only 3% at 25% of the supply, and its descent slows as it nears the window edge. Lock on band 15 then comes about 640 reference cycles after reset, against 744 with the table's settings and 672 in the lock budget.
+
+The loop gain per cycle at 19 units, G = Icp·Kdl/C with the measured charge slope, is at most 0.48 at tt, 0.63 at ss and 0.40 at ff (band 15 over the whole window). The table's settings give 0.04 to 0.16 at tt. Every band therefore stays below the first-order limit of 1 for ringing. With the input dummy's root the poles turn complex above G = 0.48, but their magnitude is then at most 0.36 a cycle, so the ringing has died out well within the lock count.
+
 ## Lock watchdog and calibration failed
 
 The lock watchdog counts logic cycles from the sequencer's start. A start is a reset, the end of a reference loss, a restart from the host, a loss of lock, a drift step or the watchdog's own retry. The restarts that the search makes itself (preset without `hi`, `hi` after a release, a long line with `lo`, `01x1` in the window) keep the count running, so a loop that keeps heading for the wrong period still ends in calibration failed. If lock has not been declared by edge 125 + max(0, N - 8), with N the lock count, the sequencer restarts once and then, at the next time-out, sets calibration failed. A lock clears the used retry. A longer lock count therefore never fails a reachable reference.
@@ -110,7 +118,7 @@ Every register is 16 bits wide on `clk_bus`. A read has no side effect, and unus
 | 13 | watchdog count | [7:0] bus cycles without a reply before the reference is lost (16), 0 turns the watchdog off |
 | 14 | reference range | [7:0] least and [15:8] largest count of `clk_logic` cycles in 256 `clk_bus` cycles, divided by 16 (0, 0), 0 turns that side off |
 
-The pump table resets to the values in `PUMP_RESET`, one `icp` a band. They come from the typical fit by `titratedtaps/pump_table.py`, which picks for each band the `icp` that centres its loop gain per cycle on 0.114 over the references it serves. The pump gives 4 + `icp` units, so the long bands, whose delay gain is about five times band 0's, sit at 1 or 2 and the short bands at 13 to 15.
+The pump table resets to the values in `PUMP_RESET`, one `icp` a band. They come from the typical fit by `titratedtaps/pump_table.py`, which picks for each band the `icp` that centres its loop gain per cycle on 0.114 over the references it serves. The pump gives 4 + `icp` units, so the long bands, whose delay gain is about five times band 0's, sit at 2 to 4 and the short bands at 14 or 15. The table is used only while locked (see Pump setting).
 
 Status, code and the last `q` are snapshots taken on `clk_logic`, so a read can lag the sequencer by up to two handshake round trips. A restart write is kept pending until the next request carries it, so two restart writes within one round trip give one restart (or two) and never cancel. The sticky bit is cleared by reset and set only by a loss of lock after a lock. A reference that starts after the bus at power-up therefore sets reference lost but not the sticky bit.
 
@@ -209,7 +217,7 @@ In the instance the vector bits are listed MSB first, and the `.model` line sets
 |---|---|---|
 | `verilator --lint-only -Wall` on `dll_control` | Verilator 5.046, nothing waived | clean |
 | the same on `dll_control_cosim` as top | `--timescale 1ps/1ps` | clean |
-| `yosys` `read_slang`, `synth -top dll_control`, `check`, a select for latch cells | Yosys 0.69 | 0 problems, no latches, 1658 cells (448 flops) |
+| `yosys` `read_slang`, `synth -top dll_control`, `check`, a select for latch cells | Yosys 0.69 | 0 problems, no latches, 1680 cells (448 flops) |
 | drivers of the outputs after synthesis | `select` on the input cone of each output port | `code`, `icp`, `preset`, `pfd_en`, `locked` and `rdata` driven by flops only |
 | `logic/tests/reset_test.sv` | Icarus 13, 400 MHz `clk_logic`, 4000 cycles of a 100 MHz bus and 12000 of a 1.25 GHz bus | `unknown_outputs = 0` |
 | `vlnggen` build and start-up through `d_cosim`, a deck not kept in the project | 400 MHz and 100 MHz from pulse sources through `adc_bridge`, 5 ps step, `q` = 11000, `lo` low, `hi` fed from `preset`, status read | `preset` falls and `pfd_en` rises on the same edge 13.5 ns after `rst_n`, `locked` 9 logic cycles later, status reads 0x0041 |
@@ -217,7 +225,7 @@ In the instance the vector bits are listed MSB first, and the `.model` line sets
 
 The reset test prints one line, `unknown_outputs = N`. It counts every unknown bit of every output at every edge of both clocks after the release, with `addr` walking 0 to 15. Stretches of pseudo-random `lo`, `hi` and `q` alternate with stretches in which `hi` follows `preset`, `lo` is low and `q` reads `00x1`, so every state is reached, lock is declared and lost. Each pass turns the range check on, writes a restart every eighth of the pass and stops `clk_logic` once for 64 bus cycles, which the watchdog declares a reference loss. Its clocks start only after `rst_n` is asserted, because a flop clocked while its reset is still unknown takes its clocked branch and would hide a missing reset value. Removing the reset value of `icp` makes it report 20 unknown bits.
 
-The directed testbench models the line as geometric bands (step 1.06, window ratio 1.3, code 0 at 200 ps at the supply), the pump as a loop gain of 0.15 a reference cycle against the mid-window delay gain, the preset as an exponential towards the supply, the comparator as a decision held from the rising edge, and the sampler from the line delay. It checks at every edge that `code` and `icp` change only on a rising edge of `clk_logic` with `icp` from the table, and that `lo` and `hi` are taken on the falling edge. It also checks that every step up lowers `pfd_en` and raises `preset` on the step's edge, that every preset ends on `hi` after its least count and releases the PFD on the same edge, and that step downs keep `pfd_en` high. The first decision must come exactly on its due edge, and later only while an ignored `hi` is being read.
+The directed testbench models the line as geometric bands (step 1.06, window ratio 1.3, code 0 at 200 ps at the supply), the pump as a loop gain of 0.15 a reference cycle against the mid-window delay gain, the preset as an exponential towards the supply, the comparator as a decision held from the rising edge, and the sampler from the line delay. It checks at every edge that `code` and `icp` change only on a rising edge of `clk_logic` with `icp` from the table, and that `lo` and `hi` are taken on the falling edge. It also checks that every step up lowers `pfd_en` and raises `preset` on the step's edge, that every preset ends on `hi` after its least count and releases the PFD on the same edge, and that step downs keep `pfd_en` high. The first decision must come exactly on its due edge, and later only while an ignored `hi` is being read. That testbench predates the search setting of `icp`, so its check held `icp` to the table in every state. The `search_gear` case of the `logic` bench checks the search setting.
 
 | case | condition | result |
 |---|---|---|
