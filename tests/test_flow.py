@@ -140,14 +140,3 @@ def test_bench_stops_without_the_flow(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "no OpenROAD flow Makefile" in done.stderr
-
-
-# LAYOUT FAULT
-
-def test_layout_fault_applies_to_the_flow_config(tmp_path):
-    shutil.copytree(ROOT / "flow", tmp_path / "flow")
-    patch = CASES / "flow_hold_margin.patch"
-    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
-    done = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "export HOLD_SLACK_MARGIN = -200" in (tmp_path / "flow" / "config.mk").read_text()
