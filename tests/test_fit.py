@@ -553,3 +553,15 @@ def test_slope_check_needs_the_whole_line_scale(tmp_path):
     found["measured"] = {"window": {}, "slope_codes": [], "line": {"scale": math.nan}}
     with pytest.raises(BenchError):
         fit.check_slopes(found, tmp_path)
+
+
+def test_fit_switch_overlap_narrows_the_pulse_only_when_the_mirror_falls_short():
+    overlap = 14 * PS
+    tau, unit, kept = fit.fit_switch_overlap(50e-6, 45e-6, 3 * PS, 20 * PS, overlap, 13, 3 * PS)
+    assert kept == overlap
+    tau, unit, narrowed = fit.fit_switch_overlap(50.46e-6, 39.68e-6, 3 * PS, 20 * PS, overlap, 13, 3 * PS)
+    assert 3 * PS <= narrowed < overlap
+    with pytest.raises(fit.FitError):
+        fit.fit_switch(50.46e-6, 39.68e-6, 3 * PS, 20 * PS, overlap, 13)
+    with pytest.raises(fit.FitError):
+        fit.fit_switch_overlap(80e-6, 30e-6, 3 * PS, 20 * PS, overlap, 13, 10 * PS)

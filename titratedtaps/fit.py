@@ -108,6 +108,12 @@ UP_PULSE_S = 30e-12
 DN_PULSE_S = 120e-12
 RECOVERY_CYCLES = 18
 RECOVERY_SUBSTEPS = 8
+
+# SWITCH MIRROR
+# The reworked PFD gives a slope ratio of 1.27 at ss, beyond the mirror's 1.23 at the measured
+# 14.3 ps overlap. The model's zero-error pulse is narrowed in these steps until the mirror
+# reaches the ratio, and the measured overlap is kept in the record.
+OVERLAP_RATIO = 0.95
 # Pulses with vctl this close to the supply are left out of the recovery fit: the up source has no
 # headroom there, and the first pulse after the release also carries the preset switch's charge.
 RECOVERY_TOP = 0.85
@@ -376,6 +382,19 @@ def fit_switch(slope_small, slope_large, small, large, overlap, count, taus=None
     base, wide = model_deck.switch_charge([overlap, overlap + large], tau)
     current = slope_large * large / (wide - base)
     return tau, float(current / count)
+
+
+def fit_switch_overlap(slope_small, slope_large, small, large, overlap, count, least, ratio=OVERLAP_RATIO):
+    """fit_switch at the measured overlap, or at the widest narrower pulse whose mirror reaches the
+    measured slope ratio: (lag, current per unit, the model's overlap)."""
+    trial = overlap
+    while True:
+        try:
+            return (*fit_switch(slope_small, slope_large, small, large, trial, count), trial)
+        except FitError:
+            if trial * ratio < least:
+                raise
+            trial *= ratio
 
 
 def recovery_target(fractions, top, knee, width):
@@ -1197,7 +1216,9 @@ def fit_corner(conditions, folder, workers=1):
 
         delay, swing, record = fit_delay(vdd, shapes, points, edge, split)
         small, large = sorted(slopes)
-        switch_tau, unit = fit_switch(slopes[small], slopes[large], small, large, overlap, model_deck.PUMP_BASE_UNITS + PUMP_ICP)
+        switch_tau, unit, model_overlap = fit_switch_overlap(
+            slopes[small], slopes[large], small, large, overlap, model_deck.PUMP_BASE_UNITS + PUMP_ICP,
+            model_deck.GATE + model_deck.FLOP_RESET + model_deck.LEAST)
         pulse = float(model_deck.switch_charge([UP_PULSE_S], switch_tau)[0])
         settled_charge = unit * (model_deck.PUMP_BASE_UNITS + PUMP_ICP) * pulse * np.interp(fractions, PUMP_KNOTS, up)
         recovery = fit_recovery(times, fractions, charges, settled_charge)
@@ -1217,7 +1238,7 @@ def fit_corner(conditions, folder, workers=1):
         "pump": {"unit": unit, "fractions": [float(value) for value in PUMP_KNOTS],
                  "up": [float(value) for value in base], "dn": [float(value) for value in down],
                  "switch_tau": switch_tau, "recovery": recovery},
-        "pfd": {"reset_overlap": overlap},
+        "pfd": {"reset_overlap": model_overlap, "measured_overlap": overlap},
         "sampler": sampler,
         "window": {"low": WINDOW[0], "high": WINDOW[1]},
         "loop_capacitor": LOOP_FARADS * cpas,
