@@ -24,7 +24,7 @@ Findings of the first review
      - With 2 to 5 pump units a band needing 2.56 units lands at f_ref/BW of 82 or 19.3, and the small-G formula misplaces the centre.
      - blocks bandwidth
      - Centre on the exact sampled-loop relation with 4 + ``icp`` units into 120 fF. The plan's 7 + ``icp`` units span 3.1 times, and the long bands need 4.75.
-     - The pump has 7 + ``icp`` units (``pump_match`` bench). The ``model`` bench measures f_ref/BW from the model's own step response for every band at both ends of the references it serves, at every corner (row ``bandwidth``). The row is open: the longest bands fall below f_ref/20 even at the pump's least setting (``titratedtaps:spec:bandwidth``).
+     - The pump has 4 + ``icp`` units into 120 fF (``pump_match`` bench). The ``model`` bench measures f_ref/BW from the model's own step response for every band at both ends of the references it serves, at every corner (row ``bandwidth``).
    * - DR3
      - The wrap-around spacing absorbs 0.8 of the static phase error and ``ph0``'s extra load, about 7 ps against 6 ps.
      - blocks spacing
@@ -185,7 +185,7 @@ Findings of the review of the first loop and of the revised plan
 Findings of the review of the corner line, the logic and the model
 ------------------------------------------------------------------
 
-The logic and model findings are built into ``dll_control`` and the model, each with the case that covers it. The loop's runs from short (DR27) are built. The PFD's start-up hold (DR38) is repaired outside the tree and waits for the model's fit to follow it. The equal edges of the line (DR25, DR26) are not, and stand on the open list with the loop bench's own rows that hold them.
+The logic and model findings are built into ``dll_control`` and the model, each with the case that covers it. The loop's runs from short (DR27) are built. The PFD's start-up hold (DR38) is repaired. The equal edges of the line (DR25, DR26) are not, and stand on the open list with the loop bench's own rows that hold them.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,7 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - The PFD's start-up hold arms too late for a line near one period, so the first ``dn`` pulse runs a whole period long (ss at 2.0 GHz, 36 to 56 ps short; also seen at tt with the line 41 to 61 ps short in the ``agree`` bench's first runs).
      - blocks DR27's release
      - The hold must catch the first ``ph0`` edge after the first ``ph5`` edge for any line from 15 ps short of T to T/2.
-     - Open: ``review-startup-hold``. A reworked hold met a first lone ``dn`` within 0.4 to 1.4 ps of T - D at every corner (``pfd_release`` reworked to release 15, 30 and 60 ps short at 2.0 and 4.0 GHz), but the model's fit can't represent the detector and pump with it, so it is not built yet. The ``agree`` bench raises ``pfd_en`` while ``vctl`` is still held, so its comparison does not depend on the start-up pulse.
+     - The reworked hold synchronises ``pfd_en`` to ``fb``, keeps hold devices in the evaluate stacks and arms a fast copy. The ``pfd_release`` bench releases 15, 30 and 60 ps short at 2.0 and 4.0 GHz and 400 ps short at 2.0 GHz, and its row ``pfd_first_dn`` holds the first lone ``dn`` within 5 ps of T - D at every corner. The model's fit warms four cycles before it reads the reset overlap, because the first pulse after ``pfd_en`` comes with the line a whole period long. The ``agree`` bench still raises ``pfd_en`` while ``vctl`` is held.
    * - DR39
      - After a step up, ``hi`` from the preset itself stepped the code back down.
      - blocks range and lock time

@@ -103,6 +103,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **A wider preset switch stopped the pump's operating point at ff.** Three or four fins in the preset stack, or two stacks of two, gave `pump_match` and the fit's pump DC deck no operating point at ff (timestep too small, singular matrix at the stack's middle node). The single two-fin stack stays, so the preset lifts 120 fF in about twice the time it lifted 60 fF.
 
 - **The reworked start-up hold stopped the model's fit.** A reworked PFD put the first lone `dn` within 1.3 ps of T - D at every corner (`pfd_release`), but the fit's gain deck reads the reset overlap on the first pulse after `pfd_en` rises. The reworked hold synchronises `pfd_en` to `fb`, so that pulse comes at zero error with the line a whole period long, outside the hold's range, and reads 23.8 ps wide at tt. The switch mirror then reaches only 1.146 against the measured slope ratio of 1.234, and every model bench stopped. One more warm cycle gives 11.26 ps and a reach of 1.291. The old PFD stays until the fit takes that cycle.
+- **The reworked PFD's gain curvature was beyond the switch mirror at ss.** With the synchronised start-up hold the fit's pump-and-detector run at ss gives a charge slope of 50.5 µA at ±3 ps of error and 39.7 µA at ±20 ps, a ratio of 1.27, where the model's switch mirror reaches only 1.23 at the measured 14.3 ps reset overlap (the same with 4 and 7 warm cycles). The fit now narrows the model's zero-error pulse in 5% steps until the mirror reaches the ratio (12.9 ps at ss) and keeps the measured overlap in its record. The `model`, `agree` and `search` benches then met their rows at ss (3.45% agreement). The recovery fit's worst pulse error at ss is 33% with it.
 - **Scratch fits ran on a stale netlist.** Fits run outside sign-off read a netlist copied by an earlier sign-off run, so they measured the old 7 + `icp` pump through the new 4 + `icp` constants and put the unit 1.22 times high. The pump table is generated again from a fit on the current netlist.
 
 - **The input dummy takes part in the loop.** The PFD compares `ph5` with the next `ph0`, and the dummy's own delay moves with `vctl` between the two edges, so the error decays as the larger root of r² - (1 - 0.8G)r + 0.2G = 0 rather than as 1 - G. At G = 0.16 the two differ by 4%, and at G = 0.5 the decay is no longer first order (model runs at 4 and 2 GHz with a hand-made tt parameter set). The model keeps the dummy, so the agreement bench compares like with like, and the bandwidth must come from this relation.
@@ -111,5 +112,6 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 
 - **A `q1` caught in the sampler's hold window stalled the search.** With the cells sped up to the fast corner's currents, code 0 at 0 V put `ph1` about 12 ps after `ph0`, inside the flip-flop's window (setup -16.8 ps, hold 39.3 ps at tt), so `q` read `00001`. The search treated that as neither short nor long and held at code 0 (logic bench, `fast_cells` and `code15_edge`). The line now reads far too short whenever `q3` to `q5` are low.
 - **The fast-corner case expected the wrong band.** The `fast_cells` case first expected the search to land on code 15 at 2.0 GHz, as the plan expected of the fast corner. With the fast corner's currents the fitted line reaches 2.0 GHz on code 14, and the `search` bench at ff landed on code 14 or 15 at 2.0 GHz depending on the fit. The case now expects the band that the fitted line reaches first at that speed, and `code15_edge` holds the landing on code 15.
+- **The long bands' descents broke the search's step budget.** With the table's small `icp` on bands 10 to 15, the descent from the preset to the window's lower edge took 10 to 66 reference cycles at 2.0 GHz with fast cells, so steps took 40 to 104 cycles and lock on band 15 came at 744 cycles against the 672 of the budget (logic bench, `fast_cells`). The search now runs the pump at `icp` 15 until lock, and the steps into bands 12 to 14 still take 40 to 48 cycles, so lock comes at 632 to 640.
 - **`d_source` drops its whole file silently** when its first event comes before about 0.15 ns. Every stimulus event of the model runner is at or after 0.5 ns.
 - **`d_cosim` failed to load its library from a relative path** and the run went on with every output at 0. The runner passes an absolute path.
