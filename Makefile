@@ -11,7 +11,7 @@ BLOCK_BENCHES := pump_match pump_leakage pfd_release tap_sampler divider window 
 # Bench or corner names of a sign-off configuration
 TOML_NAMES := import sys, tomllib; print(*(entry["name"] for entry in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))
 
-.PHONY: packages test loop loop_2ghz line model search agree logic signoff crossings line_check plots $(BLOCK_BENCHES)
+.PHONY: packages test loop loop_2ghz ripple line mismatch model search agree logic flow noise signoff crossings line_check plots $(BLOCK_BENCHES)
 
 # PYTHON PACKAGES
 # Every target installs what the project imports first, so a fresh virtual environment
@@ -36,17 +36,33 @@ loop_2ghz: packages
 	done; \
 	exit $$status
 
+# SUPPLY RIPPLE, one corner
+ripple: packages
+	$(SIM) $(CONFIG) ripple --corner $(CORNER)
+
 # LINE BENCH, one corner at wire x1 and x2
 line: packages
 	$(SIM) $(CONFIG) line --corner $(CORNER)
+
+# LINE MISMATCH, 20 fixed seeds at tt
+mismatch: packages
+	$(SIM) $(CONFIG) mismatch --corner tt
 
 # MODEL BENCHES, one corner each: bandwidth and peaking, lock from reset, agreement
 model search agree: packages
 	$(SIM) $(CONFIG) $@ --corner $(CORNER)
 
+# RANDOM JITTER ESTIMATE, at ss alone, where its row is judged
+noise: packages
+	$(SIM) $(CONFIG) noise --corner ss
+
 # LOGIC BENCH, at tt alone
 logic: packages
 	$(SIM) $(CONFIG) logic --corner tt
+
+# LOGIC THROUGH THE STOCK FLOW, no simulation corner
+flow: packages
+	$(SIM) $(CONFIG) flow --corner tt
 
 # BLOCK BENCHES, one corner each
 $(BLOCK_BENCHES): packages

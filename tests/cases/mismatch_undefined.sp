@@ -1,0 +1,3 @@
+.subckt top in out vdd vss
+Xa in out vdd vss missing_cell
+.ends top
