@@ -48,7 +48,7 @@ JUDGED_SAMPLES = ["q1", "q2", "q4"]
 PRESETS = {
     4.0e9: {
         "tt": {"low": {"code": 4, "cycles": 79}, "high": {"code": 9, "cycles": 82}},
-        "ss": {"low": {"code": 2, "cycles": 82}, "high": {"code": 4, "cycles": 69}},
+        "ss": {"low": {"code": 2, "cycles": 82}, "high": {"code": 3, "cycles": 69}},
         "ff": {"low": {"code": 9, "cycles": 86}, "high": {"code": 11, "cycles": 90}},
         # crossings, run by make crossings outside CI
         "ss_cold": {"low": {"code": 2, "cycles": 90}, "high": {"code": 4, "cycles": 90}},

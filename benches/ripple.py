@@ -40,7 +40,7 @@ JUDGED_SAMPLES = loop.JUDGED_SAMPLES
 
 # LOCK POINTS
 # The loop bench's high run at each corner, which ended in lock at these fractions of vdd
-# (control_pct of its last CI run). The line starts there, so the loop needs only a few cycles
+# (control_pct of its runs on this cell). The line starts there, so the loop needs only a few cycles
 # to settle before the clean window.
 #
 # The line bias rings for about 16 reference cycles after the uic start, which moves ph5 by up to
@@ -49,9 +49,9 @@ JUDGED_SAMPLES = loop.JUDGED_SAMPLES
 # 30 cycles later. Even from lock, the first cycle after pfd_en moves vctl down by 0.7% of vdd
 # at tt and 1.3% at ss, and the loop takes that back slowly, so SETTLE_CYCLES is 10.
 LOCK_POINTS = {
-    "tt": {"code": 9, "fraction": 0.693},
-    "ss": {"code": 4, "fraction": 0.737},
-    "ff": {"code": 11, "fraction": 0.644},
+    "tt": {"code": 9, "fraction": 0.704},
+    "ss": {"code": 3, "fraction": 0.592},
+    "ff": {"code": 11, "fraction": 0.659},
 }
 
 

@@ -46,20 +46,37 @@ Nbtcn xb vbn out_n vss nmos_lvt l=20n nfin=2
 Nbtcp xb vbp out_n vdd pmos_lvt l=20n nfin=2
 
 * CROSS COUPLING
-* Starved 1-fin stacks, about a sixteenth of the main legs at codes 0 to 7 and a sixth at codes 8 to 15,
-* so the pair holds the halves complementary and can't latch against the drivers.
+* Starved 1-fin stacks, so the pair holds the halves complementary and can't latch against the
+* drivers. Each tap's rising edge runs alternately through the two halves, so an offset between
+* them, from the reference buffer or the input dummy, alternates in sign from cell to cell, and
+* the pair must damp it. With one stack a side (a sixteenth of the main legs) it grew by 10 to
+* 15% a cell at codes 0 to 7 (tt, ss), so these codes switch in a second stack, and it then
+* decays by 10 to 20% a cell. Codes 8 to 15 keep one stack, already a sixth of their 3-fin leg.
+* Two stacks there slowed code 9 into the line's speed limit at 4 GHz (tt).
 Nkap1 kap1 vbp vdd vdd pmos_lvt l=20n nfin=1
 Nkap2 kap vbp kap1 vdd pmos_lvt l=20n nfin=1
 Nkapi out_p out_n kap vdd pmos_lvt l=20n nfin=1
 Nkani out_p out_n kan vss nmos_lvt l=20n nfin=1
 Nkan2 kan vbn kan1 vss nmos_lvt l=20n nfin=1
 Nkan1 kan1 vbn vss vss nmos_lvt l=20n nfin=1
+Nkapx1 kapx1 vbp vdd vdd pmos_lvt l=20n nfin=1
+Nkapx2 kapx vbp kapx1 vdd pmos_lvt l=20n nfin=1
+Nkaps kap c3 kapx vdd pmos_lvt l=20n nfin=1
+Nkans kan c3b kanx vss nmos_lvt l=20n nfin=1
+Nkanx2 kanx vbn kanx1 vss nmos_lvt l=20n nfin=1
+Nkanx1 kanx1 vbn vss vss nmos_lvt l=20n nfin=1
 Nkbp1 kbp1 vbp vdd vdd pmos_lvt l=20n nfin=1
 Nkbp2 kbp vbp kbp1 vdd pmos_lvt l=20n nfin=1
 Nkbpi out_n out_p kbp vdd pmos_lvt l=20n nfin=1
 Nkbni out_n out_p kbn vss nmos_lvt l=20n nfin=1
 Nkbn2 kbn vbn kbn1 vss nmos_lvt l=20n nfin=1
 Nkbn1 kbn1 vbn vss vss nmos_lvt l=20n nfin=1
+Nkbpx1 kbpx1 vbp vdd vdd pmos_lvt l=20n nfin=1
+Nkbpx2 kbpx vbp kbpx1 vdd pmos_lvt l=20n nfin=1
+Nkbps kbp c3 kbpx vdd pmos_lvt l=20n nfin=1
+Nkbns kbn c3b kbnx vss nmos_lvt l=20n nfin=1
+Nkbnx2 kbnx vbn kbnx1 vss nmos_lvt l=20n nfin=1
+Nkbnx1 kbnx1 vbn vss vss nmos_lvt l=20n nfin=1
 
 * BAND LOADS
 * Binary-weighted capacitors on both outputs, switched at their ground side, for codes 0 to 7
@@ -82,10 +99,18 @@ Nb2 lb2 c2 vss vss nmos_lvt l=20n nfin=4
 
 * TAP
 * The tap inverter reads out_n, so tap is in phase with in_p. Its twin on out_p keeps the loads equal.
+* A 1-fin inverter from the twin's output also drives tap, so every tap edge blends the two halves
+* and their alternating offset largely cancels in the spacing. In open-line runs at 4 GHz the
+* worst adjacent spacing error was 2.5 (tt), 3.1 (ss) and 3.6 ps (ff) on out_n alone, and 0.9,
+* 1.7 and 1.6 ps with the blend.
+* The twin's sharp edge outweighs out_n's slow one, so the blend is 1:1 against 2:2, and an equal
+* 2:2 pair overcorrected.
 Ntp tap out_n vdd vdd pmos_lvt l=20n nfin=2 $ drives the phase buffer's 2+2-fin input
 Ntn tap out_n vss vss nmos_lvt l=20n nfin=2
 Ndp tap_dummy out_p vdd vdd pmos_lvt l=20n nfin=2
 Ndn tap_dummy out_p vss vss nmos_lvt l=20n nfin=2
+Ntp2 tap tap_dummy vdd vdd pmos_lvt l=20n nfin=1
+Ntn2 tap tap_dummy vss vss nmos_lvt l=20n nfin=1
 
 * WIRE
 Cw_c3b c3b vss {0.15f*wire}
@@ -107,6 +132,14 @@ Cw_kbp1 kbp1 vss {0.15f*wire}
 Cw_kbp kbp vss {0.15f*wire}
 Cw_kbn kbn vss {0.15f*wire}
 Cw_kbn1 kbn1 vss {0.15f*wire}
+Cw_kapx1 kapx1 vss {0.15f*wire}
+Cw_kapx kapx vss {0.15f*wire}
+Cw_kanx kanx vss {0.15f*wire}
+Cw_kanx1 kanx1 vss {0.15f*wire}
+Cw_kbpx1 kbpx1 vss {0.15f*wire}
+Cw_kbpx kbpx vss {0.15f*wire}
+Cw_kbnx kbnx vss {0.15f*wire}
+Cw_kbnx1 kbnx1 vss {0.15f*wire}
 Cw_la0 la0 vss {0.15f*wire}
 Cw_la1 la1 vss {0.15f*wire}
 Cw_la2 la2 vss {0.15f*wire}

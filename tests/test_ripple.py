@@ -85,7 +85,7 @@ def test_deck_puts_the_ripple_on_the_supply_alone(tmp_path):
     assert start == pytest.approx(run["ripple_start_s"], rel=1e-5)
     assert re.search(r"(?m)^Vref source 0 pulse\(0 0\.7 ", text)
     assert len(re.findall(r"(?m)^(\.save|wrdata ripple\.txt) .* v\(source\) v\(vdd\) i\(vsupply\)$", text)) == 2
-    assert f"Vhold_level held 0 {0.693 * 0.7:g}" in text
+    assert f"Vhold_level held 0 {0.704 * 0.7:g}" in text
     assert re.search(r"(?m)^Vhold hold 0 pwl\(0 1 4\.5e-09 1 4\.515e-09 0\)$", text)
     assert re.search(r"(?m)^Vpfd_en pfd_en_drive 0 pwl\(0 0 4\.6e-09 0 4\.62e-09 0\.7\)$", text)
     assert text.startswith("titratedtaps ripple tt\n")
