@@ -39,6 +39,15 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **A low pair tapped at mid-window had no headroom for its tails** at 0.665 V. The low pair is tapped at the window's lower edge.
 - **The cell's device count set the loop's run time.** A first near-geometric cut with thermometer-decoded starving legs had 104 devices a cell and ran the open-loop line 1.75 times slower than the old 62-device cell. The code is static in operation, so the band switches now take the code ports directly and only c3 is inverted, and the starving legs are single devices. The cell has 48 devices.
 
+- **The taps' spacing alternated (DR25, DR26).** In lock at 4 GHz the worst spacing error was 2.54 ps at tt, 2.73 at ss and 3.51 at ff, against 1.0 (`loop`). Each half's pull-up was 2 to 5 ps slower than its pull-down, because the inverter's 6-fin n device holds the leg's current while a slow input falls. That difference only sets a fixed offset between the halves. The alternation is the input dummy's offset from it, carried from cell to cell with a gain of about -0.9 (tt c9, ff c9) to -1.2 (tt c4, ss c2), so it grew along the line at the short codes. Open-line runs at 4 GHz near lock (tt c4 / c9 unless noted) gave these attempts:
+  - a 6p:4n transmission gate pair cut the rise-fall difference by 0.5 to 0.8 ps but moved the dummy's launch, and the spacing grew (1.68 to 2.50 ps);
+  - an 8:4 inverter flipped the rise-fall difference (0.88 / 1.79 ps);
+  - a second inverter blending each tap from the other half: 3:2 and 2:2 overcorrected (0.76 / 1.23 ps), 1:1 gave 0.45 / 0.89 but 1.68 ps at ss c2;
+  - a second output dummy cell dropped `ph5`'s duty to 37% (tt c9);
+  - every coupling device at 2 fins gave 0.16 ps at tt c4, but at tt c9 the line reached its speed limit and `ph5`'s duty swung from 43.7 to 67.6%;
+  - a switched second coupling stack with 2-fin inputs slowed codes 8 to 15 by 6%, so tt c9 locked at 77.6%.
+  The cell now blends each tap through a 1:1 inverter, switches in a second 1-fin coupling stack at codes 0 to 7 only, and the output dummy carries a next cell's gate load. The loop then gave 0.56 ps at tt, 0.95 at ss and 0.89 at ff, with duties of 48.48 to 50.78%, and every line row held (`loop` and `line`, every corner). At ff and 2.0 GHz the open line still alternates by 1.45 ps (code 15), and `line_gain_evenness` at ss rose from 1.31 to 1.49 against 1.5.
+
 ## Line bench
 
 - **A cell's delay depends on the period it runs at.** Code 15 at 25% was 2% slower at eight cell delays a period than at five, and at 4.3 its edges had not settled (one-cell deck, tt, first-cut cell). Every step runs at 5.25 expected cell delays a period, as in lock, and a step that ran below five is run again.
