@@ -13,9 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from titratedtaps import model_deck  # noqa: E402
 
-# f_ref/BW of 52 on the sampled first-order loop. The model bench's step response reads 0.6 to
-# 0.95 of that formula's f_ref/BW, so the bands land near 40.
-TARGET_GAIN = 0.114
+# f_ref/BW of 57 on the sampled first-order loop. The model bench's step response reads 0.6 to
+# 0.95 of that formula's f_ref/BW, so the bands land near 45. At 0.114 band 7 at ss gave f_ref/18.7.
+TARGET_GAIN = 0.105
 REFERENCES_HZ = (2.0e9, 4.0e9)
 WINDOW = (0.25, 0.75)
 POINTS = 21

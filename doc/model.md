@@ -69,4 +69,4 @@ The window run takes the codes in the order 0, 1, 3, 7, 15 and every point of a 
 python3 -c 'import json, sys; from titratedtaps.bench import Conditions; from titratedtaps import fit; found = fit.fit_corner(Conditions.from_environment(), sys.argv[1], 1); open("tests/cases/model_fit_tt.json", "w").write(json.dumps(found, indent=1) + "\n")' RUN_FOLDER
 ```
 
-`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.114 on a log scale, with the pump's measured charge per picosecond near zero error rather than its DC unit current. That gain gives f_ref/BW of 52 by the first-order relation. The model's own step response reads 0.6 to 0.95 of it, because the pump's slope rises again below a few picoseconds of error and a cell's swing carries part of a delay step into the next edge, so the bands land between f_ref/30 and f_ref/60 (`model` bench, tt and ss).
+`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.105 on a log scale, with the pump's measured charge per picosecond near zero error rather than its DC unit current. That gain gives f_ref/BW of 57 by the first-order relation. The model's own step response reads 0.6 to 0.95 of it, because the pump's slope rises again below a few picoseconds of error and a cell's swing carries part of a delay step into the next edge, so the bands land between f_ref/30 and f_ref/60 (`model` bench, tt and ss).
