@@ -19,8 +19,8 @@ import loop  # noqa: E402
 from titratedtaps.bench import BenchError, Conditions, print_figure, run_ngspice  # noqa: E402
 from titratedtaps.model_run import pump_table  # noqa: E402
 from titratedtaps.mismatch import (  # noqa: E402
-    CHECK_CURRENT_A, CHECK_DEVICES, SIGMA_V, MismatchError, duty_distance, mismatched, rising_edges, spacing_errors,
-    threshold_deck, threshold_shifts, worst)
+    CHECK_CURRENT_A, CHECK_DEVICES, SIGMA_V, MismatchError, duty_distance, final_state, initial_conditions, mismatched,
+    rising_edges, spacing_errors, threshold_deck, threshold_shifts, worst)
 from titratedtaps.waveform import WaveformError, duty_cycle, phase_error, read_wrdata  # noqa: E402
 
 REFERENCE_HZ = 4.0e9
@@ -40,18 +40,23 @@ STEP_S = 1e-12
 TIMEOUT_S = 3600
 
 # PLACING THE LOCK POINT
-# The loop at tt holds ph5 within 1.6 ps of one period (static phase error budget), so a seed is
-# measured at the first control that the search finds inside that.
+# The loop at tt holds ph5 within 1.6 ps of one period (static phase error budget). A seed runs at
+# the lock point without mismatch, then once more at one secant step of the delay gain without
+# mismatch, and is placed only where a run lands inside that and has stopped moving.
 TOLERANCE_S = 1.6e-12
-RUNS_A_SEED = 5
+SPREAD_S = 0.5e-12  # largest change of ph5 - ph0 - T over the measured cycles
+RUNS_A_SEED = 2
 WINDOW = (0.25, 0.75)
-STAIR = np.round(np.arange(0.75, 0.249, -0.10), 6)  # fractions of vdd, from the short end
-STAIR_SETTLE_CYCLES = 12
-STAIR_STEP_CYCLES = 5  # after each step of vctl, the last cycle measured
-SETTLE_CYCLES = 10  # from uic
-MEASURED_CYCLES = 4
+STAIR = (0.55, 0.40, 0.25)  # fractions of vdd, where the line's delay is near linear in vctl
+STAIR_SETTLE_CYCLES = 10
+STAIR_STEP_CYCLES = 6  # after each step of vctl, the last cycle measured
+COLD_SETTLE_CYCLES = 10  # from uic
+WARM_SETTLE_CYCLES = 3  # from the settled line without mismatch
+MEASURED_CYCLES = 2
 CHECK_TOLERANCE_V = 0.2e-3
 WORKERS = 2
+STATE = "nominal_state.ic"
+DRIVEN = ("vctl", "vctl_drive")  # set by each run, not by the saved state
 
 PARENTS = [ROOT / "circuits" / "delay_line.sp", ROOT / "circuits" / "dll_analog.sp"]
 OUTPUTS = [f"v({name})" for name in PHASES] + ["v(vctl)"]
@@ -82,6 +87,8 @@ class Run:
     icp: int
     levels: tuple  # vctl as fractions of vdd, each held for its cycles
     cycles: tuple
+    state: str = ""  # .ic file of a settled line to start from, else uic
+    keep_state: bool = False
 
 
 def netlist(conditions, seed, folder):
@@ -121,6 +128,7 @@ def deck(conditions, run, netlist_path, top):
         f"titratedtaps mismatch {run.name}, seed {run.seed} at {conditions.corner}",
         f'.include "{conditions.header_path}"',
         f'.include "{netlist_path}"',
+        *([f'.include "{run.state}"'] if run.state else []),
         ".option method=trap klu rshunt=1e12 itl1=1000",
         f"Vsupply vdd 0 {vdd:g}",
         f"Vref source 0 pulse(0 {vdd:g} {2 * EDGE_S:g} {EDGE_S:g} {EDGE_S:g} {half - EDGE_S:g} {PERIOD_S:g})",
@@ -132,16 +140,18 @@ def deck(conditions, run, netlist_path, top):
         "Xdll ref c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi "
         f"q1 q2 q3 q4 q5 vdd 0 {top}",
         *(f"Cl{name} {name} 0 {LOGIC_LOAD_FARADS:g}" for name in ["clk_logic", "lo", "hi", *SAMPLES]),
-        # The operating point of the whole block fails, so the run starts from uic with vctl at
-        # its first level.
+        # The operating point of the whole block fails, so a first run starts from uic with vctl at
+        # its first level. From a saved state the operating point is solved with every node held at
+        # its saved voltage, which also sets the devices' internal nodes that .ic can't name.
         f".ic v(vctl)={points[0][1]:g}",
-        f".save {' '.join(OUTPUTS)}",
-        f".tran {STEP_S:g} {stop:.6e} 0 {STEP_S:g} uic",
+        f".save {'all ' if run.keep_state else ''}{' '.join(OUTPUTS)}",
+        f".tran {STEP_S:g} {stop:.6e} 0 {STEP_S:g}{'' if run.state else ' uic'}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
         f"wrdata {run.name}.txt {' '.join(OUTPUTS)}",
+        *(["set filetype=binary", f"write {run.name}.raw"] if run.keep_state else []),
         ".endc",
         ".end",
         "",
@@ -181,7 +191,7 @@ def measure_point(waves, vdd):
     references = rising_edges(time, waves, ["ph0"], level)[0]
     if len(references) < MEASURED_CYCLES + 2:
         raise BenchError(f"{len(references)} ph0 edges, fewer than {MEASURED_CYCLES + 2}")
-    start = references[-(MEASURED_CYCLES + 2)] + PERIOD_S / 10
+    start = references[-(MEASURED_CYCLES + 1)] + PERIOD_S / 10
     stop = start + MEASURED_CYCLES * PERIOD_S
 
     edges, errors = phase_error(time, waves["ph0"], waves["ph5"], level, PERIOD_S)
@@ -192,7 +202,7 @@ def measure_point(waves, vdd):
     rises = rising_edges(time, waves, PHASES[1:], level)
     spacings, starts = spacing_errors(rises, PERIOD_S, start, stop)
     first = [rises[0][np.searchsorted(rises[0], edge)] - edge - PERIOD_S / 5
-             for edge in references[-(MEASURED_CYCLES + 2):-2]]
+             for edge in references[-(MEASURED_CYCLES + 1):-1]]
 
     inside = time >= start - PERIOD_S / 5
     duties = tuple(duty_cycle(time[inside], waves[name][inside], level) for name in PHASES)
@@ -205,9 +215,8 @@ def measure_point(waves, vdd):
 @dataclasses.dataclass
 class Outcome:
     seed: int
-    tries: list  # (code, control, error) of every run
+    tries: list  # (control, error) of every run, error None where the line lost its edges
     point: Point = None
-    code: int = None
     cpu_s: float = 0.0
     failure: str = ""
 
@@ -221,7 +230,7 @@ def simulate(conditions, run, folder, netlist_path, top):
 
 
 def staircase(conditions, case, folder):
-    """Lock point and delay gain of the line without mismatch, from one run down the window."""
+    """Lock point and delay gain of the line without mismatch, from one run across the lock point."""
     netlist_path, result = netlist(conditions, 0, folder)
     levels = tuple(float(level) for level in STAIR)
     run = Run("staircase", 0, case["code"], case["icp"], levels,
@@ -231,100 +240,111 @@ def staircase(conditions, case, folder):
     for level, (error, change) in zip(levels, found):
         print(f"* staircase, no mismatch, code {case['code']}: vctl {100 * level:.0f}%, ph5 - ph0 - T "
               f"{error * 1e12:+.2f} ps (last cycle moved {change * 1e12:+.2f} ps)")
-    errors = [error for error, _ in found]
+    control, slope = crossing(levels, [error for error, _ in found])
+    if control is None:
+        raise BenchError(f"code {case['code']} does not reach one period between {100 * levels[0]:.0f} and "
+                         f"{100 * levels[-1]:.0f}% of vdd")
+    return control, slope, cpu
+
+
+def crossing(levels, errors):
+    """Control and delay gain where the error changes sign, from the first pair of levels that brackets it."""
     for index in range(len(levels) - 1):
         high, low = errors[index], errors[index + 1]
-        if high <= 0 <= low:
+        if high <= 0 <= low and high != low:
             share = high / (high - low)
             control = levels[index] + share * (levels[index + 1] - levels[index])
-            slope = (low - high) / (levels[index + 1] - levels[index])
-            return control, slope, cpu
-    raise BenchError(f"code {case['code']} does not reach one period between {100 * levels[0]:.0f} and "
-                     f"{100 * levels[-1]:.0f}% of vdd")
+            return control, (low - high) / (levels[index + 1] - levels[index])
+    return None, None
 
 
-def next_control(tries, code, slope):
-    """The control that the delay gain puts at one period, from this code's runs.
-
-    The gain is the secant of the last two measured runs where it gives a falling line delay,
-    else the staircase's. A run whose line lost its edges (error None) counts as long. The
-    control is kept between the highest long run and the lowest short one, and bisects them
-    where the gain would leave that bracket.
-    """
-    same = [(control, error) for number, control, error in tries if number == code]
-    measured = [(control, error) for control, error in same if error is not None]
-    if len(measured) >= 2:
-        (first, first_error), (second, second_error) = measured[-2:]
-        if second != first and (second_error - first_error) / (second - first) < 0:
-            slope = (second_error - first_error) / (second - first)
-    long = max([control for control, error in same if error is None or error > 0], default=None)
-    short = min([control for control, error in measured if error < 0], default=None)
-    control, error = same[-1]
-    if error is not None:
-        wanted = control - error / slope
-        if (long is None or wanted > long) and (short is None or wanted < short):
-            return wanted
-    low = long if long is not None else 0.0
-    high = short if short is not None else 1.0
-    return (low + high) / 2
+def secant(control, error, slope):
+    """The control that the delay gain puts at one period."""
+    if not (math.isfinite(slope) and slope < 0):
+        raise BenchError(f"a delay gain of {slope:g} s per vdd does not shorten the line as vctl rises")
+    return control - error / slope
 
 
-def place(conditions, case, table, seed, start, slope, folder):
-    """Runs at one seed until ph5 lies within the tolerance of one period.
+def placed(point):
+    return abs(point.error) <= TOLERANCE_S and point.drift <= SPREAD_S
 
-    The code moves as dll_control tracks drift in lock: up when the lock point falls below the
-    window, down when it rises above it, and the next code's first run sits at the window's
-    centre.
+
+def place(conditions, case, seed, start, slope, folder, state):
+    """At most RUNS_A_SEED runs at one seed, each from the settled line without mismatch.
+
+    A run that loses its edges ends the seed, and so does a secant step that leaves the window,
+    since dll_control would change the code there.
     """
     folder.mkdir(parents=True, exist_ok=True)
     outcome = Outcome(seed, [])
     try:
         netlist_path, result = netlist(conditions, seed, folder)
-        code, control = case["code"], start
+        control = start
         for attempt in range(RUNS_A_SEED):
-            run = Run(f"seed{seed}_run{attempt}", seed, code, int(table[code]), (control,),
-                      (SETTLE_CYCLES + MEASURED_CYCLES + 2,))
+            run = Run(f"seed{seed}_run{attempt}", seed, case["code"], case["icp"], (control,),
+                      (WARM_SETTLE_CYCLES + MEASURED_CYCLES + 1,), state=str(state))
             waves, cpu = simulate(conditions, run, folder, netlist_path, result.top)
             outcome.cpu_s += cpu
             try:
                 point = measure_point(waves, conditions.vdd)
             except (BenchError, MismatchError, WaveformError) as error:
-                # A line far beyond one period stops completing its swings at 4 GHz.
-                print(f"* seed {seed}, code {code} at {100 * control:.2f}%: {error}; taken as a long line",
-                      flush=True)
-                outcome.tries.append((code, control, None))
-            else:
-                outcome.tries.append((code, control, point.error))
-                if abs(point.error) <= TOLERANCE_S:
-                    outcome.point, outcome.code = point, code
+                outcome.tries.append((control, None))
+                outcome.failure = f"the line lost its edges at {100 * control:.2f}% ({error})"
+                return outcome
+            outcome.tries.append((control, point.error))
+            if placed(point):
+                outcome.point = point
+                return outcome
+            if attempt + 1 < RUNS_A_SEED:
+                control = secant(control, point.error, slope)
+                if not WINDOW[0] <= control <= WINDOW[1]:
+                    outcome.failure = (f"one period needs vctl at {100 * control:.1f}% of vdd, outside the window "
+                                       f"at code {case['code']}")
                     return outcome
-            wanted = next_control(outcome.tries, code, slope)
-            if WINDOW[0] <= wanted <= WINDOW[1]:
-                control = wanted
-                continue
-            step = 1 if wanted < WINDOW[0] else -1
-            if any(number == code + step for number, _, _ in outcome.tries):
-                raise BenchError(f"the lock point falls between codes {code} and {code + step}")
-            if not 0 <= code + step <= 15:
-                raise BenchError(f"code {code} needs vctl at {100 * wanted:.1f}% of vdd and no code is left")
-            code, control = code + step, sum(WINDOW) / 2
-        outcome.failure = f"ph5 is not within {TOLERANCE_S * 1e12:g} ps of one period after {RUNS_A_SEED} runs"
+        outcome.failure = (f"ph5 is not within {TOLERANCE_S * 1e12:g} ps of one period with under "
+                           f"{SPREAD_S * 1e12:g} ps of movement after {RUNS_A_SEED} runs")
     except (BenchError, MismatchError, WaveformError) as error:
         outcome.failure = str(error)
     return outcome
+
+
+def nominal_point(conditions, case, control, slope, folder):
+    """The line without mismatch at the lock point from uic, in at most RUNS_A_SEED runs, keeping the
+    final state of the placed run for the seeds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    outcome = Outcome(0, [])
+    netlist_path, result = netlist(conditions, 0, folder)
+    for attempt in range(RUNS_A_SEED):
+        run = Run(f"nominal_run{attempt}", 0, case["code"], case["icp"], (control,),
+                  (COLD_SETTLE_CYCLES + MEASURED_CYCLES + 1,), keep_state=True)
+        waves, cpu = simulate(conditions, run, folder, netlist_path, result.top)
+        outcome.cpu_s += cpu
+        raw = folder / f"{run.name}.raw"
+        state = final_state(raw)
+        raw.unlink()
+        point = measure_point(waves, conditions.vdd)
+        outcome.tries.append((control, point.error))
+        if placed(point):
+            outcome.point = point
+            path = folder / STATE
+            path.write_text(initial_conditions(state, DRIVEN))
+            print(f"* no mismatch: {len(state)} node voltages kept from {run.name}", flush=True)
+            return outcome, path
+        control = secant(control, point.error, slope)
+    outcome.failure = f"ph5 - ph0 - T is {point.error * 1e12:+.2f} ps, moving {point.drift * 1e12:.2f} ps"
+    return outcome, None
 
 
 # REPORT
 
 def describe(outcome):
     point = outcome.point
-    tries = ", ".join(f"code {code} at {100 * control:.2f}% "
-                      + ("loses its edges" if error is None else f"gives {error * 1e12:+.2f} ps")
-                      for code, control, error in outcome.tries)
+    tries = ", ".join(f"{100 * control:.2f}% " + ("loses its edges" if error is None else f"gives {error * 1e12:+.2f} ps")
+                      for control, error in outcome.tries)
     label = f"seed {outcome.seed}" if outcome.seed else "no mismatch"
     print(f"* {label}: {tries}; {outcome.cpu_s:.0f} s of CPU")
     if point is None:
-        print(f"* {label} failed: {outcome.failure}")
+        print(f"* {label} not placed: {outcome.failure}")
         return
     names = PHASES[1:]
     pairs = {}
@@ -348,8 +368,7 @@ def main():
 
     try:
         conditions = Conditions.from_environment()
-        table = pump_table()
-        case = next(run for run in loop.cases(conditions.corner, REFERENCE_HZ, table) if run["name"] == PRESET)
+        case = next(run for run in loop.cases(conditions.corner, REFERENCE_HZ, pump_table()) if run["name"] == PRESET)
         print(f"* {conditions.corner}, {conditions.vdd:g} V, {conditions.temp:g} C, {REFERENCE_HZ / 1e9:g} GHz, "
               f"code {case['code']} and icp {case['icp']} of the loop bench's {case['name']} run, pfd_en low, "
               f"vctl held through {CONTROL_OHMS:g} ohm")
@@ -361,47 +380,45 @@ def main():
         control, slope, cpu = staircase(conditions, case, conditions.folder)
         print(f"* staircase: one period at {100 * control:.2f}% of vdd, {slope * 1e12 / 100:+.2f} ps per 1% of vdd, "
               f"{cpu:.0f} s of CPU")
+        nominal, state = nominal_point(conditions, case, control, slope, conditions.folder / "seed0")
     except (BenchError, MismatchError, WaveformError) as error:
         raise SystemExit(f"mismatch: {error}") from None
-
-    nominal = place(conditions, case, table, 0, control, slope, conditions.folder / "seed0")
     describe(nominal)
     if nominal.point is None:
         raise SystemExit(f"mismatch: no lock point without mismatch: {nominal.failure}")
-    if nominal.code != case["code"]:
-        raise SystemExit(f"mismatch: without mismatch the line locks at code {nominal.code}, not the loop's "
-                         f"code {case['code']}")
-    start = nominal.tries[-1][1]
+    start = nominal.tries[-1][0]
 
     seeds = SEEDS[:arguments.seeds]
     with concurrent.futures.ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(place, conditions, case, table, seed, start, slope, conditions.folder / f"seed{seed}")
+        futures = [pool.submit(place, conditions, case, seed, start, slope, conditions.folder / f"seed{seed}", state)
                    for seed in seeds]
         outcomes = [future.result() for future in futures]
     for outcome in outcomes:
         describe(outcome)
 
     spent = cpu + nominal.cpu_s + sum(outcome.cpu_s for outcome in outcomes)
-    print(f"* {spent / 60:.1f} core-minutes of ngspice")
-    placed = [outcome for outcome in outcomes if outcome.point is not None]
-    failed = [outcome.seed for outcome in outcomes if outcome.point is None]
-    if failed:
-        if placed:
-            spacing = max(abs(worst(outcome.point.spacings)[1]) for outcome in placed)
-            duties = [duty for outcome in placed for duty in outcome.point.duties]
-            print(f"* the {len(placed)} seeds placed within {TOLERANCE_S * 1e12:g} ps give a worst spacing error of "
-                  f"{spacing * 1e12:.2f} ps and duties of {min(duties):.2f} to {max(duties):.2f}%; not a figure")
-        raise SystemExit(f"mismatch: seeds {', '.join(map(str, failed))} gave no figures")
+    runs = 1 + len(nominal.tries) + sum(len(outcome.tries) for outcome in outcomes)
+    own = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"* {spent / 60:.1f} core-minutes of ngspice in {runs} runs, "
+          f"{sum(usage.ru_utime + usage.ru_stime for usage in own) / 60:.1f} for the whole bench")
     if len(seeds) != len(SEEDS):
         print(f"* {len(seeds)} of {len(SEEDS)} seeds run, so no figure is printed")
         return
 
-    spacings = [worst(outcome.point.spacings)[1] for outcome in outcomes]
-    index, value = worst(spacings)
-    duties = [duty for outcome in outcomes for duty in outcome.point.duties]
-    where, duty = worst(duties, key=duty_distance)
-    print(f"* worst spacing at seed {outcomes[index].seed}, worst duty at seed "
-          f"{outcomes[where // len(PHASES)].seed} on {PHASES[where % len(PHASES)]}")
+    placed_outcomes = [outcome for outcome in outcomes if outcome.point is not None]
+    failed = [outcome.seed for outcome in outcomes if outcome.point is None]
+    print_figure("placed_seeds", len(placed_outcomes))
+    if placed_outcomes:
+        spacings = [worst(outcome.point.spacings)[1] for outcome in placed_outcomes]
+        index, value = worst(spacings)
+        duties = [duty for outcome in placed_outcomes for duty in outcome.point.duties]
+        where, duty = worst(duties, key=duty_distance)
+        print(f"* worst spacing at seed {placed_outcomes[index].seed}, worst duty {duty:.2f}% at seed "
+              f"{placed_outcomes[where // len(PHASES)].seed} on {PHASES[where % len(PHASES)]}")
+        print_figure("spacing_error_placed_ps", abs(value) * 1e12)
+    if failed:
+        raise SystemExit(f"mismatch: seeds {', '.join(map(str, failed))} not placed, so spacing_error_ps and "
+                         f"duty_worst_pct are not measured")
     print_figure("spacing_error_ps", abs(value) * 1e12)
     print_figure("duty_worst_pct", duty)
 

@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import mismatch as bench  # noqa: E402
 from titratedtaps.bench import run_ngspice  # noqa: E402
 from titratedtaps.mismatch import (  # noqa: E402
-    CHECK_DEVICES, MismatchError, device_sigma, duty_distance, mismatched, spacing_errors, subcircuits,
-    threshold_deck, threshold_shifts, worst)
+    CHECK_DEVICES, MismatchError, device_sigma, duty_distance, final_state, initial_conditions, mismatched,
+    spacing_errors, subcircuits, threshold_deck, threshold_shifts, worst)
 from titratedtaps.waveform import Waveforms  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -213,6 +213,20 @@ def test_point_reads_spacing_duty_and_error_from_known_phases():
     assert point.duties == pytest.approx([100 * duty for duty in duties], abs=0.01)
 
 
+def test_point_measures_the_cycles_before_the_last_reference_edge():
+    time = np.arange(0, 12 * T, 0.1e-12)
+    cycles = np.arange(40e-12, 11 * T, T)
+    waves = Waveforms({"time": time, "v(vctl)": np.full(len(time), 0.3 * VDD)})
+    for tap in range(5):
+        waves[f"v(ph{tap})"] = clock(time, cycles + tap * T / 5, T / 2)
+    waves["v(ph5)"] = clock(time, cycles + T + 0.2e-12 * np.arange(len(cycles)), T / 2)  # ph5 drifts late
+    point = bench.measure_point(waves, VDD)
+    last = len(cycles) - 2
+    measured = 0.2e-12 * np.arange(last - bench.MEASURED_CYCLES + 1, last + 1)
+    assert point.error == pytest.approx(np.mean(measured), abs=0.01e-12)
+    assert point.drift == pytest.approx(np.ptp(measured), abs=0.01e-12)
+
+
 def test_point_refuses_a_short_record():
     time = np.arange(0, 3 * T, 0.1e-12)
     waves = Waveforms({"time": time, "v(vctl)": np.zeros(len(time))})
@@ -224,23 +238,137 @@ def test_point_refuses_a_short_record():
 
 # SEARCH
 
-def test_next_control_follows_the_delay_gain():
+def test_crossing_interpolates_the_lock_point_and_gain():
+    control, slope = bench.crossing((0.35, 0.25), [-5.95e-12, 5.27e-12])
+    assert control == pytest.approx(0.35 - 0.10 * 5.95 / 11.22)
+    assert slope == pytest.approx(-11.22e-12 / 0.10)
+    assert bench.crossing((0.75, 0.65, 0.55), [-9e-12, -4e-12, 2e-12])[0] == pytest.approx(0.65 - 0.10 * 4 / 6)
+    assert bench.crossing((0.35, 0.25), [-5e-12, -1e-12]) == (None, None)
+    assert bench.crossing((0.35, 0.25), [5e-12, -1e-12]) == (None, None)
+
+
+def test_secant_steps_along_the_delay_gain():
     slope = -1.1e-12 / 0.01  # s per fraction of vdd, the line shortening as vctl rises
-    assert bench.next_control([(4, 0.30, 3.3e-12)], 4, slope) == pytest.approx(0.33)
-    assert bench.next_control([(4, 0.30, -2.2e-12)], 4, slope) == pytest.approx(0.28)
-    tries = [(4, 0.30, 4e-12), (4, 0.32, 1e-12)]  # secant of -1.5 ps per 1%
-    assert bench.next_control(tries, 4, slope) == pytest.approx(0.32 + 1 / 150)
-    other = [(5, 0.40, 9e-12), (4, 0.32, 5e-12)]  # no secant across two codes
-    assert bench.next_control(other, 4, slope) == pytest.approx(0.32 + 5 / 110)
+    assert bench.secant(0.30, 3.3e-12, slope) == pytest.approx(0.33)
+    assert bench.secant(0.30, -2.2e-12, slope) == pytest.approx(0.28)
+    for wrong in (1.1e-10, 0.0, math.nan):
+        with pytest.raises(bench.BenchError, match="does not shorten"):
+            bench.secant(0.30, 1e-12, wrong)
 
 
-def test_next_control_keeps_to_the_bracket():
-    slope = -1.1e-12 / 0.01
-    rising = [(4, 0.30, 4e-12), (4, 0.32, 5e-12)]  # a secant of the wrong sign is not used
-    assert bench.next_control(rising, 4, slope) == pytest.approx(0.32 + 5 / 110)
-    lost = [(5, 0.50, -21.6e-12), (5, 0.307, None)]
-    assert bench.next_control(lost, 5, slope) == pytest.approx((0.307 + 0.50) / 2)
-    beyond = [(5, 0.50, -21.6e-12), (5, 0.307, None), (5, 0.40, -20e-12)]  # the gain points past the lost run
-    assert bench.next_control(beyond, 5, slope) == pytest.approx((0.307 + 0.40) / 2)
-    assert bench.next_control([(5, 0.50, None)], 5, slope) == pytest.approx(0.75)
-    assert bench.next_control([(5, 0.60, -1e-12), (5, 0.70, -5e-12)], 5, slope) == pytest.approx(0.60 - 1 / 40)
+def point(error, drift=0.1e-12):
+    return bench.Point(0.3, error, drift, np.zeros(5), np.arange(5), 0.0, (50.0,) * 6)
+
+
+def test_placed_needs_the_tolerance_and_a_settled_line():
+    assert bench.placed(point(1.5e-12)) and bench.placed(point(-1.5e-12))
+    assert not bench.placed(point(1.7e-12)) and not bench.placed(point(-1.7e-12))
+    assert bench.placed(point(0.0, 0.45e-12)) and not bench.placed(point(0.0, 0.55e-12))
+
+
+SLOPE = -1.12e-12 / 0.01
+
+
+@pytest.mark.parametrize("errors, runs, controls, placed, reason", [
+    ([0.4e-12], 1, [0.297], True, ""),
+    ([3.36e-12, 0.2e-12], 2, [0.297, 0.327], True, ""),
+    ([3.36e-12, 2.0e-12], 2, [0.297, 0.327], False, "not within 1.6 ps"),
+    ([-10e-12], 1, [0.297], False, "outside the window"),
+    ([None], 1, [0.297], False, "lost its edges"),
+    ([3.36e-12, None], 2, [0.297, 0.327], False, "lost its edges"),
+])
+def test_place_runs_at_most_twice(tmp_path, monkeypatch, errors, runs, controls, placed, reason):
+    ran = []
+
+    def simulate(conditions, run, folder, netlist_path, top):
+        ran.append(run)
+        return len(ran) - 1, 50.0
+
+    def measure(index, vdd):
+        if errors[index] is None:
+            raise bench.BenchError("0 paired ph5 edges")
+        return point(errors[index])
+
+    top = type("Mismatched", (), {"top": "dll_analog_mismatch0"})()
+    monkeypatch.setattr(bench, "netlist", lambda conditions, seed, folder: (folder / "netlist.sp", top))
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench, "measure_point", measure)
+    conditions = type("Conditions", (), {"vdd": VDD})()
+    case = {"code": 4, "icp": 15}
+    outcome = bench.place(conditions, case, 7, 0.297, SLOPE, tmp_path / "seed7", tmp_path / "state.ic")
+    assert len(ran) == runs and outcome.cpu_s == 50.0 * runs
+    assert [run.levels[0] for run in ran] == pytest.approx(controls, abs=1e-3)
+    assert all(run.state == str(tmp_path / "state.ic") and not run.keep_state for run in ran)
+    assert all(run.cycles == (bench.WARM_SETTLE_CYCLES + bench.MEASURED_CYCLES + 1,) for run in ran)
+    assert (outcome.point is not None) == placed
+    assert reason in outcome.failure
+
+
+@pytest.mark.parametrize("errors, placed", [([0.4e-12], True), ([3.36e-12, 0.2e-12], True),
+                                             ([3.36e-12, 2.0e-12], False)])
+def test_nominal_keeps_the_state_of_its_placed_run(tmp_path, monkeypatch, errors, placed):
+    ran = []
+
+    def simulate(conditions, run, folder, netlist_path, top):
+        ran.append(run)
+        (folder / f"{run.name}.raw").write_bytes((CASES / "mismatch_state.raw").read_bytes())
+        return len(ran) - 1, 60.0
+
+    top = type("Mismatched", (), {"top": "dll_analog_mismatch0"})()
+    monkeypatch.setattr(bench, "netlist", lambda conditions, seed, folder: (folder / "netlist.sp", top))
+    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench, "measure_point", lambda index, vdd: point(errors[index]))
+    conditions = type("Conditions", (), {"vdd": VDD})()
+    outcome, path = bench.nominal_point(conditions, {"code": 4, "icp": 15}, 0.297, SLOPE, tmp_path)
+    assert len(ran) == len(errors) and all(run.keep_state and not run.state for run in ran)
+    assert [run.levels[0] for run in ran] == pytest.approx([0.297, 0.327][:len(errors)], abs=1e-3)
+    assert all(run.cycles == (bench.COLD_SETTLE_CYCLES + bench.MEASURED_CYCLES + 1,) for run in ran)
+    assert not list(tmp_path.glob("*.raw"))
+    if placed:
+        assert path.read_text() == ".ic v(ph0)=0.7\n.ic v(xdll.vbn)=0.4125\n"
+    else:
+        assert path is None and outcome.point is None and "+2.00 ps" in outcome.failure
+
+
+# DECK
+
+class Header:
+    header_path = "header.spice"
+    netlist = ""
+    vdd = VDD
+    corner = "tt"
+
+
+def test_a_warm_deck_starts_from_the_state_and_a_cold_one_from_uic():
+    warm = bench.Run("seed3_run0", 3, 4, 15, (0.3,), (7,), state="/run/state.ic")
+    text = bench.deck(Header(), warm, "netlist.sp", "dll_analog_mismatch0")
+    assert '.include "/run/state.ic"' in text and " uic" not in text and ".save all" not in text
+    assert ".tran 1e-12 1.750000e-09 0 1e-12\n" in text
+    assert ".ic v(vctl)=0.21\n" in text
+
+    cold = bench.Run("nominal", 0, 4, 15, (0.3,), (13,), keep_state=True)
+    text = bench.deck(Header(), cold, "netlist.sp", "dll_analog_mismatch0")
+    assert "state.ic" not in text and ".tran 1e-12 3.250000e-09 0 1e-12 uic\n" in text
+    assert ".save all v(ph0)" in text and "write nominal.raw" in text
+
+
+# SAVED STATE
+
+def test_final_state_reads_the_last_point():
+    state = final_state(CASES / "mismatch_state.raw")
+    assert state == {"ph0": 0.7, "xdll.vbn": 0.4125, "vctl": 0.208}
+    text = initial_conditions(state, ("VCTL",))
+    assert text == ".ic v(ph0)=0.7\n.ic v(xdll.vbn)=0.4125\n"
+
+
+def test_final_state_refuses_a_broken_file(tmp_path):
+    good = (CASES / "mismatch_state.raw").read_bytes()
+    cases = {"short.raw": good[:-8], "text.raw": good.replace(b"Binary:", b"Values:"),
+             "complex.raw": good.replace(b"Flags: real", b"Flags: complex"),
+             "count.raw": good.replace(b"No. Variables: 6", b"No. Variables: 7")}
+    for name, data in cases.items():
+        (tmp_path / name).write_bytes(data)
+        with pytest.raises(MismatchError):
+            final_state(tmp_path / name)
+    with pytest.raises(MismatchError, match="no saved state"):
+        final_state(tmp_path / "absent.raw")

@@ -254,3 +254,47 @@ def duty_distance(duty):
 
 def rising_edges(time, waves, names, level):
     return [crossings(time, waves[name], level, "rise") for name in names]
+
+
+# SAVED STATE
+
+def final_state(path):
+    """Node voltages at the last point of an ngspice binary raw file, by node name.
+
+    Device-internal nodes (named with #) and branch currents are left out, since .ic can't set them.
+    """
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MismatchError(f"no saved state: {error}") from None
+    head, found, body = data.partition(b"Binary:\n")
+    if not found:
+        raise MismatchError(f"{path} holds no binary data")
+    text = head.decode(errors="replace")
+    if not re.search(r"(?m)^Flags: real\s*$", text):
+        raise MismatchError(f"{path} is not a real-valued raw file")
+    counts = [re.findall(rf"(?m)^No\. {what}:\s*(\d+)\s*$", text) for what in ("Variables", "Points")]
+    if any(len(count) != 1 for count in counts):
+        raise MismatchError(f"{path} gives no single count of variables and points")
+    variables, points = (int(count[0]) for count in counts)
+    names = re.findall(r"(?m)^\t(\d+)\t(\S+)\t(\S+)\s*$", text.split("\nVariables:", 1)[-1])
+    if [int(index) for index, _, _ in names] != list(range(variables)) or variables < 2 or points < 1:
+        raise MismatchError(f"{path} lists {len(names)} variables against a count of {variables}")
+    if len(body) != 8 * variables * points:
+        raise MismatchError(f"{path} holds {len(body)} bytes of data, not {variables} variables at {points} points")
+    last = np.frombuffer(body, dtype="<f8")[-variables:]
+    state = {}
+    for (_, name, kind), value in zip(names, last):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if kind == "voltage" and match and "#" not in name:
+            state[match.group(1)] = float(value)
+    if not state or not all(math.isfinite(value) for value in state.values()):
+        raise MismatchError(f"{path} gives no finite node voltages")
+    return state
+
+
+def initial_conditions(state, driven=()):
+    """.ic lines for every node of state except the driven ones."""
+    skipped = {name.lower() for name in driven}
+    return "\n".join(f".ic v({name})={value:.9g}" for name, value in state.items()
+                     if name.lower() not in skipped) + "\n"
