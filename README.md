@@ -17,7 +17,7 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
                                              └─► code[3:0], icp[3:0], preset, pfd_en
 ```
 
-`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and agrees with the transistor loop within 20%, and the logic passes its self-checking bench around the model and its reset test. The pump gives 4 + `icp` units into 120 fF, which holds the loop bandwidth within f_ref/20 to f_ref/80 at tt and ss. At ff the model's low-edge runs slide into the bias clamp and miss. That row, the noise budget, the mismatch and ripple benches, the flow script, the faults, the equal edges of the line and the PFD's start-up hold stand on the open list, `signoff/pending`, with every specification row that is not met.
+`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner, agrees with the transistor loop within 20%, and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, three logic cases and the model's edge-loss point since the equal-edge cell, and the spacing without mismatch at ff.
 
 ## Line
 
@@ -29,6 +29,8 @@ The bias maps `vctl` to the starving current through a floor leg and two degener
 
 The delay depends on the period. The cell outputs do not settle between edges at 4 GHz, and the line is about 10% faster there than at 2 GHz at the same code and control (tt, open-loop runs of the whole line). The line bench therefore runs every point at 5.25 cell delays a period, as the line runs in lock. A line longer than about 1.1 T (ff) to 1.2 T (tt) loses its edges at 4 GHz, because incomplete swings turn a duty error into an offset that the next cell amplifies (open-loop runs of the whole line at 4 GHz).
 
+Each half of the cell inverts, so a tap's rising edge runs through the two halves' rising and falling transitions in turn, and any offset between the halves alternates from cell to cell. Each tap therefore blends the two halves through a 1:1 inverter from the other half's output, codes 0 to 7 switch in a second 1-fin cross-coupling stack that damps the alternation, and the output dummy carries a next cell's gate load. In lock at 4 GHz the worst adjacent spacing error without mismatch fell from 2.5 to 3.5 ps to 0.57 ps at tt, 0.95 ps at ss and 1.14 ps at ff (`loop`, scratch runs of this commit).
+
 ![Tuning curves](doc/tuning_curves.png)
 
 Five-cell delay against `vctl` at tt, ss and ff with wire ×1 (`line` bench, transistors, the CI run recorded below). The solid lines are the biased cell's 5% staircases at codes 0, 7 and 15, the dashed lines (tt only) the plain starved cell with `vbn` = `vctl` and `vbp` = `vdd - vctl`, and the grey points every code at the window edges.
@@ -39,40 +41,55 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 
 | row | limit | measured | run |
 |---|---|---|---|
-| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 29.8% (code 4) and 69.3% (code 9) | `loop`, tt, transistors |
-| lock at every corner (`lock`) | locked | locked in both runs at every corner: ss 39.7% on code 2 and 73.7% on code 4, ff 39.6% on code 9 and 64.4% on code 11 | `loop`, every corner, transistors |
-| static phase error | at most 4 ps | 0.16 to 0.55 ps | `loop`, every corner, transistors |
-| duty of `ph1` to `ph5` | 47 to 53% | 47.30 to 50.06% (47.30% on `ph5` at ss) | `loop`, every corner, transistors |
-| power in lock | at most 1.5 mW | 0.49 and 0.55 mW | `loop`, tt, transistors |
-| adjacent spacing without mismatch (`spacing_nominal`, own row) | at most 1.0 ps | **2.54 ps** (tt), **2.73 ps** (ss), **3.51 ps** (ff) | `loop`, every corner, transistors |
-| duty of `ph0` to `ph5` without mismatch (`duty_nominal`, own row) | 48 to 52% | 48.26 to 49.50% (tt), **47.30** to 50.06% (ss), **47.83** to 49.79% (ff) | `loop`, every corner, transistors |
-| control at lock, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 35.7 to 57.5% | `line`, every corner, transistors |
-| same, wire ×2 (`range_wire2x`) | 25 to 75% | 39.3 to 56.2% | `line`, every corner, transistors |
+| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 36.8% (code 4) and 70.5% (code 9) | `loop`, tt, transistors |
+| lock at every corner (`lock`) | locked | locked in both runs at every corner: ss 43.5% on code 2 and 59.3% on code 3, ff 42.2% on code 9 and 66.1% on code 11 | `loop`, every corner, transistors |
+| static phase error | at most 4 ps | 0.05 to 0.73 ps | `loop`, every corner, transistors |
+| duty of `ph1` to `ph5` | 47 to 53% | 48.49 to 50.78% | `loop`, every corner, transistors |
+| power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
+| adjacent spacing without mismatch (`spacing_nominal`, own row) | at most 1.0 ps | 0.57 ps (tt), 0.95 ps (ss), **1.14 ps** (ff, the wrap-around of the high run) | `loop`, every corner, transistors |
+| duty of `ph0` to `ph5` without mismatch (`duty_nominal`, own row) | 48 to 52% | 48.76 to 50.26% (tt), 48.88 to 49.57% (ss), 48.49 to 50.78% (ff) | `loop`, every corner, transistors |
+| control at lock, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 41.9 to 58.1% | `line`, every corner, transistors |
+| same, wire ×2 (`range_wire2x`) | 25 to 75% | 42.1 to 57.2% | `line`, every corner, transistors |
 | overlap of adjacent codes (`overlap`) | at least 10% | 23.8% (ss) | `line`, every corner, transistors |
-| same, wire ×2 (`overlap_wire2x`) | at least 10% | 27.9% (ss) | `line`, every corner, transistors |
-| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.1 to f_ref/48.7 at tt (22 band edges), f_ref/26.5 to f_ref/51.6 at ss (18); at ff f_ref/35.3 to f_ref/62.2 over 13 band edges, **f_ref/207** on band 14's low edge, and bands 8 and 9 at their low edges not measured | `model`, every corner, model |
-| lock from reset (`lock_time`) | at most 1000 cycles | 300 to 503 (tt), 228 to 408 (ss), 428 to 680 (ff), every reference locked | `search`, every corner, model with `dll_control` |
-| model against transistors (`model_agreement`) | at most 20% | 14.0% (tt), 4.5% (ss), 4.8% (ff) on the decay's time constant | `agree`, every corner, model and transistors |
+| same, wire ×2 (`overlap_wire2x`) | at least 10% | 29.1% (ss) | `line`, every corner, transistors |
+| adjacent spacing over 20 mismatch seeds (`spacing`) | at most 6 ps | **not measured**: 5 of 20 seeds place within 1.6 ps of one period, with a worst spacing error of 4.19 ps and a worst duty of 41.23%; the other 15 lose their edges, leave the window or stay off after two runs | `mismatch`, tt, transistors |
+| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/46.7 at tt (24 band edges), f_ref/22.1 to f_ref/63.4 at ss (23), f_ref/32.8 to f_ref/58.9 at ff (16), every band edge measured | `model`, every corner, model |
+| lock from reset (`lock_time`) | at most 1000 cycles | 301 to 487 (tt), 221 to 384 (ss), 396 to 592 (ff), every reference locked | `search`, every corner, model with `dll_control` |
+| model against transistors (`model_agreement`) | at most 20% | 12.8% (tt), 4.5% (ss), 13.4% (ff) on the decay's time constant | `agree`, every corner, model and transistors |
+| random jitter of the last tap (`jitter`) | at most 2 ps rms at ss | **2.67 ps** (line thermal 2.33, pump and bias 1.21, buffers 0.46, line flicker 0.04), an estimate | `noise`, ss, `.noise` and charge kicks on transistors |
+| peak-to-peak jitter under supply ripple (`ripple_jitter`, stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.3 ps** (ff), 20 mV peak at f_ref/8 | `ripple`, every corner, transistors |
 | jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
-| logic bench failures (`logic_bench`) | 0 | **2 of 21 cases** (`fast_cells`, `reference_stop` end before lock) | `logic`, tt, model with `dll_control` |
+| logic bench failures (`logic_bench`) | 0 | **3 of 23 cases** (`lock_4g0`, `fast_cells`, `search_budget` land one band above the fit formula's band) | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | `logic`, Icarus reset test of the RTL |
+| routing violations (`route`) | 0 | 0 | `flow`, stock ORFS flow for ASAP7 |
+| worst slack, slow / fast corner with a 5% derate (`slack_slow`, `slack_fast`) | at least 0 | 55.9 ps / 18.4 ps | `flow`, OpenROAD's own reports |
+
+The ripple run's peak-to-peak is taken against the reference source's own edges over the 40 ripple cycles. Without ripple the same run's locked cycles give 0.58 to 0.76 ps, which is the noiseless run's own residue and not random jitter. The jitter estimate shapes the line's and the bias's noise high-pass at the loop bandwidth and the pump's noise low-pass, with G and f_ref/BW from the first-order formula (0.104 and 57 at ss).
+
+![Routed dll_control](doc/layout.png)
+
+The routed `dll_control` (`flow`, metal layers, generated by `flow/layout_png.py`): about 2,190 cells at 35% utilisation on ASAP7 RVT.
+
+![Phase noise](doc/phase_noise.png)
+
+Phase noise of the last tap by source at 4 GHz at ss (`noise`, an estimate from `.noise` and charge kicks on the transistors, the CI run).
 
 The line's own rows are in `signoff/titratedtaps.toml`:
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| gain evenness in the window (`line_gain_evenness`), worst of codes 0, 7, 15, rising edges | at most 1.5 | 1.25 | 1.31 | 1.33 | `line`, wire ×1 |
-| same, falling edges (no row) | | 1.59 | 1.75 | 1.58 | `line`, wire ×1 |
-| gain outside the window over its in-window maximum | at most 1.0 | 0.69 | 0.62 | 0.69 | `line`, wire ×1 |
-| five-cell delay at code 0, `vctl` at the supply (`preset_delay`) | at most 200 ps at ss, wire ×2 | 124.3 ps | 171.5 ps | 91.8 ps | `line`, wire ×2 |
-| window ratio R, every code | none | 1.49 to 1.68 | 1.48 to 1.68 | 1.50 to 1.67 | `line`, wire ×1 |
+| gain evenness in the window (`line_gain_evenness`), worst of codes 0, 7, 15, rising edges | at most 1.5 | 1.34 | 1.50 (1.497) | 1.40 | `line`, wire ×1 |
+| same, falling edges (no row) | | 1.34 | 1.42 | 1.37 | `line`, wire ×1 |
+| gain outside the window over its in-window maximum | at most 1.0 | 0.66 | 0.60 | 0.66 | `line`, wire ×1 |
+| five-cell delay at code 0, `vctl` at the supply (`preset_delay`) | at most 200 ps at ss, wire ×2 | 126.5 ps | 169.7 ps | 95.1 ps | `line`, wire ×2 |
+| window ratio R, every code | none | 1.50 to 1.66 | 1.48 to 1.66 | 1.52 to 1.66 | `line`, wire ×1 |
 | largest step between adjacent codes | none | 1.17 | 1.22 | 1.13 | `line`, wire ×1 |
 
-The rows hold the rising edges, which the PFD compares. The falling edges' gain is lower at the bottom of the window (0.12 against 0.22 ps/mV at the top, code 0, ss), so their evenness is 1.58 to 1.75. It moves the duty cycle with `vctl` but not the loop's gain.
+The rows hold the rising edges, which the PFD compares. With the equal-edge cell the falling edges' evenness (1.34 to 1.42) is close to the rising edges', where it was 1.58 to 1.75 before. The rising evenness at ss rose to 1.497, just inside its limit.
 
 ![Lock transient](doc/lock_transient.png)
 
-Phase error and `vctl` against reference cycles in both runs at every corner (`loop`, transistors, the CI run). In the ff low run code 8 wanders at the window's lower edge, with `vctl` near 24% and several picoseconds of error, until the search's next step at cycle 48 brings it to code 9. At each code step into a long line the line swallowed one or two `ph5` edges, and the loop recovered to the right count.
+Phase error and `vctl` against reference cycles in both runs at every corner (`loop`, transistors, the CI run). Every run starts with `vctl` held at the supply and the line short, and the loop lowers `vctl` into the window with no code step.
 
 ## Blocks
 
@@ -121,7 +138,7 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 ## Logic and model
 
-`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1658 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
+`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1680 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
 
 The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, two points of the whole line at 4 GHz that scale every code's delay, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. The fit took 98 to 105 s of CPU a corner in the CI run (65 to 74 s before the whole-line points, with the machine to itself), against the plan's 75 s. At ff the whole line at code 9 did not settle, so the ff fit keeps its one-cell delays.
 
@@ -137,11 +154,13 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 | model against transistors | 14.0% | 4.5% | 4.8% | `agree` |
 | model speed over the transistor loop, per simulated ns | 344 | 311 | 258 | `agree` |
 
-The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor PFD's start-up hold misses the first edge for a line that close to one period (DR38, open), so the transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges. The model's detector catches the first edge, and its PFD is raised at the release.
+The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
 
 The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.114 from the tt fit, which the step response reads as f_ref/30 to f_ref/50. The row is met at tt and ss. At ff every miss is a low-edge run at 27%: there the ff model line is already in the bias clamp, so `vctl` slides towards 10% with the delay unchanged and the loop never answers the step (band 8 measured from 35% gives f_ref/32 in a scratch run). The ff fit is not scaled to the whole line, and its model line runs several picoseconds faster than the fit's delay formula, so the bench moves a band's low-edge reference to the model line's own delay there, which puts it in the clamp. The row stays open with the count of unmeasured band edges (own row `model_bands_measured`).
 
-The logic bench fits the model at tt and closes the loop around `dll_control` in 19 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8). All 19 pass (`logic`, tt). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
+The search runs the pump at `icp` 15 until lock and switches to the band's table entry on the edge that raises `locked`, so the descent after each preset is about three times faster than on the long bands' own settings, while the locked bandwidth is the table's (`doc/dll_control.md`, Pump setting).
+
+The logic bench fits the model at tt and closes the loop around `dll_control` in 23 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8), and two cases on the search's lock budget and pump setting. Three fail since the equal-edge cell, because the search lands one band above the band that the fit's delay formula predicts near the window's lower edge (see the open list). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
 
 ## How the line bench works
 
@@ -168,7 +187,7 @@ The loop, leakage, buffer and window rows come from runs of these circuits; the 
 
 ## Running
 
-The project needs these tools on the path: ngspice 45 with the ASAP7 BSIM-CMG library in `$PDK_ROOT/asap7` and its `vlnggen` script, OpenVAF, Verilator, Icarus Verilog 13, Python 3.11 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every other verdict, `SIGNOFF OPEN` included, leaves the design open.
+The project needs these tools on the path: ngspice 45 with the ASAP7 BSIM-CMG library in `$PDK_ROOT/asap7` and its `vlnggen` script, OpenVAF, Verilator, Icarus Verilog 13, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts in `$FLOW_HOME`, KLayout's Python module (for the layout plot), Python 3.11 with numpy, scipy and matplotlib, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Every other verdict, `SIGNOFF OPEN` included, leaves the design open.
 
 ```
 make loop        # main job: the closed transistor loop at the typical corner
@@ -176,7 +195,7 @@ make model       # main job of the model: fit, bandwidth and peaking at the typi
 make test        # the project's own tests (pytest)
 ```
 
-Every make target installs the Python packages of `requirements.txt` first. `make search`, `make agree` and `make model` run the model's benches at one corner (`CORNER=ss`), `make logic` runs the logic bench at tt, `make BENCH CORNER=ss` one block bench at one corner, `make line CORNER=ss` the line bench at wire ×1 and ×2, and `make signoff` the whole sign-off on both configurations. `make plots` redraws the two plots from the last `make signoff`. `.ci/run` installs what the project uses and runs the tests and the whole sign-off.
+Every make target installs the Python packages of `requirements.txt` first. `make search`, `make agree` and `make model` run the model's benches at one corner (`CORNER=ss`), `make logic` runs the logic bench at tt, `make flow` the logic through the stock flow, `make noise` the jitter estimate at ss, `make mismatch` the 20 mismatch seeds at tt, `make ripple CORNER=ss` the supply-ripple run, `make BENCH CORNER=ss` one block bench at one corner, `make line CORNER=ss` the line bench at wire ×1 and ×2, and `make signoff` the whole sign-off on both configurations. `make plots` redraws the two plots from the last `make signoff`. `.ci/run` installs what the project uses and runs the tests and the whole sign-off.
 
 | configuration | holds |
 |---|---|
@@ -187,16 +206,20 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone with an empty `HOME`, on 8 cores shared with other simulation jobs, took 1725 s of wall time and 7666 s of user plus system time, 127.8 core-minutes, against the 200 that a 2-core machine allows. The `loop` bench took 36.0 core-minutes (717, 637 and 808 s at tt, ss and ff) and the `model` bench 19.7 (436, 401 and 342 s, fits included). The split below is from the earlier run and is not yet measured again for the other benches.
+The whole `.ci/run` on a clean clone of cc7258c with an empty `HOME`, on 8 cores, took 2284 s of wall time and 15430 s of user plus system time, **257 core-minutes, against the 200 that a 2-core machine allows**, so on 2 cores it would also pass the 120-minute limit. Other simulation jobs shared the machine for the first eight minutes of the run. The split comes from each bench's own CPU count in that run, and the rest by difference.
 
 | bench | core-minutes | plan |
 |---|---|---|
-| `loop`, six runs | 38.0 | 36 |
-| `line`, six runs | 44.2 | 36 |
-| `model`, three corners, fits included | 13.5 | 6 |
-| `search`, three corners, fits included | 13.2 | 15 |
-| `agree`, three corners, fits included | 10.4 | 12 |
-| `logic`, fit, Verilator build, 19 cases and the reset test | 5.7 | 5 |
-| block benches and tests, by difference | 17.3 | 25 |
+| `loop`, six runs | 37.9 | 36 |
+| `line`, six runs | 39.7 | 36 |
+| `ripple`, three runs | 24.0 | 15 |
+| `mismatch`, 20 seeds at tt | 21.0 | 15 |
+| `model`, three corners, fits included | 20.4 | 6 |
+| `search`, three corners, fits included | 13.6 | 15 |
+| `agree`, three corners, fits included | 13.2 | 12 |
+| `flow` | 10.1 | 8 |
+| `noise`, ss | 7.5 | 5 |
+| `logic`, fit, Verilator build, 23 cases and the reset test | about 7.5 | 5 |
+| block benches, the four faults and the tests, by difference | 62.3 | 40 (tests not planned) |
 
-Each model bench fits the model afresh at its corner, which took 98 to 105 s of CPU in this run, so the fits alone make up about 17 core-minutes. The `model` bench's phase steps run with a 0.2 ps step (0.19 s of CPU a simulated nanosecond, against 0.05 s in the `search` and `agree` runs), because a coarser step put kicks of 0.1 to 0.7 ps on the error. The transistor loop ran at 14.5 to 15.5 s of CPU a simulated nanosecond in the `agree` runs. The `line` and `loop` benches are still over their plan, and the benches still to come (mismatch, noise, ripple, flow and faults, about 63 core-minutes in the plan) would bring the whole run to about 205, so those two must come back to their estimates first.
+The equal-edge cell added 12% more devices to the line, and every transistor run grew with it: the loop ran at 20.6 to 21.0 s of CPU a simulated nanosecond at ff, against 15 to 17 before. Each model bench fits the model afresh at its corner (113 to 126 s of CPU), so fits make up about 22 core-minutes, and the planted pump fault reruns the `model` bench at every corner. The whole run must come down by about 60 core-minutes. The plan's own step, references 0.2 GHz apart in `search`, saves about 4; the rest must come from the `model` bench's phase steps, the ripple run's settling, and the fault aimed at `bandwidth`.

@@ -88,27 +88,27 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 
 | parameter | limit | measured | run |
 |---|---|---|---|
-| lock from a preset phase error | locked | locked in both runs at every corner (tt at 29.8% on code 4 and 69.3% on code 9) | `loop`, every corner, transistors |
-| control at lock, every reference 2.0 to 4.0 GHz | 25 to 75% | 35.7 to 57.5%, and 39.3 to 56.2% with wire ×2 | `line`, every corner, transistors |
-| delay overlap of adjacent codes | at least 10% | 23.8% (ss), and 27.9% (ss) with wire ×2 | `line`, every corner, transistors |
-| delay-gain evenness in the window, rising edges (own row) | at most 1.5 | 1.25 (tt), 1.31 (ss), 1.33 (ff) | `line`, every corner, transistors |
-| static phase error, reference to last tap | at most 4 ps | 0.16 to 0.55 ps | `loop`, every corner, transistors |
-| adjacent spacing error, worst of 20 mismatch seeds | at most 6 ps | not yet measured | `mismatch`, tt, transistors |
-| adjacent spacing error without mismatch (own row) | at most 1.0 ps | **2.54 ps** (tt), **2.73 ps** (ss), **3.51 ps** (ff), open | `loop`, every corner, transistors |
-| duty of `ph1` to `ph5` | 47 to 53% | 47.30 to 50.06% | `loop`, every corner, transistors |
-| duty of `ph0` to `ph5` without mismatch (own row) | 48 to 52% | 48.26 to 49.50% (tt), **47.30** to 50.06% (ss), **47.83** to 49.79% (ff), open | `loop`, every corner, transistors |
-| loop bandwidth, every band at both window edges | f_ref/80 to f_ref/20 | f_ref/29.1 to f_ref/48.7 (tt), f_ref/26.5 to f_ref/51.6 (ss), f_ref/35.3 to f_ref/62.2 over 13 band edges at ff with **f_ref/207** on band 14's low edge and 2 band edges not measured, open | `model`, every corner, model |
+| lock from a preset phase error | locked | locked in both runs at every corner (tt at 36.8% on code 4 and 70.5% on code 9) | `loop`, every corner, transistors |
+| control at lock, every reference 2.0 to 4.0 GHz | 25 to 75% | 41.9 to 58.1%, and 42.1 to 57.2% with wire ×2 | `line`, every corner, transistors |
+| delay overlap of adjacent codes | at least 10% | 23.8% (ss), and 29.1% (ss) with wire ×2 | `line`, every corner, transistors |
+| delay-gain evenness in the window, rising edges (own row) | at most 1.5 | 1.34 (tt), 1.50 (ss, 1.497), 1.40 (ff) | `line`, every corner, transistors |
+| static phase error, reference to last tap | at most 4 ps | 0.05 to 0.73 ps | `loop`, every corner, transistors |
+| adjacent spacing error, worst of 20 mismatch seeds | at most 6 ps | **not measured**: 5 of 20 seeds place, worst 4.19 ps over those, open | `mismatch`, tt, transistors |
+| adjacent spacing error without mismatch (own row) | at most 1.0 ps | 0.57 ps (tt), 0.95 ps (ss), **1.14 ps** (ff), open | `loop`, every corner, transistors |
+| duty of `ph1` to `ph5` | 47 to 53% | 48.49 to 50.78% | `loop`, every corner, transistors |
+| duty of `ph0` to `ph5` without mismatch (own row) | 48 to 52% | 48.49 to 50.78% | `loop`, every corner, transistors |
+| loop bandwidth, every band at both window edges | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/46.7 (tt), f_ref/22.1 to f_ref/63.4 (ss), f_ref/32.8 to f_ref/58.9 (ff) | `model`, every corner, model |
 | jitter peaking (stretch) | at most 0.5 dB | 0 dB | `model`, every corner, model |
-| lock from reset, code search included | at most 1000 cycles | 300 to 503 (tt), 228 to 408 (ss), 428 to 680 (ff) | `search`, every corner, model with `dll_control` |
-| added random jitter of the last tap, 1 MHz to f_ref/2 | at most 2 ps rms | not yet measured | `noise`, ss, estimate |
-| power in lock | at most 1.5 mW | 0.49 and 0.55 mW | `loop`, tt, transistors |
-| peak-to-peak jitter under 20 mV of ripple at f_ref/8 (stretch) | at most 10 ps | not yet measured | `ripple`, transistors |
-| model against transistors, phase-step decay | at most 20% | 14.0% (tt), 4.5% (ss), 4.8% (ff) | `agree`, every corner, model and transistors |
-| logic bench failures | 0 | **2 of 21 cases**, open | `logic`, tt, model with `dll_control` |
+| lock from reset, code search included | at most 1000 cycles | 301 to 487 (tt), 221 to 384 (ss), 396 to 592 (ff) | `search`, every corner, model with `dll_control` |
+| added random jitter of the last tap, 1 MHz to f_ref/2 | at most 2 ps rms | **2.67 ps** at ss, an estimate, open | `noise`, ss, `.noise` and charge kicks |
+| power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
+| peak-to-peak jitter under 20 mV peak of ripple at f_ref/8 (stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.3 ps** (ff) | `ripple`, every corner, transistors |
+| model against transistors, phase-step decay | at most 20% | 12.8% (tt), 4.5% (ss), 13.4% (ff) | `agree`, every corner, model and transistors |
+| logic bench failures | 0 | **3 of 23 cases**, open | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset | 0 | 0 | `logic`, Icarus reset test of the RTL |
-| `dll_control` routing violations | 0 | not yet measured | `flow` |
-| `dll_control` slack at the slow and fast corners, 5% derate | at least 0 ps | not yet measured | `flow` |
-| `dll_control` power | | not yet measured | `flow` |
+| `dll_control` routing violations | 0 | 0 | `flow`, stock ORFS flow |
+| `dll_control` slack at the slow and fast corners, 5% derate | at least 0 ps | 55.9 ps (slow), 18.4 ps (fast) | `flow`, OpenROAD reports |
+| `dll_control` power | | not reported: the flow bench prints no power figure | `flow` |
 
 ## Changes from the original 0.18 µm line
 
@@ -121,7 +121,7 @@ The line is ported from "Design of a wideband hybrid delay line for use in a del
 | code | one bit, HF, which adds current through an extra NMOS and PMOS in the cell and switches the line to half the input frequency (sections 4-1 and 4-2) | four bits. `c0` to `c2` switch band capacitors of 0.6, 1.15 and 2.25 fF at their ground side, and `c3` removes the 5-fin starving legs, which doubles the delay | the low range that body bias covered falls to the code. Binary current legs can't give near-geometric bands, and the bands must overlap by 10% at every corner |
 | control | from ground to the 1.8 V supply, near-linear with no dead region (sections 4-1 and 6) | held by the code search inside 25 to 75% of `vdd`. Below the window the floor holds the current (delay at 0 V within 2.3% of that at 25%), and above it the gain is at most 0.69 of its in-window maximum | the loop locks only inside the window, so the gain is held even there. A clamped gain outside keeps the sampled loop stable while `vctl` runs to a rail during the search |
 | transmission gate bias | two parallel devices beside the gate, their gates at a fixed 1 V, pass the signal while the control is below threshold (section 4) | the fixed pair takes its gates at the rails and sets the shortest delay, and a 2-fin pair on `vbn` and `vbp` adds the controlled part | a 1 V bias is above a 0.7 V supply, and the rails need no bias generator |
-| fin ratio | PMOS W/L 2.5 times the NMOS W/L in every circuit, for equal rising and falling delays (section 4-1) | 8:6 fins in the cell inverter, 5+5 in the transmission gate and 2:2 in the tap inverter. Starving legs of equal fin count on both sides set the pull-up and pull-down currents | the planar 0.18 µm ratio does not carry over to ASAP7 fins, and the starving legs rather than the inverter set the edges. The halves are not yet matched well enough for the spacing and duty rows (own rows above, open) |
+| fin ratio | PMOS W/L 2.5 times the NMOS W/L in every circuit, for equal rising and falling delays (section 4-1) | 8:6 fins in the cell inverter, 5+5 in the transmission gate and 2:2 in the tap inverter, with a 1:1 inverter blending each tap from the other half. Starving legs of equal fin count on both sides set the pull-up and pull-down currents | the planar 0.18 µm ratio does not carry over to ASAP7 fins, and the starving legs rather than the inverter set the edges. A slow input holds the pull-up late by 2 to 5 ps, so the two halves' offset alternates from cell to cell; the tap blend and a second coupling stack at codes 0 to 7 take the spacing without mismatch to 0.57 to 1.14 ps (`loop`, every corner) |
 | supply | 1.8 V, 0.18 µm CMOS (abstract, section 5) | 0.7 V ±5% on ASAP7 FinFETs, -40 to 125 °C | the receiver's process. At 0.665 V a pump source at a window edge has about 166 mV, so up and down currents are matched by a replica pump and an error amplifier |
 | range | 80 to 920 MHz, with HF set from 500 MHz (section 5, table 1) | 2.0 to 4.0 GHz at every corner, wire ×1 and ×2, from sixteen bands and no divide mode | the ADC's sampling clock. The original itself notes that the divide mode doubles the line, with more power and worse jitter (section 4-2) |
 | loop | the charge pump's control voltage drives the bias, and output buffers keep the PFD's load off the line (sections 4-1 and 4-2). No loop bandwidth is reported | first-order loop: tri-state PFD with a start-up hold, current-steering pump of 4 + `icp` units into 120 fF, `icp` for each band from the pump table, and equal loads on all six phases | the bandwidth follows the delay gain, which is about five times higher in the long bands than in band 0, so the pump current is set per band |
@@ -132,5 +132,5 @@ The original's reported figures are set against ours below. Its jitter is simula
 | figure | original line (table 1) | this IP | run |
 |---|---|---|---|
 | reference range | 80 to 920 MHz | 2.0 to 4.0 GHz | `line`, every corner, transistors |
-| rms jitter | 3.7 ps at 920 MHz, with supply noise | not yet measured | `noise` (ss, estimate) and `ripple` (transistors) |
-| power | 3.9 mW at 920 MHz, line alone | 0.230 mW for the seven cells and the bias at the 4 GHz lock point, 0.49 and 0.55 mW for the whole loop | `line` and `loop`, tt, transistors |
+| rms jitter | 3.7 ps at 920 MHz, with supply noise | 2.67 ps random at 4 GHz at ss (estimate, no supply noise) | `noise` (ss, estimate) |
+| power | 3.9 mW at 920 MHz, line alone | 0.229 mW for the seven cells and the bias at the 4 GHz lock point, 0.50 and 0.57 mW for the whole loop | `line` and `loop`, tt, transistors |
