@@ -185,7 +185,7 @@ Findings of the review of the first loop and of the revised plan
 Findings of the review of the corner line, the logic and the model
 ------------------------------------------------------------------
 
-The logic and model findings are built into ``dll_control`` and the model, each with the case that covers it. The loop's runs from short (DR27) are built. The PFD's start-up hold (DR38) is repaired. The equal edges of the line (DR25, DR26) are not, and stand on the open list with the loop bench's own rows that hold them.
+The logic and model findings are built into ``dll_control`` and the model, each with the case that covers it. The loop's runs from short (DR27) are built. The PFD's start-up hold (DR38) and the equal edges of the line (DR25, DR26) are repaired, except the spacing at ff, which stays on the open list.
 
 .. list-table::
    :header-rows: 1
@@ -200,12 +200,12 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - In lock at 4 GHz the rising taps' adjacent spacings alternate around T/5 by ±1.7 ps at tt, ±2.4 ps at ss and ±3.5 ps at ff, and by ±5.1 ps at ff at 2.0 GHz, because the two halves carry alternate taps.
      - blocks spacing
      - Match each half's rise and fall (fin ratio, transmission gate split, cross-coupling) to within 1 ps of T/5 at every corner at 2.0 and 4.0 GHz.
-     - Open: ``review-equal-edges`` and the ``loop`` bench's own row ``spacing_nominal`` (at most 1.0 ps, every corner).
+     - Each tap blends the two halves through a 1:1 inverter, codes 0 to 7 add a second cross-coupling stack, and the output dummy carries a next cell's gate load. The ``loop`` bench's own row ``spacing_nominal`` gives 0.57 ps (tt), 0.95 ps (ss) and 1.14 ps (ff, open), and the ``mismatch`` bench runs the 20 seeds. At 2.0 GHz the open line at ff still alternates by 1.45 ps (``review-equal-edges-2ghz``, open).
    * - DR26
      - The odd taps' duty falls along the line, to 47.16% on ``ph5`` at ss and 46.85% with doubled wire.
      - blocks duty with mismatch
      - The equal edges of DR25, every duty within 48 to 52% without mismatch.
-     - Open: ``review-equal-edges`` and the ``loop`` bench's own row ``duty_nominal`` (48 to 52%, every corner).
+     - The ``loop`` bench's own row ``duty_nominal`` gives 48.49 to 50.78% at every corner, and the falling edges' evenness is 1.34 to 1.42 (``line``).
    * - DR27
      - A code step into a line longer than T at ff rang for 22 cycles with ±40 ps of error.
      - blocks lock robustness, agreement, lock time
