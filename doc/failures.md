@@ -124,3 +124,10 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The long bands' descents broke the search's step budget.** With the table's small `icp` on bands 10 to 15, the descent from the preset to the window's lower edge took 10 to 66 reference cycles at 2.0 GHz with fast cells, so steps took 40 to 104 cycles and lock on band 15 came at 744 cycles against the 672 of the budget (logic bench, `fast_cells`). The search now runs the pump at `icp` 15 until lock, and the steps into bands 12 to 14 still take 40 to 48 cycles, so lock comes at 632 to 640.
 - **`d_source` drops its whole file silently** when its first event comes before about 0.15 ns. Every stimulus event of the model runner is at or after 0.5 ns.
 - **`d_cosim` failed to load its library from a relative path** and the run went on with every output at 0. The runner passes an absolute path.
+
+## Noise, ripple and mismatch
+
+- **The starved cell does not hold its spacing under mismatch.** With 15 mV/√fins of threshold offset on every device, 15 of 20 seeds could not be placed at one period at 4 GHz on code 4: in some the line's delay barely follows `vctl` or runs the wrong way, in others `ph4` and `ph5` stop switching, and the rest stay 1.6 to 2.7 ps off after two runs. The 5 seeds that placed gave a worst spacing error of 4.19 ps and a worst duty of 41.23% (`mismatch`, tt). Offsets kept in one group of blocks at a time showed the delay cells alone move the line by 32 ps on the worst seed, far above the 1.5 ps cell sigma of the budget. The single-device starving legs of 3 and 5 fins run near threshold, so their current follows the offset closely. A less starved cell with wider legs is the next step.
+- **The seeds' first runs cost too much.** Every seed started from `uic`, settled for 10 cycles and could take five runs, 81 core-minutes in all. Each seed now starts from the nominal line's saved state, settles for 3 cycles and takes at most two runs, 21 core-minutes.
+- **Random jitter is over its row.** The estimate is 2.67 ps at ss against 2 ps, and 3.04 ps before the equal-edge cell (`noise`). The starving legs' thermal noise sets 2.33 ps of it, against the 0.6 ps that the budget gives the line's thermal noise.
+- **Supply ripple moves every tap.** 20 mV peak at f_ref/8 on the IP's supply gives 17.0 to 20.2 ps peak to peak on `ph5` against the reference source (`ripple`, every corner), and `ph0` itself moved 5.5 ps at tt, so the reference buffer and the line both follow the supply.
