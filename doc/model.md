@@ -39,7 +39,7 @@ The pump's up and down sources follow tables against `vctl` scaled by 4 + `icp` 
 | pump tables | `pump.up`, `pump.dn` | DC sweep of two pumps, `icp` 6 |
 | switch lag and pump unit | `pump.switch_tau`, `pump.unit` | one detector and pump at mid window, 4 GHz, errors of ±3 and ±20 ps in mirrored order |
 | recovery target and times | `pump.recovery` | the pump on the loop capacitor from the preset, `dn` pulses driving `vctl` down and `up` pulses between them |
-| reset overlap | `pfd.reset_overlap` | the same detector run, pulse width at zero error |
+| reset overlap | `pfd.reset_overlap`, `pfd.measured_overlap` | the same detector run, pulse width at zero error after four warm cycles; the model's overlap is narrowed in 5% steps where the switch mirror can't reach the measured slope ratio at the measured width (ss: 12.9 ps against 14.3 ps) |
 | sampler setup, hold, clock to q | `sampler` | the kit's Liberty tables through the stock flow's platform folder |
 
 The transistor points behind the window gain, the pump slopes and the 4 GHz point are kept under `measured`, with the fit's CPU time in `cpu_s`.
