@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from titratedtaps.agree import (ENABLE_S, RELEASE_S, AgreeError, OperatingPoint, bias_lag, check_released_at,
-                                check_start, choose_point, control_for, cycle_errors, delays_along, fit_decay,
-                                gain_along, held_pulses, lagged, late_cycles, record_cycles, step_error_pct,
-                                transistor_case, with_pfd_outputs)
+from titratedtaps.agree import (ENABLE_S, RELEASE_S, AgreeError, OperatingPoint, bias_lag, check_pump_settled,
+                                check_released_at, check_start, choose_point, control_for, cycle_errors, delays_along,
+                                fit_decay, gain_along, held_pulses, lagged, late_cycles, record_cycles,
+                                step_error_pct, transistor_case, with_pfd_outputs)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -176,7 +176,7 @@ def test_garbled_edges_fail(garble):
 def test_record_length():
     assert record_cycles(PERIOD, RELEASE, 25) == 31
     assert record_cycles(PERIOD, 1.0e-9, 25) == 30
-    assert record_cycles(PERIOD, RELEASE_S, 20) == 28
+    assert record_cycles(PERIOD, 8e-9, 20) == 53
 
 
 # HELD COMPARISONS
@@ -208,7 +208,10 @@ def pfd(shortfall=30e-12, miss_first=False, enable=ENABLE_S, cycles=12):
     return ph0, ph5, tuple(map(np.array, up)), tuple(map(np.array, dn))
 
 
-def held(edges, release=RELEASE_S):
+HELD_RELEASE = 1.75e-9
+
+
+def held(edges, release=HELD_RELEASE):
     ph0, ph5, up, dn = edges
     return held_pulses(ph0, ph5, up, dn, ENABLE_S, release, release + OPEN_S)
 
@@ -342,9 +345,9 @@ def test_gain_through_the_bias_lag():
     for index, start in enumerate(ph0):
         # the delay that a line of 2 ps per % gives with its cells at the lagged control
         ph5[index] = start + 240e-12 - 200e-12 * (np.interp(start + 120e-12, time, seen) - 0.5)
-    delays, controls = delays_along(ph0, ph5, time, vctl, PERIOD, 1e-9, lag=90e-12)
+    delays, controls = delays_along(ph0, ph5, time, vctl, PERIOD, 1e-9, cycles=20, lag=90e-12)
     assert gain_along(delays[3:7], controls[3:7], VDD) == pytest.approx(200e-12, rel=0.02)
-    delays, controls = delays_along(ph0, ph5, time, vctl, PERIOD, 1e-9)
+    delays, controls = delays_along(ph0, ph5, time, vctl, PERIOD, 1e-9, cycles=20)
     assert gain_along(delays[3:7], controls[3:7], VDD) > 1.1 * 200e-12
 
 
@@ -373,6 +376,18 @@ def test_vctl_at_the_release():
         check_released_at({"time": time, "vctl": np.array([0.46, 0.45, 0.3])}, 0.66, 0.7)
 
 
+def test_pump_replica_at_the_release():
+    time = np.array([0.0, RELEASE_S, RELEASE_S + 1e-9])
+    vctl = np.array([0.46, 0.46, 0.40])
+    settled = {"time": time, "vctl": vctl, "replica": vctl + np.array([-0.4, 0.004, 0.0])}
+    assert check_pump_settled(settled, VDD) == pytest.approx(0.004, abs=1e-9)
+    for offset in (-0.42, 0.02):
+        with pytest.raises(AgreeError, match="not settled"):
+            check_pump_settled({**settled, "replica": vctl + offset}, VDD)
+    with pytest.raises(AgreeError, match="release"):
+        check_pump_settled({"time": time[:1], "vctl": vctl[:1], "replica": vctl[:1]}, VDD)
+
+
 # TRANSISTOR DECK
 
 def loop_module():
@@ -396,7 +411,7 @@ def test_transistor_deck_enables_the_pfd_while_held_and_records_it():
     assert f"Vhold_level held 0 {0.66 * VDD:g}" in text
     for line in text.splitlines():
         if line.startswith((".save", "wrdata")):
-            assert line.endswith("i(vsupply) v(xdll.up) v(xdll.dn)")
+            assert line.endswith("i(vsupply) v(xdll.up) v(xdll.dn) v(xdll.xpump.vrep)")
 
 
 def test_deck_without_the_expected_outputs_fails():

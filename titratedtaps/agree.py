@@ -13,10 +13,16 @@ from titratedtaps.waveform import WaveformError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CYCLES = 20  # ph5 edges compared after the release
+CYCLES = 30  # ph5 edges compared after the release; the settled ff loop decays in 10 cycles
 SHORT_S = 30e-12  # line shortfall from one period at the release
 ENABLE_S = 0.3e-9  # pfd_en rises in the transistor run, vctl still held
-RELEASE_S = 1.75e-9  # hold opens in the transistor run, pfd_en rises in the model run
+# The transistor run starts from uic, and its pump's replica, trim and dummy buffer take several ns
+# to settle. Released at 1.75 ns (ff), the replica still sat 0.42 V below vctl and the pump gave
+# 26% more charge a picosecond of error than when settled, which the model was then measured
+# against. At ss the replica was still 12.5 mV off vctl at 8 ns and 7.8 mV at 10 ns.
+RELEASE_S = 10e-9  # hold opens in the transistor run, pfd_en rises in the model run
+PUMP_NODE = "v(xdll.xpump.vrep)"  # the pump replica's output, which settles onto vctl
+PUMP_SETTLED_SHARE = 0.015  # of vdd, between the replica and vctl at the release
 INSIDE = 0.1  # least distance of the lock point from a window edge, fraction of vdd
 WORKERS = 3
 TIMEOUT_S = 3600
@@ -360,12 +366,13 @@ def record_cycles(period_s, release_s, cycles=CYCLES):
 
 
 def with_pfd_outputs(text):
-    """The loop deck with the PFD's up and dn outputs recorded beside its own outputs."""
+    """The loop deck with the PFD's up and dn outputs and the pump's replica recorded beside its
+    own outputs."""
     marker = " i(vsupply)\n"
     if text.count(marker) != 2:
         raise BenchError(f"agree: the loop deck names i(vsupply) at the end of {text.count(marker)} lines, "
                          f"not its .save and wrdata lines")
-    return text.replace(marker, " i(vsupply) v(xdll.up) v(xdll.dn)\n")
+    return text.replace(marker, f" i(vsupply) v(xdll.up) v(xdll.dn) {PUMP_NODE}\n")
 
 
 def transistor_case(point, cycles):
@@ -393,7 +400,7 @@ def run_transistors(conditions, point, cycles):
             edges[name] = crossings(waves["time"], waves[name], level, "rise")
     except (WaveformError, KeyError) as error:
         raise BenchError(f"agree: {error}") from None
-    return {**edges, "time": waves["time"], "vctl": waves["vctl"],
+    return {**edges, "time": waves["time"], "vctl": waves["vctl"], "replica": waves[PUMP_NODE],
             "cpu_s": (spent.ru_utime - used.ru_utime) + (spent.ru_stime - used.ru_stime),
             "simulated_s": float(waves["time"][-1]), "open_s": RELEASE_S + loop.EDGE_S}
 
@@ -415,6 +422,19 @@ def check_released_at(run, preset, vdd, share=HELD_SHARE):
     if abs(start - preset) > share:
         raise AgreeError(f"vctl is at {100 * start:.2f}% at the release, not at the preset {100 * preset:.2f}%")
     return start
+
+
+def check_pump_settled(run, vdd, share=PUMP_SETTLED_SHARE):
+    """The pump's replica must have settled onto vctl by the release, or the transistor run's pump
+    gives a charge that the settled pump never does."""
+    time = np.asarray(run["time"], dtype=float)
+    if time.size < 2 or time[0] > RELEASE_S or time[-1] < RELEASE_S:
+        raise AgreeError(f"the record does not reach the release at {RELEASE_S * 1e9:g} ns")
+    offset = float(np.interp(RELEASE_S, time, run["replica"]) - np.interp(RELEASE_S, time, run["vctl"]))
+    if not math.isfinite(offset) or abs(offset) > share * vdd:
+        raise AgreeError(f"the pump's replica is {offset * 1e3:+.1f} mV from vctl at the release, more than "
+                         f"{share * vdd * 1e3:.1f} mV, so the pump has not settled")
+    return offset
 
 
 def _cpu():
@@ -477,6 +497,11 @@ def compare(conditions, fit, point, model, transistors):
         print("* transistors, held: dn pulses at " + " ".join(f"{pulse.start * 1e9:.3f}" for pulse in pulses) +
               " ns outlast their up pulses by " + _ps(pulse.excess for pulse in pulses) +
               " ps against shortfalls of " + _ps(pulse.shortfall for pulse in pulses) + " ps")
+    except AgreeError as error:
+        failed.append(f"transistors: {error}")
+    try:
+        offset = check_pump_settled(transistors, vdd)
+        print(f"* transistors: the pump's replica is {offset * 1e3:+.1f} mV from vctl at the release")
     except AgreeError as error:
         failed.append(f"transistors: {error}")
     for name, run in (("model", model), ("transistors", transistors)):
