@@ -17,7 +17,7 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
                                              └─► code[3:0], icp[3:0], preset, pfd_en
 ```
 
-`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner, agrees with the transistor loop within 20%, and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, three logic cases and the model's edge-loss point since the equal-edge cell, and the spacing without mismatch at ff.
+`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, the model's agreement at ff, three logic cases and the model's edge-loss point since the equal-edge cell, and the spacing without mismatch at ff.
 
 ## Line
 
@@ -55,7 +55,7 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | adjacent spacing over 20 mismatch seeds (`spacing`) | at most 6 ps | **not measured**: 5 of 20 seeds place within 1.6 ps of one period, with a worst spacing error of 4.19 ps and a worst duty of 41.23%; the other 15 lose their edges, leave the window or stay off after two runs | `mismatch`, tt, transistors |
 | loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/46.7 at tt (24 band edges), f_ref/22.1 to f_ref/63.4 at ss (23), f_ref/32.8 to f_ref/58.9 at ff (16), every band edge measured | `model`, every corner, model |
 | lock from reset (`lock_time`) | at most 1000 cycles | 301 to 487 (tt), 221 to 384 (ss), 396 to 592 (ff), every reference locked | `search`, every corner, model with `dll_control` |
-| model against transistors (`model_agreement`) | at most 20% | 12.8% (tt), 4.5% (ss), 13.4% (ff) on the decay's time constant | `agree`, every corner, model and transistors |
+| model against transistors (`model_agreement`) | at most 20% | 4.7% (tt), 19.4% (ss), **31.4%** (ff) on the decay's time constant, with the transistor pump settled before the release (12.8%, 4.5% and 13.4% in the CI run, released before it had settled) | `agree`, every corner, model and transistors, scratch runs of 5298ab1 |
 | random jitter of the last tap (`jitter`) | at most 2 ps rms at ss | **2.67 ps** (line thermal 2.33, pump and bias 1.21, buffers 0.46, line flicker 0.04), an estimate | `noise`, ss, `.noise` and charge kicks on transistors |
 | peak-to-peak jitter under supply ripple (`ripple_jitter`, stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.3 ps** (ff), 20 mV peak at f_ref/8 | `ripple`, every corner, transistors |
 | jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
@@ -144,17 +144,18 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 
 | model figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| f_ref/BW, band edges outside 20 to 80 | 29.1 to 48.7, 0 of 22 | 26.5 to 51.6, 0 of 18 | 35.3 to 207, 1 of 14 measured; 2 band edges not measured | `model` |
+| f_ref/BW, band edges outside 20 to 80 | 29.4 to 46.7, 0 of 24 | 22.1 to 63.4, 0 of 23 | 32.8 to 58.9, 0 of 16 | `model` |
 | jitter peaking | 0 dB | 0 dB | 0 dB | `model` |
-| window-edge delay gain against the fit's transistor staircase | 1.9% | 3.6% | 4.6% | `model` |
-| pump charge at ±3 and ±20 ps against the transistor pump | 0.20% | 0.44% | 0.01% | `model` |
-| edge-loss length against its fitted point | 0.6% | 2.0% | 0% | `model` |
-| lock from reset, 21 references | 300 to 503 cycles | 228 to 408 cycles | 428 to 680 cycles | `search` |
-| decay time constant, model / transistors | 6.43 / 7.48 cycles | 9.44 / 9.89 cycles | 8.42 / 8.85 cycles | `agree` |
-| model against transistors | 14.0% | 4.5% | 4.8% | `agree` |
-| model speed over the transistor loop, per simulated ns | 344 | 311 | 258 | `agree` |
+| window-edge delay gain against the fit's transistor staircase | 1.4% | 1.0% | 2.6% | `model` |
+| pump charge at ±3 and ±20 ps against the transistor pump | 0.20% | 1.26% | 0.11% | `model` |
+| edge-loss length against its fitted point (own row, at most 5%) | **6.6%** | **7.6%** | 1.1% | `model` |
+| lock from reset, 21 references | 301 to 487 cycles | 221 to 384 cycles | 396 to 592 cycles | `search` |
+| decay time constant, model / transistors, pump settled before the release | 8.64 / 9.07 cycles | 9.06 / 11.25 cycles | 6.64 / 9.68 cycles | `agree`, scratch runs of 5298ab1 |
+| model against transistors, pump settled | 4.7% | 19.4% | **31.4%** | `agree`, scratch runs of 5298ab1 |
+| same, released at 1.75 ns with the pump unsettled | 12.8% | 4.5% | 13.4% | `agree`, CI run of cc7258c |
+| model speed over the transistor loop, per simulated ns | 393 | 357 | 287 | `agree`, scratch runs of 5298ab1 |
 
-The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
+The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run holds `vctl` for 10 ns, because its pump's replica, trim and dummy buffer start from `uic` and take several nanoseconds to settle, and the bench fails if the replica is more than 1.5% of the supply from `vctl` at the release. Released at 1.75 ns, the unsettled pump gave 26% more charge a picosecond at ff. At ff the model line is 7% slower than the transistors at 65% of the supply (the ff fit keeps its one-cell delays), so the model locks at 56% where the transistors lock at 43%, and the row is open there. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
 
 The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.114 from the tt fit, which the step response reads as f_ref/30 to f_ref/50. The row is met at tt and ss. At ff every miss is a low-edge run at 27%: there the ff model line is already in the bias clamp, so `vctl` slides towards 10% with the delay unchanged and the loop never answers the step (band 8 measured from 35% gives f_ref/32 in a scratch run). The ff fit is not scaled to the whole line, and its model line runs several picoseconds faster than the fit's delay formula, so the bench moves a band's low-edge reference to the model line's own delay there, which puts it in the clamp. The row stays open with the count of unmeasured band edges (own row `model_bands_measured`).
 
@@ -216,7 +217,7 @@ The whole `.ci/run` on a clean clone of cc7258c with an empty `HOME`, on 8 cores
 | `mismatch`, 20 seeds at tt | 21.0 | 15 |
 | `model`, three corners, fits included | 20.4 | 6 |
 | `search`, three corners, fits included | 13.6 | 15 |
-| `agree`, three corners, fits included | 13.2 | 12 |
+| `agree`, three corners, fits included | 13.2 (26.2 with the 10 ns hold, scratch runs of 5298ab1) | 12 |
 | `flow` | 10.1 | 8 |
 | `noise`, ss | 7.5 | 5 |
 | `logic`, fit, Verilator build, 23 cases and the reset test | about 7.5 | 5 |

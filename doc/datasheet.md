@@ -103,7 +103,7 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 | added random jitter of the last tap, 1 MHz to f_ref/2 | at most 2 ps rms | **2.67 ps** at ss, an estimate, open | `noise`, ss, `.noise` and charge kicks |
 | power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
 | peak-to-peak jitter under 20 mV peak of ripple at f_ref/8 (stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.3 ps** (ff) | `ripple`, every corner, transistors |
-| model against transistors, phase-step decay | at most 20% | 12.8% (tt), 4.5% (ss), 13.4% (ff) | `agree`, every corner, model and transistors |
+| model against transistors, phase-step decay | at most 20% | 4.7% (tt), 19.4% (ss), **31.4%** (ff), open | `agree`, every corner, model and transistors |
 | logic bench failures | 0 | **3 of 23 cases**, open | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | `dll_control` routing violations | 0 | 0 | `flow`, stock ORFS flow |
