@@ -20,7 +20,7 @@ The IP has two top blocks. `dll_analog` is the transistor loop (SPICE) and `dll_
 | supply `vdd` | 0.7 V ±5% (0.665 to 0.735 V) |
 | temperature | -40 to 125 °C |
 | reference `ref` | 2.0 to 4.0 GHz, 50% duty, rail to rail (characterised with 15 ps edges through 50 Ω) |
-| bus clock `clk_bus` | 100 MHz typical, above 1 GHz with a longer watchdog count (register 13) |
+| bus clock `clk_bus` | up to 1 GHz, the clock the flow times `dll_control` at; 100 MHz typical |
 | load on each phase | 10 fF, placed inside `dll_analog` |
 | wire load | 0.15 fF on every local net, margins also run with every wire load doubled |
 | passives | ideal, ±15% spread |
@@ -51,7 +51,7 @@ The corners are tt (0.70 V, 25 °C, nominal passives), ss (0.665 V, 125 °C, pas
 | port | dir | width | meaning |
 |---|---|---|---|
 | `clk_logic` | in | 1 | reference / 8, 250 to 500 MHz in range and up to about 690 MHz at a 5.5 GHz reference |
-| `clk_bus` | in | 1 | host bus clock, 100 MHz typical, above 1 GHz with a longer watchdog count |
+| `clk_bus` | in | 1 | host bus clock, up to 1 GHz, 100 MHz typical |
 | `rst_n` | in | 1 | reset, active low, asserted asynchronously and released through a synchroniser in each domain |
 | `lo`, `hi` | in | 1 | window comparator, `vctl` below 25% or above 75% of the supply, decided on the rising edge of `clk_logic` |
 | `q` | in | 5 | tap sampler as `{q5,q4,q3,q2,q1}`, sampled on `ph0` |
@@ -108,6 +108,7 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 | unknown outputs after reset | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | `dll_control` routing violations | 0 | 0 | `flow`, stock ORFS flow |
 | `dll_control` slack at the slow and fast corners, 5% derate | at least 0 ps | 55.9 ps (slow), 18.4 ps (fast) | `flow`, OpenROAD reports |
+| `dll_control` area | | about 385 µm² of cells, about 2,190 cells at 35% utilisation | `flow`, ASAP7 RVT |
 | `dll_control` power | | not reported: the flow bench prints no power figure | `flow` |
 
 ## Changes from the original 0.18 µm line
@@ -134,3 +135,21 @@ The original's reported figures are set against ours below. Its jitter is simula
 | reference range | 80 to 920 MHz | 2.0 to 4.0 GHz | `line`, every corner, transistors |
 | rms jitter | 3.7 ps at 920 MHz, with supply noise | 2.67 ps random at 4 GHz at ss (estimate, no supply noise) | `noise` (ss, estimate) |
 | power | 3.9 mW at 920 MHz, line alone | 0.229 mW for the seven cells and the bias at the 4 GHz lock point, 0.50 and 0.57 mW for the whole loop | `line` and `loop`, tt, transistors |
+
+## Plots
+
+![Tuning curves](tuning_curves.png)
+
+Five-cell delay against `vctl` at tt, ss and ff with wire ×1 (`line`, transistors, CI run).
+
+![Lock transient](lock_transient.png)
+
+Phase error and `vctl` in both loop runs at every corner (`loop`, transistors, CI run).
+
+![Phase noise](phase_noise.png)
+
+Phase noise of the last tap by source at 4 GHz at ss (`noise`, an estimate from `.noise` and charge kicks, CI run).
+
+![Routed dll_control](layout.png)
+
+The routed `dll_control` (`flow`, stock ORFS flow for ASAP7, metal layers).
