@@ -207,7 +207,7 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of cc7258c with an empty `HOME`, on 8 cores, took 2284 s of wall time and 15430 s of user plus system time, **257 core-minutes, against the 200 that a 2-core machine allows**, so on 2 cores it would also pass the 120-minute limit. Other simulation jobs shared the machine for the first eight minutes of the run. The split comes from each bench's own CPU count in that run, and the rest by difference.
+The whole `.ci/run` on a clean clone of cc7258c with an empty `HOME`, on 8 cores, took 2284 s of wall time and 15430 s of user plus system time, **257 core-minutes, against the 200 that a 2-core machine allows**, so on 2 cores it would also pass the 120-minute limit. Other simulation jobs shared the machine for the first eight minutes of the run. The `agree` bench's 10 ns hold, added after that run, brings about 13 more. The split comes from each bench's own CPU count in that run, and the rest by difference.
 
 | bench | core-minutes | plan |
 |---|---|---|
