@@ -159,19 +159,15 @@ def deck(conditions, case, standins):
     ])
 
 
-def measure(conditions, case, folder):
-    waves = read_wrdata(folder / f"{case['name']}.txt")
-    time, vdd, level = waves["time"], conditions.vdd, conditions.vdd / 2
-    period = case.get("period_s", PERIOD_S)
-    enable_s = case.get("enable_s", ENABLE_S)
-
-    # JUDGED CYCLES
-    # Each judged ph0 edge has its sampler outputs read later in the same period, inside the record.
+def judged_lock(waves, level, period, vdd, end, cycles):
+    """Lock judgement over the last cycles ph0 edges whose sampler outputs, read later in the same
+    period, fall by end: (lock, judged ph0 edges, ph5 edges, their errors, sampler patterns)."""
+    time = waves["time"]
     sample_delay = SAMPLE_SHARE * period
     ph0_rises = crossings(time, waves["ph0"], level, "rise")
-    judged = ph0_rises[ph0_rises + sample_delay <= time[-1]][-JUDGED_CYCLES:]
-    if len(judged) < JUDGED_CYCLES:
-        raise WaveformError(f"{len(judged)} ph0 edges with their samples inside the record, fewer than {JUDGED_CYCLES}")
+    judged = ph0_rises[ph0_rises + sample_delay <= end][-cycles:]
+    if len(judged) < cycles:
+        raise WaveformError(f"{len(judged)} ph0 edges with their samples by {end:g} s, fewer than {cycles}")
     first, last = judged[0] - period / 2, judged[-1] + period / 2
 
     edges, errors = phase_error(time, waves["ph0"], waves["ph5"], level, period)
@@ -181,7 +177,18 @@ def measure(conditions, case, folder):
     lock = judge_lock(errors[(edges > first) & (edges < last)],
                       spacings[(spacing_edges > first) & (spacing_edges < last)],
                       patterns[:, judged_columns], np.interp(judged, time, waves["vctl"]),
-                      period, vdd, cycles=JUDGED_CYCLES)
+                      period, vdd, cycles=cycles)
+    return lock, judged, edges, errors, patterns
+
+
+def measure(conditions, case, folder):
+    waves = read_wrdata(folder / f"{case['name']}.txt")
+    time, vdd, level = waves["time"], conditions.vdd, conditions.vdd / 2
+    period = case.get("period_s", PERIOD_S)
+    enable_s = case.get("enable_s", ENABLE_S)
+
+    # JUDGED CYCLES
+    lock, judged, edges, errors, patterns = judged_lock(waves, level, period, vdd, time[-1], JUDGED_CYCLES)
 
     # SETTLING
     released = edges[edges > enable_s]

@@ -17,7 +17,7 @@ import loop  # noqa: E402
 from titratedtaps.bench import BenchError, Conditions, print_figure, run_ngspice  # noqa: E402
 from titratedtaps.model_run import pump_table  # noqa: E402
 from titratedtaps.waveform import (  # noqa: E402
-    WaveformError, crossings, edge_offsets, judge_lock, levels_at, phase_error, read_wrdata)
+    WaveformError, crossings, phase_error, read_wrdata)
 
 REFERENCE_HZ = loop.REFERENCE_HZ
 PERIOD_S = loop.PERIOD_S
@@ -30,13 +30,11 @@ SETTLE_CYCLES = 10  # from the first reference cycle after pfd_en
 HOLD_S = 4.5e-9
 ENABLE_S = 4.6e-9
 JUDGED_CYCLES = loop.JUDGED_CYCLES
-SAMPLE_SHARE = loop.SAMPLE_SHARE
 SETTLED_S = loop.SETTLED_S
 TAIL_S = 1.1 * PERIOD_S  # after the ripple cycles, so that every tap has all its edges in the record
 TIMEOUT_S = 3000
 PHASES = loop.PHASES
 SAMPLES = loop.SAMPLES
-JUDGED_SAMPLES = loop.JUDGED_SAMPLES
 
 # LOCK POINTS
 # The loop bench's high run at each corner, which ended in lock at these fractions of vdd
@@ -138,20 +136,7 @@ def peak_to_peak(values):
 
 def judge(waves, level, period, vdd, end, cycles):
     """The loop bench's lock judgement over the cycles whose sampler reads fall by end."""
-    time = waves["time"]
-    sample_delay = SAMPLE_SHARE * period
-    ph0_rises = crossings(time, waves["ph0"], level, "rise")
-    judged = ph0_rises[ph0_rises + sample_delay <= end][-cycles:]
-    if len(judged) < cycles:
-        raise WaveformError(f"{len(judged)} ph0 edges with their samples by {end:g} s, fewer than {cycles}")
-    first, last = judged[0] - period / 2, judged[-1] + period / 2
-    edges, errors = phase_error(time, waves["ph0"], waves["ph5"], level, period)
-    spacing_edges, spacings = edge_offsets(time, waves["ph0"], waves["ph1"], level)
-    patterns = np.column_stack([levels_at(time, waves[name], judged + sample_delay, level) for name in SAMPLES])
-    columns = [SAMPLES.index(name) for name in JUDGED_SAMPLES]
-    inside = (edges > first) & (edges < last)
-    lock = judge_lock(errors[inside], spacings[(spacing_edges > first) & (spacing_edges < last)],
-                      patterns[:, columns], np.interp(judged, time, waves["vctl"]), period, vdd, cycles=cycles)
+    lock, _, edges, errors, _ = loop.judged_lock(waves, level, period, vdd, end, cycles)
     return lock, edges, errors
 
 

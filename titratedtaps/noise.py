@@ -183,15 +183,21 @@ def white_and_flicker(frequencies, psd):
 
 # SENSITIVITY
 
+def nearest_edge(edges, target, period):
+    """Index of the edge nearest target, which must lie within a quarter period of it."""
+    index = int(np.argmin(np.abs(edges - target)))
+    if abs(edges[index] - target) > period / 4:
+        raise NoiseError(f"no edge within a quarter period of {target * 1e9:.4f} ns")
+    return index
+
+
 def kick_pair(edges, target, period):
     """Shifts (s) that a kick gave the edge nearest target and the edge after it, against the line
     through the unkicked edges either side of the pair, which cancels a steady drift of the period."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 4 or np.any(np.diff(edges) <= 0):
         raise NoiseError("the edges must be four or more increasing times")
-    index = int(np.argmin(np.abs(edges - target)))
-    if abs(edges[index] - target) > period / 4:
-        raise NoiseError(f"no edge within a quarter period of {target * 1e9:.4f} ns")
+    index = nearest_edge(edges, target, period)
     if not 0 < index < edges.size - 2:
         raise NoiseError(f"the edge at {edges[index] * 1e9:.4f} ns lacks a neighbour on one side")
     span = edges[index - 1:index + 3]
@@ -207,9 +213,7 @@ def kick_response(edges, target, period, count):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or edges.size < 3 or np.any(np.diff(edges) <= 0):
         raise NoiseError("the edges must be three or more increasing times")
-    index = int(np.argmin(np.abs(edges - target)))
-    if abs(edges[index] - target) > period / 4:
-        raise NoiseError(f"no edge within a quarter period of {target * 1e9:.4f} ns")
+    index = nearest_edge(edges, target, period)
     if index < 2 or index + count > edges.size:
         raise NoiseError(f"the edges around {edges[index] * 1e9:.4f} ns don't reach two before and {count} from it")
     before, last = edges[index - 2], edges[index - 1]
