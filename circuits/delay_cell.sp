@@ -19,9 +19,10 @@ Nap1 ap vbp aps vdd pmos_lvt l=20n nfin=5
 Nan1 an vbn ans vss nmos_lvt l=20n nfin=5
 Nans ans c3b vss vss nmos_lvt l=20n nfin=10
 Nan0 an vbn vss vss nmos_lvt l=20n nfin=3
-* 8:6 inverter. The starving legs set equal pull-up and pull-down currents, so the ratio only
-* matters near the supply, where rise and fall differ by at most 3 ps over five cells at
-* every corner (whole line, open loop).
+* 8:6 inverter. The starving legs set nearly equal pull-up and pull-down currents, but with a slow
+* input the 6-fin n device holds the leg's current while the input falls, so each half's pull-up
+* ran 2 to 5 ps behind its pull-down (open line, 4 GHz, every corner). An 8:4 ratio flipped the
+* difference without curing the alternation, which the tap blend below takes instead.
 Napi xa in_n ap vdd pmos_lvt l=20n nfin=8
 Nani xa in_n an vss nmos_lvt l=20n nfin=6
 * Transmission gate: the fixed pair takes its gates at the rails and sets the shortest delay,
