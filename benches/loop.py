@@ -159,6 +159,86 @@ def deck(conditions, case, standins):
     ])
 
 
+# SETTLED START
+# From uic the pump's trim amplifier slews its 120 fF and the dummy buffer its 40 fF for several ns
+# before the replica meets vctl, and the operating point of the whole block fails. The pump and the
+# line bias alone do solve at the held vctl, so a run that holds vctl can start them there. The
+# line itself still rings for 1.5 to 3 ns after uic, by its code, and each bench holds vctl past that.
+START_TIMEOUT_S = 120
+START_BLOCKS = {
+    "xpump": "Xpump up dn icp0 icp1 icp2 icp3 preset vctl vdd vss charge_pump",
+    "xbias": "Xbias vctl vbn vbp vdd vss line_bias",
+}
+START_NETS = ("vbn", "vbp")  # nets of dll_analog that only these blocks drive
+
+
+def start_deck(conditions, case, name):
+    """Operating point of the pump and the line bias with vctl held at the case's preset and up and dn low."""
+    text = PARENTS[1].read_text()
+    for line in START_BLOCKS.values():
+        if text.splitlines().count(line) != 1:
+            raise BenchError(f"loop: dll_analog no longer places {line.split()[-1]} as {line.split()[0]} on the "
+                             f"nets the settled start expects")
+    vdd = conditions.vdd
+    sources = [f"Vsupply vdd 0 {vdd:g}", f"Vctl vctl 0 {case['vctl'] * vdd:g}", "Vup up 0 0", "Vdn dn 0 0",
+               "Vpreset preset 0 0"]
+    sources += [f"Vicp{bit} icp{bit} 0 {level * vdd:g}" for bit, level in enumerate(bits(case["icp"]))]
+    return "\n".join([
+        f"titratedtaps loop start {conditions.corner} {case['name']}",
+        conditions.includes(),
+        ".option klu rshunt=1e12 itl1=1000",
+        *sources,
+        *(line.replace(" vss ", " 0 ") for line in START_BLOCKS.values()),
+        ".control",
+        "op",
+        "set filetype=binary",
+        f"write {name}.raw all",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def start_state(conditions, case, folder, name):
+    """Node voltages of the pump and the line bias at the preset, named as in the loop deck."""
+    from titratedtaps.mismatch import MismatchError, final_state
+    run_ngspice(start_deck(conditions, case, name), folder, name, timeout_s=START_TIMEOUT_S)
+    try:
+        state = final_state(pathlib.Path(folder) / f"{name}.raw")
+    except MismatchError as error:
+        raise BenchError(f"loop: settled start: {error}") from None
+    kept = {f"xdll.{node}": value for node, value in state.items()
+            if node in START_NETS or node.split(".", 1)[0] in START_BLOCKS}
+    missing = [f"xdll.{node}" for node in (*START_NETS, "xpump.vrep", "xpump.vtrim", "xpump.vdum")
+               if f"xdll.{node}" not in kept]
+    if missing:
+        raise BenchError(f"loop: the settled start gives no voltage for {', '.join(missing)}")
+    return kept
+
+
+def settled_start(text, state, conditions, case):
+    """The loop deck with the supply, the logic inputs, the pump and the line bias started at their
+    operating point rather than at 0 V.
+
+    The supply is started too, because from 0 V its step would throw vtrim up through the trim
+    capacitor.
+    """
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.startswith(".ic v(vctl)=")]
+    runs = [line for line in lines if line.startswith(".tran ")]
+    if len(found) != 1 or len(runs) != 1 or not runs[0].endswith(" uic"):
+        raise BenchError(f"loop: the deck holds {len(found)} .ic lines for vctl and {len(runs)} transients, not "
+                         f"one of each from uic")
+    vdd = conditions.vdd
+    levels = [("vdd", vdd)]
+    for prefix, value in (("c", case["code"]), ("icp", case["icp"])):
+        for bit, level in enumerate(bits(value)):
+            levels += [(f"{prefix}{bit}", level * vdd), (f"{prefix}{bit}_drive", level * vdd)]
+    lines[found[0] + 1:found[0] + 1] = ([f".ic v({node})={value:g}" for node, value in levels] +
+                                        [f".ic v({node})={value:.9g}" for node, value in state.items()])
+    return "\n".join(lines)
+
+
 def judged_lock(waves, level, period, vdd, end, cycles):
     """Lock judgement over the last cycles ph0 edges whose sampler outputs, read later in the same
     period, fall by end: (lock, judged ph0 edges, ph5 edges, their errors, sampler patterns)."""

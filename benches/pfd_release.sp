@@ -1,5 +1,5 @@
 pfd_release: first correction after release, with the line 15 to 60 ps short of one period and at minimum delay
-.option method=trap gmin=1e-15 rshunt=1e12 itl1=1000
+.option method=trap gmin=1e-15 rshunt=1e12 itl1=1000 klu
 
 * SUPPLY
 * The PFDs run from vddp, which is 0 V at the operating point and rises long before the

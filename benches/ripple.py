@@ -26,9 +26,9 @@ RIPPLE_DIVIDER = 8  # ripple at f_ref/8
 RIPPLE_PERIODS = 5
 RIPPLE_CYCLES = RIPPLE_DIVIDER * RIPPLE_PERIODS
 RIPPLE_TOLERANCE = 0.02  # of the amplitude, read back from the supply node
-SETTLE_CYCLES = 10  # from the first reference cycle after pfd_en
-HOLD_S = 4.5e-9
-ENABLE_S = 4.6e-9
+SETTLE_CYCLES = 4  # from the first reference cycle after the release of vctl
+HOLD_S = 2.5e-9
+ENABLE_S = 1.0e-9
 JUDGED_CYCLES = loop.JUDGED_CYCLES
 SETTLED_S = loop.SETTLED_S
 TAIL_S = 1.1 * PERIOD_S  # after the ripple cycles, so that every tap has all its edges in the record
@@ -41,11 +41,12 @@ SAMPLES = loop.SAMPLES
 # (control_pct of its runs on this cell). The line starts there, so the loop needs only a few cycles
 # to settle before the clean window.
 #
-# The line bias rings for about 16 reference cycles after the uic start, which moves ph5 by up to
-# 19 ps at tt with vctl held. vctl therefore stays held and pfd_en low for 18 cycles. Released
-# at 0.6 ns as in the loop bench, the PFD pumps on that ring and the loop is still 1.6 ps off
-# 30 cycles later. Even from lock, the first cycle after pfd_en moves vctl down by 0.7% of vdd
-# at tt and 1.3% at ss, and the loop takes that back slowly, so SETTLE_CYCLES is 10.
+# The pump and the line bias start at their operating point (loop.settled_start), but the line
+# still rings for about 3 ns after the uic start, from 33 ps short to 15 ps long at tt with vctl
+# held. vctl therefore stays held for 10 cycles, and the judged cycles start 4 cycles later.
+# Released at 1.5 ns, the loop was pushed to 71.5% of vdd and the judged cycles still held 6.4 ps of
+# the ring at tt. pfd_en rises while vctl is held, because the first cycle after pfd_en moved vctl
+# down by 0.7% of vdd at tt and 1.3% at ss, which the loop then took about 10 cycles to take back.
 LOCK_POINTS = {
     "tt": {"code": 9, "fraction": 0.704},
     "ss": {"code": 3, "fraction": 0.592},
@@ -66,7 +67,7 @@ def case(corner, table=None):
     if len(table) != 16:
         raise BenchError(f"ripple: the pump table holds {len(table)} entries, not 16")
 
-    first_cycle = math.ceil(ENABLE_S / PERIOD_S)
+    first_cycle = math.ceil(max(HOLD_S, ENABLE_S) / PERIOD_S)
     ripple_start = (first_cycle + SETTLE_CYCLES + JUDGED_CYCLES) * PERIOD_S
     stop = ripple_start + RIPPLE_CYCLES * PERIOD_S + TAIL_S
     return {"name": "ripple", "code": point["code"], "icp": int(table[point["code"]]), "vctl": point["fraction"],
@@ -162,7 +163,7 @@ def measure(conditions, case, folder):
     if not lock.locked:
         raise WaveformError(f"not settled before the ripple: spread {lock.spread * 1e12:.2f} ps, spacing_ok "
                             f"{lock.spacing_ok}, pattern_ok {lock.pattern_ok}, control_ok {lock.control_ok}")
-    released = (edges > case["enable_s"]) & (edges <= start)
+    released = (edges > max(case["hold_s"], case["enable_s"])) & (edges <= start)
     away = np.flatnonzero(np.abs(errors[released] - lock.error) > SETTLED_S)
     settled = away[-1] + 1 if away.size else 0
     settled_cycle = edges[released][settled] / period if settled < np.count_nonzero(released) else math.inf
@@ -211,7 +212,9 @@ def main():
           f"from {run['ripple_start_s'] * 1e9:g} ns for {RIPPLE_CYCLES} cycles", flush=True)
     started, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        run_ngspice(deck(conditions, run), conditions.folder, run["name"], timeout_s=TIMEOUT_S)
+        state = loop.start_state(conditions, run, conditions.folder, f"{run['name']}_start")
+        text = loop.settled_start(deck(conditions, run), state, conditions, run)
+        run_ngspice(text, conditions.folder, run["name"], timeout_s=TIMEOUT_S)
         spent = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (spent.ru_utime - used.ru_utime) + (spent.ru_stime - used.ru_stime)
         print(f"* {cpu:.0f} s of CPU ({cpu / 60:.1f} core-minutes), {cpu / (run['stop_s'] * 1e9):.1f} s a simulated "

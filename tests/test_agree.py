@@ -472,3 +472,24 @@ def test_no_room_for_the_preset_fails():
 def test_short_pump_table_fails():
     with pytest.raises(AgreeError):
         choose_point(band_delay, list(range(8)), PERIOD, VDD, WINDOW)
+
+
+def test_transistor_run_starts_from_the_settled_pump(monkeypatch, tmp_path):
+    import titratedtaps.agree as agree
+    from titratedtaps.bench import BenchError
+    loop = loop_module()
+    monkeypatch.setattr(agree, "_loop_module", lambda: loop)
+    monkeypatch.setattr(loop, "start_state", lambda conditions, case, folder, name: {"xdll.xpump.vtrim": 0.398})
+    decks = []
+
+    def ngspice(text, folder, name, timeout):
+        decks.append(text)
+        raise BenchError("stop after the deck")
+
+    monkeypatch.setattr(agree, "run_ngspice", ngspice)
+    conditions = types.SimpleNamespace(vdd=VDD, corner="tt", includes=lambda: "* corner\n", folder=tmp_path)
+    with pytest.raises(BenchError, match="stop after the deck"):
+        agree.run_transistors(conditions, OperatingPoint(5, 10, 0.52, 0.66), 28)
+    lines = decks[0].splitlines()
+    assert lines.index(f".ic v(vctl)={0.66 * VDD:g}") < lines.index(".ic v(xdll.xpump.vtrim)=0.398")
+    assert f".ic v(vdd)={VDD:g}" in lines

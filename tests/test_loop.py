@@ -158,3 +158,72 @@ def test_measure_refuses_a_record_too_short_to_judge(tmp_path):
     case = write_run(tmp_path, cycles=18)
     with pytest.raises(WaveformError):
         loop.measure(CONDITIONS, case, tmp_path)
+
+
+# SETTLED START
+
+START_CONDITIONS = types.SimpleNamespace(vdd=VDD, corner="tt", includes=lambda: "* corner\n")
+START_CASE = {"name": "agree", "code": 5, "icp": 12, "vctl": 0.6, "cycles": 20, "hold_s": 1e-9}
+
+
+def test_start_deck_solves_the_pump_and_bias_at_the_preset():
+    text = loop.start_deck(START_CONDITIONS, START_CASE, "agree_start")
+    lines = text.splitlines()
+    assert lines[0] == "titratedtaps loop start tt agree"
+    assert f"Vctl vctl 0 {0.6 * VDD:g}" in lines
+    assert {"Vup up 0 0", "Vdn dn 0 0", "Vpreset preset 0 0"} <= set(lines)
+    assert [line for line in lines if line.startswith("Vicp")] == [
+        "Vicp0 icp0 0 0", "Vicp1 icp1 0 0", f"Vicp2 icp2 0 {VDD:g}", f"Vicp3 icp3 0 {VDD:g}"]
+    assert "Xpump up dn icp0 icp1 icp2 icp3 preset vctl vdd 0 charge_pump" in lines
+    assert "Xbias vctl vbn vbp vdd 0 line_bias" in lines
+    assert "op" in lines and "write agree_start.raw all" in lines
+    assert ".tran" not in text
+
+
+def test_start_deck_refuses_a_changed_placement(monkeypatch, tmp_path):
+    changed = tmp_path / "dll_analog.sp"
+    changed.write_text(loop.PARENTS[1].read_text().replace("Xbias vctl vbn vbp", "Xbias vctl vbn2 vbp"))
+    monkeypatch.setattr(loop, "PARENTS", [loop.PARENTS[0], changed])
+    with pytest.raises(BenchError, match="line_bias"):
+        loop.start_deck(START_CONDITIONS, START_CASE, "agree_start")
+
+
+def test_start_state_keeps_the_pump_and_bias_nodes(monkeypatch, tmp_path):
+    import titratedtaps.mismatch
+    monkeypatch.setattr(loop, "run_ngspice", lambda *arguments, **options: "")
+    solved = {"vctl": 0.42, "vdd": 0.7, "up": 0.0, "icp2": 0.7, "vbn": 0.37, "vbp": 0.29, "xpump.vrep": 0.425,
+              "xpump.vtrim": 0.4, "xpump.vdum": 0.42, "xbias.high_tap": 0.57}
+    monkeypatch.setattr(titratedtaps.mismatch, "final_state", lambda path: solved)
+    state = loop.start_state(START_CONDITIONS, START_CASE, tmp_path, "agree_start")
+    assert state == {"xdll.vbn": 0.37, "xdll.vbp": 0.29, "xdll.xpump.vrep": 0.425, "xdll.xpump.vtrim": 0.4,
+                     "xdll.xpump.vdum": 0.42, "xdll.xbias.high_tap": 0.57}
+
+
+def test_start_state_without_the_replica_fails(monkeypatch, tmp_path):
+    import titratedtaps.mismatch
+    monkeypatch.setattr(loop, "run_ngspice", lambda *arguments, **options: "")
+    monkeypatch.setattr(titratedtaps.mismatch, "final_state", lambda path: {"vbn": 0.37, "vbp": 0.29})
+    with pytest.raises(BenchError, match="xdll.xpump.vrep"):
+        loop.start_state(START_CONDITIONS, START_CASE, tmp_path, "agree_start")
+
+
+def test_settled_start_adds_the_state_after_the_held_vctl():
+    text = loop.deck(START_CONDITIONS, START_CASE, [])
+    state = {"xdll.xpump.vtrim": 0.398, "xdll.vbn": 0.3725}
+    lines = loop.settled_start(text, state, START_CONDITIONS, START_CASE).splitlines()
+    start = lines.index(f".ic v(vctl)={0.6 * VDD:g}")
+    added = lines[start + 1:lines.index(next(line for line in lines if line.startswith(".save")))]
+    assert added[0] == f".ic v(vdd)={VDD:g}"
+    assert f".ic v(c0)={VDD:g}" in added and f".ic v(c0_drive)={VDD:g}" in added and ".ic v(c1)=0" in added
+    assert f".ic v(icp2)={VDD:g}" in added and ".ic v(icp0_drive)=0" in added
+    assert added[-2:] == [".ic v(xdll.xpump.vtrim)=0.398", ".ic v(xdll.vbn)=0.3725"]
+    assert len(lines) == len(text.splitlines()) + len(added)
+    assert any(line.startswith(".tran ") and line.endswith(" uic") for line in lines)
+
+
+def test_settled_start_needs_one_uic_transient():
+    text = loop.deck(START_CONDITIONS, START_CASE, [])
+    with pytest.raises(BenchError, match="uic"):
+        loop.settled_start(text.replace(" uic\n", "\n"), {}, START_CONDITIONS, START_CASE)
+    with pytest.raises(BenchError, match="uic"):
+        loop.settled_start(text.replace(".ic v(vctl)", "* v(vctl)"), {}, START_CONDITIONS, START_CASE)

@@ -43,8 +43,8 @@ def test_each_corner_starts_at_the_loop_bench_high_code_inside_the_window(corner
     assert run["code"] == loop.PRESETS[4.0e9][corner]["high"]["code"]
     assert run["icp"] == 15 - run["code"]
     assert 0.25 < run["vctl"] < 0.75
-    assert loop.HOLD_S < run["hold_s"] < run["enable_s"]
-    assert run["ripple_start_s"] > run["enable_s"] + (ripple.SETTLE_CYCLES + ripple.JUDGED_CYCLES) * PERIOD
+    assert loop.ENABLE_S < run["enable_s"] < run["hold_s"]
+    assert run["ripple_start_s"] >= run["hold_s"] + (ripple.SETTLE_CYCLES + ripple.JUDGED_CYCLES) * PERIOD - STEP
     assert run["stop_s"] - run["ripple_start_s"] == pytest.approx((40 + 1.1) * PERIOD)
     assert run["cycles"] * PERIOD == pytest.approx(run["stop_s"])
 
@@ -86,8 +86,9 @@ def test_deck_puts_the_ripple_on_the_supply_alone(tmp_path):
     assert re.search(r"(?m)^Vref source 0 pulse\(0 0\.7 ", text)
     assert len(re.findall(r"(?m)^(\.save|wrdata ripple\.txt) .* v\(source\) v\(vdd\) i\(vsupply\)$", text)) == 2
     assert f"Vhold_level held 0 {0.704 * 0.7:g}" in text
-    assert re.search(r"(?m)^Vhold hold 0 pwl\(0 1 4\.5e-09 1 4\.515e-09 0\)$", text)
-    assert re.search(r"(?m)^Vpfd_en pfd_en_drive 0 pwl\(0 0 4\.6e-09 0 4\.62e-09 0\.7\)$", text)
+    hold, enable = ripple.HOLD_S, ripple.ENABLE_S
+    assert f"Vhold hold 0 pwl(0 1 {hold:g} 1 {hold + loop.EDGE_S:g} 0)" in text.splitlines()
+    assert f"Vpfd_en pfd_en_drive 0 pwl(0 0 {enable:g} 0 {enable + loop.LOGIC_EDGE_S:g} 0.7)" in text.splitlines()
     assert text.startswith("titratedtaps ripple tt\n")
 
 
@@ -181,8 +182,8 @@ def write_run(folder, ph5_amplitude=3e-12, ph0_amplitude=1e-12, supply_volts=20e
     moved = np.where(np.arange(cycles) >= first, np.sin(2 * np.pi * (np.arange(cycles) - first) / 8), 0.0)
 
     ph0 = source_rises + INSERTION + ph0_amplitude * moved
-    released = np.clip((ph0 - run["enable_s"]) / PERIOD, 0, None)
-    errors = 0.3e-12 + (-5e-12 - 0.3e-12) * 0.5 ** released
+    released = np.clip((ph0 - max(run["hold_s"], run["enable_s"])) / PERIOD, 0, None)
+    errors = 0.3e-12 + (-5e-12 - 0.3e-12) * 0.25 ** released
     errors += np.where(np.arange(cycles) < first, wobble * (-1) ** np.arange(cycles), 0.0)
     ph5 = source_rises + INSERTION + errors + ph5_amplitude * moved
     rises = [ph0] + [ph0 + k * PERIOD / 5 for k in range(1, 5)] + [ph5[1:]]
@@ -217,7 +218,8 @@ def test_measure_gives_the_last_tap_against_the_source_and_against_ph0(tmp_path)
     assert result["ripple_mv"] == pytest.approx(20.0, abs=0.01)
     assert result["control_pct"] == pytest.approx(69.0)
     np.testing.assert_allclose(result["tap_pp_ps"], [2, 2, 2, 2, 2, 6], atol=1e-3)
-    assert ripple.ENABLE_S / PERIOD + 3 < result["settled_cycle"] < ripple.ENABLE_S / PERIOD + 5
+    release = max(ripple.HOLD_S, ripple.ENABLE_S) / PERIOD
+    assert release + 1 < result["settled_cycle"] < release + 3
     assert result["last_period_pp_ps"] == pytest.approx(6.0, abs=1e-3)
 
 

@@ -13,14 +13,18 @@ from titratedtaps.waveform import WaveformError, crossings, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# With 25 cycles the fits at ss still passed their checks, but the model's ragged tail moved its time
+# constant from 9.04 to 8.69 cycles and the step error from 19.7 to 23.5%.
 CYCLES = 30  # ph5 edges compared after the release; the settled ff loop decays in 10 cycles
 SHORT_S = 30e-12  # line shortfall from one period at the release
 ENABLE_S = 0.3e-9  # pfd_en rises in the transistor run, vctl still held
-# The transistor run starts from uic, and its pump's replica, trim and dummy buffer take several ns
-# to settle. Released at 1.75 ns (ff), the replica still sat 0.42 V below vctl and the pump gave
-# 26% more charge a picosecond of error than when settled, which the model was then measured
-# against. At ss the replica was still 12.5 mV off vctl at 8 ns and 7.8 mV at 10 ns.
-RELEASE_S = 10e-9  # hold opens in the transistor run, pfd_en rises in the model run
+# From uic alone the pump's replica, trim and dummy buffer took several ns to settle. Released at
+# 1.75 ns (ff), the replica still sat 0.42 V below vctl and the pump gave 26% more charge a
+# picosecond of error than when settled, and at ss the replica was still 7.8 mV off vctl at 10 ns.
+# The run therefore starts the pump and the line bias at their operating point (loop.settled_start),
+# and the hold outlasts the line's own ring after uic, whose held dn pulses were steady from 1.6 ns
+# at every corner.
+RELEASE_S = 2e-9  # hold opens in the transistor run, pfd_en rises in the model run
 PUMP_NODE = "v(xdll.xpump.vrep)"  # the pump replica's output, which settles onto vctl
 PUMP_SETTLED_SHARE = 0.015  # of vdd, between the replica and vctl at the release
 INSIDE = 0.1  # least distance of the lock point from a window edge, fraction of vdd
@@ -389,7 +393,9 @@ def run_transistors(conditions, point, cycles):
     folder.mkdir(parents=True, exist_ok=True)
     case = transistor_case(point, cycles)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_ngspice(with_pfd_outputs(loop.deck(conditions, case, ())), folder, "agree", TIMEOUT_S)
+    state = loop.start_state(conditions, case, folder, "agree_start")
+    text = loop.settled_start(with_pfd_outputs(loop.deck(conditions, case, ())), state, conditions, case)
+    run_ngspice(text, folder, "agree", TIMEOUT_S)
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         waves = read_wrdata(folder / "agree.txt")

@@ -117,6 +117,8 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 
 - **The input dummy takes part in the loop.** The PFD compares `ph5` with the next `ph0`, and the dummy's own delay moves with `vctl` between the two edges, so the error decays as the larger root of r² - (1 - 0.8G)r + 0.2G = 0 rather than as 1 - G. At G = 0.16 the two differ by 4%, and at G = 0.5 the decay is no longer first order (model runs at 4 and 2 GHz with a hand-made tt parameter set). The model keeps the dummy, so the agreement bench compares like with like, and the bandwidth must come from this relation.
 
+- **Bandwidth runs released on the search gear read the high edges wide.** To cut the `model` bench's CPU, each band's release ran at `icp` 15 and the pump took the band's setting with the delay step, as the logic switches it on the lock edge. The model runs' CPU at tt fell from 359 to 287 s, but every high-edge band's f_ref/BW rose by 27 to 65% (band 11 from 40.1 to 64.8) while the low edges moved by 1% or less (`model`, tt, scratch runs). The fast release left a slow tail near the window's top (band 11's error crept from -0.29 to -0.17 ps over 20 cycles before the step), and the step's response rode on it. The release stays at the band's own setting.
+
 ## Logic
 
 - **A `q1` caught in the sampler's hold window stalled the search.** With the cells sped up to the fast corner's currents, code 0 at 0 V put `ph1` about 12 ps after `ph0`, inside the flip-flop's window (setup -16.8 ps, hold 39.3 ps at tt), so `q` read `00001`. The search treated that as neither short nor long and held at code 0 (logic bench, `fast_cells` and `code15_edge`). The line now reads far too short whenever `q3` to `q5` are low.
