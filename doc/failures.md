@@ -133,3 +133,13 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The seeds' first runs cost too much.** Every seed started from `uic`, settled for 10 cycles and could take five runs, 81 core-minutes in all. Each seed now starts from the nominal line's saved state, settles for 3 cycles and takes at most two runs, 21 core-minutes.
 - **Random jitter is over its row.** The estimate is 2.67 ps at ss against 2 ps, and 3.04 ps before the equal-edge cell (`noise`). The starving legs' thermal noise sets 2.33 ps of it, against the 0.6 ps that the budget gives the line's thermal noise.
 - **Supply ripple moves every tap.** 20 mV peak at f_ref/8 on the IP's supply gives 17.0 to 20.2 ps peak to peak on `ph5` against the reference source (`ripple`, every corner), and `ph0` itself moved 5.5 ps at tt, so the reference buffer and the line both follow the supply.
+
+## Run time
+
+- **The loop's operating point still fails as a whole.** To start the `agree` and `ripple` runs settled, a transient from the whole deck's operating point was tried (reference at 0 V): gmin stepping, source stepping and the transient operating point all failed on singular matrices in the line, window comparator, pump amplifier and sampler. Pinning every node of the blocks that do solve together (line, buffers, PFD, bias and pump) with `.ic` still failed on the comparator, PFD and sampler after 363 s of CPU (`ripple` deck, tt). The pump and the line bias alone solve in about a second, so only they start at their operating point.
+- **A settled pump without a settled supply was thrown off.** With the pump's and bias's `.ic` but the supply rising from 0 V, the step coupled through the 120 fF trim capacitor, `vtrim` went to 1.09 V and the replica sat 400 mV below `vctl` for 3 ns. The supply now starts at `vdd` too.
+- **Other starts were worse than plain `uic`.** `.ic` of every line node from the line's own operating point left the devices' internal nodes at 0 V, `vbp` jumped to 0.61 V and no `ph5` edge came until 1.9 ns. Switches holding `vbn` and `vbp` until 0.5 ns kicked the bias on release, and the line rang from -47 ps.
+- **The line's own ring sets the holds.** The line rings for 1.5 to 3 ns after `uic` by its code. Released at 1.5 ns, the ripple run was pushed to 71.5% of `vdd` and its judged cycles still held 6.4 ps of the ring (tt). The ripple hold is 2.5 ns and the agreement hold 2 ns, where the held `dn` pulses were steady from 1.6 ns at every corner.
+- **Fewer agreement cycles moved the figure.** With 25 compared cycles in place of 30 the fits at ss still met their checks, but the model's ragged tail moved its time constant from 9.04 to 8.69 cycles and the step error from 19.7 to 23.5% (`agree`, ss). The bench keeps 30.
+- **A faster instance of the model's shape was no faster.** Evaluating each cell's shape table on only the four knots around `vctl`, in place of the kernel sum over all 23, gave the same model run time within the run-to-run spread (1.8 to 2.1 s for 10 ns of band 10 at tt, `.option acct` showed 78% of the time in device loads). The kernel sum stays.
+- **KLU stopped `pump_match` at ff.** On KLU the bench ran 30% faster at tt with the same figures, but its operating point failed at ff (timestep too small). `pfd_release` runs on KLU, 16% faster with the same figures at every corner, and `pump_match` stays on the default solver.
