@@ -565,3 +565,48 @@ def test_fit_switch_overlap_narrows_the_pulse_only_when_the_mirror_falls_short()
         fit.fit_switch(50.46e-6, 39.68e-6, 3 * PS, 20 * PS, overlap, 13)
     with pytest.raises(fit.FitError):
         fit.fit_switch_overlap(80e-6, 30e-6, 3 * PS, 20 * PS, overlap, 13, 10 * PS)
+
+
+def test_loss_segments_never_run_the_line_past_the_length_held():
+    hand = hand_fit()
+    values = model_deck.checked(hand)
+    lengths = [1.2, 1.5, 1.8]
+    segments = fit.loss_segments(hand, lengths, values)
+    counted = [segment for segment in segments if segment[2]]
+    assert [segment[:2] for segment in counted] == loss_controls(hand, lengths, values)
+    assert not segments[0][2] and segments[0][:2] == loss_controls(hand, [1.0], values)[0]
+    held, steps = 1.0, 0
+    for before, after in zip(segments, segments[1:]):
+        length = model_deck.delay_d5(hand, after[0], after[1] * 0.7, values) * 4e9
+        if after[2]:
+            held = lengths[counted.index(after)]
+            assert length == pytest.approx(held, rel=1e-3)
+            continue
+        assert length <= held * (1 + 1e-3)
+        if before[0] != after[0]:
+            steps += 1
+            assert before[1] == after[1]
+    assert steps == 2
+
+
+def test_lock_miss_grows_a_fixed_period_miss_by_the_period_share():
+    assert fit.lock_miss(99e-12, 100e-12, 0.0) == pytest.approx(-0.01)
+    assert fit.lock_miss(99e-12, 100e-12, 0.5) == pytest.approx(-0.02)
+    for delay, sensitivity in ((99e-12, 1.0), (-1e-12, 0.3), (99e-12, -0.1)):
+        with pytest.raises(FitError):
+            fit.lock_miss(delay, 100e-12, sensitivity)
+
+
+def test_settled_line_runs_only_the_unsettled_points_again(monkeypatch, tmp_path):
+    calls = []
+
+    def measured(conditions, folder, code, fractions, first=fit.LINE_FIRST_SETTLE_S, name="whole_line"):
+        calls.append((list(fractions), first))
+        if first == fit.LINE_FIRST_SETTLE_S:
+            return [250e-12, 240e-12], [2.3e-12, 0.4e-12]
+        return [245e-12], [0.1e-12]
+
+    monkeypatch.setattr(fit, "measure_line", measured)
+    delays, spreads, again = fit.measure_settled_line(None, tmp_path, 9, [0.46, 0.58])
+    assert calls == [([0.46, 0.58], fit.LINE_FIRST_SETTLE_S), ([0.46], fit.LINE_RETRY_SETTLE_S)]
+    assert delays == [245e-12, 240e-12] and spreads == [0.1e-12, 0.4e-12] and again == [0.46]

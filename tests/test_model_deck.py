@@ -271,3 +271,14 @@ def test_model_line_loses_edges_at_the_fitted_point(tmp_path):
     fit["swing"]["edge_loss"] = model_deck.edge_loss(0.8, 0.05, 0.6, lock, [1.0 + 0.02 * step for step in range(51)])
     assert fit["swing"]["edge_loss"] is not None
     assert check_edge_loss(fit, tmp_path) < 5
+
+
+def test_lasting_loss_skips_a_loss_that_longer_lines_recover_from():
+    lengths = [1.6, 1.7, 1.8, 1.9, 2.0]
+    losing = [False, True, False, True, True]
+    assert model_deck.lasting_loss(lengths, losing, 1) == 1.7
+    assert model_deck.lasting_loss(lengths, losing, 2) == 1.9
+    assert model_deck.lasting_loss(lengths, losing, 5) == 1.9
+    assert model_deck.lasting_loss(lengths, [False] * 5, 2) is None
+    with pytest.raises(BenchError):
+        model_deck.lasting_loss(lengths, losing[:4], 2)

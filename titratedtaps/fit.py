@@ -74,7 +74,11 @@ SHARES = np.round(np.linspace(0.4, 0.97, 12), 6)
 TABLE_PERIODS = np.array([3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0])
 SKEW_PROBE = 0.02
 SHARE_SLACK = 0.03  # of the lock delay, the fit's own spread at the 4 GHz point
-LOSS_LENGTHS = np.round(np.arange(1.0, 2.0001, 0.02), 6)
+LOSS_LENGTHS = np.round(np.arange(1.0, 2.4001, 0.02), 6)
+# From a cold start the mirror dropped edges in a narrow window at 1.72 periods (ss) and kept them
+# again from 1.74 to 1.84, and the model line, lengthened step by step, kept them through it. The
+# fitted length is therefore the shortest from which the mirror loses edges at five lengths in a row.
+LOSS_RUN = 5
 
 # WHOLE LINE
 # The whole line at 4 GHz runs faster than five one-cell delays and with less gain, so two of its
@@ -89,8 +93,13 @@ LINE_INSIDE = 0.1  # least distance of the code's lock point from a window edge,
 # within 0.3 ps in 0.5 ns.
 LINE_FIRST_SETTLE_S = 2.75e-9
 LINE_NEXT_SETTLE_S = 0.8e-9
+# At ff the first point of code 9 rang with a period of about 1.25 ns, 272 to 229 to 251 ps, and
+# still moved by 2.3 ps between its edges after 2.75 ns, while the second point held within 0.4 ps.
+# A point that has not settled is run once more on its own with this settle; the ring had halved
+# every period.
+LINE_RETRY_SETTLE_S = 4.5e-9
 LINE_EDGES = 4
-LINE_TOLERANCE_S = 1e-12  # between a point's two rising delays
+LINE_TOLERANCE_S = 1e-12  # between a point's rising delays
 
 # PUMP
 PUMP_ICP = 9  # pump_match's setting
@@ -952,20 +961,21 @@ def scaled_delay(delay, scale, offset):
             "corrections": [[scale * value for value in row] for row in delay["corrections"]]}
 
 
-def line_steps(line, code, fractions, period=1 / LINE_HZ):
+def line_steps(line, code, fractions, period=1 / LINE_HZ, first=LINE_FIRST_SETTLE_S):
     steps = []
     for number, fraction in enumerate(fractions):
-        settle = LINE_NEXT_SETTLE_S if number else LINE_FIRST_SETTLE_S
+        settle = LINE_NEXT_SETTLE_S if number else first
         steps.append(line.Step(code, fraction, period, settle, period / CELLS, measured=LINE_EDGES))
     return tuple(steps)
 
 
-def measure_line(conditions, folder, code, fractions):
-    """Mean rising ph0 to ph5 delay of the whole line at each fraction, in one run at 4 GHz."""
+def measure_line(conditions, folder, code, fractions, first=LINE_FIRST_SETTLE_S, name="whole_line"):
+    """Mean rising ph0 to ph5 delay of the whole line at each fraction, and the spread of its
+    rising delays, in one run at 4 GHz."""
     line = _line_module()
-    here = dataclasses.replace(conditions, folder=folder / "whole_line")
+    here = dataclasses.replace(conditions, folder=folder / name)
     here.folder.mkdir(parents=True, exist_ok=True)
-    results, _, _ = line.simulate(line.Job(here, "whole_line", line_steps(line, code, fractions), "line"))
+    results, _, _ = line.simulate(line.Job(here, name, line_steps(line, code, fractions, first=first), "line"))
     delays, spreads = [], []
     for result in results:
         # A point that passes no rising edge through the line is recorded as None, and the fit
@@ -979,6 +989,23 @@ def measure_line(conditions, folder, code, fractions):
     return delays, spreads
 
 
+def _settled(spread):
+    return spread is not None and spread <= LINE_TOLERANCE_S
+
+
+def measure_settled_line(conditions, folder, code, fractions):
+    """measure_line, with every point that has not settled run once more with the longer settle.
+    Returns the delays, the spreads and the fractions that were run again."""
+    measured, spreads = measure_line(conditions, folder, code, fractions)
+    again = [index for index, spread in enumerate(spreads) if not _settled(spread)]
+    if again:
+        retried, retried_spreads = measure_line(conditions, folder, code, [fractions[index] for index in again],
+                                                LINE_RETRY_SETTLE_S, "whole_line_again")
+        for index, delay, spread in zip(again, retried, retried_spreads):
+            measured[index], spreads[index] = delay, spread
+    return measured, spreads, [fractions[index] for index in again]
+
+
 def fit_line(conditions, folder, found):
     """Scale the fit's delays to the whole line. Returns the scaled delay section and the record."""
     values = model_deck.checked(found)
@@ -989,14 +1016,14 @@ def fit_line(conditions, folder, found):
         return at_period(model_deck.delay_d5(found, code, fraction * vdd, values), period, sensitivity)
 
     code, fractions = line_point(delay, period)
-    measured, spreads = measure_line(conditions, folder, code, fractions)
+    measured, spreads, again = measure_settled_line(conditions, folder, code, fractions)
     model = [model_deck.delay_d5(found, code, fraction * vdd, values) for fraction in fractions]
-    settled = all(spread is not None and spread <= LINE_TOLERANCE_S for spread in spreads)
-    # A whole line whose delay still wanders gives no scale, and the fit keeps five one-cell delays.
-    # This happened at ff, where code 9 swung between 196 and 274 ps at 4 GHz for 3 ns.
+    settled = all(_settled(spread) for spread in spreads)
+    # A whole line whose delay still wanders after the longer settle gives no scale, and the fit
+    # keeps five one-cell delays.
     scale, offset = line_scale(model, measured, period, sensitivity, values["a"][code]) if settled else (1.0, 0.0)
     record = {"code": code, "fractions": fractions, "period": period, "rise": measured, "spread": spreads,
-              "settled": settled, "model": [at_period(value, period, sensitivity) for value in model],
+              "settled": settled, "run_again": again, "model": [at_period(value, period, sensitivity) for value in model],
               "scale": scale, "offset": offset}
     return scaled_delay(found["delay"], scale, offset), record
 
@@ -1175,7 +1202,7 @@ def fit_delay(vdd, shapes, points, edge, probe):
     mirror_rise, mirror_fall = model_deck.stage_delays(time, waves, 0, 2, 3, 5 * period)
     static = (probe[0] - probe[1]) / probe[0] * edge_rise
     skew = fit_skew((edge_rise - edge_fall - static) / stage, mirror_rise - mirror_fall)
-    loss = model_deck.edge_loss(share, skew, SWING_WIDTH, lock, LOSS_LENGTHS)
+    loss = model_deck.edge_loss(share, skew, SWING_WIDTH, lock, LOSS_LENGTHS, run=LOSS_RUN)
     if loss is None:
         raise FitError(f"the mirror line keeps its edges up to {LOSS_LENGTHS[-1]:g} periods")
 
@@ -1246,6 +1273,7 @@ def fit_corner(conditions, folder, workers=1):
     }
     try:
         found["delay"], found["measured"]["line"] = fit_line(conditions, folder, found)
+        found["swing"]["delay_scale"], found["measured"]["calibration"] = calibrate_scale(found, folder / "calibration")
     except (FitError, LineError, WaveformError) as error:
         raise BenchError(f"fit at {conditions.corner}: {error}") from None
     found["cpu_s"] = _cpu_seconds() - started
@@ -1263,11 +1291,14 @@ CHECK_GUARD_PERIODS = 1  # the last measured edge reaches ph5 about a period aft
 CHECK_STEP_S = 0.25e-12
 PUMP_CHECK_STEP_S = 0.25e-12  # the detector's bridges see ref and fb one step late at most
 LOSS_CYCLES = 10
+LOSS_BRIDGE_CYCLES = 4  # each of the two holds of a code step, over ten bias lags
 LOSS_COARSE = 0.05  # line length, in periods, between the coarse run's steps
 LOSS_STEP = 0.01  # and between the fine run's
 LOSS_LONGEST = 2.5
 LOSS_LOWEST = 0.2
-LOSS_STEP_S = 1e-12
+# At 1 ps the model line lost its edges at 1.85 periods in one run and kept them to 1.95 in another
+# (tt), and at 0.5 ps it loses them within 0.02 periods of the same length at 0.25 ps.
+LOSS_STEP_S = 0.5e-12
 
 
 def _model_deck(fit, title, body, stop, outputs, name, step=CHECK_STEP_S):
@@ -1348,6 +1379,65 @@ def line_delays(time, first, last, launches, period, vdd):
         arrived = ends[(ends > found[0] + period / 2) & (ends < found[0] + 1.5 * period)]
         delays.append(arrived[0] - found[0] if len(arrived) else math.nan)
     return np.array(delays)
+
+
+# MODEL LINE SCALE
+# At the delay_scale placed by the mirror, the Verilog-A line ran 0.6% faster than the formula at
+# the formula's lock period (tt, every code from 3 up at 25, 50 and 75% of vdd). That moved the
+# first band to reach a period at the window's lower edge, which the logic bench expects from the
+# formula, so the scale is set from runs of the model line itself.
+CALIBRATION_FRACTION = MID
+CALIBRATION_SETTLE = 10
+CALIBRATION_MEASURED = 3
+CALIBRATION_PASSES = 4
+CALIBRATION_TOLERANCE = 2e-4  # of the lock delay
+
+
+def lock_error(fit, folder, name, code, fraction):
+    """The model line's own five-cell delay at its lock period over the formula's, less one, at one
+    code and control, from a run at the formula's lock period."""
+    values = model_deck.checked(fit)
+    vdd = values["vdd"]
+    period = model_deck.delay_d5(fit, code, fraction * vdd, values)
+    cycles = CALIBRATION_SETTLE + CALIBRATION_MEASURED + CHECK_GUARD_PERIODS
+    reference, edges, stop = _source([period] * cycles, vdd)
+    body = _line_body(vdd, reference, [(0.0, fraction * vdd)], [[(0.0, ((code >> bit) & 1) * vdd)] for bit in range(4)])
+    text = _model_deck(fit, "lock delay", body, stop, ["v(ph0)", "v(ph5)"], name)
+    waves = _run_model(fit, Path(folder), name, text)
+    launches = edges[CALIBRATION_SETTLE:CALIBRATION_SETTLE + CALIBRATION_MEASURED]
+    delays = line_delays(waves["time"], waves["v(ph0)"], waves["v(ph5)"], launches, period, vdd)
+    if not np.all(np.isfinite(delays)):
+        raise FitError(f"no ph5 edge in the model line's lock run at code {code}, {100 * fraction:g}% of vdd")
+    if np.ptp(delays) > 10 * CALIBRATION_TOLERANCE * period:
+        raise FitError(f"the model line's delay still moves by {np.ptp(delays) * 1e12:.2f} ps at code {code}")
+    sensitivity = model_deck.period_sensitivity(values["swing_share"], values["swing_skew"], values["swing_width"])
+    return lock_miss(float(np.mean(delays)), period, sensitivity)
+
+
+def lock_miss(delay, period, sensitivity):
+    """Relative error of a line's lock delay from its delay at a period set to the expected lock
+    delay. A line off by e at its lock period is off by (1 - sensitivity) e at a fixed period."""
+    if not (delay > 0 and period > 0 and 0 <= sensitivity < 1):
+        raise FitError(f"delay {delay!r}, period {period!r} and sensitivity {sensitivity!r} give no lock error")
+    return (delay - period) / ((1 - sensitivity) * period)
+
+
+def calibrate_scale(fit, folder):
+    """delay_scale at which the model line gives the formula's lock delay at the whole-line code and
+    CALIBRATION_FRACTION. The line's delay goes as the inverse of the scale, so each pass divides
+    its error out. Returns the scale and the record."""
+    code = fit["measured"]["line"]["code"]
+    first = scale = fit["swing"]["delay_scale"]
+    errors = []
+    for number in range(CALIBRATION_PASSES):
+        trial = {**fit, "swing": {**fit["swing"], "delay_scale": scale}}
+        error = lock_error(trial, folder, f"lock{number}", code, CALIBRATION_FRACTION)
+        errors.append(error)
+        if abs(error) <= CALIBRATION_TOLERANCE:
+            return scale, {"code": code, "fraction": CALIBRATION_FRACTION, "errors": errors, "scale": scale / first}
+        scale *= 1 + error
+    raise FitError(f"the model line's lock delay is still {100 * errors[-1]:+.3f}% off the formula's after "
+                   f"{CALIBRATION_PASSES} passes")
 
 
 def check_slopes(fit, folder):
@@ -1459,31 +1549,60 @@ def loss_controls(fit, lengths, values, period=None):
     return found
 
 
+def _control_at(fit, code, length, values, period=None):
+    """vctl fraction at which a code gives a line length at 4 GHz, held to LOSS_LOWEST to 100% of vdd."""
+    period = 1 / EDGE_HZ if period is None else period
+    vdd = values["vdd"]
+    fractions = np.linspace(1.0, LOSS_LOWEST, 161)
+    curve = np.array([model_deck.delay_d5(fit, code, fraction * vdd, values) for fraction in fractions]) / period
+    return float(np.interp(length, curve, fractions, left=1.0, right=LOSS_LOWEST))
+
+
+def loss_segments(fit, lengths, values):
+    """The loss run's (code, fraction, counted) holds: an uncounted one at 1 T, then one counted hold
+    for each length. A code step is made at the length before it in two uncounted holds, vctl or
+    code first, whichever makes the line shorter, so that it never runs longer than that length."""
+    controls = loss_controls(fit, [1.0, *lengths], values)
+    segments = [(*controls[0], False)]
+    for length, (code, fraction) in zip([1.0, *lengths], controls[1:]):
+        held_code, held_fraction, _ = segments[-1]
+        if code != held_code:
+            bridge = _control_at(fit, code, length, values)
+            first = (held_code, bridge) if bridge >= held_fraction else (code, held_fraction)
+            segments += [(*first, False), (code, bridge, False)]
+        segments.append((code, fraction, True))
+    return segments
+
+
 def _loss_run(fit, folder, name, lengths, values):
     """Rising edges sent into and out of the model line at each length, the line held at each for
     LOSS_CYCLES cycles and counted over the second half."""
     vdd = values["vdd"]
     period = 1 / EDGE_HZ
-    # A first step at 1 T, not counted, takes the line through its start from the operating point.
-    controls = loss_controls(fit, [1.0, *lengths], values)
-    reference, edges, stop = _source([period] * (LOSS_CYCLES * len(controls)), vdd)
-    timed = [(edges[number * LOSS_CYCLES] - period / 2 if number else 0.0, item)
-             for number, item in enumerate(controls)]
+    segments = loss_segments(fit, lengths, values)
+    holds = [LOSS_CYCLES if counted or not number else LOSS_BRIDGE_CYCLES
+             for number, (_, _, counted) in enumerate(segments)]
+    reference, edges, stop = _source([period] * sum(holds), vdd)
+    starts = np.concatenate([[0], np.cumsum(holds)[:-1]]).astype(int)
+    timed = [(edges[start] - period / 2 if number else 0.0, segment[:2])
+             for number, (start, segment) in enumerate(zip(starts, segments))]
     control = _levels(timed, lambda item: item[1] * vdd)
     codes = [_levels(timed, lambda item, bit=bit: ((item[0] >> bit) & 1) * vdd) for bit in range(4)]
     text = _model_deck(fit, "edge loss", _line_body(vdd, reference, control, codes), stop, ["v(ph0)", "v(ph5)"],
                        name, step=LOSS_STEP_S)
     waves = _run_model(fit, folder, name, text)
     time = waves["time"]
-    starts = crossings(time, waves["v(ph0)"], vdd / 2, "rise")
-    ends = crossings(time, waves["v(ph5)"], vdd / 2, "rise")
+    launched = crossings(time, waves["v(ph0)"], vdd / 2, "rise")
+    arrived = crossings(time, waves["v(ph5)"], vdd / 2, "rise")
     sent, passed = [], []
-    for number in range(1, len(controls)):
-        begin = edges[number * LOSS_CYCLES + LOSS_CYCLES // 2] - period / 4
-        end = edges[(number + 1) * LOSS_CYCLES - 1] + 3 * period / 4
-        sent.append(int(np.sum((starts > begin) & (starts <= end))))
-        passed.append(int(np.sum((ends > begin) & (ends <= end))))
-    if not all(sent):
+    for start, hold, (_, _, counted) in zip(starts, holds, segments):
+        if not counted:
+            continue
+        begin = edges[start + hold // 2] - period / 4
+        end = edges[start + hold - 1] + 3 * period / 4
+        sent.append(int(np.sum((launched > begin) & (launched <= end))))
+        passed.append(int(np.sum((arrived > begin) & (arrived <= end))))
+    if len(sent) != len(lengths) or not all(sent):
         raise BenchError(f"model check: no edge at ph0 in {name}")
     return sent, passed
 
@@ -1502,11 +1621,14 @@ def check_edge_loss(fit, folder):
     found = loss_length(coarse, sent, passed)
     if found is None:
         raise BenchError(f"model check: the model line keeps its edges to {coarse[-1]:.2f} periods at 4 GHz")
-    fine = np.round(np.arange(max(1.0, found - LOSS_COARSE), found + LOSS_STEP / 2, LOSS_STEP), 6)
+    # Near the loss the line drops an edge only now and then (tt, 4 of 5 passed at 1.95 periods), so
+    # the fine run, with its smaller steps, goes on one coarse step past the coarse run's loss.
+    fine = np.round(np.arange(max(1.0, found - LOSS_COARSE), found + LOSS_COARSE + LOSS_STEP / 2, LOSS_STEP), 6)
     sent, passed = _loss_run(fit, folder, "fine", fine, values)
     found = loss_length(fine, sent, passed)
     if found is None:
-        raise BenchError("model check: the fine run kept the edges that the coarse run lost")
+        raise BenchError(f"model check: the fine run kept its edges to {fine[-1]:.2f} periods, one coarse step "
+                         f"past the coarse run's loss")
     return 100 * abs(found - target) / target
 
 

@@ -325,17 +325,29 @@ def period_sensitivity(share, skew, width, spread=0.1):
     return float(5 * np.polyfit(periods, rise[0], 1)[0])
 
 
-def edge_loss(share, skew, width, lock, lengths, cycles=20, stages=6):
+def edge_loss(share, skew, width, lock, lengths, cycles=20, stages=6, run=1):
     """The shortest line length, as five lock delays over the period, at which the last stage of
-    the line loses edges, or None within the lengths given."""
+    the line loses edges and goes on losing them at the next run - 1 lengths, or None within the
+    lengths given."""
     lengths = np.asarray(lengths, dtype=float)
     periods = 5 * lock / lengths
     time, waves = chain(stages, periods, share, skew, width, cycles)
-    for case, (length, period) in enumerate(zip(lengths, periods)):
+    losing = []
+    for case, period in enumerate(periods):
         start = time[-1] - 6 * period
         sent = _crossings(time, waves[:, case, 0], "rise")
         passed = _crossings(time, waves[:, case, stages], "rise")
-        if np.sum(passed > start) < np.sum(sent > start):
+        losing.append(bool(np.sum(passed > start) < np.sum(sent > start)))
+    return lasting_loss(lengths, losing, run)
+
+
+def lasting_loss(lengths, losing, run):
+    """The first length that loses edges with the next run - 1 lengths losing too, those up to the
+    last length where fewer remain, or None."""
+    if run < 1 or len(lengths) != len(losing):
+        raise BenchError(f"a run of {run} over {len(lengths)} lengths and {len(losing)} readings")
+    for index, length in enumerate(lengths):
+        if all(losing[index:index + run]):
             return float(length)
     return None
 

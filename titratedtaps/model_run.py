@@ -972,13 +972,23 @@ def check_settled(errors, what, limit=SETTLED_S):
                          f"more than {limit * 1e12:g} ps")
 
 
-def bandwidth_bench(conditions, workers=WORKERS):
+def bandwidth_bench(conditions, workers=None):
     from titratedtaps import fit as fitting
+    from titratedtaps.logic_bench import pool_size
+
+    workers = workers or pool_size()
 
     if not hasattr(fitting, "model_checks"):
         raise BenchError("titratedtaps.fit has no model_checks, so the fit's check figures can't be printed")
     folder = Path(conditions.folder) / "model"
     fitted = fitting.fit_corner(conditions, folder / "fit", workers=workers)
+    line, calibration = fitted["measured"]["line"], fitted["measured"]["calibration"]
+    state = (f"scale {line['scale']:.3f} and offset {line['offset']:.3f} from code {line['code']}" if line["settled"]
+             else f"no scale, code {line['code']} never settled")
+    again = f", {len(line['run_again'])} point(s) run again" if line["run_again"] else ""
+    print(f"* fit: whole line {state}{again}; the model line's lock delay was {100 * calibration['errors'][0]:+.2f}% "
+          f"off the formula's before delay_scale moved by {100 * (calibration['scale'] - 1):+.2f}%; "
+          f"{fitted['cpu_s']:.0f} s of CPU")
     for name, value in fitting.model_checks(fitted, folder / "fit").items():
         print_figure(name, value)
 
@@ -1069,8 +1079,11 @@ def lock_from_reset(fit, folder, frequency, build, limit_cycles=LOCK_LIMIT_CYCLE
     return simulate(fit, folder, "lock", reference, stop, control, stop_when_locked=True, build=build)
 
 
-def search_bench(conditions, workers=WORKERS, limit_cycles=LOCK_LIMIT_CYCLES):
+def search_bench(conditions, workers=None, limit_cycles=LOCK_LIMIT_CYCLES):
     from titratedtaps import fit as fitting
+    from titratedtaps.logic_bench import pool_size
+
+    workers = workers or pool_size()
 
     folder = Path(conditions.folder) / "search"
     fitted = fitting.fit_corner(conditions, folder / "fit", workers=workers)
