@@ -134,6 +134,12 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Random jitter is over its row.** The estimate is 2.67 ps at ss against 2 ps, and 3.04 ps before the equal-edge cell (`noise`). The starving legs' thermal noise sets 2.33 ps of it, against the 0.6 ps that the budget gives the line's thermal noise.
 - **Supply ripple moves every tap.** 20 mV peak at f_ref/8 on the IP's supply gives 17.0 to 20.2 ps peak to peak on `ph5` against the reference source (`ripple`, every corner), and `ph0` itself moved 5.5 ps at tt, so the reference buffer and the line both follow the supply.
 
+- **Jitter attempts on a larger cell.** The noise bench at ss weighs the line's thermal noise almost wholly on the eight starving legs (about 90%) and the cross-coupling inputs, and the bias's almost wholly on its ladder resistors (59%), diode, floor leg and rectifier. Three attempts were run in a scratch tree on the `noise` bench at ss (code 2, 4 GHz), against 2.67 ps on the current cell:
+  - Every cell device, band capacitor and switch doubled (tap inverters kept) gave 2.28 ps. The line's variance fell only to 0.68 of its old value, because the tap inverters and the wire do not scale, and the lock point fell to 30.5%.
+  - The same with band capacitors ×2.5 and the bias ladder's resistors divided by 8 (ratios kept) gave 2.12 ps. The higher lock point brought no line gain, and the ladder cut took the bias from 1.13 to 0.71 ps.
+  - Devices ×2.5 to 2.7 (legs 8 + 13 fins, c3 switches 26, inverter 20:15, gates 13/13 and 5/5, 3-fin coupling stacks), band capacitors and switches ×3, end load 20:15 and the ladder divided by 8 gave **1.82 ps** (line thermal 1.62, bias 0.71, buffers 0.41). The line rows held at every corner (`line`, scratch runs: range 40.0 to 59.3%, overlap 13.9% at ss, evenness 1.27 to 1.41), line power rose to 0.418 mW against 0.45 at tt, and the open line's worst spacing deviation halved. It is not in the product yet: the larger gate load moves the bias pole to 0.63 GHz at ss, about 9.7 times code 2's loop bandwidth against the plan's 10, and without the slower bias's filtering the estimate is 2.08 to 2.17 ps. Code 8 becomes faster than code 7 at every corner, and the loop presets, the pump table, the lock points of the ripple bench and the model's fit must all be taken again on it.
+  - Two ideas were dropped on DC sweeps alone. Fewer diode fins in the bias (7 to 4) cost about 60 mV of `vbp` headroom and cut the window's current ratio from 1.47 to 1.39 (ss). slvt legs on the lvt diode move the leg-to-diode current ratio from 0.82 at ss to 1.25 at ff, which works against the range at both ends.
+
 ## Run time
 
 - **The loop's operating point still fails as a whole.** To start the `agree` and `ripple` runs settled, a transient from the whole deck's operating point was tried (reference at 0 V): gmin stepping, source stepping and the transient operating point all failed on singular matrices in the line, window comparator, pump amplifier and sampler. Pinning every node of the blocks that do solve together (line, buffers, PFD, bias and pump) with `.ic` still failed on the comparator, PFD and sampler after 363 s of CPU (`ripple` deck, tt). The pump and the line bias alone solve in about a second, so only they start at their operating point.
