@@ -117,11 +117,14 @@ def test_a_stop_leaves_whole_pulses_out():
     assert model_run.reference_cycles(reference, 0.0, 30e-9) == 20
 
 
-def test_search_references_run_in_tenths():
+def test_search_references_span_the_range_in_even_steps():
     references = model_run.search_references()
-    assert len(references) == 21
+    assert len(references) == 11
     assert references[0] == 2.0e9 and references[-1] == pytest.approx(4.0e9)
-    assert references[13] == pytest.approx(3.3e9)
+    assert references[6] == pytest.approx(3.2e9)
+    assert len(model_run.search_references(step_hz=0.1e9)) == 21
+    with pytest.raises(BenchError):
+        model_run.search_references(step_hz=0.3e9)
 
 
 # BANDS

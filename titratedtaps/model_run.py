@@ -54,7 +54,9 @@ RECORDED = (*CODE_BITS, *ICP_BITS, "preset", "pfd_en", "locked", *RDATA_BITS, "l
 # BENCHES
 WORKERS = 4
 REFERENCES_HZ = (2.0e9, 4.0e9)
-SEARCH_STEP_HZ = 0.1e9
+# The whole CI run passes its 200 core-minutes, so the search steps its references by 0.2 GHz, as
+# planned for that case, rather than 0.1.
+SEARCH_STEP_HZ = 0.2e9
 LOCK_LIMIT_CYCLES = 1500
 RELEASE_ERROR_S = -5e-12  # line short, beyond the start-up hold's own arming time
 RELEASE_TOLERANCE_S = (-9e-12, -3.5e-12)
