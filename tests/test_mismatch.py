@@ -222,8 +222,8 @@ def test_point_measures_the_cycles_before_the_last_reference_edge():
     waves["v(ph5)"] = clock(time, cycles + T + 0.2e-12 * np.arange(len(cycles)), T / 2)  # ph5 drifts late
     point = bench.measure_point(waves, VDD)
     last = len(cycles) - 2
-    measured = 0.2e-12 * np.arange(last - bench.MEASURED_CYCLES + 1, last + 1)
-    assert point.error == pytest.approx(np.mean(measured), abs=0.01e-12)
+    measured = 0.2e-12 * np.arange(last - bench.MEASURED_CYCLES, last + 1)  # and the cycle before
+    assert point.error == pytest.approx(np.mean(measured[1:]), abs=0.01e-12)
     assert point.drift == pytest.approx(np.ptp(measured), abs=0.01e-12)
 
 
@@ -260,74 +260,266 @@ def point(error, drift=0.1e-12):
     return bench.Point(0.3, error, drift, np.zeros(5), np.arange(5), 0.0, (50.0,) * 6)
 
 
-def test_placed_needs_the_tolerance_and_a_settled_line():
-    assert bench.placed(point(1.5e-12)) and bench.placed(point(-1.5e-12))
-    assert not bench.placed(point(1.7e-12)) and not bench.placed(point(-1.7e-12))
-    assert bench.placed(point(0.0, 0.45e-12)) and not bench.placed(point(0.0, 0.55e-12))
+def level(control, error, code=4, drift=0.1e-12):
+    return bench.Level(code, control, None if error is None else point(error, drift))
 
 
-SLOPE = -1.12e-12 / 0.01
+SLOPE = -1.25e-12 / 0.01
 
 
-@pytest.mark.parametrize("errors, runs, controls, placed, reason", [
-    ([0.4e-12], 1, [0.297], True, ""),
-    ([3.36e-12, 0.2e-12], 2, [0.297, 0.327], True, ""),
-    ([3.36e-12, 2.0e-12], 2, [0.297, 0.327], False, "not within 1.6 ps"),
-    ([-10e-12], 1, [0.297], False, "outside the window"),
-    ([None], 1, [0.297], False, "lost its edges"),
-    ([3.36e-12, None], 2, [0.297, 0.327], False, "lost its edges"),
-])
-def test_place_runs_at_most_twice(tmp_path, monkeypatch, errors, runs, controls, placed, reason):
-    ran = []
+def test_placed_needs_the_tolerance_a_settled_line_and_the_window():
+    assert bench.placed(level(0.36, 1.85e-12), 1.6e-12) and bench.placed(level(0.36, 1.35e-12), 1.6e-12)
+    assert not bench.placed(level(0.36, 1.95e-12), 1.6e-12) and not bench.placed(level(0.36, 1.6e-12), -1.6e-12)
+    assert bench.placed(level(0.36, -1.6e-12, drift=0.2e-12), -1.6e-12)
+    assert not bench.placed(level(0.36, -1.6e-12, drift=0.3e-12), -1.6e-12)
+    assert not bench.placed(level(0.24, 1.6e-12), 1.6e-12) and not bench.placed(level(0.36, None), 1.6e-12)
+    unread = bench.Level(4, 0.36, bench.Point(0.36, 1.6e-12, 0.0, problem="out of turn"))
+    assert not bench.placed(unread, 1.6e-12)
 
-    def simulate(conditions, run, folder, netlist_path, top):
-        ran.append(run)
-        return len(ran) - 1, 50.0
 
-    def measure(index, vdd):
-        if errors[index] is None:
-            raise bench.BenchError("0 paired ph5 edges")
-        return point(errors[index])
+def test_aim_interpolates_between_the_nearest_levels():
+    levels = [level(0.30, 9.0e-12), level(0.50, -16.0e-12), level(0.45, -10.0e-12)]
+    assert bench.aim(levels, 1.6e-12, SLOPE) == pytest.approx(0.30 + 0.15 * 7.4 / 19.0)
+    assert bench.aim(levels, -1.6e-12, SLOPE) == pytest.approx(0.30 + 0.15 * 10.6 / 19.0)
+    assert bench.aim([level(0.30, 9.0e-12), level(0.50, None)], 1.6e-12, SLOPE) == pytest.approx(0.30 + 0.074 / 1.25)
+    with pytest.raises(bench.BenchError, match="does not shorten"):
+        bench.aim([level(0.30, 9.0e-12), level(0.50, 10.0e-12)], 1.6e-12, SLOPE)
+    with pytest.raises(bench.BenchError, match="no level"):
+        bench.aim([level(0.30, None)], 1.6e-12, SLOPE)
+    moving = [level(0.40, 1.55e-12, drift=0.6e-12), level(0.3951, 2.30e-12)]  # the settled level is taken first
+    assert bench.aim(moving, 1.6e-12, SLOPE) == pytest.approx(0.3951 + 0.0049 * 0.70 / 0.75)
+    assert bench.aim(moving[:1] + [level(0.3951, 2.30e-12, drift=0.6e-12)], 1.6e-12, SLOPE) == \
+        pytest.approx(0.40 - 0.0049 * 0.05 / 0.75)
+
+
+def test_decide_stops_where_its_aim_makes_no_progress():
+    unread = bench.Level(4, 0.3592, bench.Point(0.3592, 1.6e-12, 0.1e-12, problem="tap 2 follows tap 0"))
+    with pytest.raises(bench.BenchError, match="aims at 35.92% again"):
+        bench.decide(4, [level(0.30, 9e-12), unread], SLOPE, [4])
+
+
+def test_decide_aims_at_the_nearer_target_and_then_stops():
+    probe = [level(0.30, 9.0e-12), level(0.50, -16.0e-12)]
+    code, control = bench.decide(4, probe, SLOPE, [4])[:2]
+    assert code == 4 and control == pytest.approx(0.30 + 0.2 * 10.6 / 25.0)  # -1.6 ps lies nearer 50%
+
+    one = probe + [level(control, -2.3e-12)]
+    code, again = bench.decide(4, one, SLOPE, [4])[:2]
+    assert code == 4 and again == pytest.approx(control - 0.7e-12 / SLOPE * -1, rel=0.05)
+
+    both = one + [level(again, -1.5e-12), level(0.36, 1.7e-12)]
+    assert bench.decide(4, both, SLOPE, [4]) == (4, None, "")
+    assert [chosen.point.error for chosen in bench.picks(4, both)] == [1.7e-12, -1.5e-12]
+
+    single = [level(0.30, 9.0e-12)]  # the gain without mismatch
+    assert bench.decide(4, single, SLOPE, [4])[1] == pytest.approx(0.30 + 7.4e-12 / 1.25e-12 / 100)
+
+
+def test_decide_steps_the_code_as_the_search_would():
+    short = [level(0.30, -31.0e-12), level(0.50, -56.0e-12)]  # below the window for T + 1.6 ps
+    assert bench.decide(4, short, SLOPE, [4]) == (5, 0.40, "code 4 needs vctl at 3.9%, below the window")
+    long = [level(0.30, 60.0e-12, code=3), level(0.50, 35.0e-12, code=3)]  # above it for T - 1.6 ps
+    assert bench.decide(3, long, SLOPE, [4, 3])[:2] == (2, 0.40)
+    with pytest.raises(bench.BenchError, match="code 4 was already tried"):
+        bench.decide(5, [level(0.30, 60.0e-12, code=5), level(0.50, 35.0e-12, code=5)], SLOPE, [4, 5])
+    with pytest.raises(bench.BenchError, match="code 16 was not there"):
+        bench.decide(15, [level(0.30, -31.0e-12, code=15), level(0.50, -56.0e-12, code=15)], SLOPE, [15])
+    wrong = [level(0.50, -3.5e-12), level(0.46, -9.7e-12), level(0.30, None)]  # short, and shorter as vctl falls
+    assert bench.decide(4, wrong, SLOPE, [4])[:2] == (5, 0.40)
+    assert bench.decide(4, [level(0.30, 9e-12), level(0.50, 12e-12)], SLOPE, [4])[:2] == (3, 0.40)
+    with pytest.raises(bench.BenchError, match="code 4: a delay gain"):
+        bench.decide(4, [level(0.30, -9e-12), level(0.50, 12e-12)], SLOPE, [4])
+    assert bench.decide(4, [level(0.40, None)] + long, SLOPE, [3, 4])[:2] == (4, bench.RETRY)
+    stops = [level(0.40, -17e-12), level(0.279, None)]  # loses its edges on the way to T + 1.6 ps
+    assert bench.decide(4, stops, SLOPE, [4]) == (5, 0.40, "code 4 loses its edges at 27.9% before ph5 reaches "
+                                                      "T + 1.6 ps")
+    with pytest.raises(bench.BenchError, match="where the line lost its edges"):
+        bench.decide(4, [level(0.30, 9e-12), level(0.40, 6e-12), level(0.65, None)], SLOPE, [4])
+    with pytest.raises(bench.BenchError, match="lost its edges at every level of code 4"):
+        bench.decide(4, [level(0.40, None), level(0.60, None)] + long, SLOPE, [3, 4])
+
+
+class FakeSession:
+    """Stands in for ngspice: records what a seed sends it."""
+
+    def __init__(self):
+        self.sent, self.closed = [], False
+
+    def alter(self, source, value):
+        self.sent.append((source, value))
+
+    def close(self):
+        self.closed = True
+
+
+def fake_line(monkeypatch, errors_by_code, cycles=4, drift=0.1e-12):
+    """A seed whose settled error at each code follows errors_by_code."""
+    session = FakeSession()
+
+    def hold(session, code, control, start_s, vdd):
+        error = errors_by_code[code](control)
+        found = bench.Level(code, control, failure="lost", cycles=cycles) if error is None else \
+            bench.Level(code, control, point(error, drift), cycles=cycles)
+        return found, start_s + cycles * T
 
     top = type("Mismatched", (), {"top": "dll_analog_mismatch0"})()
     monkeypatch.setattr(bench, "netlist", lambda conditions, seed, folder: (folder / "netlist.sp", top))
-    monkeypatch.setattr(bench, "simulate", simulate)
+    monkeypatch.setattr(bench, "open_session", lambda conditions, run, folder, netlist_path, top: session)
+    monkeypatch.setattr(bench, "hold", hold)
+    return session
+
+
+def straight(lock, gain=SLOPE):
+    return lambda control: gain * (control - lock)
+
+
+TABLE = list(range(4, 20))
+CASE = {"code": 4, "icp": 8}
+
+
+def test_place_walks_to_both_targets_in_one_session(tmp_path, monkeypatch):
+    session = fake_line(monkeypatch, {4: straight(0.43, SLOPE * 0.9)})
+    outcome = bench.place(Header(), CASE, TABLE, 7, SLOPE, tmp_path / "seed7", tmp_path / "state.ic")
+    assert outcome.failure == "" and outcome.code == 4 and session.closed
+    assert [level.control for level in outcome.levels][0] == 0.40 and len(outcome.levels) <= 4
+    assert [chosen.point.error for chosen in outcome.points] == pytest.approx([1.6e-12, -1.6e-12], abs=0.3e-12)
+    assert not any(source.startswith("vc") for source, _ in session.sent)
+
+
+def test_place_takes_the_next_code_where_the_line_is_short(tmp_path, monkeypatch):
+    session = fake_line(monkeypatch, {4: straight(0.05), 5: straight(0.33, SLOPE * 1.2)})
+    outcome = bench.place(Header(), CASE, TABLE, 2, SLOPE, tmp_path / "seed2", tmp_path / "state.ic")
+    assert outcome.failure == "" and outcome.code == 5 and all(chosen.code == 5 for chosen in outcome.points)
+    assert [level.code for level in outcome.levels][:2] == [4, 5] and outcome.steps[0][0] == 5
+    assert ("vc0", VDD) in session.sent and ("vc2", VDD) in session.sent and ("vicp0", VDD) in session.sent
+    assert ("vc1", 0.0) in session.sent and ("vicp1", 0.0) in session.sent and ("vicp3", VDD) in session.sent
+
+
+def test_a_seed_that_no_code_places_fails(tmp_path, monkeypatch):
+    session = fake_line(monkeypatch, {4: straight(0.05), 5: straight(0.95)})
+    outcome = bench.place(Header(), CASE, TABLE, 3, SLOPE, tmp_path / "seed3", tmp_path / "state.ic")
+    assert not outcome.points and "code 4 was already tried" in outcome.failure and session.closed
+
+    fake_line(monkeypatch, {4: lambda control: None})
+    outcome = bench.place(Header(), CASE, TABLE, 3, SLOPE, tmp_path / "seed3", tmp_path / "state.ic")
+    assert not outcome.points and "lost its edges" in outcome.failure
+    assert [level.control for level in outcome.levels] == [0.40, bench.RETRY]
+
+
+def test_a_seed_stops_after_its_levels(tmp_path, monkeypatch):
+    fake_line(monkeypatch, {4: straight(0.43)}, drift=0.6e-12)  # never settles
+    outcome = bench.place(Header(), CASE, TABLE, 9, SLOPE, tmp_path / "seed9", tmp_path / "state.ic")
+    assert not outcome.points and len(outcome.levels) == bench.LEVELS_A_SEED
+    assert f"within {bench.LEVELS_A_SEED} levels" in outcome.failure
+
+
+class SteppedSession(FakeSession):
+    def advance(self, stop_s):
+        self.sent.append(("advance", stop_s))
+        return stop_s
+
+
+@pytest.mark.parametrize("drifts, cycles, found", [
+    ([0.1e-12], 3, True),
+    ([1.0e-12, 0.4e-12, 0.2e-12], 5, True),
+    ([1.0e-12] * 6, 6, True),
+    ([None, None], 4, False),
+])
+def test_a_level_is_held_until_it_settles(monkeypatch, drifts, cycles, found):
+    session = SteppedSession()
+    readings = iter(drifts + drifts[-1:] * 8)
+
+    def measure(waves, vdd, begin, end):
+        drift = next(readings)
+        if drift is None:
+            raise bench.BenchError("0 ph5 edges paired")
+        return point(1.6e-12, drift)
+
     monkeypatch.setattr(bench, "measure_point", measure)
-    conditions = type("Conditions", (), {"vdd": VDD})()
-    case = {"code": 4, "icp": 15}
-    outcome = bench.place(conditions, case, 7, 0.297, SLOPE, tmp_path / "seed7", tmp_path / "state.ic")
-    assert len(ran) == runs and outcome.cpu_s == 50.0 * runs
-    assert [run.levels[0] for run in ran] == pytest.approx(controls, abs=1e-3)
-    assert all(run.state == str(tmp_path / "state.ic") and not run.keep_state for run in ran)
-    assert all(run.cycles == (bench.WARM_SETTLE_CYCLES + bench.MEASURED_CYCLES + 1,) for run in ran)
-    assert (outcome.point is not None) == placed
-    assert reason in outcome.failure
+    level, end = bench.hold(session, 4, 0.36, 2e-9, VDD)
+    assert session.sent[0] == ("vctl", pytest.approx(0.36 * VDD))
+    assert level.cycles == cycles and end == pytest.approx(2e-9 + cycles * T)
+    assert (level.point is not None) == found and level.failure == ("" if found else "0 ph5 edges paired")
+    assert [stop for name, stop in session.sent[1:]] == pytest.approx(2e-9 + T * np.arange(3, cycles + 1))
 
 
-@pytest.mark.parametrize("errors, placed", [([0.4e-12], True), ([3.36e-12, 0.2e-12], True),
-                                             ([3.36e-12, 2.0e-12], False)])
-def test_nominal_keeps_the_state_of_its_placed_run(tmp_path, monkeypatch, errors, placed):
+def test_a_session_alters_a_source_between_stops(tmp_path):
+    deck = "\n".join(["session check", "Vctl vctl_drive 0 dc 0.2", "R1 vctl_drive vctl 1k", "C1 vctl 0 120f",
+                      ".tran 1e-12 2e-9 0 1e-12", ".end", ""])
+    session = bench.Session(deck, tmp_path, "check", ["v(vctl)"], timeout_s=60)
+    try:
+        waves = session.advance(0.5e-9)
+        assert waves["time"][-1] == pytest.approx(0.5e-9, abs=2e-12)
+        assert waves["vctl"][-1] == pytest.approx(0.2, abs=1e-6)
+        session.alter("vctl", 0.5)
+        waves = session.advance(1.5e-9)
+        assert waves["vctl"][-1] == pytest.approx(0.5, abs=1e-4)
+        one_tau = np.searchsorted(waves["time"], 0.5e-9 + 120e-12)  # 1 kohm into 120 fF
+        assert waves["vctl"][one_tau] == pytest.approx(0.2 + 0.3 * 0.632, abs=0.03)
+        with pytest.raises(bench.BenchError, match="failed"):
+            session.command("alter vnothing dc = 1")
+    finally:
+        session.close()
+    assert session.process.returncode is not None and "session check" in (tmp_path / "check.log").read_text()
+
+
+def test_nominal_keeps_its_final_state_without_the_driven_nodes(tmp_path, monkeypatch):
     ran = []
 
     def simulate(conditions, run, folder, netlist_path, top):
         ran.append(run)
         (folder / f"{run.name}.raw").write_bytes((CASES / "mismatch_state.raw").read_bytes())
-        return len(ran) - 1, 60.0
+        return run, 60.0
 
     top = type("Mismatched", (), {"top": "dll_analog_mismatch0"})()
     monkeypatch.setattr(bench, "netlist", lambda conditions, seed, folder: (folder / "netlist.sp", top))
     monkeypatch.setattr(bench, "simulate", simulate)
-    monkeypatch.setattr(bench, "measure_point", lambda index, vdd: point(errors[index]))
-    conditions = type("Conditions", (), {"vdd": VDD})()
-    outcome, path = bench.nominal_point(conditions, {"code": 4, "icp": 15}, 0.297, SLOPE, tmp_path)
-    assert len(ran) == len(errors) and all(run.keep_state and not run.state for run in ran)
-    assert [run.levels[0] for run in ran] == pytest.approx([0.297, 0.327][:len(errors)], abs=1e-3)
-    assert all(run.cycles == (bench.COLD_SETTLE_CYCLES + bench.MEASURED_CYCLES + 1,) for run in ran)
-    assert not list(tmp_path.glob("*.raw"))
-    if placed:
-        assert path.read_text() == ".ic v(ph0)=0.7\n.ic v(xdll.vbn)=0.4125\n"
-    else:
-        assert path is None and outcome.point is None and "+2.00 ps" in outcome.failure
+    monkeypatch.setattr(bench, "measure_levels", lambda run, _, vdd: [level(0.30, 9e-12), level(0.40, -3.5e-12)])
+    slope, cpu, path = bench.nominal(Header(), CASE, tmp_path / "seed0")
+    assert ran[0].keep_state and not ran[0].state and ran[0].levels == (0.30, 0.40)
+    assert ran[0].cycles == (bench.COLD_SETTLE_CYCLES, bench.NOMINAL_CYCLES)
+    assert slope == pytest.approx(-12.5e-12 / 0.1) and cpu == 60.0
+    assert path.read_text() == ".ic v(ph0)=0.7\n.ic v(xdll.vbn)=0.4125\n"
+    assert not list((tmp_path / "seed0").glob("*.raw"))
+
+    monkeypatch.setattr(bench, "measure_levels", lambda run, _, vdd: [level(0.30, 9e-12), level(0.40, 3e-12)])
+    with pytest.raises(bench.BenchError, match="does not reach one period"):
+        bench.nominal(Header(), CASE, tmp_path / "seed0")
+
+
+def test_the_saved_state_leaves_out_the_code_and_vctl():
+    state = {"vctl": 0.2, "vctl_drive": 0.2, "c2": 0.7, "c2_drive": 0.7, "icp3": 0.0, "xdll.vbn": 0.41}
+    assert initial_conditions(state, bench.DRIVEN) == ".ic v(xdll.vbn)=0.41\n"
+
+
+def staircase_waves(delays_by_level, cycles, duty=0.5):
+    """Six phases over levels of whole periods, ph5 at delays_by_level[level][cycle] after ph0 + T."""
+    time = np.arange(0, sum(cycles) * T, 0.1e-12)
+    references = 100e-12 + T * np.arange(sum(cycles))
+    ends = np.cumsum(cycles) * T
+    waves = Waveforms({"time": time, "v(vctl)": np.full(len(time), 0.3 * VDD)})
+    fifth = [delays_by_level[min(int(np.searchsorted(ends, edge + T, side="right")), len(cycles) - 1)]
+             for edge in references]
+    for tap in range(5):
+        waves[f"v(ph{tap})"] = clock(time, references + tap * T / 5, duty * T)
+    waves["v(ph5)"] = clock(time, references + T + np.array(fifth), duty * T)
+    return waves
+
+
+def test_each_level_is_measured_on_its_own_last_cycle():
+    run = bench.Run("seed1_run0", 1, 4, 8, (0.30, 0.50), (5, 4), state="state.ic")
+    waves = staircase_waves([2e-12, -1.5e-12], run.cycles)
+    first, second = bench.measure_levels(waves, run, VDD)
+    assert (first.code, first.control, second.control) == (4, 0.30, 0.50)
+    assert first.point.error == pytest.approx(2e-12, abs=0.01e-12)
+    assert second.point.error == pytest.approx(-1.5e-12, abs=0.01e-12)
+    assert second.point.drift == pytest.approx(0, abs=0.01e-12)
+    assert len(second.point.spacings) == 5 and sorted(second.point.starts) == [0, 1, 2, 3, 4]
+    assert second.point.spacings[second.point.starts == 4] == pytest.approx(1.5e-12, abs=0.01e-12)
+
+    short = bench.Run("seed1_run0", 1, 4, 8, (0.30, 0.50), (5, 1), state="state.ic")
+    first, second = bench.measure_levels(staircase_waves([2e-12, -1.5e-12], short.cycles), short, VDD)
+    assert first.point is not None and second.point is None and "too few" in second.failure
 
 
 # DECK
@@ -350,6 +542,12 @@ def test_a_warm_deck_starts_from_the_state_and_a_cold_one_from_uic():
     text = bench.deck(Header(), cold, "netlist.sp", "dll_analog_mismatch0")
     assert "state.ic" not in text and ".tran 1e-12 3.250000e-09 0 1e-12 uic\n" in text
     assert ".save all v(ph0)" in text and "write nominal.raw" in text
+
+    session = bench.deck(Header(), warm, "netlist.sp", "dll_analog_mismatch0", control_block=False)
+    assert ".control" not in session and "wrdata" not in session and "Vctl vctl_drive 0 dc 0.21\n" in session
+    stepped = bench.Run("nominal", 0, 4, 15, (0.5, 0.3), (10, 5), keep_state=True)
+    text = bench.deck(Header(), stepped, "netlist.sp", "dll_analog_mismatch0")
+    assert "Vctl vctl_drive 0 pwl(0.000000e+00 0.35 2.500000e-09 0.35 2.515000e-09 0.21)\n" in text
 
 
 # SAVED STATE

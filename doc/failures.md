@@ -131,6 +131,8 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 
 - **The starved cell does not hold its spacing under mismatch.** With 15 mV/√fins of threshold offset on every device, 15 of 20 seeds could not be placed at one period at 4 GHz on code 4: in some the line's delay barely follows `vctl` or runs the wrong way, in others `ph4` and `ph5` stop switching, and the rest stay 1.6 to 2.7 ps off after two runs. The 5 seeds that placed gave a worst spacing error of 4.19 ps and a worst duty of 41.23% (`mismatch`, tt). Offsets kept in one group of blocks at a time showed the delay cells alone move the line by 32 ps on the worst seed, far above the 1.5 ps cell sigma of the budget. The single-device starving legs of 3 and 5 fins run near threshold, so their current follows the offset closely. A less starved cell with wider legs is the next step.
 - **The seeds' first runs cost too much.** Every seed started from `uic`, settled for 10 cycles and could take five runs, 81 core-minutes in all. Each seed now starts from the nominal line's saved state, settles for 3 cycles and takes at most two runs, 21 core-minutes.
+- **Two runs a seed could not hold the bracket.** Placing each seed at T + 1.6 ps and T - 1.6 ps, as the specification sets, with a two-level staircase and then one run holding both points missed by 0.3 to 0.8 ps, because four cycles after a 20% step of `vctl` the line had not settled, and a third run would have taken the bench to 35 to 50 core-minutes. Driving `vctl` through 100 ohm in place of 1 kohm settled no faster. The bench now keeps one ngspice session a seed open and steps `vctl`, and the code where the window runs out, from level to level until both points sit within 0.3 ps.
+- **The bracket on the starved cell.** With the session bench, 15 of 20 seeds placed at both points, with a worst spacing error of 6.11 ps (seed 9, `ph4` to `ph5`) against 6 ps and a worst duty of 36.32% (seed 20, `ph5`), at 41.3 core-minutes (`mismatch`, tt, scratch run). Seeds 2, 8 and 17 stop switching at one code after another up to code 6 or 7, seed 11 runs out of its ten levels at code 8, and seed 3 stops on a gain taken from an unsettled level. The first session runs kept aiming at a level where the line had lost its edges, or at a level already measured, and cost 47 to 49 core-minutes; both now step on.
 - **Random jitter is over its row.** The estimate is 2.67 ps at ss against 2 ps, and 3.04 ps before the equal-edge cell (`noise`). The starving legs' thermal noise sets 2.33 ps of it, against the 0.6 ps that the budget gives the line's thermal noise.
 - **Supply ripple moves every tap.** 20 mV peak at f_ref/8 on the IP's supply gives 17.0 to 20.2 ps peak to peak on `ph5` against the reference source (`ripple`, every corner), and `ph0` itself moved 5.5 ps at tt, so the reference buffer and the line both follow the supply.
 
