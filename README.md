@@ -91,6 +91,8 @@ The rows hold the rising edges, which the PFD compares. With the equal-edge cell
 
 Phase error and `vctl` against reference cycles in both runs at every corner (`loop`, transistors, the CI run). Every run starts with `vctl` held at the supply and the line short, and the loop lowers `vctl` into the window with no code step.
 
+`make loop_2ghz` runs the same two starts at 2.0 GHz at tt, ss and ff outside CI (at ff only code 15 reaches 500 ps inside the window, so ff has one run). On the equal-edge cell every run locks, with static phase errors of 0.07 to 1.64 ps and duties of 49.58 to 50.97%, but the worst adjacent spacing error is 2.31 ps at tt (high run, code 14 with `icp` 1, on the wrap-around from `ph5` to `ph1`, which carries that run's 1.64 ps of static error), 1.70 ps at ss (low run, code 7, `ph1` to `ph2`) and 1.99 ps at ff (code 15 with `icp` 1, the wrap-around), against the 1 ps that DR25 asks for (`loop_2ghz`, transistors, scratch run of a20a5d9, 84 core-minutes). The long bands run on one or two pump units, where the pump's own offset weighs most, and that static error is the larger part of the miss.
+
 ## Blocks
 
 Each analog block is one hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. Every device is drawn at 20 nm (the kit's gate rules, GATE.W.1), so a longer device is a stack. Every net carries its 0.15 fF wire load exactly once, in the block that owns it, and `dll_analog` carries those of its own ports. `delay_line` and `dll_analog` are parents that the benches include.

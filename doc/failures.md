@@ -99,6 +99,8 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Open: the pump offset follows temperature.** It is -0.86 and -1.24 ps at the slow-cold crossing and +0.73 and +0.67 ps at the fast-hot one, against ±0.4 ps (`pump_match`, `make crossings`). No fixed sizing tried here removed it, and a drive that splits each main switch between an inverter and a pass gate made it worse. Driving the up and `dn` pairs symmetrically is the next step.
 
 
+- **Open: the offset follows the pump setting, which `pump_match` does not cover.** The loop's static error at ff (-0.73 ps on the high run, code 11 with `icp` 3, and +0.59 ps on the low run, code 9 with `icp` 7) comes mostly from the pump and PFD's net charge at zero error, which is +1.01 ps at `icp` 3 and 66% of `vdd` and -0.80 ps at `icp` 7 and 42% (scratch decks of the PFD and pump alone at ff, which give the bench's own figures at `icp` 9). `pump_match` runs `icp` 9 only, while the pump table now gives 5 to 19 units at 4 GHz. The per-pulse up and dn charges move by up to 2.5 ps with the source nodes' levels, because the switch that turns off sees a different gate edge at the start of a pulse than at its end, in mirrored roles for up and dn. Drive sizes (`Ndi2n` 4 to 3, `Ndi1n` 4 to 6, `Nui1p` 4 to 6, `Nui2n` 3 to 5, `Ndi2p` 3 to 5, either pass gate 6 + 6) each shifted every point by about the same amount, which breaks the ±0.4 ps rows, and none narrowed the gap between `icp` 3 and 7. 6- and 8-fin switches gave no operating point. A 0.06 fF capacitor from `dnb` to `sn` met `spacing_nominal` at ff (0.87 ps, `loop`, ff, scratch run) but moved `pump_offset_high` to -0.54 ps at tt and -0.61 ps at ss and the pump gain at ss to 1.62, all outside their rows, because its fixed charge scales with 1/Icp and ss at `icp` 9 runs nearly the current of ff at `icp` 3. A symmetric drive of both switch pairs is the next step, with the zero-error charge taken over `icp` 3 to 15 and 25 to 75% at every corner before the loop.
+
 ## Model fit
 
 - **The pump-gain deck stopped at ff.** The fit's PFD and pump transient ended at ff with a time step too small under KLU, and the iteration options of `pump_match` did not help. With the default solver, as `pump_match` runs, it finishes, and the whole ff fit took 204 s of CPU (its reset overlap, 9.1 ps, is the `pump_match` figure at ff).
