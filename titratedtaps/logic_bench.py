@@ -1000,6 +1000,12 @@ def _lock_cases(setting):
     drift_start = locked_s + readback_s(frequency_hz, bus_period_s) + 4 * bus_period_s
     timeline = Timeline(bus_period_s)
     timeline.write(locked_s, LOCK_COUNT, DRIFT_LOCK_COUNT)
+
+    # Status and code are read once the latest expected lock has reached the registers, as the stop
+    # case reads its relock, so that a lock within the bound always has a read to show it. The poll
+    # alone reads status every 16 ns and missed the 9 ns before the drift.
+    for address in (STATUS, CODE_REGISTER):
+        timeline.read(locked_s + readback_s(frequency_hz, bus_period_s), address)
     band = landing_code(fit, frequency_hz)
     ramp_s = 10e-9
     relock_s = (STEP_CYCLES + LOGIC_DIVIDER * (DRIFT_LOCK_COUNT + 8)) / frequency_hz
