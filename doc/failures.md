@@ -121,6 +121,10 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 
 - **Bandwidth runs released on the search gear read the high edges wide.** To cut the `model` bench's CPU, each band's release ran at `icp` 15 and the pump took the band's setting with the delay step, as the logic switches it on the lock edge. The model runs' CPU at tt fell from 359 to 287 s, but every high-edge band's f_ref/BW rose by 27 to 65% (band 11 from 40.1 to 64.8) while the low edges moved by 1% or less (`model`, tt, scratch runs). The fast release left a slow tail near the window's top (band 11's error crept from -0.29 to -0.17 ps over 20 cycles before the step), and the step's response rode on it. The release stays at the band's own setting.
 
+- **The edge-loss check stepped the code past the loss.** The model bench's check lengthens the model line until it drops edges and compares that length with the fitted one. Stepping from code 11 to 12 at once, with `vctl` following through the bias lag, ran the line past its loss for a few cycles, and it went on losing edges for five more, so the check read 6.6% (tt) and 7.6% (ss) from the fitted point. Each code step is now taken at the previous length in two held stretches, whichever of `vctl` and code shortens the line moves first, and the fine run reaches one coarse step past the coarse run's loss. At a 1 ps step the check still read 3.5% at tt, because the line lost its edges at 1.85 periods in one run and kept them to 1.95 in another, so it runs at 0.5 ps. From a cold start the fitted mirror drops edges in a narrow window at 1.72 periods and keeps them from 1.74 to 1.84 (ss), which the model line lengthened step by step never does, so the fitted length is now the shortest from which the mirror loses edges at five lengths in a row. The check then reads 2.0 to 2.6% at every corner (`model`, scratch runs).
+- **The model line ran 0.6% faster than its formula.** At the delay scale placed by the mirror, the Verilog-A line's lock delay was 0.57% short of the formula's at tt across codes 3 to 15, which moved the first band to reach a period at the window's lower edge and put two logic cases one band off. The fit now sets the scale from two to four short runs of the model line itself, after which line and formula agree within 0.02%. It also moved the agreement: 9.3% at tt and 22.6% at ss against 4.7% and 19.4% before (`agree`, scratch runs), because along the decay the model's delay gain falls more steeply with `vctl` than the transistors' (1.90 to 1.15 ps per 1% of `vdd` against 1.73 to 1.32 at tt), and at ss the formula is about 1% slow at the transistors' lock point, between the two whole-line points.
+- **The ff whole line rang for longer than its settle.** At ff the first whole-line point of code 9 rang with a period of about 1.25 ns (272, 229 and 251 ps) and still moved by 2.3 ps after 2.75 ns, so the ff fit kept its one-cell delays and the model line ran 7% slow against the transistors at 65% of `vdd`, and the agreement read 31.4% at ff. A point that has not settled now runs once more on its own with 4.5 ns to settle (0.11 ps of spread), and ff takes its whole-line scale (0.817). The agreement at ff is 10.4% (`agree`, scratch run), at about 48 s more CPU for each ff fit.
+
 ## Logic
 
 - **A `q1` caught in the sampler's hold window stalled the search.** With the cells sped up to the fast corner's currents, code 0 at 0 V put `ph1` about 12 ps after `ph0`, inside the flip-flop's window (setup -16.8 ps, hold 39.3 ps at tt), so `q` read `00001`. The search treated that as neither short nor long and held at code 0 (logic bench, `fast_cells` and `code15_edge`). The line now reads far too short whenever `q3` to `q5` are low.
@@ -128,6 +132,9 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The long bands' descents broke the search's step budget.** With the table's small `icp` on bands 10 to 15, the descent from the preset to the window's lower edge took 10 to 66 reference cycles at 2.0 GHz with fast cells, so steps took 40 to 104 cycles and lock on band 15 came at 744 cycles against the 672 of the budget (logic bench, `fast_cells`). The search now runs the pump at `icp` 15 until lock, and the steps into bands 12 to 14 still take 40 to 48 cycles, so lock comes at 632 to 640.
 - **`d_source` drops its whole file silently** when its first event comes before about 0.15 ns. Every stimulus event of the model runner is at or after 0.5 ns.
 - **`d_cosim` failed to load its library from a relative path** and the run went on with every output at 0. The runner passes an absolute path.
+
+- **A lock within its bound went unread.** In the `lock_4g0` case the status poll alternated with the code register every 8 ns, so status came every 16 ns, and the 9 ns between the lock reaching the registers and the start of the drift held no status read once the search took one logic cycle more (lock at 84.9 ns against a bound of 90 ns, `logic`, tt). The case now reads status and code once the latest expected lock has reached the registers, as the stop case reads its relock.
+- **The relock after a stopped reference comes after its bound.** In `reference_stop` the loop relocks at 251.1 ns, two logic cycles after the bound of the plan's lock budget with one step to spare, so the status read at the bound sees no lock yet (`logic`, tt). At 4 GHz the search's steps take 40, 48 and 72 reference cycles where the budget counts 32, because band 3 is 6 ps short of one period at 25% of `vdd` and its descent is slow. The case stays open.
 
 ## Noise, ripple and mismatch
 
