@@ -44,14 +44,16 @@ JUDGED_SAMPLES = ["q1", "q2", "q4"]
 # PFD enabled after the hold. The low run's band locks nearest 30% inside the window and the high
 # run's nearest 70%, from the line bench's window tables and then these runs. A record ends 20
 # judged cycles after the cycle from which the error stayed within SETTLED_S of its final value,
-# so a slower loop needs longer records. Each record leaves 3 to 6 cycles between its settling
-# and its judged cycles (cycles 52 and 53 at tt, 46 and 56 at ss, 53 and 56 at ff on this cell).
+# so a slower loop needs longer records. The tt records leave 4 cycles between their settling
+# (cycles 52 and 53 on this cell) and their judged cycles. At ff the error still creeps inside
+# SETTLED_S for longer: cut to 78 and 81 cycles, the static error rose from 0.73 to 0.81 ps and the
+# worst spacing from 1.14 to 1.29 ps, so the ff records keep 12 and 13 cycles.
 # icp comes from the logic's pump table.
 PRESETS = {
     4.0e9: {
         "tt": {"low": {"code": 4, "cycles": 76}, "high": {"code": 9, "cycles": 77}},
         "ss": {"low": {"code": 2, "cycles": 82}, "high": {"code": 3, "cycles": 69}},
-        "ff": {"low": {"code": 9, "cycles": 78}, "high": {"code": 11, "cycles": 81}},
+        "ff": {"low": {"code": 9, "cycles": 86}, "high": {"code": 11, "cycles": 90}},
         # crossings, run by make crossings outside CI
         "ss_cold": {"low": {"code": 2, "cycles": 90}, "high": {"code": 4, "cycles": 90}},
         "ff_hot": {"low": {"code": 5, "cycles": 90}, "high": {"code": 7, "cycles": 90}},
