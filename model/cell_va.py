@@ -54,6 +54,11 @@ parameter real vdd_fit = 0.7 from (0:inf);
 {chr(10).join(f"parameter real b{k} = 100e-12;" for k in range(16))}
 {chr(10).join(f"parameter real shape{s}_{j} = 1.0;" for s in (0, 1) for j in range(knots))}
 {chr(10).join(f"parameter real c{k}_{j} = 0;" for k in range(16) for j in range(len(corrected)))}
+// Whole-line bump, a share of each code's a, zero outside bump_low to bump_high
+parameter real bump_low = 0.4 from (0:1);
+parameter real bump_middle = 0.5 from (0:1);
+parameter real bump_high = 0.6 from (0:1);
+parameter real bump_height = 0;
 
 // STAGE
 // The timing state x ramps towards the input's logic level and sets when the output switches.
@@ -78,7 +83,7 @@ real shape_low, shape_high, d5, d5_floor, stage_time, timing_slope, swing_slope,
 {declare("a")}
 {declare("b")}
 {chr(10).join(declare(f"c_{j}") for j in range(len(corrected)))}
-real correction;
+real correction, bump_place, bump;
 
 // Catmull-Rom kernel, C1 and interpolating on unit knots
 analog function real kernel;
@@ -141,8 +146,18 @@ analog begin
   // Each code's residual at its window points, spread by the same kernel as the shape
   correction = {" + ".join(f"((1 - bit3)*c_{j}_low + bit3*c_{j}_high)*kernel(p - {k})" for j, k in enumerate(corrected))};
 
+  // BUMP
+  if (fraction > bump_low && fraction < bump_high) begin
+    if (fraction < bump_middle)
+      bump_place = (fraction - bump_middle)/(bump_middle - bump_low);
+    else
+      bump_place = (fraction - bump_middle)/(bump_high - bump_middle);
+    bump = bump_height*(1 - bump_place*bump_place)*(1 - bump_place*bump_place);
+  end else
+    bump = 0;
+
   // DELAY
-  d5 = (1 - bit3)*(a_low*shape_low + b_low) + bit3*(a_high*shape_high + b_high) + correction;
+  d5 = (1 - bit3)*(a_low*(shape_low + bump) + b_low) + bit3*(a_high*(shape_high + bump) + b_high) + correction;
   d5_floor = 0.5*(d5 + sqrt(d5*d5 + delay_floor*delay_floor));
   stage_time = d5_floor/5/delay_scale;
   timing_slope = V(speed, vss)*0.5*rail/((1 - swing_share)*stage_time);

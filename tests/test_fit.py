@@ -527,6 +527,19 @@ def test_scaled_delay_moves_every_code_and_scales_its_gain():
             0.7 * model_deck.delay_gain(found, code, 0.35), rel=1e-6)
 
 
+def test_line_bump_puts_the_middle_point_on_the_whole_line():
+    a, model = 200 * PS, 252 * PS
+    measured = fit.at_period(model - 0.01 * a, 250 * PS, 0.4)
+    assert fit.line_bump(model, measured, 250 * PS, 0.4, a) == pytest.approx(-0.01, rel=1e-9)
+    with pytest.raises(FitError):
+        fit.line_bump(model, fit.at_period(0.9 * model, 250 * PS, 0.4), 250 * PS, 0.4, a)
+
+
+def test_middle_point_lies_midway_between_the_outer_points():
+    assert fit.middle_point([0.367, 0.542]) == pytest.approx([0.367, 0.4545, 0.542], abs=1e-3)
+    assert fit.middle_point([0.542, 0.367])[0] == 0.367
+
+
 def test_line_point_takes_the_code_locked_nearest_mid_window():
     def delay(code, fraction):
         return (200 + 10 * code) * PS * (1.5 - fraction)

@@ -60,7 +60,7 @@ def test_cell_card_carries_the_fit():
     assert cell["delay_scale"] == pytest.approx(0.85)
     assert cell["swing_ramp"] == pytest.approx(model_deck.ramp_time(0.6))
     assert cell["c15_3"] == 0.0
-    assert len(cell) == 8 + 16 + 16 + 42 + 64
+    assert len(cell) == 8 + 16 + 16 + 42 + 64 + 4
 
 
 def test_timed_cell_differs_only_in_crossing_step():
@@ -132,6 +132,24 @@ def test_correction_moves_the_delay_at_its_knot_only():
     assert model_deck.delay_d5(fit, 6, 0.25 * 0.7) == pytest.approx(160e-12 * 1.25 + 56e-12)
 
 
+def test_bump_lifts_the_delay_between_its_ends_only():
+    fit = known_fit()
+    before = [model_deck.delay_d5(fit, 9, fraction * 0.7) for fraction in (0.3, 0.36, 0.45, 0.5, 0.54, 0.6)]
+    fit["delay"]["bump"] = {"low": 0.36, "middle": 0.45, "high": 0.54, "height": -0.02}
+    after = [model_deck.delay_d5(fit, 9, fraction * 0.7) for fraction in (0.3, 0.36, 0.45, 0.5, 0.54, 0.6)]
+    lift = [later - earlier for earlier, later in zip(before, after)]
+    assert lift[0] == lift[1] == lift[4] == lift[5] == pytest.approx(0.0, abs=1e-18)
+    assert lift[2] == pytest.approx(-0.02 * 190e-12)
+    assert lift[3] == pytest.approx(-0.02 * 190e-12 * (1 - (0.05 / 0.09) ** 2) ** 2)
+    # flat at both ends and at the top, so the gain stays continuous
+    for fraction in (0.36, 0.45, 0.54):
+        assert model_deck.bump(fraction + 1e-6, 0.36, 0.45, 0.54, 1.0) == pytest.approx(
+            model_deck.bump(fraction - 1e-6, 0.36, 0.45, 0.54, 1.0), abs=1e-9)
+    cell = card_values(model_deck.model_cards(fit), "dll_model_cell")
+    assert (cell["bump_low"], cell["bump_middle"], cell["bump_high"]) == pytest.approx((0.36, 0.45, 0.54))
+    assert cell["bump_height"] == pytest.approx(-0.02)
+
+
 def test_shape_is_c1_at_a_knot():
     knots = [math.cos(3 * index / 20) for index in range(21)]
     step = 1e-6
@@ -200,6 +218,8 @@ def test_non_finite_table_entry_fails():
     lambda fit: fit["pump"]["recovery"].update(top=0.5),
     lambda fit: fit["bias"]["tau"].__setitem__(3, 0.0),
     lambda fit: fit["delay"]["corrections"][4].pop(),
+    lambda fit: fit["delay"].update(bump={"low": 0.5, "middle": 0.45, "high": 0.54, "height": 0.0}),
+    lambda fit: fit["delay"].update(bump={"low": 0.36, "middle": 0.45, "high": 0.54}),
 ])
 def test_unusable_fit_fails(change):
     fit = copy.deepcopy(known_fit())
@@ -282,3 +302,16 @@ def test_lasting_loss_skips_a_loss_that_longer_lines_recover_from():
     assert model_deck.lasting_loss(lengths, [False] * 5, 2) is None
     with pytest.raises(BenchError):
         model_deck.lasting_loss(lengths, losing[:4], 2)
+
+
+def test_model_line_follows_the_bump(tmp_path):
+    from titratedtaps.fit import lock_error
+    fit = known_fit()
+    periods = [3.5, 4.0, 4.5, 5.0, 5.5, 6.0]
+    rise, _ = model_deck.period_table([0.8], periods, width=0.6)
+    fit["swing"]["delay_scale"] = model_deck.lock_delay(periods, rise[0])
+    plain = lock_error(fit, tmp_path, "plain", 5, 0.45)
+    fit["delay"]["bump"] = {"low": 0.36, "middle": 0.45, "high": 0.54, "height": -0.05}
+    bumped = lock_error(fit, tmp_path, "bumped", 5, 0.45)
+    # the formula's own lock period moves with the bump, so the line's error against it stays put
+    assert abs(bumped - plain) < 2e-3

@@ -100,6 +100,10 @@ LINE_NEXT_SETTLE_S = 0.8e-9
 LINE_RETRY_SETTLE_S = 4.5e-9
 LINE_EDGES = 4
 LINE_TOLERANCE_S = 1e-12  # between a point's rising delays
+# A third point midway between the two in vctl places the bump. At ss the scaled two-point fit ran
+# 1.8 ps slow at the transistor loop's lock point (44.3% of vdd, between points at 36.7 and 54.2%),
+# so the model loop locked 1.7% of vdd higher and settled 22% faster (agree bench).
+LINE_BUMP_LARGEST = 0.05  # of the delay at the middle point
 
 # PUMP
 PUMP_ICP = 9  # pump_match's setting
@@ -952,6 +956,17 @@ def line_scale(model, measured, period, sensitivity, a):
     return float(scale), float((target[0] - scale * model[0]) / a)
 
 
+def line_bump(model, measured, period, sensitivity, a):
+    """Height of the bump, as a share of a, that puts the scaled model's delay at period on the
+    whole line's at the middle point, from the scaled model's delay at the lock period there."""
+    if not (model > 0 and measured > 0 and a > 0 and 0 <= sensitivity < 1):
+        raise FitError("the middle point's delays and a must be positive and the period sensitivity below 1")
+    target = (measured - sensitivity * period) / (1 - sensitivity)
+    if abs(target - model) > LINE_BUMP_LARGEST * model:
+        raise FitError(f"the whole line is {100 * (target / model - 1):+.1f}% off the scaled fit at its middle point")
+    return float((target - model) / a)
+
+
 def scaled_delay(delay, scale, offset):
     """The fit's delay section with every code's D5 moved to scale D5 + offset a."""
     a = [float(value) for value in delay["a"]]
@@ -959,6 +974,12 @@ def scaled_delay(delay, scale, offset):
             "a": [scale * value for value in a],
             "b": [scale * value + offset * first for value, first in zip(delay["b"], a)],
             "corrections": [[scale * value for value in row] for row in delay["corrections"]]}
+
+
+def middle_point(fractions):
+    """The outer whole-line points with the bump's point midway between them, in rising order."""
+    low, high = sorted(fractions)
+    return [low, round((low + high) / 2, 3), high]
 
 
 def line_steps(line, code, fractions, period=1 / LINE_HZ, first=LINE_FIRST_SETTLE_S):
@@ -1015,17 +1036,25 @@ def fit_line(conditions, folder, found):
     def delay(code, fraction):
         return at_period(model_deck.delay_d5(found, code, fraction * vdd, values), period, sensitivity)
 
-    code, fractions = line_point(delay, period)
+    code, outer = line_point(delay, period)
+    fractions = middle_point(outer)
     measured, spreads, again = measure_settled_line(conditions, folder, code, fractions)
     model = [model_deck.delay_d5(found, code, fraction * vdd, values) for fraction in fractions]
     settled = all(_settled(spread) for spread in spreads)
     # A whole line whose delay still wanders after the longer settle gives no scale, and the fit
     # keeps five one-cell delays.
-    scale, offset = line_scale(model, measured, period, sensitivity, values["a"][code]) if settled else (1.0, 0.0)
+    scale, offset, height = 1.0, 0.0, 0.0
+    if settled:
+        scale, offset = line_scale(model[::2], measured[::2], period, sensitivity, values["a"][code])
+        a = scale * values["a"][code]
+        middle = scale * model[1] + offset * values["a"][code]
+        height = line_bump(middle, measured[1], period, sensitivity, a)
     record = {"code": code, "fractions": fractions, "period": period, "rise": measured, "spread": spreads,
               "settled": settled, "run_again": again, "model": [at_period(value, period, sensitivity) for value in model],
-              "scale": scale, "offset": offset}
-    return scaled_delay(found["delay"], scale, offset), record
+              "scale": scale, "offset": offset, "bump": height}
+    delay = scaled_delay(found["delay"], scale, offset)
+    delay["bump"] = {"low": fractions[0], "middle": fractions[1], "high": fractions[2], "height": height}
+    return delay, record
 
 
 # LIBERTY

@@ -23,6 +23,7 @@ PUMP_KNOTS = 11
 BIAS_KNOTS = 11
 CORRECTED_KNOTS = (5, 6, 14, 15)  # 25, 30, 70 and 75% of vdd
 CODES = 16
+NO_BUMP = (0.4, 0.5, 0.6, 0.0)  # the cell's defaults
 PUMP_BASE_UNITS = 4  # the charge pump's always-on units; icp adds 0 to 15 more
 
 # XSPICE TIMING
@@ -82,6 +83,26 @@ def _corrections(fit):
     return found
 
 
+def _bump(fit):
+    """The whole-line bump as (low, middle, high, height). A fit without one has none."""
+    delay = fit.get("delay") if isinstance(fit, dict) else None
+    if not isinstance(delay, dict) or "bump" not in delay:
+        return NO_BUMP
+    found = tuple(_number(fit, "delay", "bump", key) for key in ("low", "middle", "high", "height"))
+    if not 0 < found[0] < found[1] < found[2] < 1:
+        raise BenchError(f"fit delay.bump places {found[:3]} must rise inside 0 to 1")
+    return found
+
+
+def bump(fraction, low, middle, high, height):
+    """The bump's share of a at fraction, as in cell.va: a biweight on each side of middle, zero
+    outside low to high, so both ends and the top are flat."""
+    if not low < fraction < high:
+        return 0.0
+    place = (fraction - middle) / ((middle - low) if fraction < middle else (high - middle))
+    return height * (1 - place * place) ** 2
+
+
 def _positive(name, value):
     if value <= 0:
         raise BenchError(f"fit {name} = {value!r} must be positive")
@@ -98,6 +119,7 @@ def checked(fit):
         "a": _numbers(fit, CODES, "delay", "a"),
         "b": _numbers(fit, CODES, "delay", "b"),
         "corrections": _corrections(fit),
+        "bump": _bump(fit),
         "delay_scale": _positive("swing.delay_scale", _number(fit, "swing", "delay_scale")),
         "swing_share": _number(fit, "swing", "share"),
         "swing_width": _positive("swing.width", _number(fit, "swing", "width")),
@@ -176,7 +198,8 @@ def delay_d5(fit, code, v, values=None):
     fraction = v / values["vdd"]
     correction = sum(value * _kernel((DELAY_KNOTS - 1) * fraction - knot)
                      for value, knot in zip(values["corrections"][code], CORRECTED_KNOTS))
-    return values["a"][code] * shape(knots, fraction) + values["b"][code] + correction
+    lifted = shape(knots, fraction) + bump(fraction, *values["bump"])
+    return values["a"][code] * lifted + values["b"][code] + correction
 
 
 def lock_gain(fit, code, v, step=1e-4):
@@ -422,6 +445,7 @@ def model_cards(fit, crossing_step=CROSSING_STEP):
         cell.update({f"shape{band}_{index}": value for index, value in enumerate(values[f"shape{band}"])})
     for code, row in enumerate(values["corrections"]):
         cell.update({f"c{code}_{index}": value for index, value in enumerate(row)})
+    cell.update(zip(("bump_low", "bump_middle", "bump_high", "bump_height"), values["bump"]))
     lines.append(_card("dll_model_cell", "dll_cell", cell))
     if crossing_step <= 0 or not math.isfinite(crossing_step):
         raise BenchError(f"crossing step {crossing_step!r} must be positive")

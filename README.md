@@ -157,7 +157,7 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 | same, released at 1.75 ns with the pump unsettled | 12.8% | 4.5% | 13.4% | `agree`, CI run of cc7258c |
 | model speed over the transistor loop, per simulated ns | 393 | 357 | 287 | `agree`, scratch runs of 5298ab1 |
 
-The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run holds `vctl` for 10 ns, because its pump's replica, trim and dummy buffer start from `uic` and take several nanoseconds to settle, and the bench fails if the replica is more than 1.5% of the supply from `vctl` at the release. Released at 1.75 ns, the unsettled pump gave 26% more charge a picosecond at ff. At ff the model line is 7% slower than the transistors at 65% of the supply (the ff fit keeps its one-cell delays), so the model locks at 56% where the transistors lock at 43%, and the row is open there. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
+The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run starts the pump and the line bias at their own operating point at the preset, since from `uic` alone the pump's replica, trim and dummy buffer took several nanoseconds to settle (released at 1.75 ns, the unsettled pump gave 26% more charge a picosecond at ff). It holds `vctl` for 2 ns, past the line's own ring after `uic`, and the bench fails if the replica is more than 1.5% of the supply from `vctl` at the release. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
 
 The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.114 from the tt fit, which the step response reads as f_ref/30 to f_ref/50. The row is met at tt and ss. At ff every miss is a low-edge run at 27%: there the ff model line is already in the bias clamp, so `vctl` slides towards 10% with the delay unchanged and the loop never answers the step (band 8 measured from 35% gives f_ref/32 in a scratch run). The ff fit is not scaled to the whole line, and its model line runs several picoseconds faster than the fit's delay formula, so the bench moves a band's low-edge reference to the model line's own delay there, which puts it in the clamp. The row stays open with the count of unmeasured band edges (own row `model_bands_measured`).
 

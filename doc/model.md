@@ -14,6 +14,8 @@ where shape_c3 is a Catmull-Rom curve through 21 knots for each c3 half and K is
 
 The one-cell deck sets the shape of D5, but the whole line at 4 GHz runs faster and with less gain than five of its cells. Every code's D5 is therefore moved to k · D5 + g · a(code), which scales a, b and the corrections, from two points of the whole line (`measured.line`). The points are taken on the code whose 4 GHz lock point lies nearest mid window, at the controls where the unscaled fit gives 1.05 T and 0.97 T, and k and g put the model's delay at 4 GHz (D5 moved by the period sensitivity below) on the whole line's rising ph0 to ph5 delay at both. A point whose rising delays spread by more than 1 ps is run once more on its own with a 4.5 ns settle (`measured.line.run_again`). At ff the first point of code 9 rings with a period of about 1.25 ns after the start and still spread by 2.3 ps after 2.75 ns, and the second run settles it within 0.12 ps. A point that is still unsettled gives no scale, and the fit keeps k = 1 and g = 0 with `measured.line.settled` false.
 
+The same run takes a third point midway in `vctl` between the two. The whole line's gain does not fall with `vctl` exactly as the one-cell shape does, and at ss the scaled fit ran 1.8 ps slow at 4 GHz at the transistor loop's lock point (44.3% of vdd, between points at 36.7 and 54.2%), so the model loop locked 1.7% of vdd higher and covered the decay with more gain over a shorter span of `vctl`. A bump of h · a(code) is therefore added to every code's D5, with h from the middle point and a shape that is a biweight on each side of it, (1 − t²)², zero at and beyond the outer points. Both outer points, the window edges and their gains keep their values, and the gain stays continuous. h is −0.50% of a at ss (middle point 45.5%, 0.7 ps at 4 GHz), +0.15% at tt (51.8%) and +0.22% at ff (52.2%) (`delay.bump`, `measured.line.bump`). A middle point more than 5% off the scaled fit stops the fit.
+
 The Verilog-A line and the cell mirror that places `delay_scale` do not give the same lock delay. The model line's came out 0.95% short of the formula's at tt, 1.43% short at ss and 1.99% long at ff, where the swing skew is largest, and 0.6% at tt was enough to move the first band that reaches a period at the window's lower edge. The fit therefore runs the model line itself on the whole-line code at mid supply, at the formula's lock period, and moves `delay_scale` until the line's lock delay is within 0.02% of the formula's (`measured.calibration`, two or three runs of 14 cycles). After that, the model line at tt gives the formula's delay within 0.02% from code 3 up at 25, 50 and 75% of vdd with a 0.25 ps step, and within 0.4% at the loop runs' 1.25 ps step. Code 0, the shortest, stays 0.2 to 0.4% fast.
 
 The bias lag is a first-order lag from `vctl` to the line whose time constant follows `vctl` through 11 knots.
@@ -34,7 +36,7 @@ The pump's up and down sources follow tables against `vctl` scaled by 4 + `icp` 
 |---|---|---|
 | delay shape of each c3 half | `delay.shape0`, `delay.shape1` | DC sweep of `line_bias` into copies of the starving legs |
 | a, b and corrections of every code | `delay.a`, `delay.b`, `delay.corrections` | one-cell deck of the `line` bench, one run: codes 0, 3 and 7 at 25, 30, 70 and 75%, codes 1 and 15 at 25 and 75%, each near five cell delays a period; the band model gives the other codes |
-| whole-line scale k and offset g | `measured.line.scale`, `measured.line.offset` | the `line` bench's whole-line deck (line, phase buffers and loads) at 4 GHz, one run: 2.75 ns from the operating point to the first point, then 0.8 ns to the second, and a point that has not settled once more after 4.5 ns |
+| whole-line scale k, offset g and bump | `measured.line.scale`, `measured.line.offset`, `delay.bump` | the `line` bench's whole-line deck (line, phase buffers and loads) at 4 GHz, one run: 2.75 ns from the operating point to the first point, then 0.8 ns to the middle point and 0.8 ns to the last, and a point that has not settled once more after 4.5 ns |
 | swing share and skew | `swing` | the same run, one point at 4 GHz with the line near 1.25 T and the same point near its lock period; the share from the ratio of their rising delays, the skew from the 4 GHz point's rising and falling delays |
 | delay scale | `swing.delay_scale` | the cell mirror's lock delay, then runs of the model line at the whole-line code and mid supply |
 | edge-loss length | `swing.edge_loss` | the cell mirror of six stages at 4 GHz with the fitted swing, the shortest length from which it loses edges at five lengths in a row, 0.02 T apart |
@@ -61,10 +63,10 @@ A code step in the edge-loss runs is made at the length before it, in two holds 
 
 ## Limits
 
-- The whole-line scale comes from one code at 4 GHz. Other codes and frequencies keep the one-cell shape, with their gain times k. k is 1.07 at tt (code 5), 1.21 at ss (code 2) and 0.82 at ff (code 9, after its first point was run again).
+- The whole-line scale comes from one code at 4 GHz. Other codes and frequencies keep the one-cell shape, with their gain times k. k is 1.07 at tt (code 5), 1.22 at ss (code 2) and 0.82 at ff (code 9, after its first point was run again).
 - The cell mirror, with the swing width fixed at 0.6, follows the one-cell deck's delay against period from six to four cell delays a period within 1.2% at tt. Its duty gain rises more slowly than the transistor line's, so the fitted edge-loss length (1.98 T at tt, 1.90 T at ss and 1.76 T at ff) comes out well above the 1.2 to 1.3 T at which the transistor line loses its edges. The model line loses its edges within 2.0% (tt), 2.6% (ss) and 2.3% (ff) of the fitted length (`model` bench).
 - Near its loss the mirror drops edges only now and then, and from a cold start at ss it dropped edges at 1.72 T and kept them again from 1.74 to 1.84 T. The model line, lengthened step by step, keeps them there.
-- In the `agree` bench the model loop's decay is 9.3% (tt), 22.6% (ss) and 10.4% (ff) faster than the transistor loop's. Along the decay the model line's delay gain falls more steeply with `vctl` than the transistor line's (tt: 1.90 ps/% from 62.1 to 59.1% of vdd and 1.15 ps/% from 52.9 to 52.0%, against 1.73 and 1.32 ps/%), and at ss the formula is 1% slow at the transistor loop's lock point (44.3%), between the two whole-line points at 36.7 and 54.2%. Before `delay_scale` was set from the model line, the line's own 0.6 to 0.9% speed error hid part of this, and the figures were 4.7% at tt and 19.4% at ss.
+- In the `agree` bench the model loop's decay is 12.8% (tt), 14.7% (ss) and 12.6% (ff) faster than the transistor loop's. Along the decay the model line's delay gain still falls more steeply with `vctl` than the transistor line's near the preset (ss: 1.65 ps/% from 57.0 to 54.3% of vdd, against 1.55 ps/%), and the model loop locks 0.6 to 1.2% of vdd above the transistor loop (ss: 45.5% against 44.3%), because the whole-line deck, read between its points, runs about 0.6 ps slower there than the loop's line. Without the bump the figures were 9.3% (tt), 21.9% (ss) and 10.4% (ff). At tt the bump is +0.15% of a, and it steepens the gain between the middle and upper points (1.80 ps/% from 52.9 to 52.0%, against 1.32 ps/% on transistors), so the tt figure rose.
 - The recovery deck shows the up source's gain building up over about 2 ns as `vctl` comes down from the supply and then returning. The fitted target and times follow it within the figure recorded under `measured.pump.recovery_error_pct`, leaving out pulses with `vctl` above 85% of vdd. That figure is 9.3% at tt, 28.7% at ss and 17.2% at ff, so the recovery is only roughly right away from tt.
 - `loop_gain` counts the pump's DC unit current. Near zero error the detector and pump deliver more charge per ps than that (1.5, 1.7 and 1.4 times at tt, ss and ff with `icp` 6), and the model does too, so the model loop settles faster than `loop_gain` alone predicts.
 
