@@ -142,7 +142,7 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 `dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1680 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
 
-The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, two points of the whole line at 4 GHz that scale every code's delay, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. The fit took 98 to 105 s of CPU a corner in the CI run (65 to 74 s before the whole-line points, with the machine to itself), against the plan's 75 s. At ff the whole line at code 9 did not settle, so the ff fit keeps its one-cell delays.
+The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, three points of the whole line at 4 GHz that scale every code's delay and set a hump between the outer two, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. A whole-line point that has not settled runs once more with a longer settle, which at ff gives the fit its whole-line scale. Two to four short runs of the model line itself then set its delay scale, because the Verilog-A line ran 0.6% faster than the fit's formula. The fit took 132 to 176 s of CPU a corner in the CI run, the most at ff, where one whole-line point runs again, against the plan's 75 s.
 
 | model figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -159,11 +159,11 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 
 The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run starts the pump and the line bias at their own operating point at the preset, since from `uic` alone the pump's replica, trim and dummy buffer took several nanoseconds to settle (released at 1.75 ns, the unsettled pump gave 26% more charge a picosecond at ff). It holds `vctl` for 2 ns, past the line's own ring after `uic`, and the bench fails if the replica is more than 1.5% of the supply from `vctl` at the release. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
 
-The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.114 from the tt fit, which the step response reads as f_ref/30 to f_ref/50. The row is met at tt and ss. At ff every miss is a low-edge run at 27%: there the ff model line is already in the bias clamp, so `vctl` slides towards 10% with the delay unchanged and the loop never answers the step (band 8 measured from 35% gives f_ref/32 in a scratch run). The ff fit is not scaled to the whole line, and its model line runs several picoseconds faster than the fit's delay formula, so the bench moves a band's low-edge reference to the model line's own delay there, which puts it in the clamp. The row stays open with the count of unmeasured band edges (own row `model_bands_measured`).
+The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.105 from the tt fit. Every band edge is measured at every corner and the row is met: f_ref/29.4 to f_ref/47.5 at tt (24 band edges), f_ref/20.5 to f_ref/36.0 at ss (23) and f_ref/41.5 to f_ref/71.1 at ff (16) (`model`, CI run). The ss fit now places the model's lock points where the transistors lock, lower in the window than before, so band 7's low edge at 2.0 GHz (33% of the supply) reads f_ref/20.5, just inside the limit, and band 13's high edge at ff reads f_ref/71.1.
 
 The search runs the pump at `icp` 15 until lock and switches to the band's table entry on the edge that raises `locked`, so the descent after each preset is about three times faster than on the long bands' own settings, while the locked bandwidth is the table's (`doc/dll_control.md`, Pump setting).
 
-The logic bench fits the model at tt and closes the loop around `dll_control` in 23 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8), and two cases on the search's lock budget and pump setting. Three fail since the equal-edge cell, because the search lands one band above the band that the fit's delay formula predicts near the window's lower edge (see the open list). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
+The logic bench fits the model at tt and closes the loop around `dll_control` in 23 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8), and two cases on the search's lock budget and pump setting. One fails: `reference_stop` relocks two logic cycles after its bound (see the open list). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
 
 ## How the line bench works
 
@@ -209,7 +209,7 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of cc7258c with an empty `HOME`, on 8 cores, took 2284 s of wall time and 15430 s of user plus system time, **257 core-minutes, against the 200 that a 2-core machine allows**, so on 2 cores it would also pass the 120-minute limit. Other simulation jobs shared the machine for the first eight minutes of the run. The `agree` bench's 10 ns hold, added after that run, brings about 13 more. The split comes from each bench's own CPU count in that run, and the rest by difference.
+The whole `.ci/run` on a clean clone of c601af5 with an empty `HOME`, on 8 cores, took 2853 s of wall time and 16170 s of user plus system time, **269 core-minutes, against the 200 that a 2-core machine allows**. It ended with exit 0, SIGNOFF OPEN on `titratedtaps` and SIGNOFF PASS on `blocks`. The split below is from the earlier run of cc7258c; since then the agree and ripple holds shrank, the search steps its references 0.2 GHz apart, and the mismatch bench places each seed at both ends of the bracket at about 41 core-minutes.
 
 | bench | core-minutes | plan |
 |---|---|---|
