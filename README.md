@@ -17,7 +17,7 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
                                              └─► code[3:0], icp[3:0], preset, pfd_en
 ```
 
-`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, the model's agreement at ff, three logic cases and the model's edge-loss point since the equal-edge cell, and the spacing without mismatch at ff.
+`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, one logic case, the spacing without mismatch at ff, and the whole run's CPU time.
 
 ## Line
 
@@ -29,7 +29,7 @@ The bias maps `vctl` to the starving current through a floor leg and two degener
 
 The delay depends on the period. The cell outputs do not settle between edges at 4 GHz, and the line is about 10% faster there than at 2 GHz at the same code and control (tt, open-loop runs of the whole line). The line bench therefore runs every point at 5.25 cell delays a period, as the line runs in lock. A line longer than about 1.1 T (ff) to 1.2 T (tt) loses its edges at 4 GHz, because incomplete swings turn a duty error into an offset that the next cell amplifies (open-loop runs of the whole line at 4 GHz).
 
-Each half of the cell inverts, so a tap's rising edge runs through the two halves' rising and falling transitions in turn, and any offset between the halves alternates from cell to cell. Each tap therefore blends the two halves through a 1:1 inverter from the other half's output, codes 0 to 7 switch in a second 1-fin cross-coupling stack that damps the alternation, and the output dummy carries a next cell's gate load. In lock at 4 GHz the worst adjacent spacing error without mismatch fell from 2.5 to 3.5 ps to 0.57 ps at tt, 0.95 ps at ss and 1.14 ps at ff (`loop`, scratch runs of this commit).
+Each half of the cell inverts, so a tap's rising edge runs through the two halves' rising and falling transitions in turn, and any offset between the halves alternates from cell to cell. Each tap therefore blends the two halves through a 1:1 inverter from the other half's output, codes 0 to 7 switch in a second 1-fin cross-coupling stack that damps the alternation, and the output dummy carries a next cell's gate load. In lock at 4 GHz the worst adjacent spacing error without mismatch fell from 2.5 to 3.5 ps to 0.56 ps at tt, 0.95 ps at ss and 1.14 ps at ff (`loop`, the CI run).
 
 ![Tuning curves](doc/tuning_curves.png)
 
@@ -46,25 +46,25 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | static phase error | at most 4 ps | 0.05 to 0.73 ps | `loop`, every corner, transistors |
 | duty of `ph1` to `ph5` | 47 to 53% | 48.49 to 50.78% | `loop`, every corner, transistors |
 | power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
-| adjacent spacing without mismatch (`spacing_nominal`, own row) | at most 1.0 ps | 0.57 ps (tt), 0.95 ps (ss), **1.14 ps** (ff, the wrap-around of the high run) | `loop`, every corner, transistors |
+| adjacent spacing without mismatch (`spacing_nominal`, own row) | at most 1.0 ps | 0.56 ps (tt), 0.95 ps (ss), **1.14 ps** (ff, the wrap-around of the high run) | `loop`, every corner, transistors |
 | duty of `ph0` to `ph5` without mismatch (`duty_nominal`, own row) | 48 to 52% | 48.76 to 50.26% (tt), 48.88 to 49.57% (ss), 48.49 to 50.78% (ff) | `loop`, every corner, transistors |
 | control at lock, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 41.9 to 58.1% | `line`, every corner, transistors |
 | same, wire ×2 (`range_wire2x`) | 25 to 75% | 42.1 to 57.2% | `line`, every corner, transistors |
 | overlap of adjacent codes (`overlap`) | at least 10% | 23.8% (ss) | `line`, every corner, transistors |
 | same, wire ×2 (`overlap_wire2x`) | at least 10% | 29.1% (ss) | `line`, every corner, transistors |
-| adjacent spacing over 20 mismatch seeds (`spacing`) | at most 6 ps | **not measured**: 5 of 20 seeds place within 1.6 ps of one period, with a worst spacing error of 4.19 ps and a worst duty of 41.23%; the other 15 lose their edges, leave the window or stay off after two runs | `mismatch`, tt, transistors |
-| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/46.7 at tt (24 band edges), f_ref/22.1 to f_ref/63.4 at ss (23), f_ref/32.8 to f_ref/58.9 at ff (16), every band edge measured | `model`, every corner, model |
-| lock from reset (`lock_time`) | at most 1000 cycles | 301 to 487 (tt), 221 to 384 (ss), 396 to 592 (ff), every reference locked | `search`, every corner, model with `dll_control` |
-| model against transistors (`model_agreement`) | at most 20% | 4.7% (tt), 19.4% (ss), **31.4%** (ff) on the decay's time constant, with the transistor pump settled before the release (12.8%, 4.5% and 13.4% in the CI run, released before it had settled) | `agree`, every corner, model and transistors, scratch runs of 5298ab1 |
+| adjacent spacing over 20 mismatch seeds (`spacing`) | at most 6 ps | **not measured**: 15 of 20 seeds place at both T + 1.6 ps and T - 1.6 ps, with a worst spacing error of 6.11 ps (seed 9, `ph4` to `ph5`) and a worst duty of 36.32% (seed 20, `ph5`); seeds 2, 3, 8, 11 and 17 lose their edges or run out of levels at every code tried | `mismatch`, tt, transistors |
+| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/47.5 at tt (24 band edges), f_ref/20.5 to f_ref/36.0 at ss (23), f_ref/41.5 to f_ref/71.1 at ff (16), every band edge measured | `model`, every corner, model |
+| lock from reset (`lock_time`) | at most 1000 cycles | 301 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), every reference from 2.0 to 4.0 GHz in 0.2 GHz steps locked | `search`, every corner, model with `dll_control` |
+| model against transistors (`model_agreement`) | at most 20% | 12.8% (tt), 14.7% (ss), 12.6% (ff) on the decay's time constant, with the transistor pump and line bias started at their operating point | `agree`, every corner, model and transistors |
 | random jitter of the last tap (`jitter`) | at most 2 ps rms at ss | **2.67 ps** (line thermal 2.33, pump and bias 1.21, buffers 0.46, line flicker 0.04), an estimate | `noise`, ss, `.noise` and charge kicks on transistors |
-| peak-to-peak jitter under supply ripple (`ripple_jitter`, stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.3 ps** (ff), 20 mV peak at f_ref/8 | `ripple`, every corner, transistors |
+| peak-to-peak jitter under supply ripple (`ripple_jitter`, stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff), 20 mV peak at f_ref/8 | `ripple`, every corner, transistors |
 | jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
-| logic bench failures (`logic_bench`) | 0 | **3 of 23 cases** (`lock_4g0`, `fast_cells`, `search_budget` land one band above the fit formula's band) | `logic`, tt, model with `dll_control` |
+| logic bench failures (`logic_bench`) | 0 | **1 of 23 cases** (`reference_stop` relocks two logic cycles after its bound) | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | routing violations (`route`) | 0 | 0 | `flow`, stock ORFS flow for ASAP7 |
 | worst slack, slow / fast corner with a 5% derate (`slack_slow`, `slack_fast`) | at least 0 | 55.9 ps / 18.4 ps | `flow`, OpenROAD's own reports |
 
-The ripple run's peak-to-peak is taken against the reference source's own edges over the 40 ripple cycles. Without ripple the same run's locked cycles give 0.58 to 0.76 ps, which is the noiseless run's own residue and not random jitter. The jitter estimate shapes the line's and the bias's noise high-pass at the loop bandwidth and the pump's noise low-pass, with G and f_ref/BW from the first-order formula (0.104 and 57 at ss).
+The ripple run's peak-to-peak is taken against the reference source's own edges over the 40 ripple cycles. Without ripple the same run's 20 judged cycles before the ripple starts give 0.06 to 0.14 ps, which is the noiseless run's own residue and not random jitter (`ripple`, every corner, the CI run). The jitter estimate shapes the line's and the bias's noise high-pass at the loop bandwidth and the pump's noise low-pass, with G and f_ref/BW from the first-order formula (0.104 and 57 at ss).
 
 ![Routed dll_control](doc/layout.png)
 
@@ -146,18 +146,17 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 
 | model figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| f_ref/BW, band edges outside 20 to 80 | 29.4 to 46.7, 0 of 24 | 22.1 to 63.4, 0 of 23 | 32.8 to 58.9, 0 of 16 | `model` |
+| f_ref/BW, band edges outside 20 to 80 | 29.4 to 47.5, 0 of 24 | 20.5 to 36.0, 0 of 23 | 41.5 to 71.1, 0 of 16 | `model` |
 | jitter peaking | 0 dB | 0 dB | 0 dB | `model` |
-| window-edge delay gain against the fit's transistor staircase | 1.4% | 1.0% | 2.6% | `model` |
+| window-edge delay gain against the fit's transistor staircase | 2.18% | 1.25% | 0.35% | `model` |
 | pump charge at ±3 and ±20 ps against the transistor pump | 0.20% | 1.26% | 0.11% | `model` |
-| edge-loss length against its fitted point (own row, at most 5%) | **6.6%** | **7.6%** | 1.1% | `model` |
-| lock from reset, 21 references | 301 to 487 cycles | 221 to 384 cycles | 396 to 592 cycles | `search` |
-| decay time constant, model / transistors, pump settled before the release | 8.64 / 9.07 cycles | 9.06 / 11.25 cycles | 6.64 / 9.68 cycles | `agree`, scratch runs of 5298ab1 |
-| model against transistors, pump settled | 4.7% | 19.4% | **31.4%** | `agree`, scratch runs of 5298ab1 |
-| same, released at 1.75 ns with the pump unsettled | 12.8% | 4.5% | 13.4% | `agree`, CI run of cc7258c |
-| model speed over the transistor loop, per simulated ns | 393 | 357 | 287 | `agree`, scratch runs of 5298ab1 |
+| edge-loss length against its fitted point (own row, at most 5%) | 2.02% | 2.63% | 0.57% | `model` |
+| lock from reset, 11 references 0.2 GHz apart | 301 to 480 cycles | 221 to 392 cycles | 428 to 616 cycles | `search` |
+| decay time constant, model / transistors | 7.92 / 9.08 cycles | 9.61 / 11.27 cycles | 10.15 / 11.62 cycles | `agree` |
+| model against transistors | 12.8% | 14.7% | 12.6% | `agree` |
+| model speed over the transistor loop, per simulated ns | 394 | 336 | 392 | `agree` |
 
-The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run starts the pump and the line bias at their own operating point at the preset, since from `uic` alone the pump's replica, trim and dummy buffer took several nanoseconds to settle (released at 1.75 ns, the unsettled pump gave 26% more charge a picosecond at ff). It holds `vctl` for 2 ns, past the line's own ring after `uic`, and the bench fails if the replica is more than 1.5% of the supply from `vctl` at the release. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
+The model figures are from the CI run recorded under Run time. The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run starts the pump and the line bias at their own operating point at the preset, since from `uic` alone the pump's replica, trim and dummy buffer took several nanoseconds to settle (released at 1.75 ns, the unsettled pump gave 26% more charge a picosecond at ff). It holds `vctl` for 2 ns, past the line's own ring after `uic`, and the bench fails if the replica is more than 1.5% of the supply from `vctl` at the release. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
 
 The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.105 from the tt fit. Every band edge is measured at every corner and the row is met: f_ref/29.4 to f_ref/47.5 at tt (24 band edges), f_ref/20.5 to f_ref/36.0 at ss (23) and f_ref/41.5 to f_ref/71.1 at ff (16) (`model`, CI run). The ss fit now places the model's lock points where the transistors lock, lower in the window than before, so band 7's low edge at 2.0 GHz (33% of the supply) reads f_ref/20.5, just inside the limit, and band 13's high edge at ff reads f_ref/71.1.
 

@@ -93,18 +93,18 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 | delay overlap of adjacent codes | at least 10% | 23.8% (ss), and 29.1% (ss) with wire ×2 | `line`, every corner, transistors |
 | delay-gain evenness in the window, rising edges (own row) | at most 1.5 | 1.34 (tt), 1.50 (ss, 1.497), 1.40 (ff) | `line`, every corner, transistors |
 | static phase error, reference to last tap | at most 4 ps | 0.05 to 0.73 ps | `loop`, every corner, transistors |
-| adjacent spacing error, worst of 20 mismatch seeds | at most 6 ps | **not measured**: 5 of 20 seeds place, worst 4.19 ps over those, open | `mismatch`, tt, transistors |
-| adjacent spacing error without mismatch (own row) | at most 1.0 ps | 0.57 ps (tt), 0.95 ps (ss), **1.14 ps** (ff), open | `loop`, every corner, transistors |
+| adjacent spacing error, worst of 20 mismatch seeds | at most 6 ps | **not measured**: 15 of 20 seeds place at both T ± 1.6 ps, worst 6.11 ps over those, open | `mismatch`, tt, transistors |
+| adjacent spacing error without mismatch (own row) | at most 1.0 ps | 0.56 ps (tt), 0.95 ps (ss), **1.14 ps** (ff), open | `loop`, every corner, transistors |
 | duty of `ph1` to `ph5` | 47 to 53% | 48.49 to 50.78% | `loop`, every corner, transistors |
 | duty of `ph0` to `ph5` without mismatch (own row) | 48 to 52% | 48.49 to 50.78% | `loop`, every corner, transistors |
-| loop bandwidth, every band at both window edges | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/46.7 (tt), f_ref/22.1 to f_ref/63.4 (ss), f_ref/32.8 to f_ref/58.9 (ff) | `model`, every corner, model |
+| loop bandwidth, every band at both window edges | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/47.5 (tt), f_ref/20.5 to f_ref/36.0 (ss), f_ref/41.5 to f_ref/71.1 (ff) | `model`, every corner, model |
 | jitter peaking (stretch) | at most 0.5 dB | 0 dB | `model`, every corner, model |
-| lock from reset, code search included | at most 1000 cycles | 301 to 487 (tt), 221 to 384 (ss), 396 to 592 (ff) | `search`, every corner, model with `dll_control` |
+| lock from reset, code search included | at most 1000 cycles | 301 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), 11 references 0.2 GHz apart | `search`, every corner, model with `dll_control` |
 | added random jitter of the last tap, 1 MHz to f_ref/2 | at most 2 ps rms | **2.67 ps** at ss, an estimate, open | `noise`, ss, `.noise` and charge kicks |
 | power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
-| peak-to-peak jitter under 20 mV peak of ripple at f_ref/8 (stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.3 ps** (ff) | `ripple`, every corner, transistors |
-| model against transistors, phase-step decay | at most 20% | 4.7% (tt), 19.4% (ss), **31.4%** (ff), open | `agree`, every corner, model and transistors |
-| logic bench failures | 0 | **3 of 23 cases**, open | `logic`, tt, model with `dll_control` |
+| peak-to-peak jitter under 20 mV peak of ripple at f_ref/8 (stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff) | `ripple`, every corner, transistors |
+| model against transistors, phase-step decay | at most 20% | 12.8% (tt), 14.7% (ss), 12.6% (ff) | `agree`, every corner, model and transistors |
+| logic bench failures | 0 | **1 of 23 cases**, open | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | `dll_control` routing violations | 0 | 0 | `flow`, stock ORFS flow |
 | `dll_control` slack at the slow and fast corners, 5% derate | at least 0 ps | 55.9 ps (slow), 18.4 ps (fast) | `flow`, OpenROAD reports |
