@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """dll_control through the stock OpenROAD flow for ASAP7: route violations and slack at the slow and fast corners."""
 
+import json
 import os
 import pathlib
 import re
@@ -169,26 +170,55 @@ def check_derates(sdc):
             raise BenchError(f"the final SDC sets the {kind} derate to {found or 'nothing'}, not {factor}")
 
 
+def logic_power(finish_report):
+    """Total power of each corner from the final report_power, in watts."""
+    section = finish_report.split("finish report_power", 1)
+    if len(section) < 2:
+        raise BenchError("the final report has no report_power section")
+    power = {}
+    for corner, table in re.findall(r"(?ms)^Corner: (\w+)\n(.*?)(?=^Corner: |^=====|\Z)", section[1]):
+        total = re.search(r"(?m)^Total\s+\S+\s+\S+\s+\S+\s+(\S+)", table)
+        if not total:
+            raise BenchError(f"the final report_power has no total at the {corner} corner")
+        power[corner] = float(total.group(1))
+    missing = sorted(set(CORNERS) - set(power))
+    if missing:
+        raise BenchError(f"the final report_power has no {missing[0]} corner")
+    return power
+
+
+def cell_area(metrics):
+    """Standard-cell area in square micrometres from the final metrics."""
+    try:
+        return float(json.loads(metrics)["finish__design__instance__area__stdcell"])
+    except (ValueError, KeyError) as error:
+        raise BenchError(f"the final metrics give no cell area ({error})") from None
+
+
 def figures(work):
     reports, logs, results = (work / kind / DESIGN for kind in ("reports", "logs", "results"))
     check_corners(read(logs / "6_report.log"))
     check_derates(read(results / "6_final.sdc"))
     violations = route_violations(read(reports / "5_route_drc.rpt"), read(logs / "5_2_route.log"),
                                   read(reports / "drt_antennas.log"))
-    return violations, corner_slack(read(reports / "6_corner_slack.rpt"))
+    size = cell_area(read(logs / "6_report.json")), logic_power(read(reports / "6_finish.rpt"))
+    return violations, corner_slack(read(reports / "6_corner_slack.rpt")), size
 
 
 def main():
     try:
         work, flow_home = run_folder(os.environ)
         cpu_s = run_flow(work, flow_home)
-        violations, slack = figures(work)
+        violations, slack, (area, power) = figures(work)
     except BenchError as error:
         raise SystemExit(str(error)) from None
 
     print(f"* dll_control through the stock flow, ASAP7 RVT, {cpu_s:.0f} s of CPU in the flow's processes")
     for corner, worst in slack.items():
         print(f"* {corner} corner: setup {worst['max']:.2f} ps, hold {worst['min']:.2f} ps")
+    # OpenSTA's default activity, no simulated switching
+    watts = ", ".join(f"{corner} {power[corner] * 1e3:.2f} mW" for corner in CORNERS)
+    print(f"* dll_control alone: {area:.0f} um2 of cells, power {watts} (vectorless)")
     print_figure("route_violations", violations)
     for name, value in worst_slack(slack).items():
         print_figure(name, value)

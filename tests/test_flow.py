@@ -140,3 +140,27 @@ def test_bench_stops_without_the_flow(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "no OpenROAD flow Makefile" in done.stderr
+
+
+# AREA AND POWER
+
+def test_logic_power_reads_both_corners():
+    power = flow.logic_power(case("flow_finish_power.rpt"))
+    assert power == {"slow": pytest.approx(9.02e-4), "fast": pytest.approx(1.44e-3)}
+
+
+def test_logic_power_without_a_corner_fails():
+    text = case("flow_finish_power.rpt")
+    with pytest.raises(BenchError, match="no fast corner"):
+        flow.logic_power(text[:text.index("Corner: fast")])
+
+
+def test_logic_power_without_its_section_fails():
+    with pytest.raises(BenchError, match="no report_power"):
+        flow.logic_power("finish report_checks\n")
+
+
+def test_cell_area():
+    assert flow.cell_area('{"finish__design__instance__area__stdcell": 385.189}') == 385.189
+    with pytest.raises(BenchError, match="no cell area"):
+        flow.cell_area('{"finish__design__die__area": 1381.01}')

@@ -109,7 +109,7 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 | `dll_control` routing violations | 0 | 0 | `flow`, stock ORFS flow |
 | `dll_control` slack at the slow and fast corners, 5% derate | at least 0 ps | 55.9 ps (slow), 18.4 ps (fast) | `flow`, OpenROAD reports |
 | `dll_control` area | | about 385 µm² of cells, about 2,190 cells at 35% utilisation | `flow`, ASAP7 RVT |
-| `dll_control` power | | not reported: the flow bench prints no power figure | `flow` |
+| `dll_control` power | | 0.90 mW (slow), 1.44 mW (fast), vectorless at OpenSTA's default activity with `clk_logic` at 500 MHz and the bus clock at its fastest, apart from the analog power | `flow`, the final report_power of the CI run |
 
 ## Changes from the original 0.18 µm line
 
