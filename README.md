@@ -59,7 +59,7 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | random jitter of the last tap (`jitter`) | at most 2 ps rms at ss | **2.67 ps** (line thermal 2.33, pump and bias 1.21, buffers 0.46, line flicker 0.04), an estimate | `noise`, ss, `.noise` and charge kicks on transistors |
 | peak-to-peak jitter under supply ripple (`ripple_jitter`, stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff), 20 mV peak at f_ref/8 | `ripple`, every corner, transistors |
 | jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
-| logic bench failures (`logic_bench`) | 0 | **1 of 23 cases** (`reference_stop` relocks two logic cycles after its bound) | `logic`, tt, model with `dll_control` |
+| logic bench failures (`logic_bench`) | 0 | **1 of 23 cases** (`reference_stop` relocks 1.15 ns after its bound of 250.0 ns) | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | routing violations (`route`) | 0 | 0 | `flow`, stock ORFS flow for ASAP7 |
 | worst slack, slow / fast corner with a 5% derate (`slack_slow`, `slack_fast`) | at least 0 | 55.9 ps / 18.4 ps | `flow`, OpenROAD's own reports |
@@ -162,7 +162,7 @@ The bandwidth is read from the model's own response to a 0.5 ps step of every ce
 
 The search runs the pump at `icp` 15 until lock and switches to the band's table entry on the edge that raises `locked`, so the descent after each preset is about three times faster than on the long bands' own settings, while the locked bandwidth is the table's (`doc/dll_control.md`, Pump setting).
 
-The logic bench fits the model at tt and closes the loop around `dll_control` in 23 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8), and two cases on the search's lock budget and pump setting. One fails: `reference_stop` relocks two logic cycles after its bound (see the open list). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
+The logic bench fits the model at tt and closes the loop around `dll_control` in 23 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8), and two cases on the search's lock budget and pump setting. One fails: `reference_stop` relocks 1.15 ns after its bound of 250.0 ns, because its release comes 68.6 reference cycles after the reference returns against the 56 of the lock budget and the steps at 4 GHz take 40 to 72 cycles (see the open list). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
 
 ## How the line bench works
 
