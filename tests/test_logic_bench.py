@@ -34,6 +34,20 @@ def test_every_rtl_file_is_compiled_package_first():
     assert set(names) == {path.name for path in (ROOT / "logic" / "dll_control").glob("*.sv")}
 
 
+def test_start_after_a_reference_loss_releases_on_the_first_high(tmp_path):
+    binary = tmp_path / "logic_restart.vvp"
+    source = ROOT / "tests" / "cases" / "logic_restart.sv"
+    model_bench.run([model_bench.tool("iverilog"), "-g2012", "-o", str(binary), *map(str, model_bench.SOURCES),
+                     str(source)], tmp_path, "compile.log")
+
+    # edges from the sequencer's release from reset, or from the restart's preset, to pfd_en
+    for options, log in (([], "logic_restart.log"), (["+late_hold"], "logic_restart_late_hold.log")):
+        output = model_bench.run([model_bench.tool("vvp"), "-n", str(binary), *options], tmp_path, log)
+        counts = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+        assert counts == {"reset": "4", "restart": "4", "loss": "1", "loss_late_hi": "3",
+                          "declared_running": "1", "loss_declared_late": "1"}, options
+
+
 # LOGIC BENCH CASES
 
 NS = 1e-9

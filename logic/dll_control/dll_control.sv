@@ -23,6 +23,7 @@ module dll_control (
   logic bus_reset_n;
   logic logic_reset_n;
   logic sequencer_reset_n;
+  logic sequencer_released;
   logic reference_lost;
 
   dll_reset_sync bus_reset (
@@ -41,6 +42,14 @@ module dll_control (
     .clk           (clk_logic),
     .async_reset_n (rst_n && !reference_lost),
     .reset_n       (sequencer_reset_n)
+  );
+
+  // A copy of the sequencer's hold, read as data so that the sequencer can tell
+  // a start after a reference loss. The hold itself is a reset net.
+  dll_reset_sync sequencer_hold (
+    .clk           (clk_logic),
+    .async_reset_n (rst_n && !reference_lost),
+    .reset_n       (sequencer_released)
   );
 
   // INPUT CAPTURE
@@ -182,6 +191,7 @@ module dll_control (
     .clk_logic     (clk_logic),
     .reset_n       (sequencer_reset_n),
     .keep_reset_n  (logic_reset_n),
+    .hold_released (sequencer_released),
     .lo            (lo_sample),
     .hi            (hi_sample),
     .q             (q_sync),

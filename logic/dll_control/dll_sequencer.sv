@@ -5,6 +5,7 @@ module dll_sequencer
   input  logic        clk_logic,
   input  logic        reset_n,              // also asserted while the reference is lost
   input  logic        keep_reset_n,         // plain reset, for what a reference loss must keep
+  input  logic        hold_released,        // copy of reset_n read as data
 
   input  logic        lo,                   // one flop on the falling edge
   input  logic        hi,                   // one flop on the falling edge
@@ -36,6 +37,7 @@ module dll_sequencer
   localparam logic [2:0] STEP_WAIT       = 3'd4;    // edges from a step down to the decision
   localparam logic [2:0] RELEASE_WAIT    = 3'd2;    // edges from a release to the decision
   localparam logic [4:0] START_PRESET    = 5'd4;    // least preset at a start
+  localparam logic [4:0] LOSS_PRESET     = 5'd1;    // least preset at a start after a reference loss
   localparam logic [4:0] STEP_PRESET     = 5'd2;    // least preset at a step up
   localparam logic [4:0] PRESET_LIMIT    = 5'd16;
   localparam logic [3:0] HIGH_READINGS   = 4'd8;
@@ -61,6 +63,8 @@ module dll_sequencer
   logic       retry_used;
   logic       manual_mode;
   logic [3:0] failed_code;
+  logic       running;                      // plain reset released an edge ago
+  logic       loss_start;                   // start after a reference loss
 
   logic [2:0] state_next;
   logic [3:0] code_next;
@@ -100,7 +104,9 @@ module dll_sequencer
   assign lock_target    = lock_count == 8'd0 ? 9'd1 : {1'b0, lock_count};
   assign watchdog_limit = LOCK_TIMEOUT
                         + (lock_count > LOCK_COUNT_RESET ? {1'b0, lock_count - LOCK_COUNT_RESET} : 9'd0);
-  assign preset_minimum = start_preset ? START_PRESET : STEP_PRESET;
+  assign preset_minimum = !start_preset ? STEP_PRESET
+                        : loss_start    ? LOSS_PRESET
+                        :                 START_PRESET;
 
   // NEXT STATE
   logic host_start;
@@ -113,6 +119,7 @@ module dll_sequencer
   logic search_restart;
   logic retry;
   logic fail;
+  logic start;
 
   always_comb begin
     state_next        = state;
@@ -240,7 +247,9 @@ module dll_sequencer
     // OUTCOME
     // A restart or failure after a lock, drift steps included, is a loss of lock
     // and starts the lock watchdog afresh.
-    if (host_start || (!failed && (retry || search_restart))) begin
+    start = host_start || (!failed && (retry || search_restart));
+
+    if (start) begin
       state_next        = STATE_PRESET;
       code_next         = 4'd0;
       preset_count_next = 5'd0;
@@ -352,7 +361,17 @@ module dll_sequencer
       failed      <= 1'b0;
       failed_code <= 4'd0;
       manual_mode <= 1'b0;
+      running     <= 1'b0;
+      loss_start  <= 1'b0;
     end else begin
+      // START AFTER A REFERENCE LOSS
+      // The hold has kept vctl preset through the loss, so this start releases on
+      // the first hi. A plain reset can free the hold an edge after this block, so
+      // a hold seen on the first edge after the reset does not count.
+      running <= 1'b1;
+      if (!hold_released)                       loss_start <= running;
+      else if (start || state != STATE_PRESET) loss_start <= 1'b0;
+
       if (host_start) begin
         failed      <= 1'b0;
         manual_mode <= manual;

@@ -17,7 +17,7 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
                                              └─► code[3:0], icp[3:0], preset, pfd_en
 ```
 
-`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, one logic case, the spacing without mismatch at ff, and the whole run's CPU time.
+`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, the spacing without mismatch at ff, and the whole run's CPU time.
 
 ## Line
 
@@ -59,7 +59,7 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | random jitter of the last tap (`jitter`) | at most 2 ps rms at ss | **2.67 ps** (line thermal 2.33, pump and bias 1.21, buffers 0.46, line flicker 0.04), an estimate | `noise`, ss, `.noise` and charge kicks on transistors |
 | peak-to-peak jitter under supply ripple (`ripple_jitter`, stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff), 20 mV peak at f_ref/8 | `ripple`, every corner, transistors |
 | jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
-| logic bench failures (`logic_bench`) | 0 | **1 of 23 cases** (`reference_stop` relocks 1.15 ns after its bound of 250.0 ns) | `logic`, tt, model with `dll_control` |
+| logic bench failures (`logic_bench`) | 0 | 0 of 23 cases | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset (`logic_reset`) | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | routing violations (`route`) | 0 | 0 | `flow`, stock ORFS flow for ASAP7 |
 | worst slack, slow / fast corner with a 5% derate (`slack_slow`, `slack_fast`) | at least 0 | 55.9 ps / 18.4 ps | `flow`, OpenROAD's own reports |
@@ -140,7 +140,7 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 ## Logic and model
 
-`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1680 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
+`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1653 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
 
 The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, three points of the whole line at 4 GHz that scale every code's delay and set a hump between the outer two, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. A whole-line point that has not settled runs once more with a longer settle, which at ff gives the fit its whole-line scale. Two to four short runs of the model line itself then set its delay scale, because the Verilog-A line ran 0.6% faster than the fit's formula. The fit took 132 to 176 s of CPU a corner in the CI run, the most at ff, where one whole-line point runs again, against the plan's 75 s.
 
@@ -162,7 +162,7 @@ The bandwidth is read from the model's own response to a 0.5 ps step of every ce
 
 The search runs the pump at `icp` 15 until lock and switches to the band's table entry on the edge that raises `locked`, so the descent after each preset is about three times faster than on the long bands' own settings, while the locked bandwidth is the table's (`doc/dll_control.md`, Pump setting).
 
-The logic bench fits the model at tt and closes the loop around `dll_control` in 23 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8), and two cases on the search's lock budget and pump setting. One fails: `reference_stop` relocks 1.15 ns after its bound of 250.0 ns, because its release comes 68.6 reference cycles after the reference returns against the 56 of the lock budget and the steps at 4 GHz take 40 to 72 cycles (see the open list). Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
+The logic bench fits the model at tt and closes the loop around `dll_control` in 23 cases: lock from reset at 2.0, 3.0 and 4.0 GHz with the flags, code, `icp` and registers checked, references below and above the range that must end in calibration failed, a stopped and restarted reference, a coherent 100 MHz-class bus and a 1.25 GHz bus with the longer watchdog count, cells sped up to the fast corner's currents and to a lock point just inside the window at code 15, a manual code with slowing cells that must lose lock, register reads and writes, and the review's cases (32 cycles between steps, a range-checked relock, lock count 100, a 100 ns dropout, no step back after a preset read as `hi`, two drift steps in a row, and the non-monotonic step from code 7 to 8), and two cases on the search's lock budget and pump setting. Its Icarus reset test counts no unknown output bit after reset, with random stretches, lockable stretches, restarts and a stopped `clk_logic`.
 
 ## How the line bench works
 

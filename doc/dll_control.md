@@ -46,6 +46,8 @@ Preset holds `vctl` at the supply with the PFD off. Settle is the wait after a r
 
 Reset, a restart and every internal restart set code 0 and raise `preset` with `pfd_en` low. At a start the preset lasts at least 4 logic cycles, so that `vctl` reaches the supply, and then ends on the first edge at which the comparator reads `hi`. On that edge `preset` falls and `pfd_en` rises together. The PFD's own start-up hold does the rest, so the logic only releases it. The first release comes at the earliest on the sixth edge of `clk_logic` after `rst_n` rises (44 to 48 reference cycles), 2 of those edges being in the reset synchroniser.
 
+The start after a reference loss has no such minimum. The loss has held `preset` high since it was declared, so this preset ends on the first edge at which `hi` is read, at the earliest the first edge after the hold is released (see Return from a reference loss).
+
 A preset that has not read `hi` by its 16th edge restarts the sequence. At a start the preset also waits for a reference measurement when the range check is on (see Reference range check), and the lock watchdog does not count during that wait.
 
 ## Search
@@ -151,11 +153,30 @@ One request and acknowledge handshake carries the configuration one way, the sta
 
 No multi-bit value crosses through plain synchronisers. The only bits that do are `request`, `acknowledge`, the divided clock for the meter and the reset releases.
 
-If no reply arrives within the watchdog count, `clk_bus` sets reference lost. Reference lost asserts the sequencer's reset asynchronously, which clears `locked`, sets code 0, raises `preset` and drops `pfd_en` even though `clk_logic` has stopped. Its release passes a two-flop synchroniser on `clk_logic`. The handshake, the input flops, the divider, calibration failed with its held code, and the manual mode stay on the plain reset, outside that hold. Otherwise no reply could ever return. When `clk_logic` runs again, the outstanding request is answered, reference lost clears and the sequencer starts again from preset.
+If no reply arrives within the watchdog count, `clk_bus` sets reference lost. Reference lost asserts the sequencer's reset asynchronously, which clears `locked`, sets code 0, raises `preset` and drops `pfd_en` even though `clk_logic` has stopped. Its release passes a two-flop synchroniser on `clk_logic`. The handshake, the input flops, the divider, calibration failed with its held code, and the manual mode stay on the plain reset, outside that hold. Otherwise no reply could ever return. When `clk_logic` runs again, the outstanding request is answered, reference lost clears and the sequencer starts again from preset (see Return from a reference loss).
 
 A round trip takes up to 3 logic cycles and 3 bus cycles, so the count N must satisfy N·T_bus > 3·T_logic + 3·T_bus. At a 2.0 GHz reference (4 ns) the reset count of 16 serves a bus up to about 1 GHz. A 1.25 GHz bus needs at least 19, and 64 leaves room. A reset returns the count to 16, so a faster bus reads reference lost after every reset until register 13 is written.
 
 A dropout shorter than the watchdog count is not seen as a reference loss. When `clk_logic` runs again, the first readings combine a fresh comparator sample with `q` synchronised before the stop, and the sequencer steps, restarts or holds by the rules above.
+
+## Return from a reference loss
+
+When `clk_logic` runs again, these edges pass before the release:
+
+| step | edges |
+|---|---|
+| `request` through its synchroniser | up to 2 on `clk_logic` |
+| request answered, `acknowledge` flipped | 1 on `clk_logic` |
+| `acknowledge` through its synchroniser | 2 on `clk_bus` |
+| reply taken, reference lost cleared | 1 on `clk_bus` |
+| hold released through its synchroniser | 2 on `clk_logic` |
+| release, when `hi` is read | 1 or more on `clk_logic` |
+
+Every one of these is a synchroniser or the flop that acts on its output, and we keep them all. `request` and `acknowledge` change at any time relative to the other clock. Reference lost drives an asynchronous reset, so it must be a flop, and it clears only on a reply that has passed both stages. The hold is released through two flops like every other reset. In the `logic` bench at tt (run `stop_4g0`, 4.0 GHz reference, 1 GHz bus) the reference returns at 160.0 ns, the comparator first reads `hi` at 161.14 ns, and the release comes on the 6th logic edge, at 171.145 ns or 44.6 reference cycles after the return. The loop locks again at 245.145 ns.
+
+The sequencer tells a start after a loss from any other start by a second copy of the hold's synchroniser, which it samples as data, so that the hold itself stays a pure reset net in the RTL. A hold seen on the first edge after a plain reset is not counted, because the synchronisers of one reset can release an edge apart.
+
+A loss can end soon after it is declared, or even before, when `clk_logic` comes back while the bus is still counting. `vctl` may then have been preset for only a few logic cycles, and it need not have reached the supply. The release is still safe. It uses a comparator decision taken on the edge that frees the hold or later, and that edge comes more than a logic cycle after reference lost clears, so after the hold raised `preset`. `hi` means `vctl` above 75% of the supply, where the code-0 line is well short of the period at every reference from 2.0 to 4.0 GHz (102 ps at 75% against 250 ps at 4.0 GHz in the typical fit). The search therefore starts from the short side, as after a full preset, and only the descent to the window is shorter.
 
 ## Timing summary
 
@@ -164,6 +185,7 @@ Every count decides on its own last edge, counted from the edge that starts it.
 | count | value | decision |
 |---|---|---|
 | preset at a start | 4 or more | release on the first edge from the 4th at which `hi` is read |
+| preset after a reference loss | 1 or more | release on the first edge at which `hi` is read |
 | preset at a step up | 2 or more | release on the first edge from the 2nd at which `hi` is read |
 | preset without `hi` | 16 | restart |
 | release to first decision | 2 | 4th edge after a step up when `hi` was read at the earliest |
@@ -217,15 +239,16 @@ In the instance the vector bits are listed MSB first, and the `.model` line sets
 |---|---|---|
 | `verilator --lint-only -Wall` on `dll_control` | Verilator 5.046, nothing waived | clean |
 | the same on `dll_control_cosim` as top | `--timescale 1ps/1ps` | clean |
-| `yosys` `read_slang`, `synth -top dll_control`, `check`, a select for latch cells | Yosys 0.69 | 0 problems, no latches, 1680 cells (448 flops) |
+| `yosys` `read_slang`, `synth -top dll_control`, `check`, a select for latch cells | Yosys 0.69 | 0 problems, no latches, 1653 cells (450 flops), with the copy of the hold's synchroniser merged into it |
 | drivers of the outputs after synthesis | `select` on the input cone of each output port | `code`, `icp`, `preset`, `pfd_en`, `locked` and `rdata` driven by flops only |
+| `tests/cases/logic_restart.sv`, run by `tests/test_logic_bench.py` | Icarus 13, 4.0 GHz reference, 1 GHz bus, `hi` following `preset` | release on the 4th edge after the hold for a reset and a restart, on the 1st after a reference loss, on the 1st that reads `hi` when `hi` comes late, and on the 1st after a loss declared with `clk_logic` back. The same with the sequencer's hold forced to leave reset an edge after the plain reset |
 | `logic/tests/reset_test.sv` | Icarus 13, 400 MHz `clk_logic`, 4000 cycles of a 100 MHz bus and 12000 of a 1.25 GHz bus | `unknown_outputs = 0` |
 | `vlnggen` build and start-up through `d_cosim`, a deck not kept in the project | 400 MHz and 100 MHz from pulse sources through `adc_bridge`, 5 ps step, `q` = 11000, `lo` low, `hi` fed from `preset`, status read | `preset` falls and `pfd_en` rises on the same edge 13.5 ns after `rst_n`, `locked` 9 logic cycles later, status reads 0x0041 |
 | directed Icarus testbench with a crude line, pump and comparator model, not kept in the project | 27 cases, listed below | all passed |
 
 The reset test prints one line, `unknown_outputs = N`. It counts every unknown bit of every output at every edge of both clocks after the release, with `addr` walking 0 to 15. Stretches of pseudo-random `lo`, `hi` and `q` alternate with stretches in which `hi` follows `preset`, `lo` is low and `q` reads `00x1`, so every state is reached, lock is declared and lost. Each pass turns the range check on, writes a restart every eighth of the pass and stops `clk_logic` once for 64 bus cycles, which the watchdog declares a reference loss. Its clocks start only after `rst_n` is asserted, because a flop clocked while its reset is still unknown takes its clocked branch and would hide a missing reset value. Removing the reset value of `icp` makes it report 20 unknown bits.
 
-The directed testbench models the line as geometric bands (step 1.06, window ratio 1.3, code 0 at 200 ps at the supply), the pump as a loop gain of 0.15 a reference cycle against the mid-window delay gain, the preset as an exponential towards the supply, the comparator as a decision held from the rising edge, and the sampler from the line delay. It checks at every edge that `code` and `icp` change only on a rising edge of `clk_logic` with `icp` from the table, and that `lo` and `hi` are taken on the falling edge. It also checks that every step up lowers `pfd_en` and raises `preset` on the step's edge, that every preset ends on `hi` after its least count and releases the PFD on the same edge, and that step downs keep `pfd_en` high. The first decision must come exactly on its due edge, and later only while an ignored `hi` is being read. That testbench predates the search setting of `icp`, so its check held `icp` to the table in every state. The `search_gear` case of the `logic` bench checks the search setting.
+The directed testbench models the line as geometric bands (step 1.06, window ratio 1.3, code 0 at 200 ps at the supply), the pump as a loop gain of 0.15 a reference cycle against the mid-window delay gain, the preset as an exponential towards the supply, the comparator as a decision held from the rising edge, and the sampler from the line delay. It checks at every edge that `code` and `icp` change only on a rising edge of `clk_logic` with `icp` from the table, and that `lo` and `hi` are taken on the falling edge. It also checks that every step up lowers `pfd_en` and raises `preset` on the step's edge, that every preset ends on `hi` after its least count and releases the PFD on the same edge, and that step downs keep `pfd_en` high. The first decision must come exactly on its due edge, and later only while an ignored `hi` is being read. That testbench predates the search setting of `icp`, so its check held `icp` to the table in every state. It also predates the start after a reference loss without the 4-cycle minimum, and it was not run again for it. The `search_gear` case of the `logic` bench checks the search setting.
 
 | case | condition | result |
 |---|---|---|

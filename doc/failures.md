@@ -134,7 +134,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **`d_cosim` failed to load its library from a relative path** and the run went on with every output at 0. The runner passes an absolute path.
 
 - **A lock within its bound went unread.** In the `lock_4g0` case the status poll alternated with the code register every 8 ns, so status came every 16 ns, and the 9 ns between the lock reaching the registers and the start of the drift held no status read once the search took one logic cycle more (lock at 84.9 ns against a bound of 90 ns, `logic`, tt). The case now reads status and code once the latest expected lock has reached the registers, as the stop case reads its relock.
-- **The relock after a stopped reference comes after its bound.** In `reference_stop` the loop relocks at 251.1 ns, two logic cycles after the bound of the plan's lock budget with one step to spare, so the status read at the bound sees no lock yet (`logic`, tt). At 4 GHz the search's steps take 40, 48 and 72 reference cycles where the budget counts 32, because band 3 is 6 ps short of one period at 25% of `vdd` and its descent is slow. The case stays open.
+- **The relock after a stopped reference came after its bound.** In `reference_stop` the loop relocked at 251.1 ns against a bound of 250.0 ns, so the status read at the bound saw no lock yet (`logic`, tt). The release came 68.6 reference cycles after the reference returned, against the 56 of the lock budget, because the start after the loss waited out the 4-cycle minimum preset, and the search's steps at 4 GHz took 40, 48 and 72 cycles where the budget counts 32, because band 3 is 6 ps short of one period at 25% of `vdd` and its descent slows near the window edge. The hold presets `vctl` for the whole loss, so a start after a reference loss now releases on the first `hi`, 44.6 cycles after the return, and the loop relocks at 245.1 ns (`logic`, tt).
 
 ## Noise, ripple and mismatch
 
