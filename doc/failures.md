@@ -160,5 +160,4 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Fewer agreement cycles moved the figure.** With 25 compared cycles in place of 30 the fits at ss still met their checks, but the model's ragged tail moved its time constant from 9.04 to 8.69 cycles and the step error from 19.7 to 23.5% (`agree`, ss). The bench keeps 30.
 - **A faster instance of the model's shape was no faster.** Evaluating each cell's shape table on only the four knots around `vctl`, in place of the kernel sum over all 23, gave the same model run time within the run-to-run spread (1.8 to 2.1 s for 10 ns of band 10 at tt, `.option acct` showed 78% of the time in device loads). The kernel sum stays.
 - **KLU stopped `pump_match` at ff.** On KLU the bench ran 30% faster at tt with the same figures, but its operating point failed at ff (timestep too small). `pfd_release` runs on KLU, 16% faster with the same figures at every corner, and `pump_match` stays on the default solver.
-
 - **The flow's router is not bound by area or threads.** Detailed routing took 389 s of the flow's 574 s of CPU (`flow`, CI run of c601af5). A core utilisation of 50% in place of 30% with a placement density of 0.65 gave 564 s, and one thread in place of two gave 544 s at twice the wall time (`flow`, scratch runs), so neither was kept.
