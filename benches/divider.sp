@@ -1,5 +1,6 @@
 TSPC divide-by-8 from the reference buffer at 2.0 and 4.0 GHz
-.option method=trap
+* KLU, as in the sampler bench, takes 16 to 21% less CPU time with the same figures.
+.option method=trap klu
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -133,9 +133,10 @@ cw_dn8 dn8 0 {0.15f*wire}
 .control
 let supply_v = @vdd[dc]
 set supply = "$&supply_v"
-tran 1p 2.5n 0 1p
+* The last release's reset ends at 2.16 ns (2g60b, tt), so the run stops at 2.3 ns.
+tran 1p 2.3n 0 1p
 let t_end = time[length(time) - 1]
-if t_end < 2.49e-9
+if t_end < 2.29e-9
   echo analysis_incomplete = 1
   quit 1
 end
@@ -148,7 +149,7 @@ end
 let half = $supply / 2
 set cases = ( 1 1 2 2 3 3 4 4 5 5 6 6 7 8 )
 compose release_s values 300e-12 1570e-12 300e-12 1570e-12 300e-12 1570e-12 300e-12 1195e-12 300e-12 1195e-12 300e-12 1195e-12 300e-12 300e-12
-compose window_end_s values 1220e-12 2.5e-9 1220e-12 2.5e-9 1220e-12 2.5e-9 850e-12 2.5e-9 850e-12 2.5e-9 850e-12 2.5e-9 2.5e-9 2.5e-9
+compose window_end_s values 1220e-12 2.3e-9 1220e-12 2.3e-9 1220e-12 2.3e-9 850e-12 2.3e-9 850e-12 2.3e-9 850e-12 2.3e-9 2.3e-9 2.3e-9
 compose short_ps values 15 15 30 30 60 60 15 15 30 30 60 60 400 400
 let worst = 0
 let all_ok = 1

@@ -180,12 +180,12 @@ The crossings run outside CI with `make crossings` (`benches/crossings.toml`): s
 | `divider` at 2.0 and 4.0 GHz | divides by 8 | divides by 8; at 2 GHz a floating `q3` moves 18 to 25 mV over the 1 ns float (DR15) |
 | `tap_sampler` | pattern and sign read | pattern and sign read |
 | `pump_match` | reset overlap 12.6 ps; **charge at zero error -0.86 / -1.24 ps** against ±0.4 | reset overlap 11.1 ps; **charge at zero error +0.73 / +0.67 ps** against ±0.4 |
-| `pfd_release` | met | met |
+| `pfd_release` | **first `dn` width 7.63 ps from T - D** against 5 ps: the 4 GHz releases with 15, 30 and 60 ps to spare give 12.46, 23.16 and 52.37 ps | met |
 | `pump_leakage`, every gate on `vctl` | 3.1e-8 of Icp | 1.5e-4 of Icp |
 | `buffers` | **`ref_p` to `ref_n` skew 1.16 ps** against 1 ps; duties 50.06% and 50.18% | skew 0.50 ps; duties 49.95% and 50.11% |
 | `window` | thresholds 25.1 and 75.1%, kickback 0.12 mV | thresholds 25.1 and 75.1%, kickback 0.13 mV |
 
-The loop, leakage, buffer and window rows come from runs of these circuits; the pump, PFD, divider and sampler rows from earlier runs of those blocks, which have not changed since. The pump's offset follows temperature and misses its own row at both crossings, and the reference buffer's skew misses at the slow-cold one. Centring that skew lowered `ph5`'s duty at ss below 47%, so it was left as it is. Both are on the open list, and the loop still locks at both crossings with at most 1.12 ps of static error.
+The loop, leakage, buffer and window rows come from runs of these circuits, the `pfd_release` row from scratch runs of the bench on the circuits of e269b69 (the same PFD and pump as here), and the pump, divider and sampler rows from earlier runs of those blocks, which have not changed since. The pump's offset follows temperature and misses its own row at both crossings, the reference buffer's skew misses at the slow-cold one, and so does the first `dn` pulse after a release close to one period at 4 GHz. That last figure moved by 2 ps when only the placement of the bench's time points changed (behavioural clock sources in place of pulse sources), so it is not settled numerically at that crossing. Centring that skew lowered `ph5`'s duty at ss below 47%, so it was left as it is. Both are on the open list, and the loop still locks at both crossings with at most 1.12 ps of static error.
 
 ## Running
 

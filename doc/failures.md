@@ -161,3 +161,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **A faster instance of the model's shape was no faster.** Evaluating each cell's shape table on only the four knots around `vctl`, in place of the kernel sum over all 23, gave the same model run time within the run-to-run spread (1.8 to 2.1 s for 10 ns of band 10 at tt, `.option acct` showed 78% of the time in device loads). The kernel sum stays.
 - **KLU stopped `pump_match` at ff.** On KLU the bench ran 30% faster at tt with the same figures, but its operating point failed at ff (timestep too small). `pfd_release` runs on KLU, 16% faster with the same figures at every corner, and `pump_match` stays on the default solver.
 - **The flow's router is not bound by area or threads.** Detailed routing took 389 s of the flow's 574 s of CPU (`flow`, CI run of c601af5). A core utilisation of 50% in place of 30% with a placement density of 0.65 gave 564 s, and one thread in place of two gave 544 s at twice the wall time (`flow`, scratch runs), so neither was kept.
+- **Pulse sources doubled the sampler bench's time points.** ngspice cuts its step to a tenth after every source breakpoint, and the 48 phase sources of `tap_sampler` set 227 of them in 662 ps, so the run took 1316 time points where its 1 ps step needs 663. The phases are now behavioural sources of the same trapezoids. The run takes 673 points and 43 to 46% less CPU time, with the same sampled pattern, the supply power within 0.14% and the low output levels within 6 µV (`tap_sampler`, tt, ss, ff, `ss_cold` and `ff_hot`).
+- **Behavioural clocks moved `pfd_release` at the slow-cold crossing.** The same trapezoids as its 16 clock sources took 2343 time points in place of 2820 and kept every first `dn` time within 0.02 ps at tt, ss and ff, but at `ss_cold` the three 4 GHz releases that come first moved by 0.25 to 2.05 ps (`first_dn_error_ps` went from 7.63 to 5.61 ps, both outside the row). A figure that moves by 2 ps with the placement of time points is not settled, so the bench keeps its pulse sources. It only stops at 2.3 ns, about 140 ps after its last reset at tt, which leaves every figure the same at tt, ss, ff, `ss_cold` and `ff_hot`.
+- **KLU gave the window bench nothing.** The bench takes 2.1 Newton iterations a time point at its 1 ps step and spends 90% of its time in device loads, so KLU ran it in 53.7 s against 52.5 s with the same figures (`window`, tt). It stays on the default solver. `divider` takes 16 to 21% less CPU time on KLU with the same figures, and `buffers` takes half the time on KLU with a 1 ps step in place of 0.5 ps, with every edge time within 0.021 ps (tt, ss, ff, `ss_cold` and `ff_hot`).
+- **The line bench has no slack that keeps its figures.** Its one-cell decks run at the 1 ps step throughout (5617 time points for 5.55 ns, `probe` deck, tt) at 2.7 Newton iterations a point, with 92% of the time in device loads. Device bypass changed nothing, and a `reltol` of 2e-3 or 5e-3, or looser `abstol` and `vntol`, saved at most 6% of the iterations. A staircase step takes two to three periods, of which its three measured edges span one, and a table step that opens a switch settles for four periods. Settled steps still differ by up to 0.06 ps of cell delay between their two edges of one direction (0.3 ps of the printed five-cell delay, clean-clone run of c601af5), so a shorter settle would move printed delays by more than 0.1 ps. The schedule stays.
