@@ -142,6 +142,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The seeds' first runs cost too much.** Every seed started from `uic`, settled for 10 cycles and could take five runs, 81 core-minutes in all. Each seed now starts from the nominal line's saved state, settles for 3 cycles and takes at most two runs, 21 core-minutes.
 - **Two runs a seed could not hold the bracket.** Placing each seed at T + 1.6 ps and T - 1.6 ps, as the specification sets, with a two-level staircase and then one run holding both points missed by 0.3 to 0.8 ps, because four cycles after a 20% step of `vctl` the line had not settled, and a third run would have taken the bench to 35 to 50 core-minutes. Driving `vctl` through 100 ohm in place of 1 kohm settled no faster. The bench now keeps one ngspice session a seed open and steps `vctl`, and the code where the window runs out, from level to level until both points sit within 0.3 ps.
 - **The bracket on the starved cell.** With the session bench, 15 of 20 seeds placed at both points, with a worst spacing error of 6.11 ps (seed 9, `ph4` to `ph5`) against 6 ps and a worst duty of 36.32% (seed 20, `ph5`), at 41.3 core-minutes (`mismatch`, tt, scratch run). Seeds 2, 8 and 17 stop switching at one code after another up to code 6 or 7, seed 11 runs out of its ten levels at code 8, and seed 3 stops on a gain taken from an unsettled level. The first session runs kept aiming at a level where the line had lost its edges, or at a level already measured, and cost 47 to 49 core-minutes; both now step on.
+- **Four seeds lose their edges before T + 1.6 ps at every code.** A reworked placement (each stepped-up code started from 75% as the search's preset does, gains taken from levels at least 1.5 ps apart, 4 settle cycles after every step) placed seed 3 on code 6 and gave 6.05 ps on 16 seeds, but seeds 2, 8, 11 and 17 still failed on codes 4 to 9. As `vctl` falls, the high time of `ph3` to `ph5` widens, and once `ph5`'s duty passes about 60% the line's delay peaks and then falls, and its edges are lost beyond 75 to 90%. The peaks stay short of T + 1.6 ps (seed 2 best -0.56 ps on code 7, seed 8 -20.3 ps, seed 11 -7.6 ps, seed 17 -4.5 ps). The placed seeds' low duties come from the same widening. That placement took 58.5 core-minutes against 44.4, most of it on the four seeds that climb four to six codes, and the search itself would hold seed 3 on code 5, so it was not kept (`mismatch`, tt, scratch run).
 - **Random jitter is over its row.** The estimate is 2.67 ps at ss against 2 ps, and 3.04 ps before the equal-edge cell (`noise`). The starving legs' thermal noise sets 2.33 ps of it, against the 0.6 ps that the budget gives the line's thermal noise.
 - **Supply ripple moves every tap.** 20 mV peak at f_ref/8 on the IP's supply gives 17.0 to 20.2 ps peak to peak on `ph5` against the reference source (`ripple`, every corner), and `ph0` itself moved 5.5 ps at tt, so the reference buffer and the line both follow the supply.
 
