@@ -99,7 +99,10 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Open: the pump offset follows temperature.** It is -0.86 and -1.24 ps at the slow-cold crossing and +0.73 and +0.67 ps at the fast-hot one, against ±0.4 ps (`pump_match`, `make crossings`). No fixed sizing tried here removed it, and a drive that splits each main switch between an inverter and a pass gate made it worse. Driving the up and `dn` pairs symmetrically is the next step.
 
 
-- **Open: the offset follows the pump setting, which `pump_match` does not cover.** The loop's static error at ff (-0.73 ps on the high run, code 11 with `icp` 3, and +0.59 ps on the low run, code 9 with `icp` 7) comes mostly from the pump and PFD's net charge at zero error, which is +1.01 ps at `icp` 3 and 66% of `vdd` and -0.80 ps at `icp` 7 and 42% (scratch decks of the PFD and pump alone at ff, which give the bench's own figures at `icp` 9). `pump_match` runs `icp` 9 only, while the pump table now gives 5 to 19 units at 4 GHz. The per-pulse up and dn charges move by up to 2.5 ps with the source nodes' levels, because the switch that turns off sees a different gate edge at the start of a pulse than at its end, in mirrored roles for up and dn. Drive sizes (`Ndi2n` 4 to 3, `Ndi1n` 4 to 6, `Nui1p` 4 to 6, `Nui2n` 3 to 5, `Ndi2p` 3 to 5, either pass gate 6 + 6) each shifted every point by about the same amount, which breaks the ±0.4 ps rows, and none narrowed the gap between `icp` 3 and 7. 6- and 8-fin switches gave no operating point. A 0.06 fF capacitor from `dnb` to `sn` met `spacing_nominal` at ff (0.87 ps, `loop`, ff, scratch run) but moved `pump_offset_high` to -0.54 ps at tt and -0.61 ps at ss and the pump gain at ss to 1.62, all outside their rows, because its fixed charge scales with 1/Icp and ss at `icp` 9 runs nearly the current of ff at `icp` 3. A symmetric drive of both switch pairs is the next step, with the zero-error charge taken over `icp` 3 to 15 and 25 to 75% at every corner before the loop.
+- **Open: the offset follows the pump setting.** The loop's static error at ff (-0.73 ps on the high run, code 11 with `icp` 3, and +0.59 ps on the low run, code 9 with `icp` 7) comes mostly from the pump and PFD's net charge at zero error, which is +1.01 ps at `icp` 3 and 66% of `vdd` and -0.80 ps at `icp` 7 and 42% (scratch decks of the PFD and pump alone at ff, which give the bench's own figures at `icp` 9). `pump_match` runs `icp` 9 only, while the pump table now gives 5 to 19 units at 4 GHz. A variant of the bench with a second PFD and pump pair at `icp` 3 read +0.84 and +1.69 ps at the low and high window edges at ff, +0.59 and +1.43 ps at ss and +0.60 and +1.55 ps at tt (scratch runs), so the high edge misses ±0.4 ps at `icp` 3 at every corner. That variant is not kept: it added up to 56 s of CPU a corner, and a check there should come with the drive that fixes it. The per-pulse up and dn charges move by up to 2.5 ps with the source nodes' levels, because the switch that turns off sees a different gate edge at the start of a pulse than at its end, in mirrored roles for up and dn. Drive sizes (`Ndi2n` 4 to 3, `Ndi1n` 4 to 6, `Nui1p` 4 to 6, `Nui2n` 3 to 5, `Ndi2p` 3 to 5, either pass gate 6 + 6) each shifted every point by about the same amount, which breaks the ±0.4 ps rows, and none narrowed the gap between `icp` 3 and 7. 6- and 8-fin switches gave no operating point. A 0.06 fF capacitor from `dnb` to `sn` met `spacing_nominal` at ff (0.87 ps, `loop`, ff, scratch run) but moved `pump_offset_high` to -0.54 ps at tt and -0.61 ps at ss and the pump gain at ss to 1.62, all outside their rows, because its fixed charge scales with 1/Icp and ss at `icp` 9 runs nearly the current of ff at `icp` 3. A symmetric drive of both switch pairs is the next step, with the zero-error charge taken over `icp` 3 to 15 and 25 to 75% at every corner before the loop.
+- **A symmetric drive of both switch pairs, first cuts.** One more inversion on `up`, so that both pairs drive the main switch from an inverter and the steering switch from a pass gate, gave +3.06 ps at 25% and -1.11 ps at 75% (ff, `icp` 9). Both pairs then turned the steering switch off before the main switch on, and the pair that is weak at a window edge let its source node run further. Skewing the drive sizes towards make-before-break at both edges shifted the points by up to 1.5 ps but kept the slope (+2.10 and -1.87 ps). An inverter of its own for each switch gate removed most of the slope with `vctl` but left +2.5 ps of width and -93 aC of fixed charge a cycle, -1.23 ps at `icp` 3 and +0.05 ps at `icp` 7 (ff, 42%). All figures in this entry are from scratch decks of the PFD and pump alone, as above.
+- **What sets the charge of a pulse.** Each pulse delivers Icp times the interval between the gate edges that turn a switch off: the steering gate at the start and the main gate at the end. Each crosses the level at which its switch stops conducting, `sp` - |Vt| for up and `sn` + Vt for down, which spans about 15 to 60% of `vdd` for up and 40 to 90% for down at ff. The two edges must have the same shape over those levels, and the inverter and pass-gate branches the same mean delay, or the charge follows `vctl` and `icp`. A 2+2-fin pass gate against a 5+5-fin branch inverter, a 2-fin pull-up on the main up driver and a 2-fin pull-down on the steering down driver met this at ff (-0.93 to +0.35 ps at `icp` 3, 7 and 9, 25 to 75%). At tt and ss the pass gate lags the inverter, and down lost charge at the high edge (+0.61 ps at tt and +1.13 ps at ss, `icp` 9, 75%).
+- **A cross-coupled pair on the down branches** (1-fin slvt) held them together at ss: -0.52 to +0.46 ps at ff and -0.63 to +0.22 ps at ss over the same points. But `pump_match` then found no operating point at ff with only `dn` on, after gmin stepping, source stepping and the transient operating point (run stopped after 385 s). With lvt devices the pair gave `pump_offset_low` -0.15 ps, `pump_offset_high` +0.15 ps and +0.24 and 0.00 ps at `icp` 3 (the `pump_match` variant, ss, scratch run), but a pump gain of 1.73 against 1.58 before and 1.6 allowed, and at ff the operating point with only `up` on failed. The loop with it met `spacing_nominal` at ff (0.79 ps, locked, phase error 0.06 to 0.34 ps, duty 48.5 to 50.8%, 0.61 mW) at ss (0.85 ps, duty 48.9 to 49.6%, 0.51 mW) and at tt (0.33 ps, duty 48.8 to 50.3%, 0.58 mW, `loop`, scratch runs). The schematic keeps the old drive until the gain at ss and the bench's operating point are solved.
 
 ## Model fit
 
