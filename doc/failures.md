@@ -118,6 +118,8 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 
 - **The reworked start-up hold stopped the model's fit.** A reworked PFD put the first lone `dn` within 1.3 ps of T - D at every corner (`pfd_release`), but the fit's gain deck reads the reset overlap on the first pulse after `pfd_en` rises. The reworked hold synchronises `pfd_en` to `fb`, so that pulse comes at zero error with the line a whole period long, outside the hold's range, and reads 23.8 ps wide at tt. The switch mirror then reaches only 1.146 against the measured slope ratio of 1.234, and every model bench stopped. One more warm cycle gives 11.26 ps and a reach of 1.291. The old PFD stays until the fit takes that cycle.
 - **The reworked PFD's gain curvature was beyond the switch mirror at ss.** With the synchronised start-up hold the fit's pump-and-detector run at ss gives a charge slope of 50.5 µA at ±3 ps of error and 39.7 µA at ±20 ps, a ratio of 1.27, where the model's switch mirror reaches only 1.23 at the measured 14.3 ps reset overlap (the same with 4 and 7 warm cycles). The fit now narrows the model's zero-error pulse in 5% steps until the mirror reaches the ratio (12.9 ps at ss) and keeps the measured overlap in its record. The `model`, `agree` and `search` benches then met their rows at ss (3.45% agreement). The recovery fit's worst pulse error at ss is 33% with it.
+- **The fit's transistor runs have no settle to spare.** At tt the fit spends about 45 s of CPU in the window run (15.2 ns of the one-cell deck), 47 s in the whole-line run (6.9 ns), 11 s in the detector-and-pump run, 5 s in the recovery run and 4 s in the probe, and every one of them runs at the kit's 1 ps step. We checked the settles against the waveforms of the `model` bench's own fits. Code 0 at 25% of `vdd`, the window run's first point, still moved 0.01 ps a cycle at 2.2 ns, and at 1.5 ns it read 0.08 ps long, which is 7.5% of that code's gain between 25 and 30%. The whole line's first point at ss still drifted by 0.2 ps a cycle at 3.2 ns. The later whole-line points settle within 0.6 to 0.75 ns at tt, against their 0.8 ns. No settle was shortened.
+- **The ff whole line still rings at its second and third points.** At ff the first point is run again after 4.5 ns, but the second and third points of the first run follow it 0.8 ns apart while the start-up ring is still there (238.5, 238.0 and 237.5 ps on successive rising delays of the second point), and they pass the 1 ps spread test. The ff scale and bump are taken from them.
 - **Scratch fits ran on a stale netlist.** Fits run outside sign-off read a netlist copied by an earlier sign-off run, so they measured the old 7 + `icp` pump through the new 4 + `icp` constants and put the unit 1.22 times high. The pump table is generated again from a fit on the current netlist.
 
 - **The input dummy takes part in the loop.** The PFD compares `ph5` with the next `ph0`, and the dummy's own delay moves with `vctl` between the two edges, so the error decays as the larger root of r² - (1 - 0.8G)r + 0.2G = 0 rather than as 1 - G. At G = 0.16 the two differ by 4%, and at G = 0.5 the decay is no longer first order (model runs at 4 and 2 GHz with a hand-made tt parameter set). The model keeps the dummy, so the agreement bench compares like with like, and the bandwidth must come from this relation.
@@ -164,8 +166,21 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Fewer agreement cycles moved the figure.** With 25 compared cycles in place of 30 the fits at ss still met their checks, but the model's ragged tail moved its time constant from 9.04 to 8.69 cycles and the step error from 19.7 to 23.5% (`agree`, ss). The bench keeps 30.
 - **A faster instance of the model's shape was no faster.** Evaluating each cell's shape table on only the four knots around `vctl`, in place of the kernel sum over all 23, gave the same model run time within the run-to-run spread (1.8 to 2.1 s for 10 ns of band 10 at tt, `.option acct` showed 78% of the time in device loads). The kernel sum stays.
 - **KLU stopped `pump_match` at ff.** On KLU the bench ran 30% faster at tt with the same figures, but its operating point failed at ff (timestep too small). `pfd_release` runs on KLU, 16% faster with the same figures at every corner, and `pump_match` stays on the default solver.
+<<<<<<< ours
 - **The flow's router is not bound by area or threads.** Detailed routing took 389 s of the flow's 574 s of CPU (`flow`, CI run of c601af5). A core utilisation of 50% in place of 30% with a placement density of 0.65 gave 564 s, and one thread in place of two gave 544 s at twice the wall time (`flow`, scratch runs), so neither was kept.
 - **Pulse sources doubled the sampler bench's time points.** ngspice cuts its step to a tenth after every source breakpoint, and the 48 phase sources of `tap_sampler` set 227 of them in 662 ps, so the run took 1316 time points where its 1 ps step needs 663. The phases are now behavioural sources of the same trapezoids. The run takes 673 points and 43 to 46% less CPU time, with the same sampled pattern, the supply power within 0.14% and the low output levels within 6 µV (`tap_sampler`, tt, ss, ff, `ss_cold` and `ff_hot`).
 - **Behavioural clocks moved `pfd_release` at the slow-cold crossing.** The same trapezoids as its 16 clock sources took 2343 time points in place of 2820 and kept every first `dn` time within 0.02 ps at tt, ss and ff, but at `ss_cold` the three 4 GHz releases that come first moved by 0.25 to 2.05 ps (`first_dn_error_ps` went from 7.63 to 5.61 ps, both outside the row). A figure that moves by 2 ps with the placement of time points is not settled, so the bench keeps its pulse sources. It only stops at 2.3 ns, about 140 ps after its last reset at tt, which leaves every figure the same at tt, ss, ff, `ss_cold` and `ff_hot`.
 - **KLU gave the window bench nothing.** The bench takes 2.1 Newton iterations a time point at its 1 ps step and spends 90% of its time in device loads, so KLU ran it in 53.7 s against 52.5 s with the same figures (`window`, tt). It stays on the default solver. `divider` takes 16 to 21% less CPU time on KLU with the same figures, and `buffers` takes half the time on KLU with a 1 ps step in place of 0.5 ps, with every edge time within 0.021 ps (tt, ss, ff, `ss_cold` and `ff_hot`).
 - **The line bench has no slack that keeps its figures.** Its one-cell decks run at the 1 ps step throughout (5617 time points for 5.55 ns, `probe` deck, tt) at 2.7 Newton iterations a point, with 92% of the time in device loads. Device bypass changed nothing, and a `reltol` of 2e-3 or 5e-3, or looser `abstol` and `vntol`, saved at most 6% of the iterations. A staircase step takes two to three periods, of which its three measured edges span one, and a table step that opens a switch settles for four periods. Settled steps still differ by up to 0.06 ps of cell delay between their two edges of one direction (0.3 ps of the printed five-cell delay, clean-clone run of c601af5), so a shorter settle would move printed delays by more than 0.1 ps. The schedule stays.
+=======
+- **Coarser steps in the bandwidth runs still kick.** At a 0.5 ps step, band 6's high edge at tt read f_ref/BW 21.7 with 13.7 dB of peaking, against 29.4 and 0 dB at 0.2 ps. The settled loop kept a three-cycle ripple of ±0.06 ps, and its cycle-to-cycle `vctl` moves no longer followed the error. We tried the following on the `model` bench's own decks (tt, scratch runs):
+  - ngspice applies a Verilog-A step bound after a point is solved and rejects the point when the bound is below the step just taken. The crossing bound of `ph0` and `ph5`, which halves the remaining distance each step, therefore rejected most steps into a crossing (7.6% of all points at 0.5 ps, 2.7% at 0.2 ps). A bound that closes a tenth of the distance, and only before a rising crossing, brought the rejections down to 0 to 5 a run, but at 0.3 ps four of the 24 tt bands still took single-cycle errors of about 0.2 ps (band 4's low edge every 11 cycles) and read up to 10.5 dB of peaking.
+  - With `reltol` 1e-4 and `vntol` 10 nV as well, those four bands were clean, but band 9's low edge read 1.7 dB of peaking at 0.3 ps, and at 0.4 ps the low edges of bands 9 to 13 read f_ref/BW 20 to 25% lower.
+  - At 0.5 ps, a 0.05 to 0.2 ps bound during the pump's pulses, a 0.1 ps bound inside every cell's switching window, gear integration and tighter tolerances each moved band 6's figure by 5 to 40% without removing the kicks. With the pulses at 0.05 ps and no rejection at all, the second cycle after the delay step still kept 0.40 ps of the 0.5 ps error, against 0.22 ps at 0.2 ps, so the unbounded cells between `ph0` and `ph5` are part of it.
+  - A deck without the sampler, divider and window comparator gave bit-identical errors in the same CPU time.
+
+  The runs stay at a 0.2 ps step.
+- **The bandwidth figure has little numerical margin.** Settings as fine as the bench's own moved single bands by up to 11%. Band 7's low edge at ss, the row's worst at 20.5, read 11% higher at 0.2 ps with the rejection-free crossing bound and `reltol` 1e-4, and band 6's high edge at tt read 31.5 against 29.4 with `reltol` 1e-5.
+- **Shorter releases read the high edges narrow.** With the release and the step both cut from six to four of `loop_gain`'s time constants, the model runs' CPU fell from 313 to 205 s (tt) and from 309 to 201 s (ss), but the high edges of bands 9 to 11 at tt read f_ref/BW 14 to 40% higher (band 9 from 41.0 to 57.6). Near the window's top the release leaves a slow tail that the step response rides on. The release keeps six constants, and only the step is cut to four, which reads its bands within 6.8% (tt), 1.8% (ss) and 0.2% (ff) of the full window on the same runs.
+- **System time from OpenMP.** About 12% of the `model` bench's CPU is system time (55 of 463 s at tt). `strace` shows about 16 `futex` calls a time point from libgomp's parallel regions in ngspice's OSDI load, with one thread. The `OMP_*` and `GOMP_SPINCOUNT` settings we tried left it unchanged.
+>>>>>>> theirs
