@@ -166,13 +166,11 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **Fewer agreement cycles moved the figure.** With 25 compared cycles in place of 30 the fits at ss still met their checks, but the model's ragged tail moved its time constant from 9.04 to 8.69 cycles and the step error from 19.7 to 23.5% (`agree`, ss). The bench keeps 30.
 - **A faster instance of the model's shape was no faster.** Evaluating each cell's shape table on only the four knots around `vctl`, in place of the kernel sum over all 23, gave the same model run time within the run-to-run spread (1.8 to 2.1 s for 10 ns of band 10 at tt, `.option acct` showed 78% of the time in device loads). The kernel sum stays.
 - **KLU stopped `pump_match` at ff.** On KLU the bench ran 30% faster at tt with the same figures, but its operating point failed at ff (timestep too small). `pfd_release` runs on KLU, 16% faster with the same figures at every corner, and `pump_match` stays on the default solver.
-<<<<<<< ours
 - **The flow's router is not bound by area or threads.** Detailed routing took 389 s of the flow's 574 s of CPU (`flow`, CI run of c601af5). A core utilisation of 50% in place of 30% with a placement density of 0.65 gave 564 s, and one thread in place of two gave 544 s at twice the wall time (`flow`, scratch runs), so neither was kept.
 - **Pulse sources doubled the sampler bench's time points.** ngspice cuts its step to a tenth after every source breakpoint, and the 48 phase sources of `tap_sampler` set 227 of them in 662 ps, so the run took 1316 time points where its 1 ps step needs 663. The phases are now behavioural sources of the same trapezoids. The run takes 673 points and 43 to 46% less CPU time, with the same sampled pattern, the supply power within 0.14% and the low output levels within 6 µV (`tap_sampler`, tt, ss, ff, `ss_cold` and `ff_hot`).
 - **Behavioural clocks moved `pfd_release` at the slow-cold crossing.** The same trapezoids as its 16 clock sources took 2343 time points in place of 2820 and kept every first `dn` time within 0.02 ps at tt, ss and ff, but at `ss_cold` the three 4 GHz releases that come first moved by 0.25 to 2.05 ps (`first_dn_error_ps` went from 7.63 to 5.61 ps, both outside the row). A figure that moves by 2 ps with the placement of time points is not settled, so the bench keeps its pulse sources. It only stops at 2.3 ns, about 140 ps after its last reset at tt, which leaves every figure the same at tt, ss, ff, `ss_cold` and `ff_hot`.
 - **KLU gave the window bench nothing.** The bench takes 2.1 Newton iterations a time point at its 1 ps step and spends 90% of its time in device loads, so KLU ran it in 53.7 s against 52.5 s with the same figures (`window`, tt). It stays on the default solver. `divider` takes 16 to 21% less CPU time on KLU with the same figures, and `buffers` takes half the time on KLU with a 1 ps step in place of 0.5 ps, with every edge time within 0.021 ps (tt, ss, ff, `ss_cold` and `ff_hot`).
 - **The line bench has no slack that keeps its figures.** Its one-cell decks run at the 1 ps step throughout (5617 time points for 5.55 ns, `probe` deck, tt) at 2.7 Newton iterations a point, with 92% of the time in device loads. Device bypass changed nothing, and a `reltol` of 2e-3 or 5e-3, or looser `abstol` and `vntol`, saved at most 6% of the iterations. A staircase step takes two to three periods, of which its three measured edges span one, and a table step that opens a switch settles for four periods. Settled steps still differ by up to 0.06 ps of cell delay between their two edges of one direction (0.3 ps of the printed five-cell delay, clean-clone run of c601af5), so a shorter settle would move printed delays by more than 0.1 ps. The schedule stays.
-=======
 - **Coarser steps in the bandwidth runs still kick.** At a 0.5 ps step, band 6's high edge at tt read f_ref/BW 21.7 with 13.7 dB of peaking, against 29.4 and 0 dB at 0.2 ps. The settled loop kept a three-cycle ripple of ±0.06 ps, and its cycle-to-cycle `vctl` moves no longer followed the error. We tried the following on the `model` bench's own decks (tt, scratch runs):
   - ngspice applies a Verilog-A step bound after a point is solved and rejects the point when the bound is below the step just taken. The crossing bound of `ph0` and `ph5`, which halves the remaining distance each step, therefore rejected most steps into a crossing (7.6% of all points at 0.5 ps, 2.7% at 0.2 ps). A bound that closes a tenth of the distance, and only before a rising crossing, brought the rejections down to 0 to 5 a run, but at 0.3 ps four of the 24 tt bands still took single-cycle errors of about 0.2 ps (band 4's low edge every 11 cycles) and read up to 10.5 dB of peaking.
   - With `reltol` 1e-4 and `vntol` 10 nV as well, those four bands were clean, but band 9's low edge read 1.7 dB of peaking at 0.3 ps, and at 0.4 ps the low edges of bands 9 to 13 read f_ref/BW 20 to 25% lower.
@@ -181,6 +179,5 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 
   The runs stay at a 0.2 ps step.
 - **The bandwidth figure has little numerical margin.** Settings as fine as the bench's own moved single bands by up to 11%. Band 7's low edge at ss, the row's worst at 20.5, read 11% higher at 0.2 ps with the rejection-free crossing bound and `reltol` 1e-4, and band 6's high edge at tt read 31.5 against 29.4 with `reltol` 1e-5.
-- **Shorter releases read the high edges narrow.** With the release and the step both cut from six to four of `loop_gain`'s time constants, the model runs' CPU fell from 313 to 205 s (tt) and from 309 to 201 s (ss), but the high edges of bands 9 to 11 at tt read f_ref/BW 14 to 40% higher (band 9 from 41.0 to 57.6). Near the window's top the release leaves a slow tail that the step response rides on. The release keeps six constants, and only the step is cut to four, which reads its bands within 6.8% (tt), 1.8% (ss) and 0.2% (ff) of the full window on the same runs.
+- **Shorter releases read the high edges narrow.** With the release and the step both cut from six to four of `loop_gain`'s time constants, the model runs' CPU fell from 313 to 205 s (tt) and from 309 to 201 s (ss), but the high edges of bands 9 to 11 at tt read f_ref/BW 14 to 40% higher (band 9 from 41.0 to 57.6). Near the window's top the release leaves a slow tail that the step response rides on. The step alone cut to four constants read its bands within 6.8% (tt), 1.8% (ss) and 0.2% (ff) of the full window on the same runs and saved 17 to 21% of the model runs' CPU (`model`, scratch runs), about 5 core-minutes of a CI run with the pump fault's rerun. It is not kept, since it moves the figure for a small part of the run time over its limit, and both stay at six.
 - **System time from OpenMP.** About 12% of the `model` bench's CPU is system time (55 of 463 s at tt). `strace` shows about 16 `futex` calls a time point from libgomp's parallel regions in ngspice's OSDI load, with one thread. The `OMP_*` and `GOMP_SPINCOUNT` settings we tried left it unchanged.
->>>>>>> theirs
