@@ -103,6 +103,8 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **A symmetric drive of both switch pairs, first cuts.** One more inversion on `up`, so that both pairs drive the main switch from an inverter and the steering switch from a pass gate, gave +3.06 ps at 25% and -1.11 ps at 75% (ff, `icp` 9). Both pairs then turned the steering switch off before the main switch on, and the pair that is weak at a window edge let its source node run further. Skewing the drive sizes towards make-before-break at both edges shifted the points by up to 1.5 ps but kept the slope (+2.10 and -1.87 ps). An inverter of its own for each switch gate removed most of the slope with `vctl` but left +2.5 ps of width and -93 aC of fixed charge a cycle, -1.23 ps at `icp` 3 and +0.05 ps at `icp` 7 (ff, 42%). All figures in this entry are from scratch decks of the PFD and pump alone, as above.
 - **What sets the charge of a pulse.** Each pulse delivers Icp times the interval between the gate edges that turn a switch off: the steering gate at the start and the main gate at the end. Each crosses the level at which its switch stops conducting, `sp` - |Vt| for up and `sn` + Vt for down, which spans about 15 to 60% of `vdd` for up and 40 to 90% for down at ff. The two edges must have the same shape over those levels, and the inverter and pass-gate branches the same mean delay, or the charge follows `vctl` and `icp`. A 2+2-fin pass gate against a 5+5-fin branch inverter, a 2-fin pull-up on the main up driver and a 2-fin pull-down on the steering down driver met this at ff (-0.93 to +0.35 ps at `icp` 3, 7 and 9, 25 to 75%). At tt and ss the pass gate lags the inverter, and down lost charge at the high edge (+0.61 ps at tt and +1.13 ps at ss, `icp` 9, 75%).
 - **A cross-coupled pair on the down branches** (1-fin slvt) held them together at ss: -0.52 to +0.46 ps at ff and -0.63 to +0.22 ps at ss over the same points. But `pump_match` then found no operating point at ff with only `dn` on, after gmin stepping, source stepping and the transient operating point (run stopped after 385 s). With lvt devices the pair gave `pump_offset_low` -0.15 ps, `pump_offset_high` +0.15 ps and +0.24 and 0.00 ps at `icp` 3 (the `pump_match` variant, ss, scratch run), but a pump gain of 1.73 against 1.58 before and 1.6 allowed, and at ff the operating point with only `up` on failed. The loop with it met `spacing_nominal` at ff (0.79 ps, locked, phase error 0.06 to 0.34 ps, duty 48.5 to 50.8%, 0.61 mW) at ss (0.85 ps, duty 48.9 to 49.6%, 0.51 mW) and at tt (0.33 ps, duty 48.8 to 50.3%, 0.58 mW, `loop`, scratch runs). The schematic keeps the old drive until the gain at ss and the bench's operating point are solved.
+- **The symmetric drive's gain at ss.** Split into its halves with a zero-error pump at mid window, the charge slope at ss is 1.86 times Icp on `up` and 1.61 on `dn`, against 1.65 and 1.51 with the old drive (scratch decks of `pump_match` with one more pump). Larger drivers did not lower it: `Numn` 6 fins gave 1.74, `Numn` and `Nusp` 6 fins 1.77 and `Nui1` 6 + 6 fins 1.77, the last with a reset overlap of 13.9 ps, because the heavier input shortens the pulse. Skewing the input inverters to widen the pulse inside the pump works like a longer overlap: `Nui1` 3 + 5 and `Ndi1` 3 + 7 (p + n) gave 1.61 and `Nui1` 2 + 6 and `Ndi1` 2 + 8 gave 1.59 (ss), but they moved the zero-error charge by -0.2 and -2.5 ps at ss, and the up skew alone by +8.8 ps, so the offset rows would hang on a balance of two large terms at every corner. None of these was kept. The operating point at ff failed only in the bench variant with the extra `icp` 3 pumps. `pump_match` itself solves at ff with the symmetric drive and meets every row there.
+- **Open: `pfd_release` finds no operating point at ff with the symmetric drive.** Its eight pumps start with `up` and `dn` low, and gmin stepping, source stepping and the transient operating point all fail (singular at the dummy buffer of the first pump). The old drive solves the same deck, and so does the symmetric drive without the cross-coupled pair or with that pair in rvt devices (scratch copies of the ff deck). The rvt pair keeps the gain at ss at 1.74 and brings `pump_offset_high` at ss to +0.39 ps against ±0.4 (scratch copy of `pump_match`), so it was not kept either. The loop deck starts differently: it solves the pump and the line bias alone at the held `vctl` with `up` and `dn` low and starts the whole block from that state with `uic`, and it locked at every corner with the lvt pair.
 
 ## Model fit
 
