@@ -104,12 +104,12 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 | power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
 | peak-to-peak jitter under 20 mV peak of ripple at f_ref/8 (stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff) | `ripple`, every corner, transistors |
 | model against transistors, phase-step decay | at most 20% | 12.8% (tt), 14.7% (ss), 12.6% (ff) | `agree`, every corner, model and transistors |
-| logic bench failures | 0 | **1 of 23 cases**, open | `logic`, tt, model with `dll_control` |
+| logic bench failures | 0 | 0 of 23 cases | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | `dll_control` routing violations | 0 | 0 | `flow`, stock ORFS flow |
-| `dll_control` slack at the slow and fast corners, 5% derate | at least 0 ps | 55.9 ps (slow), 18.4 ps (fast) | `flow`, OpenROAD reports |
-| `dll_control` area | | about 385 µm² of cells, about 2,190 cells at 35% utilisation | `flow`, ASAP7 RVT |
-| `dll_control` power | | 0.90 mW (slow), 1.44 mW (fast), vectorless at OpenSTA's default activity with `clk_logic` at 500 MHz and the bus clock at its fastest, apart from the analog power | `flow`, the final report_power of the CI run |
+| `dll_control` slack at the slow and fast corners, 5% derate | at least 0 ps | 55.8 ps (slow), 19.1 ps (fast) | `flow`, OpenROAD reports |
+| `dll_control` area | | 385 µm² of cells at 35% utilisation | `flow`, ASAP7 RVT |
+| `dll_control` power | | 0.91 mW (slow), 1.45 mW (fast), vectorless at OpenSTA's default activity with `clk_logic` at 500 MHz and the bus clock at its fastest, apart from the analog power | `flow`, as the bench prints it from the final report_power |
 
 ## Changes from the original 0.18 µm line
 
