@@ -44,11 +44,17 @@ def run(command, folder, log_name):
 
 # RESET TEST
 
+def icarus_binary(testbench, folder):
+    """Compile the RTL with one testbench under Icarus; return the binary for vvp."""
+    binary = folder / f"{testbench.stem}.vvp"
+    run([tool("iverilog"), "-g2012", "-o", str(binary), *map(str, SOURCES), str(testbench)], folder, "compile.log")
+    return binary
+
+
 def unknown_outputs(folder):
     """Compile and run the Icarus reset test; return the count of unknown output bits it found."""
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "reset_test.vvp"
-    run([tool("iverilog"), "-g2012", "-o", str(binary), *map(str, SOURCES), str(RESET_TEST)], folder, "compile.log")
+    binary = icarus_binary(RESET_TEST, folder)
     output = run([tool("vvp"), "-n", str(binary)], folder, "reset_test.log")
     return count_unknown(output, folder / "reset_test.log")
 

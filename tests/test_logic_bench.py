@@ -35,10 +35,7 @@ def test_every_rtl_file_is_compiled_package_first():
 
 
 def test_start_after_a_reference_loss_releases_on_the_first_high(tmp_path):
-    binary = tmp_path / "logic_restart.vvp"
-    source = ROOT / "tests" / "cases" / "logic_restart.sv"
-    model_bench.run([model_bench.tool("iverilog"), "-g2012", "-o", str(binary), *map(str, model_bench.SOURCES),
-                     str(source)], tmp_path, "compile.log")
+    binary = model_bench.icarus_binary(ROOT / "tests" / "cases" / "logic_restart.sv", tmp_path)
 
     # edges from the sequencer's release from reset, or from the restart's preset, to pfd_en
     for options, log in (([], "logic_restart.log"), (["+late_hold"], "logic_restart_late_hold.log")):
