@@ -32,7 +32,10 @@ parameter real dn_7 = 1.0;
 parameter real dn_8 = 1.0;
 parameter real dn_9 = 1.0;
 parameter real dn_10 = 1.0;
-parameter real switch_tau = 10e-12 from (0:inf);  // lag of the switches behind the detector's pulses
+parameter real up_switch_tau = 10e-12 from (0:inf);  // lag of each switch behind the detector's pulses
+parameter real dn_switch_tau = 10e-12 from (0:inf);
+parameter real up_switch_level = 0.5 from (0:1);    // turn-on level of each switch, fraction of full drive
+parameter real dn_switch_level = 0.5 from (0:1);
 parameter real switch_width = 0.05 from (0:inf);  // tanh width of the switches' turn-on, fraction of full drive
 parameter real recovery_top = 1.0 from [0:inf);   // up source gain that vctl at the supply drives towards
 parameter real recovery_knee = 0.9;                // vctl, as a fraction of vdd, half-way up the recovery target
@@ -78,15 +81,17 @@ analog begin
   // SWITCHES
   // The detector's bridges ramp linearly, and each switch follows its clipped level with a lag.
   // A short pulse then carries more charge per picosecond than a long one, as the transistor
-  // pump and detector do.
+  // pump and detector do. The two switches have their own lags, so the charge per picosecond
+  // near zero error differs between up and dn, and their own turn-on levels, which hold the
+  // charge at zero error to zero.
   up_level = min(max(V(up, vss)/rail, 0), 1);
   dn_level = min(max(V(dn, vss)/rail, 0), 1);
-  I(up_switch, vss) <+ scale*(V(up_switch, vss) - up_level)/switch_tau;
+  I(up_switch, vss) <+ scale*(V(up_switch, vss) - up_level)/up_switch_tau;
   I(up_switch, vss) <+ ddt(scale*V(up_switch, vss));
-  I(dn_switch, vss) <+ scale*(V(dn_switch, vss) - dn_level)/switch_tau;
+  I(dn_switch, vss) <+ scale*(V(dn_switch, vss) - dn_level)/dn_switch_tau;
   I(dn_switch, vss) <+ ddt(scale*V(dn_switch, vss));
-  up_gate = 0.5*(1 + tanh((V(up_switch, vss) - 0.5)/switch_width));
-  dn_gate = 0.5*(1 + tanh((V(dn_switch, vss) - 0.5)/switch_width));
+  up_gate = 0.5*(1 + tanh((V(up_switch, vss) - up_switch_level)/switch_width));
+  dn_gate = 0.5*(1 + tanh((V(dn_switch, vss) - dn_switch_level)/switch_width));
 
   // TABLES
   // Linear beyond the end knots, and never below zero.

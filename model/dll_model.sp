@@ -7,7 +7,7 @@
 .model pfd_reset_gate d_and(rise_delay={dll_model_reset} fall_delay=1p)
 .model pfd_level dac_bridge(out_low=0 out_high={dll_model_vdd} out_undef={dll_model_vdd/2} t_rise=4p t_fall=4p)
 
-.subckt dll_model ref speed c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi q1 q2 q3 q4 q5 vdd vss
+.subckt dll_model ref speed c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 fb vctl clk_logic lo hi q1 q2 q3 q4 q5 vdd vss
 
 * BRIDGES
 * Every XSPICE delay is set here in ps, since the default is 1 ns. The bridges drive their
@@ -44,7 +44,9 @@ Nstage4 ph3 ph4 vlag ac0 ac1 ac2 ac3 speed vdd vss dll_model_cell
 Nstage5 ph4 ph5 vlag ac0 ac1 ac2 ac3 speed vdd vss dll_model_cell_timed
 
 * PFD
-Aphase [ref ph0 ph5] [dclk dref dfb] half
+* fb is ph5 as the detector sees it. A bench joins the two through a source that can step
+* the detector's threshold, which delays ph5 into the detector alone.
+Aphase [ref ph0 fb] [dclk dref dfb] half
 Xpfd dref dfb pfd_en up dn dll_model_pfd
 
 * PUMP AND CAPACITOR

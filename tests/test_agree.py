@@ -6,10 +6,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from titratedtaps.agree import (ENABLE_S, RELEASE_S, AgreeError, OperatingPoint, bias_lag, check_pump_settled,
-                                check_released_at, check_start, choose_point, control_for, cycle_errors, delays_along,
-                                fit_decay, gain_along, held_pulses, lagged, late_cycles, record_cycles,
-                                step_error_pct, transistor_case, with_pfd_outputs)
+from titratedtaps.agree import (ENABLE_S, RELEASE_S, AgreeError, OperatingPoint, StepTiming, bias_lag,
+                                check_matched, check_pump_settled, check_records, check_released_at, check_start,
+                                check_switch_clear, choose_point, control_for, cycle_errors, delays_along, fit_decay,
+                                gain_along, held_pulses, jump_error_pct, lagged, late_cycles, model_moments,
+                                model_records, record_cycles, search_point, settled_drift, step_points, shift_for, shift_points,
+                                split_records, step_bandwidths, step_case, step_error_pct, step_errors, step_jumps,
+                                step_problems, step_timing, switch_moment, switch_source, threshold_delay,
+                                transistor_case, with_pfd_outputs, with_step_switch, step_farads)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -493,3 +497,302 @@ def test_transistor_run_starts_from_the_settled_pump(monkeypatch, tmp_path):
     lines = decks[0].splitlines()
     assert lines.index(f".ic v(vctl)={0.66 * VDD:g}") < lines.index(".ic v(xdll.xpump.vtrim)=0.398")
     assert f".ic v(vdd)={VDD:g}" in lines
+
+
+# PHASE STEP
+
+def test_search_stops_on_the_first_band_inside_the_window():
+    # Lock points are 0.236 at code 5, 0.489 at code 6 and 0.715 at code 7, so the search passes
+    # code 5 and stops on code 6, though code 7 also lies inside.
+    table = list(range(15, -1, -1))
+    point = search_point(band_delay, table, PERIOD, VDD, WINDOW, short_s=3e-12)
+    assert (point.code, point.icp) == (6, 9)
+    assert band_delay(6, point.preset * VDD) == pytest.approx(PERIOD - 3e-12, abs=0.01e-12)
+    assert point.lock == pytest.approx((1.3 - 250 / (120 * 1.12 ** 6)) / 0.5, abs=1e-4)
+
+
+def test_search_takes_a_band_just_inside_the_low_edge():
+    def delay(code, v):
+        return PERIOD * (1 + 0.6 * ({3: 0.2, 4: 0.26, 5: 0.5}.get(code, 5.0) - v / VDD))
+    assert search_point(delay, list(range(16)), PERIOD, VDD, WINDOW).code == 4
+    assert search_point(delay, list(range(16)), PERIOD, VDD, WINDOW, inside=0.05).code == 5
+
+
+def test_step_points_take_the_corner_bands_with_the_fitted_preset():
+    table = list(range(15, -1, -1))
+    points = step_points(band_delay, table, VDD, "tt", 1e-12, points={"tt": ((2.0e9, 12), (1 / PERIOD, 6))})
+    assert [(step.point.code, step.point.icp) for step in points] == [(12, 3), (6, 9)]
+    assert band_delay(12, points[0].point.preset * VDD) == pytest.approx(500e-12 - 3e-12, abs=0.01e-12)
+    assert band_delay(6, points[1].point.lock * VDD) == pytest.approx(PERIOD, abs=0.01e-12)
+    assert [step.timing.record for step in points] == [32, 48]  # records below and above 3 GHz
+
+
+def test_step_points_fail_on_a_band_the_fit_cant_lock_or_an_unknown_corner():
+    with pytest.raises(AgreeError, match="no lock point"):
+        step_points(band_delay, list(range(16)), VDD, "tt", 1e-12, points={"tt": ((1 / PERIOD, 0),)})
+    with pytest.raises(AgreeError, match="corner"):
+        step_points(band_delay, list(range(16)), VDD, "nokit_corner", 1e-12)
+
+
+def test_search_without_a_band_or_a_preset_fails():
+    with pytest.raises(AgreeError, match="no code"):
+        search_point(lambda code, v: 2 * PERIOD * (1.3 - 0.5 * v / VDD), list(range(16)), PERIOD, VDD, WINDOW)
+    with pytest.raises(AgreeError, match="short"):
+        search_point(lambda code, v: PERIOD * (1 + 0.01 * (0.74 - v / VDD)), list(range(16)), PERIOD, VDD, WINDOW,
+                     short_s=3e-12)
+    with pytest.raises(AgreeError, match="16"):
+        search_point(band_delay, list(range(8)), PERIOD, VDD, WINDOW)
+
+
+def test_switch_moment_centres_the_low_half():
+    # 4 GHz: reference mid swing at 37.5 ps, ph0 50 + 50 ps later, less a quarter period
+    assert switch_moment(250e-12, 0.0, 15e-12) == pytest.approx(75e-12)
+    assert switch_moment(250e-12, 10e-9, 15e-12) == pytest.approx(10.075e-9)
+    assert switch_moment(500e-12, 10e-9, 15e-12) == pytest.approx(10.0625e-9)
+    # exactly on a moment stays there
+    assert switch_moment(250e-12, 10.075e-9, 15e-12) == pytest.approx(10.075e-9)
+
+
+def test_step_timing_places_both_records():
+    timing = step_timing(250e-12, 40, 40, 15e-12)
+    assert timing.close_s == pytest.approx(RELEASE_S + 10e-9 + 75e-12)
+    assert timing.open_s - timing.close_s == pytest.approx(40 * 250e-12)
+    assert timing.stop_s - timing.open_s == pytest.approx(41 * 250e-12)
+    assert timing.record == 40
+    for settle, record in ((40, 8), (8, 40)):
+        with pytest.raises(AgreeError):
+            step_timing(250e-12, settle, record, 15e-12)
+
+
+def test_switch_source_closes_and_opens_once():
+    timing = StepTiming(250e-12, 12.075e-9, 22.075e-9, 32.325e-9, 40)
+    assert switch_source(timing) == ("Vstep_control step_control 0 pwl(0 0 1.2075e-08 0 1.2085e-08 1 2.2075e-08 1 "
+                                     "2.2085e-08 0)")
+
+
+def test_switch_clear_of_ph5_edges():
+    rises = 150e-12 + 250e-12 * np.arange(40)
+    falls = rises + 125e-12
+    # ph5 is low from 2.025 to 2.15 ns
+    check_switch_clear(rises, falls, (2.08e-9, 4.58e-9), 250e-12)
+    with pytest.raises(AgreeError, match="ps from a ph5 edge"):
+        check_switch_clear(rises, falls, (2.035e-9,), 250e-12)
+    with pytest.raises(AgreeError, match="inside the switch's ramp"):
+        check_switch_clear(rises, falls, (2.145e-9,), 250e-12)
+    with pytest.raises(AgreeError, match="either side"):
+        check_switch_clear(rises, falls, (20e-9,), 250e-12)
+
+
+def test_records_split_by_step():
+    errors = np.arange(30.0)
+    before, on, off = split_records(errors, 10, 20, 10)
+    assert before.tolist() == list(range(10))
+    assert on.tolist() == list(range(10, 20))
+    assert off.tolist() == list(range(20, 30))
+    assert split_records(np.arange(35.0), 10, 20, 10)[2].tolist() == list(range(20, 30))
+    for first_on, first_off, record in ((10, 20, 12), (10, 25, 10), (0, 20, 10), (20, 10, 10)):
+        with pytest.raises(AgreeError):
+            split_records(errors, first_on, first_off, record)
+
+
+def stepped(record=40, before=30, up=0.75e-12, down=-0.75e-12, ratio=0.86, static=0.2e-12):
+    cycles = np.arange(record)
+    return (static + np.zeros(before), static + up * ratio ** cycles,
+            static + up * ratio ** record + down * ratio ** cycles)
+
+
+def test_settled_records_pass_with_their_jumps():
+    up, down = check_records(*stepped())
+    assert up == pytest.approx(0.75e-12)
+    assert down == pytest.approx(-0.75e-12, abs=0.005e-12)
+    assert step_jumps(*stepped()) == (up, down)
+
+
+def test_unsettled_records_fail():
+    with pytest.raises(AgreeError, match="end of the up record"):
+        check_records(*stepped(record=20, ratio=0.93))
+    before, on, off = stepped()
+    with pytest.raises(AgreeError, match="before the up step"):
+        check_records(before + np.linspace(0.5e-12, 0, before.size), on, off)
+
+
+def test_settling_is_the_last_two_five_cycle_means():
+    assert settled_drift([0, 0, 0, 0, 0, 1, 1, 1, 1, 1]) == pytest.approx(1)
+    assert settled_drift([9, 9, 0, 0, 0, 0, 0, 0.1, 0.1, 0.1, 0.1, 0.1]) == pytest.approx(0.1)
+    with pytest.raises(AgreeError):
+        settled_drift(np.zeros(9))
+
+
+def test_unlocked_loop_fails():
+    # vctl on the bias floor with the line 14.7 ps short: flat records with the right jumps
+    before = np.full(30, -14.7e-12)
+    on = np.full(32, -14.18e-12)
+    off = np.full(32, -14.68e-12)
+    with pytest.raises(AgreeError, match="not locked") as raised:
+        check_records(before, on, off)
+    assert "pulls" in str(raised.value)
+
+
+def test_step_the_loop_does_not_pull_back_fails():
+    before, on, off = stepped()
+    with pytest.raises(AgreeError, match="pulls .* dn step"):
+        check_records(before, on, np.full(off.size, off[0]))
+
+
+@pytest.mark.parametrize("up, down, match", [(0.2e-12, -0.75e-12, "up step"), (1.3e-12, -0.75e-12, "up step"),
+                                             (-0.75e-12, -0.75e-12, "up step"), (0.75e-12, 0.75e-12, "dn step"),
+                                             (0.75e-12, -0.25e-12, "dn step")])
+def test_step_of_the_wrong_size_or_sign_fails(up, down, match):
+    with pytest.raises(AgreeError, match=match):
+        check_records(*stepped(up=up, down=down))
+
+
+def test_bandwidth_of_a_first_order_step():
+    from titratedtaps.loopgain import reference_over_bandwidth
+    _, on, off = stepped(record=80, ratio=0.88)
+    up, down = step_bandwidths(on, off)
+    assert up == pytest.approx(reference_over_bandwidth(0.12), rel=1e-3)
+    assert down == pytest.approx(up, rel=1e-6)
+    with pytest.raises(AgreeError):
+        step_bandwidths(np.zeros(20), off)
+
+
+def test_threshold_delay_of_a_ramp():
+    # 2.5 mV/ps through mid supply, so 2 mV above it comes 0.8 ps later
+    time = np.arange(0, 1e-9, 0.1e-12)
+    edges = np.array([0.3e-9, 0.8e-9])
+    values = np.clip(VDD / 2 + 2.5e9 * (time - 0.3e-9), 0, VDD)
+    values = np.where(time > 0.55e-9, np.clip(VDD / 2 + 2.5e9 * (time - 0.8e-9), 0, VDD), values)
+    assert threshold_delay(time, values, VDD / 2, 2e-3, edges, 60e-12) == pytest.approx(0.8e-12, rel=1e-6)
+    assert threshold_delay(time, values, VDD / 2, -1e-3, edges, 60e-12) == pytest.approx(-0.4e-12, rel=1e-6)
+    with pytest.raises(AgreeError):
+        threshold_delay(time, values, VDD / 2, 0.2, edges, 60e-12)
+
+
+def test_shift_for_a_delay():
+    assert shift_for(lambda shift: shift / 2.5e9, 0.76e-12) == pytest.approx(1.9e-3, rel=1e-6)
+    assert shift_for(lambda shift: shift / 2.5e9, -0.1e-12) == pytest.approx(-0.25e-3, rel=1e-6)
+    with pytest.raises(AgreeError):
+        shift_for(lambda shift: shift / 2.5e9, 30e-12)
+
+
+def test_shift_points_step_up_then_down():
+    points = shift_points(10e-9, 20e-9, 2e-3, 0.1e-3)
+    assert np.array(points) == pytest.approx(np.array([(0.0, 0.0), (10e-9, 0.0), (10.01e-9, 2e-3), (20e-9, 2e-3),
+                                                       (20.01e-9, 0.1e-3)]), abs=1e-18)
+
+
+def test_matched_steps():
+    check_matched((0.7e-12, -0.8e-12), (0.76e-12, -0.75e-12))
+    assert jump_error_pct(-0.6e-12, -0.75e-12) == pytest.approx(20)
+    with pytest.raises(AgreeError, match="dn step"):
+        check_matched((0.76e-12, -0.5e-12), (0.76e-12, -0.75e-12))
+
+
+class FakeModel:
+    """Detector errors of fb edges 0.2 T into each cycle, as model_run.Result gives them."""
+
+    def __init__(self, period, count):
+        self.fb = 2e-9 + (np.arange(count) + 0.2) * period
+        self.ph5_rise_s = self.fb
+        self.errors = np.arange(count) * 1e-12
+
+    def detector_errors(self, after_s):
+        return self.errors[self.fb > after_s]
+
+
+def test_model_records_split_by_the_fb_edge():
+    model = FakeModel(250e-12, 100)
+    timing = StepTiming(250e-12, 7.1e-9, 12.1e-9, 17.35e-9, 20)
+    close, opened = model_moments(model, timing, extra=0)
+    assert close == pytest.approx(model.fb[21] - 62.5e-12)
+    assert model_moments(model, timing, extra=10)[0] == pytest.approx(model.fb[31] - 62.5e-12)
+    assert opened == pytest.approx(close + 20 * 250e-12)
+    before, on, off = model_records(model, close, opened, 20)
+    assert before.size == 21
+    assert on[0] == pytest.approx(21e-12)
+    assert off[0] == pytest.approx(41e-12)
+    assert off.size == 20
+
+
+def test_step_deck_switches_the_capacitor_onto_ph5():
+    loop = loop_module()
+    conditions = types.SimpleNamespace(vdd=VDD, corner="ss", includes=lambda: "* corner\n")
+    timing = step_timing(500e-12, 36, 32, loop.EDGE_S)
+    case = step_case(OperatingPoint(7, 10, 0.33, 0.34), timing, "step_20")
+    assert case["cycles"] * 500e-12 >= timing.stop_s
+    assert case["period_s"] == 500e-12
+    text = with_step_switch(loop.deck(conditions, case, ()), timing, step_farads("ss"))
+    lines = text.splitlines()
+    assert "Sstep ph5 step step_control 0 bench_step" in lines
+    assert "Cstep step 0 5e-16" in lines
+    assert switch_source(timing) in lines
+    assert lines.index(switch_source(timing)) < lines.index(f".ic v(vctl)={0.34 * VDD:g}")
+    assert "pulse(0 0.7 3e-11 1.5e-11 1.5e-11 2.35e-10 5e-10)" in text
+    with pytest.raises(Exception):
+        with_step_switch(text.replace(".ic v(vctl)=", "* "), timing, 0.5e-15)
+    assert step_farads("ff") == 1.0e-15
+    with pytest.raises(AgreeError, match="corner"):
+        step_farads("nokit_corner")
+
+
+def test_transistor_errors_split_by_the_ph5_edge():
+    period = 250e-12
+    timing = step_timing(period, 12, 12, 15e-12)
+    # ph0 and ph5 rise 150 ps into each cycle, as at ss, so the switch at 75 ps finds ph5 low
+    ph0 = 150e-12 + period * np.arange(80)
+    launched = ph0[:-1]
+    ph5 = launched + period + np.where(launched + period >= timing.close_s, 0.7e-12, 0.0)
+    ph5 = np.where(launched + period >= timing.open_s, ph5 - 0.7e-12, ph5)
+    run = {"ph0": ph0, "ph5": ph5, "ph5_falls": ph5 + period / 2}
+    before, on, off = step_errors(run, timing)
+    assert np.all(before == pytest.approx(0.0, abs=1e-18))
+    assert on == pytest.approx(np.full(12, 0.7e-12), abs=1e-18)
+    assert off == pytest.approx(np.zeros(12), abs=1e-18)
+    assert before.size == np.sum((ph5 > RELEASE_S) & (ph5 < timing.close_s))
+    with pytest.raises(AgreeError, match="ph5 edge"):
+        step_errors({**run, "ph5_falls": run["ph5_falls"] + 40e-12}, timing)
+
+
+def test_step_problems_are_all_named():
+    records = stepped()
+    assert step_problems(*records) == []
+    assert step_problems(*records, control=0.4, window=WINDOW, matched=(0.75e-12, -0.75e-12)) == []
+    problems = step_problems(*records, control=0.129, window=WINDOW, matched=(0.5e-12, -0.75e-12))
+    assert len(problems) == 2
+    assert "12.90%" in problems[0] and "up step" in problems[1]
+    assert len(step_problems(records[0] - 15e-12, *records[1:])) == 1
+
+
+def test_step_run_moves_its_preset_where_the_start_fails(monkeypatch, tmp_path):
+    import titratedtaps.agree as agree
+    from titratedtaps.bench import BenchError
+    loop = loop_module()
+    monkeypatch.setattr(agree, "_loop_module", lambda: loop)
+    tried = []
+
+    def start_state(conditions, case, folder, name):
+        tried.append(case["vctl"])
+        if len(tried) == 1:
+            raise BenchError("singular matrix")
+        return {"xdll.xpump.vtrim": 0.398}
+
+    decks = []
+
+    def ngspice(text, folder, name, timeout):
+        decks.append(text)
+        raise BenchError("stop after the deck")
+
+    monkeypatch.setattr(loop, "start_state", start_state)
+    monkeypatch.setattr(agree, "run_ngspice", ngspice)
+    conditions = types.SimpleNamespace(vdd=VDD, corner="ff", includes=lambda: "* corner\n", folder=tmp_path)
+    timing = step_timing(250e-12, 48, 48, loop.EDGE_S)
+    with pytest.raises(BenchError, match="stop after the deck"):
+        agree.run_step_transistors(conditions, OperatingPoint(8, 8, 0.286, 0.3012), timing, "step_40")
+    assert tried == pytest.approx([0.3012, 0.3017])
+    assert f"Vhold_level held 0 {0.3017 * VDD:g}" in decks[0]
+    assert "Sstep ph5 step step_control 0 bench_step" in decks[0]
+
+    monkeypatch.setattr(loop, "start_state", lambda *arguments: (_ for _ in ()).throw(BenchError("singular")))
+    with pytest.raises(BenchError, match="no start"):
+        agree.run_step_transistors(conditions, OperatingPoint(8, 8, 0.286, 0.3012), timing, "step_40")

@@ -10,7 +10,8 @@ from titratedtaps.fit import (DELAY_KNOTS, POINTS, WINDOW, FitError, band_model,
                               edge_point, liberty_cell, liberty_tables, lock_ratio_delay, loss_controls, loss_length,
                               nearest_entry, ramp_lags,
                               read_sweep, recovery_gain, recovery_target, relative_to_mid, schedule_slopes,
-                              secant_gain, shape_from_currents, solve_share, window_coefficients, window_steps, worst)
+                              secant_gain, shape_from_currents, signed_slopes, solve_share, window_coefficients,
+                              window_steps, worst)
 
 PS = 1e-12
 
@@ -292,20 +293,98 @@ def test_schedule_slopes_refuse_an_unpaired_error_or_garbled_charges():
         schedule_slopes([3 * PS, -3 * PS], [1e-16, math.nan])
 
 
-def test_fit_switch_recovers_a_known_lag_and_unit():
-    tau, unit, overlap = 11e-12, 2.7e-6, 11 * PS
-    base, small, large = model_deck.switch_charge([overlap, overlap + 3 * PS, overlap + 20 * PS], tau)
-    slopes = [13 * unit * (wide - base) / size for wide, size in ((small, 3 * PS), (large, 20 * PS))]
-    found_tau, found_unit = fit_switch(*slopes, 3 * PS, 20 * PS, overlap, 13)
-    assert found_tau == pytest.approx(tau, rel=0.02)
-    assert found_unit == pytest.approx(unit, rel=0.01)
+def test_signed_slopes_take_each_sign_from_the_offset():
+    errors = np.array(fit.ERRORS_PS)[list(fit.MEASURED_CYCLES)] * PS
+    gain = {1: 52e-6, -1: 58e-6, 3: 50e-6, -3: 48e-6, 20: 40e-6, -20: 41e-6}
+    offset, drift = -3e-17, 1e-18 * np.arange(len(errors))
+    charges = offset + np.array([gain[round(error / PS)] * error if error else 0.0 for error in errors])
+    slopes = signed_slopes(errors, charges)
+    assert slopes[3 * PS] == pytest.approx((50e-6, 48e-6), rel=1e-9)
+    assert slopes[20 * PS] == pytest.approx((40e-6, 41e-6), rel=1e-9)
+    # the zero-error cycles mirror only the near-lock block, so a linear drift cancels there
+    assert signed_slopes(errors, charges + drift)[1 * PS] == pytest.approx((52e-6, 58e-6), rel=1e-9)
+    assert schedule_slopes(errors, charges + drift)[3 * PS] == pytest.approx(49e-6, rel=1e-9)
+
+
+def test_signed_slopes_need_zero_cycles_and_both_signs():
+    with pytest.raises(FitError):
+        signed_slopes([PS, -PS], [1e-16, -1e-16])
+    with pytest.raises(FitError):
+        signed_slopes([0.0, PS, PS], [0.0, 1e-16, 1e-16])
+    with pytest.raises(FitError):
+        signed_slopes([0.0, PS, -PS], [0.0, math.nan, -1e-16])
+
+
+def test_gain_schedule_measures_each_error_after_its_own_and_in_mirrored_order():
+    errors = np.array(fit.ERRORS_PS)
+    for index in fit.MEASURED_CYCLES:
+        before = errors[index - 1] if index else 0
+        assert before == errors[index] or abs(errors[index]) == 20
+    cycles = np.array(fit.MEASURED_CYCLES)
+    for size in (1, 3, 20):
+        times = [cycles[errors[cycles] == sign * size].mean() for sign in (1, -1)]
+        assert times[0] == times[1]
+    near = [cycles[errors[cycles] == error].mean() for error in (0, 1, -1)]
+    assert near[0] == near[1] == near[2]
+    assert fit.NEAR_S == 1 * PS
+
+
+def test_schedule_figures_give_the_near_lock_slope_of_each_sign():
+    errors = fit.gain_schedule()
+    charges = -2e-17 + np.array([(47e-6 if error > 0 else 53e-6) * error for error in errors])
+    slopes, near = fit.schedule_figures(errors, charges)
+    assert near == pytest.approx((47e-6, 53e-6), rel=1e-9)
+    assert sorted(slopes) == pytest.approx([1 * PS, 3 * PS, 20 * PS])
+    assert slopes[20 * PS] == pytest.approx(50e-6, rel=1e-9)
+    with pytest.raises(FitError):
+        fit.schedule_figures(errors[:-1], charges[:-1])
+
+
+def test_switch_contour_places_each_lag_at_the_charge():
+    taus = np.geomspace(4e-12, 30e-12, 8)
+    states = model_deck.switch_states([10 * PS], taus)
+    levels = fit.switch_contour(states, 6 * PS)
+    reached = np.isfinite(levels)
+    assert reached.sum() >= 3 and np.all(np.diff(levels[reached]) < 0)
+    assert np.all((levels[reached] >= 0.3) & (levels[reached] <= 0.7))
+    charges = model_deck.states_charge(states[reached], levels[reached])[:, 0]
+    np.testing.assert_allclose(charges, 6 * PS, rtol=1e-9)
+
+
+def mirror_slopes(found, overlap, count, errors=(1 * PS, 3 * PS, 20 * PS)):
+    """Zero-error charge and the slopes of each sign of fitted switches through the mirror."""
+    widths = overlap + np.array([0.0, *errors])
+    current = found["unit"] * count
+    up, dn = (current * model_deck.switch_charge(widths, found[f"{side}_switch_tau"], found[f"{side}_switch_level"])
+              for side in ("up", "dn"))
+    return up[0] - dn[0], (up[1:] - up[0]) / errors, (dn[1:] - dn[0]) / errors
+
+
+def test_fit_switch_gives_each_sign_its_near_lock_slope_with_no_charge_at_zero_error():
+    overlap, count = 11 * PS, 13
+    found = fit_switch(55e-6, 60e-6, 43e-6, 1 * PS, 20 * PS, overlap, count)
+    zero, up, dn = mirror_slopes(found, overlap, count)
+    assert abs(zero) < 1e-4 * PS * 55e-6
+    assert (up[0], dn[0]) == pytest.approx((55e-6, 60e-6), rel=1e-3)
+    assert (up[2] + dn[2]) / 2 == pytest.approx(43e-6, rel=1e-3)
+    assert found["dn_switch_tau"] > found["up_switch_tau"] and found["dn_switch_level"] < found["up_switch_level"]
+
+
+def test_fit_switch_makes_alike_switches_for_alike_slopes():
+    found = fit_switch(52e-6, 52e-6, 42e-6, 1 * PS, 20 * PS, 11 * PS, 13)
+    assert found["up_switch_tau"] == pytest.approx(found["dn_switch_tau"], rel=1e-4)
+    assert found["up_switch_level"] == pytest.approx(found["dn_switch_level"], abs=1e-6)
+    assert found["up_switch_level"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_fit_switch_refuses_a_pump_that_narrows_short_pulses():
     with pytest.raises(FitError):
-        fit_switch(40e-6, 45e-6, 3 * PS, 20 * PS, 11 * PS, 13)
+        fit_switch(40e-6, 40e-6, 45e-6, 1 * PS, 20 * PS, 11 * PS, 13)
     with pytest.raises(FitError):
-        fit_switch(-40e-6, 45e-6, 3 * PS, 20 * PS, 11 * PS, 13)
+        fit_switch(-40e-6, 40e-6, 45e-6, 1 * PS, 20 * PS, 11 * PS, 13)
+    # one sign far beyond the other leaves the mirror's reach at equal charge at zero error
+    with pytest.raises(FitError):
+        fit_switch(45e-6, 75e-6, 45e-6, 1 * PS, 20 * PS, 11 * PS, 13)
 
 
 def test_cycle_charges_of_known_pulses():
@@ -570,14 +649,17 @@ def test_slope_check_needs_the_whole_line_scale(tmp_path):
 
 def test_fit_switch_overlap_narrows_the_pulse_only_when_the_mirror_falls_short():
     overlap = 14 * PS
-    tau, unit, kept = fit.fit_switch_overlap(50e-6, 45e-6, 3 * PS, 20 * PS, overlap, 13, 3 * PS)
+    found, kept = fit.fit_switch_overlap(48e-6, 49e-6, 40e-6, 1 * PS, 20 * PS, overlap, 13, 3 * PS)
     assert kept == overlap
-    tau, unit, narrowed = fit.fit_switch_overlap(50.46e-6, 39.68e-6, 3 * PS, 20 * PS, overlap, 13, 3 * PS)
+    # the ss transistor pump's slopes
+    found, narrowed = fit.fit_switch_overlap(52.5e-6, 52.1e-6, 39.7e-6, 1 * PS, 20 * PS, overlap, 13, 3 * PS)
     assert 3 * PS <= narrowed < overlap
+    zero, up, dn = mirror_slopes(found, narrowed, 13)
+    assert (up[0], dn[0]) == pytest.approx((52.5e-6, 52.1e-6), rel=1e-3)
     with pytest.raises(fit.FitError):
-        fit.fit_switch(50.46e-6, 39.68e-6, 3 * PS, 20 * PS, overlap, 13)
+        fit.fit_switch(52.5e-6, 52.1e-6, 39.7e-6, 1 * PS, 20 * PS, overlap, 13)
     with pytest.raises(fit.FitError):
-        fit.fit_switch_overlap(80e-6, 30e-6, 3 * PS, 20 * PS, overlap, 13, 10 * PS)
+        fit.fit_switch_overlap(80e-6, 80e-6, 30e-6, 1 * PS, 20 * PS, overlap, 13, 10 * PS)
 
 
 def test_loss_segments_never_run_the_line_past_the_length_held():

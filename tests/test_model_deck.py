@@ -2,6 +2,7 @@ import copy
 import math
 import re
 
+import numpy as np
 import pytest
 
 from titratedtaps import model_deck
@@ -76,7 +77,9 @@ def test_pump_lag_and_capacitor_cards():
     assert pump["unit"] == pytest.approx(4.2e-6)
     assert pump["up_0"] == pytest.approx(0.75)
     assert pump["up_10"] == pytest.approx(1.0)
-    assert pump["switch_tau"] == pytest.approx(11e-12)
+    # a fit with one switch lag gives two alike switches
+    assert pump["up_switch_tau"] == pump["dn_switch_tau"] == pytest.approx(11e-12)
+    assert pump["up_switch_level"] == pump["dn_switch_level"] == 0.5
     assert pump["recovery_top"] == pytest.approx(4.0)
     assert pump["recovery_knee"] == pytest.approx(0.8)
     assert pump["recovery_tau"] == pytest.approx(2e-9)
@@ -85,6 +88,33 @@ def test_pump_lag_and_capacitor_cards():
     assert lag["tau_0"] == pytest.approx(70e-12)
     assert lag["tau_10"] == pytest.approx(60e-12)
     assert card_values(text, "dll_model_capacitor")["c"] == pytest.approx(60e-15)
+
+
+def sided_fit():
+    fit = known_fit()
+    del fit["pump"]["switch_tau"]
+    fit["pump"].update(up_switch_tau=9e-12, up_switch_level=0.55, dn_switch_tau=12e-12, dn_switch_level=0.45)
+    return fit
+
+
+def test_pump_card_carries_each_switch():
+    pump = card_values(model_deck.model_cards(sided_fit()), "dll_model_pump")
+    assert (pump["up_switch_tau"], pump["dn_switch_tau"]) == pytest.approx((9e-12, 12e-12))
+    assert (pump["up_switch_level"], pump["dn_switch_level"]) == pytest.approx((0.55, 0.45))
+    assert "switch_tau" not in pump
+
+
+@pytest.mark.parametrize("change", [
+    lambda pump: pump.update(dn_switch_level=0.2),
+    lambda pump: pump.update(up_switch_level=math.nan),
+    lambda pump: pump.update(dn_switch_tau=0.0),
+    lambda pump: pump.pop("up_switch_level"),
+])
+def test_unusable_switch_fails(change):
+    fit = sided_fit()
+    change(fit["pump"])
+    with pytest.raises(BenchError, match="switch"):
+        model_deck.model_cards(fit)
 
 
 def test_xspice_timing():
@@ -279,6 +309,18 @@ def test_switch_charge_widens_short_pulses():
         model_deck.switch_charge([10e-12], -1e-12)
 
 
+def test_switch_charge_falls_as_the_turn_on_level_rises():
+    early, middle, late = (model_deck.switch_charge([12e-12], 10e-12, level)[0] for level in (0.4, 0.5, 0.6))
+    assert early > middle > late > 0
+    states = model_deck.switch_states([12e-12, 30e-12], [8e-12, 10e-12])
+    both = model_deck.states_charge(states, [0.45, 0.6])
+    assert both[1, 0] == pytest.approx(late)
+    assert both[0, 1] == pytest.approx(model_deck.switch_charge([30e-12], 8e-12, 0.45)[0])
+    # an open switch's leakage is left out, so the charge does not move with the run's length
+    assert model_deck.switch_charge([12e-12, 60e-12], [8e-12, 10e-12], 0.3)[0, 0] == pytest.approx(
+        model_deck.switch_charge([12e-12], 8e-12, 0.3)[0], rel=1e-9)
+
+
 # EDGE LOSS OF THE COMPILED MODEL
 
 def test_model_line_loses_edges_at_the_fitted_point(tmp_path):
@@ -291,6 +333,28 @@ def test_model_line_loses_edges_at_the_fitted_point(tmp_path):
     fit["swing"]["edge_loss"] = model_deck.edge_loss(0.8, 0.05, 0.6, lock, [1.0 + 0.02 * step for step in range(51)])
     assert fit["swing"]["edge_loss"] is not None
     assert check_edge_loss(fit, tmp_path) < 5
+
+
+def test_model_pump_carries_the_near_lock_slope_of_each_sign(tmp_path):
+    from titratedtaps import fit as fitting
+    fit = sided_fit()
+    count = model_deck.PUMP_BASE_UNITS + 9
+    near, large = (52e-6, 58e-6), 42e-6
+    found = fitting.fit_switch(*near, large, 1e-12, 20e-12, fit["pfd"]["reset_overlap"], count)
+    fit["pump"].update(found, up=[1.0] * 11, recovery={"top": 1.0, "knee": 0.9, "width": 0.03, "tau": 2e-9,
+                                                     "rise": 1e-9})
+    widths = fit["pfd"]["reset_overlap"] + np.array([0.0, 3e-12, 20e-12])
+    # the symmetric slope at an error counts the extra charge of both switches
+    charge = sum(model_deck.switch_charge(widths, found[f"{side}_switch_tau"], found[f"{side}_switch_level"])
+                 for side in ("up", "dn"))
+    slopes = [found["unit"] * count * (charge[index] - charge[0]) / 2 / size
+              for index, size in ((1, 3e-12), (2, 20e-12))]
+    fit["measured"] = {"pump": {"icp": 9, "errors": [3e-12, 20e-12], "slopes": slopes,
+                                "near": {"error": 1e-12, "up": near[0], "dn": near[1]}}}
+    errors, charges = fitting.model_pump_charges(fit, tmp_path)
+    _, model = fitting.schedule_figures(errors, charges)
+    assert model == pytest.approx(near, rel=0.02)
+    assert fitting.check_pump(fit, tmp_path) < 2
 
 
 def test_lasting_loss_skips_a_loss_that_longer_lines_recover_from():

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import math
 import struct
@@ -100,6 +101,40 @@ def test_phase_errors_start_at_the_first_ph5_edge_after_pfd_en():
     assert result.lock_time_s() == 2e-9
 
 
+def test_detector_errors_follow_the_shifted_edges():
+    errors = np.linspace(-2e-12, 1e-12, 12)
+    result = edge_result(errors)
+    shift = np.where(np.arange(12) >= 6, 0.7e-12, 0.0)
+    result.fb_rise_s = result.tap_rise_s[5] + shift
+    assert result.detector_errors(1.0e-9) == pytest.approx(errors[3:] + shift[3:], abs=1e-18)
+    ph0, fb = result.detector_pairs(1.0e-9)
+    assert np.allclose(ph0, result.tap_rise_s[0][3:]) and np.allclose(fb, result.fb_rise_s[3:])
+    result.fb_rise_s = result.tap_rise_s[5] + 100e-12
+    with pytest.raises(BenchError):
+        result.detector_errors(1.0e-9)
+    result.fb_rise_s = np.empty(0)
+    with pytest.raises(BenchError):
+        result.detector_errors(1.0e-9)
+
+
+def test_edge_slope_is_taken_across_each_edge():
+    time_s = np.linspace(0, 400e-12, 40001)
+    wave = np.clip((time_s - 20e-12) * 2.5e9, 0, 0.7)
+    edge = 20e-12 + 0.35 / 2.5e9
+    assert model_run.edge_slope(time_s, wave, [edge]) == pytest.approx(2.5e9, rel=1e-6)
+    assert model_run.edge_slope(time_s, wave, [edge, 0.1e-12]) == pytest.approx(2.5e9, rel=1e-6)
+    assert math.isnan(model_run.edge_slope(time_s, wave, [0.1e-12]))
+
+
+def test_fb_source_steps_the_detector_input():
+    assert model_run.fb_source(None) == "Vfb ph5 fb 0"
+    text = model_run.fb_source(((1e-9, 0.0), (1.001e-9, 2e-3)))
+    assert text.startswith("Vfb ph5 fb pwl(") and "0 0 1e-09 0 1.001e-09 0.002" in text
+    for bad in (((1e-9, 0.0), (1e-9, 1e-3)), ((1e-9, math.nan),), "level"):
+        with pytest.raises(BenchError):
+            model_run.fb_source(bad)
+
+
 def test_lock_cycles_count_reference_edges_after_the_release():
     reference = Reference(2e9)
     # edges cross mid swing at 257.5 ps + 500 ps n
@@ -184,6 +219,98 @@ def test_settling_is_checked():
         model_run.check_settled(-0.5e-12 * 0.7 ** cycles[:12], "short")
     with pytest.raises(BenchError):
         model_run.check_settled(np.full(9, 1e-13), "short")
+
+
+# DETECTOR STEP
+
+def test_step_times_fall_between_ph5_edges():
+    reference = Reference(4e9)
+    period, offset = 250e-12, 55e-12
+    (on, off), stop = model_run.step_times(reference, offset, 60)
+    record = 62
+    edges = model_run.reference_starts(reference, stop + period) + reference.edge_s / 2 + offset
+    for change in (on, off):
+        following = edges[edges > change][0]
+        assert following - change == pytest.approx(period / 4)
+    assert off - on == pytest.approx(record * period)
+    assert stop - off == pytest.approx(record * period)
+    assert on > (model_run.PRESTEP_CYCLES + record) * period
+    for bad in ((-1e-12, 60), (300e-12, 60), (55e-12, 0), (55e-12, 2.5), (55e-12, True)):
+        with pytest.raises(BenchError):
+            model_run.step_times(reference, *bad)
+
+
+def test_records_split_at_both_changes():
+    period = 500e-12
+    edges = np.arange(60) * period + 100e-12
+    errors = np.arange(60) * 1e-15
+    release, late, early = model_run.split_records(edges, errors, (20 * period - 125e-12, 40 * period - 125e-12))
+    assert len(release) == len(late) == len(early) == 20
+    assert late[0] == errors[20] and early[0] == errors[40]
+    with pytest.raises(BenchError):
+        model_run.split_records(edges, errors, (5 * period, 40 * period))
+    with pytest.raises(BenchError):
+        model_run.split_records(edges, errors, (40 * period, 20 * period))
+    with pytest.raises(BenchError):
+        model_run.split_records(edges, errors[:-1], (20 * period, 40 * period))
+
+
+def test_fb_level_is_sized_from_the_slope():
+    assert model_run.fb_level(2.6e9) == pytest.approx(2.6e9 * model_run.STEP_DELAY_S)
+    assert model_run.fb_level(2.6e9, 1e-12) == pytest.approx(2.6e-3)
+    for slope in (0.0, -1e9, math.nan, math.inf):
+        with pytest.raises(BenchError):
+            model_run.fb_level(slope)
+
+
+def test_level_steps_ramp_and_hold():
+    points = model_run.level_steps((10e-9, 20e-9), 2e-3, held=(5e-9, 12e-9, 12e-9, 11e-9, 25e-9))
+    assert points == ((10e-9, 0.0), (10e-9 + model_run.LEVEL_RAMP_S, 2e-3), (11e-9, 2e-3), (12e-9, 2e-3),
+                      (20e-9, 2e-3), (20e-9 + model_run.LEVEL_RAMP_S, 0.0))
+    model_run.fb_source(points)
+    with pytest.raises(BenchError):
+        model_run.level_steps((10e-9, 10e-9 + 0.5e-12), 2e-3)
+
+
+def test_detector_points_cover_the_window():
+    points = model_run.detector_points([1e-9, 2e-9], window=(-1e-12, 2e-12), spacing=0.5e-12)
+    assert len(points) == 14
+    assert points[0] == pytest.approx(1e-9 - 1e-12) and points[-1] == pytest.approx(2e-9 + 2e-12)
+    centres = np.array([1e-9, 1.5e-9, 2e-9])
+    model_run.check_detector_window(centres + 0.7e-12, centres)
+    with pytest.raises(BenchError):
+        model_run.check_detector_window(centres + np.array([0, 0, 2.5e-12]), centres)
+    with pytest.raises(BenchError):
+        model_run.check_detector_window(centres - 1.6e-12, centres)
+
+
+def test_changes_must_clear_ph5_edges():
+    period = 500e-12
+    rises = np.arange(10) * period + 100e-12
+    falls = rises + period / 2
+    changes = (3 * period + 100e-12 - period / 4, 6 * period + 100e-12 - period / 4)
+    model_run.check_clear(changes, rises, falls, period)
+    with pytest.raises(BenchError):
+        model_run.check_clear((changes[0], 6 * period + 100e-12 - 50e-12), rises, falls, period)
+    with pytest.raises(BenchError):
+        model_run.check_clear((changes[0], 6 * period + 100e-12 + period / 4), rises, falls, period)
+    with pytest.raises(BenchError):
+        model_run.check_clear((changes[0], 20 * period), rises, falls, period)
+
+
+def test_ph0_offset_scales_the_dummy_to_lock():
+    reference = Reference(2e9)
+    period, dummy, stage = 500e-12, 110e-12, 99e-12
+    middles = model_run.reference_starts(reference, 5e-9) + reference.edge_s / 2
+    ph0 = middles[:8] + dummy
+    taps = tuple(ph0 + tap * stage for tap in range(6))
+    result = Result(ph0_rise_s=taps[0], ph5_rise_s=taps[5], time_s=np.array([0.0, 5e-9]), vctl=np.zeros(2),
+                    code=((0.0, 7),), icp=((0.0, 10),), preset=((0.0, 0),), pfd_en=((0.0, 0),), locked=((0.0, 0),),
+                    reads=(), cpu_s=1.0, simulated_s=5e-9, period_s=period, tap_rise_s=taps)
+    assert model_run.ph0_offset(result, reference) == pytest.approx(dummy * period / (5 * stage))
+    short = dataclasses.replace(result, tap_rise_s=tuple(edges[:2] for edges in taps))
+    with pytest.raises(BenchError):
+        model_run.ph0_offset(short, reference)
 
 
 # STIMULUS
@@ -322,15 +449,19 @@ def test_bad_controls_fail(tmp_path):
         model_run.simulate(fit, tmp_path, "bad", Reference(3e9), 5e-9, Fixed(3, 0, 1e-9), speed=math.nan)
 
 
-def test_delay_step_of_one_band(tmp_path):
+def test_detector_step_of_one_band(tmp_path):
+    from titratedtaps.loopgain import step_reference_over_bandwidth
+
     fit = tt_fit()
     run = next(run for run in model_run.band_runs(fit, model_run.pump_table()) if run.edge == "high")
-    stepped, release, results = model_run.phase_step(fit, tmp_path, run, None)
-    # the high edge steps the line faster, so the error starts short by the step
-    assert stepped[0] - np.mean(stepped[-5:]) == pytest.approx(-model_run.STEP_DELAY_S, rel=0.1)
-    assert model_run.RELEASE_TOLERANCE_S[0] <= release[0] <= model_run.RELEASE_TOLERANCE_S[1]
-    assert abs(np.mean(stepped[-5:]) - np.mean(release[-5:])) < 0.2e-12
-    assert all(result.cpu_s > 0 for result in results)
+    steps = model_run.phase_step(fit, tmp_path, run, None)
+    assert steps.late_step_s == pytest.approx(model_run.STEP_DELAY_S, rel=0.15)
+    assert steps.early_step_s == pytest.approx(-steps.late_step_s, rel=0.05)
+    assert model_run.RELEASE_TOLERANCE_S[0] <= steps.release[0] <= model_run.RELEASE_TOLERANCE_S[1]
+    assert abs(np.mean(steps.early[-5:]) - np.mean(steps.release[-5:])) < 0.05e-12
+    late, early = (step_reference_over_bandwidth(record) for record in (steps.late, steps.early))
+    assert late == pytest.approx(early, rel=0.1)
+    assert all(result.cpu_s > 0 for result in steps.results)
 
 
 def test_a_library_that_fails_to_load_fails_the_run(tmp_path):

@@ -39,3 +39,24 @@ def test_package_text_puts_band_15_first():
     text = pump_table.package_text(list(range(16)))
     assert text.startswith("localparam logic [63:0] PUMP_RESET = {4'd15, 4'd14,")
     assert text.endswith("4'd1, 4'd0};")
+
+
+def measured_fit(up, dn, icp=9):
+    return {"measured": {"pump": {"icp": icp, "errors": [3e-12, 20e-12], "slopes": [50e-6, 40e-6],
+                                  "near": {"error": 1e-12, "up": up, "dn": dn}}}}
+
+
+def test_slope_per_unit_is_the_mean_near_lock_slope_of_both_signs():
+    assert pump_table.slope_per_unit(measured_fit(52e-6, 60e-6)) == pytest.approx(56e-6 / 13)
+    assert pump_table.slope_per_unit(measured_fit(52e-6, 60e-6, icp=3)) == pytest.approx(56e-6 / 7)
+
+
+@pytest.mark.parametrize("fit", [
+    {"measured": {"pump": {"icp": 9, "errors": [3e-12, 20e-12], "slopes": [50e-6, 40e-6]}}},
+    measured_fit(52e-6, -1e-6),
+    measured_fit(math.nan, 60e-6),
+    measured_fit("fast", 60e-6),
+])
+def test_slope_per_unit_refuses_a_fit_without_both_near_lock_slopes(fit):
+    with pytest.raises(ValueError):
+        pump_table.slope_per_unit(fit)

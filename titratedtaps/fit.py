@@ -111,9 +111,14 @@ PERIOD_S = 250e-12
 EDGE_S = 15e-12
 WARM_CYCLES = 4  # the start-up hold widens the first pulses after pfd_en rises
 # Errors of the gain schedule, one cycle each, in mirrored order so that a slow drift of the
-# pump's offset cancels from each slope.
-ERRORS_PS = (3, 3, -3, -3, 3, 3, 20, -20, -20, 20)
-MEASURED_CYCLES = (1, 3, 5, 6, 7, 8, 9)  # indices into ERRORS_PS after each error has settled
+# pump's offset cancels from each slope. The zero-error cycles give the offset that the near-lock
+# slope of each sign is taken from. Each measured cycle follows a cycle at its own error, because
+# a cycle carries about 1% of the previous cycle's error into its charge.
+ERRORS_PS = (0, 0, 1, 1, -1, -1, 1, 1, 0, 0, 3, 3, -3, -3, 3, 3, 20, -20, -20, 20)
+MEASURED_CYCLES = (1, 3, 5, 7, 9, 11, 13, 15, 16, 17, 18, 19)  # indices into ERRORS_PS
+# The near-lock slopes are taken at 1 ps. Readings at 0.5 and 0.7 ps scattered by up to 6%
+# (tt), and the offset's drift over the block weighs less at the larger error.
+NEAR_S = 1e-12
 
 # RECOVERY
 RELEASE_S = 100e-12
@@ -123,10 +128,15 @@ RECOVERY_CYCLES = 18
 RECOVERY_SUBSTEPS = 8
 
 # SWITCH MIRROR
-# The reworked PFD gives a slope ratio of 1.27 at ss, beyond the mirror's 1.23 at the measured
-# 14.3 ps overlap. The model's zero-error pulse is narrowed in these steps until the mirror
-# reaches the ratio, and the measured overlap is kept in the record.
+# At ss the mean near-lock slope is 1.32 times the 20 ps slope, beyond the mirror's 1.28 at the
+# measured 14.3 ps overlap, and the two switches reach their own slopes at equal charge at zero
+# error only from 11.7 ps. The model's zero-error pulse is narrowed in these steps until the
+# mirror reaches both, and the measured overlap is kept in the record.
 OVERLAP_RATIO = 0.95
+SWITCH_TAUS = np.geomspace(1e-12, 40e-12, 28)
+LEVEL_HALVINGS = 8  # of the levels' range before Newton's steps place a switch's turn-on level
+LEVEL_NEWTON_STEPS = 4
+PUMP_FIT_PASSES = 4
 # Pulses with vctl this close to the supply are left out of the recovery fit: the up source has no
 # headroom there, and the first pulse after the release also carries the preset switch's charge.
 RECOVERY_TOP = 0.85
@@ -372,38 +382,169 @@ def schedule_slopes(errors, charges):
     return slopes
 
 
-def fit_switch(slope_small, slope_large, small, large, overlap, count, taus=None):
-    """Switch lag and current per unit that give both measured slopes through the model's detector
-    pulses (overlap wide at zero error) and its switch mirror."""
-    for name, value in (("small-error slope", slope_small), ("large-error slope", slope_large),
+def schedule_figures(errors, charges, measured=MEASURED_CYCLES, near=NEAR_S):
+    """The gain schedule's symmetric slope at each error size and the near-lock slope of each sign,
+    from the charge of every cycle, warm-up included."""
+    cycles = [WARM_CYCLES + index for index in measured]
+    if len(errors) != len(charges) or max(cycles) >= len(errors):
+        raise FitError("the charges do not cover the gain schedule")
+    errors, charges = [errors[index] for index in cycles], [charges[index] for index in cycles]
+    signed = signed_slopes(errors, charges)
+    found = [value for size, value in signed.items() if math.isclose(size, near, rel_tol=1e-6)]
+    if not found:
+        raise FitError(f"the gain schedule has no cycles at {near * 1e12:g} ps")
+    return schedule_slopes(errors, charges), found[0]
+
+
+def signed_slopes(errors, charges):
+    """Charge slope of each sign at each error size from the offset, the mean charge of the
+    zero-error cycles: (up, dn) with up = (Q(+e) - Q(0)) / e and dn = (Q(0) - Q(-e)) / e."""
+    errors, charges = _vector(errors, "errors"), _vector(charges, "charges")
+    if errors.shape != charges.shape:
+        raise FitError("one charge for each error")
+    zero = errors == 0
+    if not zero.any():
+        raise FitError("the schedule needs zero-error cycles")
+    offset = charges[zero].mean()
+    slopes = {}
+    for size in sorted(set(np.round(np.abs(errors[~zero]), 15))):
+        late = np.isclose(errors, size, rtol=1e-6, atol=0)
+        early = np.isclose(errors, -size, rtol=1e-6, atol=0)
+        if not (late.sum() and early.sum()):
+            raise FitError(f"the schedule needs late and early cycles at {size:g} s")
+        slopes[float(size)] = (float((charges[late].mean() - offset) / size),
+                               float((offset - charges[early].mean()) / size))
+    return slopes
+
+
+def switch_contour(states, target, levels=model_deck.SWITCH_LEVELS, halvings=LEVEL_HALVINGS,
+                   newton=LEVEL_NEWTON_STEPS):
+    """Turn-on level of each lag at which the first pulse of switch_states passes target seconds
+    of full current, NaN where no level within levels does. The charge falls as the level rises."""
+    first = states[:, 0]
+    width, step = model_deck.SWITCH_WIDTH, model_deck.SWITCH_STEP_S
+
+    def charge(level):
+        return model_deck.states_charge(first[:, None], level)[:, 0]
+
+    low, high = np.full(len(states), float(levels[0])), np.full(len(states), float(levels[1]))
+    reached = (charge(low) >= target) & (charge(high) <= target)
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        above = charge(middle) > target
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    level = (low + high) / 2
+    for _ in range(newton):
+        on, off = np.tanh((first - level[:, None]) / width), np.tanh(-level / width)
+        miss = 0.5 * (on - off[:, None]).sum(axis=-1) * step - target
+        slope = -0.5 / width * ((1 - on ** 2).sum(axis=-1) - (1 - off ** 2) * first.shape[-1]) * step
+        level = np.clip(level - miss / np.where(slope < 0, slope, -1.0), low, high)
+    return np.where(reached, level, np.nan)
+
+
+def contour_slopes(overlap, errors, taus, zero):
+    """Levels that pass zero seconds of full current at zero error, one a lag, and the charge
+    slope at each error from there, NaN where no level reaches it."""
+    errors = np.asarray(errors, dtype=float)
+    states = model_deck.switch_states(overlap + np.concatenate([[0.0], errors]), taus)
+    levels = switch_contour(states, zero)
+    charges = model_deck.states_charge(states, np.nan_to_num(levels, nan=0.5))
+    slopes = (charges[:, 1:] - charges[:, :1]) / errors
+    slopes[np.isnan(levels)] = np.nan
+    return levels, slopes
+
+
+def _rising_branch(taus, levels, slopes, centre):
+    """The lags around centre that reach the contour, up to the largest near-lock slope."""
+    valid = np.isfinite(levels)
+    if not valid[centre]:
+        raise FitError("the switch mirror's contour misses the symmetric lag")
+    first = last = centre
+    while first > 0 and valid[first - 1]:
+        first -= 1
+    while last + 1 < len(taus) and valid[last + 1]:
+        last += 1
+    last = first + int(np.argmax(slopes[first:last + 1, 0]))
+    if last - first < 1 or np.any(np.diff(slopes[first:last + 1, 0]) <= 0):
+        raise FitError("the switch mirror's near-lock slope does not rise with its lag")
+    return slice(first, last + 1)
+
+
+def fit_switch(near_up, near_dn, slope_large, near, large, overlap, count, taus=SWITCH_TAUS):
+    """Lag and turn-on level of each switch and the current per unit that give the near-lock slope
+    of each sign and the large-error slope through the model's detector pulses (overlap wide at
+    zero error) and its switch mirror, with equal charge through both switches at zero error."""
+    for name, value in (("up slope", near_up), ("dn slope", near_dn), ("large-error slope", slope_large),
                         ("overlap", overlap)):
         if not (math.isfinite(value) and value > 0):
             raise FitError(f"{name} {value!r} must be positive")
-    taus = np.geomspace(0.5e-12, 60e-12, 40) if taus is None else np.asarray(taus)
-    charges = model_deck.switch_charge([overlap, overlap + small, overlap + large], taus)
-    ratios = ((charges[:, 1] - charges[:, 0]) / small) / ((charges[:, 2] - charges[:, 0]) / large)
+    from scipy.optimize import brentq
+
+    taus = np.asarray(taus, dtype=float)
+
+    # Both switches alike at level 0.5 set the charge at zero error
+    charges = model_deck.switch_charge(overlap + np.array([0.0, near, large]), taus)
+    ratios = ((charges[:, 1] - charges[:, 0]) / near) / ((charges[:, 2] - charges[:, 0]) / large)
     # Beyond the largest ratio the pulse at zero error no longer turns the switch on.
     usable = int(np.argmax(ratios)) + 1
-    taus, ratios = taus[:usable], ratios[:usable]
-    target = slope_small / slope_large
-    if not (ratios.min() <= target <= ratios.max() + SHARE_SLACK):
+    taus_used, ratios = taus[:usable], ratios[:usable]
+    target = (near_up + near_dn) / 2 / slope_large
+    if not ratios.min() <= target <= ratios.max():
         raise FitError(f"a slope ratio of {target:.3f} is outside the switch mirror's "
                        f"{ratios.min():.3f} to {ratios.max():.3f}")
-    # Within the slack a ratio beyond the mirror's largest takes the lag at that end.
     order = np.argsort(ratios)
-    tau = float(np.exp(np.interp(target, ratios[order], np.log(taus[order]))))
-    base, wide = model_deck.switch_charge([overlap, overlap + large], tau)
-    current = slope_large * large / (wide - base)
-    return tau, float(current / count)
+    middle = float(np.exp(np.interp(target, ratios[order], np.log(taus_used[order]))))
+    zero = float(model_deck.switch_charge([overlap], middle)[0])
+
+    # Lags along the contour of that charge, each with the level that keeps it
+    levels, slopes = contour_slopes(overlap, [near, large], taus, zero)
+    branch = _rising_branch(taus, levels, slopes, int(np.argmin(np.abs(np.log(taus / middle)))))
+    logs, nears, larges = np.log(taus[branch]), slopes[branch, 0], slopes[branch, 1]
+
+    def lags(current):
+        """Each side's lag on the grid, and the large-error slope that the current then gives."""
+        found = np.interp([near_up / current, near_dn / current], nears, logs)
+        return found, current * float(np.interp(found, logs, larges).mean()) - slope_large
+
+    # The current couples the two lags through the large-error slope. It is placed on the grid
+    # first, then the lags are solved exactly and the current corrected along the grid's slope.
+    lowest, highest = max(near_up, near_dn) / nears[-1], min(near_up, near_dn) / nears[0]
+    if not (lowest < highest and lags(lowest)[1] <= 0 <= lags(highest)[1]):
+        raise FitError(f"near-lock slopes of {near_up / slope_large:.3f} and {near_dn / slope_large:.3f} of the "
+                       f"large-error slope are beyond the switch mirror at equal charge at zero error")
+    current = brentq(lambda value: lags(value)[1], lowest, highest, xtol=lowest * 1e-9)
+    change = current * 1e-4
+    rate = (lags(current + change)[1] - lags(current - change)[1]) / (2 * change)
+
+    def exact(slope, start):
+        index = int(np.clip(np.searchsorted(logs, start), 1, len(logs) - 1))
+        return brentq(lambda log: contour_slopes(overlap, [near], [math.exp(log)], zero)[1][0, 0] - slope,
+                      logs[index - 1] - 0.1, logs[index] + 0.1, xtol=1e-7)
+
+    for _ in range(PUMP_FIT_PASSES):
+        grid, _ = lags(current)
+        sides = [exact(slope / current, start) for slope, start in zip((near_up, near_dn), grid)]
+        levels, slopes = contour_slopes(overlap, [near, large], np.exp(sides), zero)
+        if np.any(np.isnan(levels)):
+            raise FitError("a switch lag left the contour of equal charge at zero error")
+        miss = current * float(slopes[:, 1].mean()) - slope_large
+        if abs(miss) < 1e-4 * slope_large:
+            break
+        current -= miss / rate
+    else:
+        raise FitError(f"the switch current did not settle in {PUMP_FIT_PASSES} passes")
+    return {"unit": current / count,
+            "up_switch_tau": math.exp(sides[0]), "up_switch_level": float(levels[0]),
+            "dn_switch_tau": math.exp(sides[1]), "dn_switch_level": float(levels[1])}
 
 
-def fit_switch_overlap(slope_small, slope_large, small, large, overlap, count, least, ratio=OVERLAP_RATIO):
-    """fit_switch at the measured overlap, or at the widest narrower pulse whose mirror reaches the
-    measured slope ratio: (lag, current per unit, the model's overlap)."""
+def fit_switch_overlap(near_up, near_dn, slope_large, near, large, overlap, count, least, ratio=OVERLAP_RATIO):
+    """fit_switch at the measured overlap, or at the widest narrower pulse at which the mirror
+    reaches the measured slopes: (the switches, the model's overlap)."""
     trial = overlap
     while True:
         try:
-            return (*fit_switch(slope_small, slope_large, small, large, trial, count), trial)
+            return fit_switch(near_up, near_dn, slope_large, near, large, trial, count), trial
         except FitError:
             if trial * ratio < least:
                 raise
@@ -768,12 +909,11 @@ def measure_pump_gain(conditions, folder):
     waves = _run(conditions, folder / "pump_gain", "pump_gain", text)
     time = waves["time"]
     charges = cycle_charges(time, waves["i(vc)"], start, len(errors))
-    measured = [WARM_CYCLES + index for index in MEASURED_CYCLES]
-    slopes = schedule_slopes([errors[index] for index in measured], [charges[index] for index in measured])
+    slopes, near = schedule_figures(errors, charges)
     last_warm = start + (WARM_CYCLES - 1) * PERIOD_S - PERIOD_S / 4
     overlap = worst([pulse_width(time, waves[f"v({net})"], conditions.vdd / 2, last_warm) for net in ("up", "dn")],
                     "reset overlap")
-    return slopes, overlap
+    return slopes, near, overlap
 
 
 def measure_recovery(conditions, folder):
@@ -1266,22 +1406,24 @@ def fit_corner(conditions, folder, workers=1):
             bias = pool.submit(measure_bias_lags, conditions, folder, settled)
             (points, edge, split), lags = window.result(), bias.result()
             up, down = pump_dc.result()
-            slopes, overlap = gain.result()
+            slopes, near, overlap = gain.result()
             times, fractions, charges = recovered.result()
         sampler = sampler_timing(conditions.process)
 
         delay, swing, record = fit_delay(vdd, shapes, points, edge, split)
-        small, large = sorted(slopes)
-        switch_tau, unit, model_overlap = fit_switch_overlap(
-            slopes[small], slopes[large], small, large, overlap, model_deck.PUMP_BASE_UNITS + PUMP_ICP,
+        small, large = (size for size in sorted(slopes) if not math.isclose(size, NEAR_S, rel_tol=1e-6))
+        switches, model_overlap = fit_switch_overlap(
+            *near, slopes[large], NEAR_S, large, overlap, model_deck.PUMP_BASE_UNITS + PUMP_ICP,
             model_deck.GATE + model_deck.FLOP_RESET + model_deck.LEAST)
-        pulse = float(model_deck.switch_charge([UP_PULSE_S], switch_tau)[0])
+        unit = switches.pop("unit")
+        pulse = float(model_deck.switch_charge([UP_PULSE_S], switches["up_switch_tau"], switches["up_switch_level"])[0])
         settled_charge = unit * (model_deck.PUMP_BASE_UNITS + PUMP_ICP) * pulse * np.interp(fractions, PUMP_KNOTS, up)
         recovery = fit_recovery(times, fractions, charges, settled_charge)
     except (FitError, LineError, WaveformError) as error:
         raise BenchError(f"fit at {conditions.corner}: {error}") from None
 
     record["pump"] = {"icp": PUMP_ICP, "errors": [small, large], "slopes": [slopes[small], slopes[large]],
+                      "near": {"error": NEAR_S, "up": near[0], "dn": near[1]},
                       "recovery_error_pct": recovery.pop("error_pct")}
     # The up table is the settled source over the recovery target, so that the model's DC current
     # near the supply, target included, is the measured one.
@@ -1293,7 +1435,7 @@ def fit_corner(conditions, folder, workers=1):
         "bias": {"fractions": [float(value) for value in BIAS_KNOTS], "tau": [float(value) for value in lags]},
         "pump": {"unit": unit, "fractions": [float(value) for value in PUMP_KNOTS],
                  "up": [float(value) for value in base], "dn": [float(value) for value in down],
-                 "switch_tau": switch_tau, "recovery": recovery},
+                 **switches, "recovery": recovery},
         "pfd": {"reset_overlap": model_overlap, "measured_overlap": overlap},
         "sampler": sampler,
         "window": {"low": WINDOW[0], "high": WINDOW[1]},
@@ -1319,6 +1461,9 @@ CHECK_GUARD_PERIODS = 1  # the last measured edge reaches ph5 about a period aft
 # more than the 5 ps that the delay moves over a 5% step of vctl. At 0.25 ps it holds within 0.05 ps.
 CHECK_STEP_S = 0.25e-12
 PUMP_CHECK_STEP_S = 0.25e-12  # the detector's bridges see ref and fb one step late at most
+# The fit holds the model pump's charge at zero error to none. A charge beyond this share of the
+# near-lock error's means that the model no longer carries its fit.
+ZERO_CHARGE_SHARE = 0.1
 LOSS_CYCLES = 10
 LOSS_BRIDGE_CYCLES = 4  # each of the two holds of a code step, over ten bias lags
 LOSS_COARSE = 0.05  # line length, in periods, between the coarse run's steps
@@ -1355,7 +1500,7 @@ def _line_body(vdd, reference, control, codes):
             *(f"Vcode{bit} code{bit} 0 {_pwl(codes[bit])}" for bit in range(4)),
             "Acode [code0 code1 code2 code3] [c0 c1 c2 c3] level_bridge",
             "Azero off zero_level",
-            "Xmodel ref speed c0 c1 c2 c3 off off off off off off ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi "
+            "Xmodel ref speed c0 c1 c2 c3 off off off off off off ph0 ph1 ph2 ph3 ph4 ph5 ph5 vctl clk_logic lo hi "
             "q1 q2 q3 q4 q5 vdd 0 dll_model"]
 
 
@@ -1511,8 +1656,8 @@ def check_slopes(fit, folder):
     return worst(errors, "window gain error")
 
 
-def check_pump(fit, folder):
-    """Worst error of the model detector and pump's charge slopes against the transistor ones."""
+def model_pump_charges(fit, folder):
+    """Errors and charges of every cycle of the gain schedule through the model detector and pump."""
     values = model_deck.checked(fit)
     vdd = values["vdd"]
     errors = gain_schedule()
@@ -1531,12 +1676,22 @@ def check_pump(fit, folder):
             "Npump up dn icp0 icp1 icp2 icp3 preset vc vdd 0 dll_model_pump"]
     text = _model_deck(fit, "pump gain", body, stop, ["i(vc)"], "pump", step=PUMP_CHECK_STEP_S)
     waves = _run_model(fit, folder / "check_pump", "pump", text)
-    charges = cycle_charges(waves["time"], waves["i(vc)"], start, len(errors))
-    measured = [WARM_CYCLES + index for index in MEASURED_CYCLES]
-    slopes = schedule_slopes([errors[index] for index in measured], [charges[index] for index in measured])
-    transistor = dict(zip(fit["measured"]["pump"]["errors"], fit["measured"]["pump"]["slopes"]))
-    found = []
-    for size, slope in transistor.items():
+    return errors, cycle_charges(waves["time"], waves["i(vc)"], start, len(errors))
+
+
+def check_pump(fit, folder):
+    """Worst error of the model detector and pump's near-lock slope of each sign and its slopes at
+    the schedule's larger errors against the transistor ones."""
+    errors, charges = model_pump_charges(fit, folder)
+    slopes, near = schedule_figures(errors, charges)
+    pump = fit["measured"]["pump"]
+    transistor = (pump["near"]["up"], pump["near"]["dn"])
+    zero = np.mean([charges[WARM_CYCLES + index] for index in MEASURED_CYCLES if ERRORS_PS[index] == 0])
+    if abs(zero) > ZERO_CHARGE_SHARE * np.mean(transistor) * NEAR_S:
+        raise BenchError(f"model check: the model pump's charge at zero error is {zero:.3g} C, over "
+                         f"{100 * ZERO_CHARGE_SHARE:g}% of that of {NEAR_S * 1e12:g} ps of error")
+    found = [gain_error_pct(model, measured) for model, measured in zip(near, transistor)]
+    for size, slope in zip(pump["errors"], pump["slopes"]):
         match = [value for key, value in slopes.items() if math.isclose(key, size, rel_tol=1e-6)]
         if not match:
             raise BenchError(f"model check: no model slope at {size * 1e12:g} ps")

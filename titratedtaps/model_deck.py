@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import lfilter
 
 from titratedtaps.bench import BenchError
 
@@ -109,6 +110,24 @@ def _positive(name, value):
     return value
 
 
+def _switches(fit):
+    """Lag and turn-on level of each switch. A fit with one switch_tau has two alike switches at
+    level 0.5."""
+    pump = fit.get("pump") if isinstance(fit, dict) else None
+    if isinstance(pump, dict) and "up_switch_tau" not in pump and "switch_tau" in pump:
+        tau = _positive("pump.switch_tau", _number(fit, "pump", "switch_tau"))
+        return {"up_switch_tau": tau, "dn_switch_tau": tau, "up_switch_level": 0.5, "dn_switch_level": 0.5}
+    found = {}
+    for side in ("up", "dn"):
+        found[f"{side}_switch_tau"] = _positive(f"pump.{side}_switch_tau", _number(fit, "pump", f"{side}_switch_tau"))
+        level = _number(fit, "pump", f"{side}_switch_level")
+        if not SWITCH_LEVELS[0] <= level <= SWITCH_LEVELS[1]:
+            raise BenchError(f"fit pump.{side}_switch_level = {level} is outside {SWITCH_LEVELS[0]} to "
+                             f"{SWITCH_LEVELS[1]}")
+        found[f"{side}_switch_level"] = level
+    return found
+
+
 def checked(fit):
     """The fit's numbers, checked for presence, length, finiteness and sign."""
     values = {
@@ -131,7 +150,7 @@ def checked(fit):
         "pump_fractions": _numbers(fit, PUMP_KNOTS, "pump", "fractions"),
         "up": _numbers(fit, PUMP_KNOTS, "pump", "up"),
         "dn": _numbers(fit, PUMP_KNOTS, "pump", "dn"),
-        "switch_tau": _positive("pump.switch_tau", _number(fit, "pump", "switch_tau")),
+        **_switches(fit),
         "recovery_top": _number(fit, "pump", "recovery", "top"),
         "recovery_knee": _number(fit, "pump", "recovery", "knee"),
         "recovery_width": _positive("pump.recovery.width", _number(fit, "pump", "recovery", "width")),
@@ -230,6 +249,10 @@ def loop_gain(fit, code, icp, v):
 THRESHOLD_WIDTH = 0.03
 TIMING_WIDTH = 0.05
 SWITCH_WIDTH = 0.05
+# Below 0.3 a switch that is off still passes 6e-6 of its current, which no longer cancels between
+# the two switches at different levels.
+SWITCH_LEVELS = (0.3, 0.7)
+SWITCH_STEP_S = 0.05e-12  # of the switch mirror
 SOURCE_EDGE = 0.3  # reference edge, in stage parameters
 MIRROR_STEPS = 50  # per stage parameter; 200 moves a delay by under 0.05%
 
@@ -380,25 +403,36 @@ SWING_WIDTH = 0.3
 
 # SWITCH MIRROR
 
-def switch_charge(widths, taus, ramp=4e-12, width=SWITCH_WIDTH, step=0.05e-12):
-    """Seconds of full current that the pump's switch passes for logic pulses of the given widths,
-    through the detector bridge's linear ramp, the switch lag and the tanh turn-on. With several
-    lags, one row a lag."""
+def switch_states(widths, taus, ramp=4e-12, step=SWITCH_STEP_S):
+    """The lagged switch state for logic pulses of the given widths through the detector bridge's
+    linear ramp, one row a lag and one column a width, sampled every step."""
     widths = np.atleast_1d(np.asarray(widths, dtype=float))
-    taus = np.asarray(taus, dtype=float)
-    lags = np.atleast_1d(taus)[:, None]
+    lags = np.atleast_1d(np.asarray(taus, dtype=float))
     if not (np.all(lags > 0) and np.all(widths >= 0)):
         raise BenchError("switch lags and pulse widths must be positive")
-    stop = widths.max() + ramp + 12 * lags.max()
-    time = np.arange(0, stop, step)
+    time = np.arange(0, widths.max() + ramp + 12 * lags.max(), step)
     level = np.clip(np.minimum(time / ramp, (widths[:, None] + ramp - time) / ramp), 0, 1)
-    state = np.zeros((len(lags), len(widths)))
-    charge = np.zeros((len(lags), len(widths)))
-    decay = np.exp(-step / lags)
-    for index in range(len(time)):
-        state = level[:, index] + (state - level[:, index]) * decay
-        charge += 0.5 * (1 + np.tanh((state - 0.5) / width)) * step
-    return charge if taus.ndim else charge[0]
+    states = np.empty((len(lags), len(widths), len(time)))
+    for row, lag in enumerate(lags):
+        decay = math.exp(-step / lag)
+        states[row] = lfilter([1 - decay], [1, -decay], level, axis=-1)
+    return states
+
+
+def states_charge(states, levels=0.5, width=SWITCH_WIDTH, step=SWITCH_STEP_S):
+    """Seconds of full current through the tanh turn-on of each row of switch_states, each lag with
+    its own turn-on level. The open switch's own leakage is left out, so that the charge does not
+    depend on the length of the run."""
+    levels = np.broadcast_to(np.asarray(levels, dtype=float), states.shape[:1])[:, None, None]
+    return 0.5 * (np.tanh((states - levels) / width) - np.tanh(-levels / width)).sum(axis=-1) * step
+
+
+def switch_charge(widths, taus, levels=0.5, ramp=4e-12, width=SWITCH_WIDTH, step=SWITCH_STEP_S):
+    """Seconds of full current that the pump's switch passes for logic pulses of the given widths,
+    through the detector bridge's linear ramp, the switch lag and the tanh turn-on at its level.
+    With several lags, one row a lag."""
+    charge = states_charge(switch_states(widths, taus, ramp, step), levels, width, step)
+    return charge if np.ndim(taus) else charge[0]
 
 
 # CARDS
@@ -455,7 +489,9 @@ def model_cards(fit, crossing_step=CROSSING_STEP):
     lag.update({f"tau_{index}": value for index, value in enumerate(values["bias_tau"])})
     lines.append(_card("dll_model_lag", "dll_bias_lag", lag))
 
-    pump = {"vdd_fit": values["vdd"], "unit": values["unit"], "base_units": PUMP_BASE_UNITS, "switch_tau": values["switch_tau"],
+    pump = {"vdd_fit": values["vdd"], "unit": values["unit"], "base_units": PUMP_BASE_UNITS,
+            **{f"{side}_switch_{key}": values[f"{side}_switch_{key}"]
+               for side in ("up", "dn") for key in ("tau", "level")},
             "switch_width": SWITCH_WIDTH, "recovery_top": values["recovery_top"],
             "recovery_knee": values["recovery_knee"], "recovery_width": values["recovery_width"],
             "recovery_tau": values["recovery_tau"], "recovery_rise": values["recovery_rise"]}

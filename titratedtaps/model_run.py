@@ -53,6 +53,7 @@ RECORDED = (*CODE_BITS, *ICP_BITS, "preset", "pfd_en", "locked", *RDATA_BITS, "l
 
 # BENCHES
 WORKERS = 4
+NOMINAL_UNIT_A = 3e-6  # the pump's unit current by design; the fit's pump slopes are printed over it
 REFERENCES_HZ = (2.0e9, 4.0e9)
 # The whole CI run passes its 200 core-minutes, so the search steps its references by 0.2 GHz, as
 # planned for that case, rather than 0.1.
@@ -67,8 +68,19 @@ PROBE_TOLERANCE_S = 1e-12
 PRESTEP_CYCLES = 6
 DECAY_CONSTANTS = 6
 DECAY_CYCLES = (20, 250)
-STEP_DELAY_S = 0.5e-12
-SPEED_RAMP_S = 1e-12
+# The step delays ph5 into the detector alone, through the detector's threshold. A step of every
+# cell's speed reached the error over two cycles, because the cells remember the previous edge,
+# and read a wider bandwidth than the loop's own.
+STEP_DELAY_S = 0.7e-12
+STEP_RANGE_S = (0.4e-12, 1.0e-12)
+LEVEL_RAMP_S = 1e-12
+EDGE_CLEARANCE = 0.2  # of a period, from a change of the fb level to any ph5 edge
+
+# The detector's bridge takes fb's crossing at the first time point after it. Away from ph0's
+# and ph5's own crossings those are 0.2 ps apart, which added up to a fifth to the late record's
+# loop gain, so that record holds time points 0.02 ps apart around every expected detector edge.
+DETECTOR_SPACING_S = 0.02e-12
+DETECTOR_WINDOW_S = (-1.5e-12, 2.0e-12)  # around ph0's edge in lock
 
 # Measuring points just inside the window. Below 25% the bias floor holds the starving current,
 # so the delay gain collapses there, and a loop locking exactly at the edge can stall on it.
@@ -134,6 +146,9 @@ class Result:
     period_s: float = 0.0
     signals: dict = dataclasses.field(default_factory=dict)  # lo, hi, q ({q5..q1}) and rst_n as step functions
     tap_rise_s: tuple = ()  # rising edges of ph0 to ph5
+    fb_rise_s: np.ndarray = dataclasses.field(default_factory=lambda: np.empty(0))  # ph5 as the detector sees it
+    ph5_fall_s: np.ndarray = dataclasses.field(default_factory=lambda: np.empty(0))
+    ph5_slope: float = math.nan  # V/s at mid supply, the median over ph5's rising edges
 
     def phase_errors(self, after_s=None):
         """ph5 edge n - ph0 edge n - T for every cycle whose ph5 edge comes after after_s, by
@@ -145,6 +160,29 @@ class Result:
         ph0, ph5 = self.pairs()
         kept = ph5 > after_s
         return ph5[kept] - ph0[kept] - self.period_s
+
+    def detector_errors(self, after_s):
+        """As phase_errors, with each ph5 edge taken where the detector's input fb crosses, which a
+        threshold step on fb delays or advances."""
+        ph0, fb = self.detector_pairs(after_s)
+        return fb - ph0 - self.period_s
+
+    def detector_pairs(self, after_s):
+        """Each fb rising edge after after_s with the ph0 edge its ph5 edge came from."""
+        ph0, ph5 = self.pairs()
+        fb = np.asarray(self.fb_rise_s, dtype=float)
+        if fb.size == 0:
+            raise BenchError("the result holds no edges of the detector's input")
+        if fb.size == 1:
+            matched = np.full(ph5.shape, fb[0])
+        else:
+            nearest = np.clip(np.searchsorted(fb, ph5), 1, fb.size - 1)
+            nearest = np.where(np.abs(fb[nearest - 1] - ph5) < np.abs(fb[nearest] - ph5), nearest - 1, nearest)
+            matched = fb[nearest]
+        if np.any(np.abs(matched - ph5) > self.period_s / 4):
+            raise BenchError("a ph5 edge has no detector input edge within a quarter period")
+        kept = matched > after_s
+        return ph0[kept], matched[kept]
 
     def pairs(self):
         """Each ph5 rising edge with the ph0 edge it came from, traced through the taps."""
@@ -376,6 +414,24 @@ def reference_source(reference, stop_s, vdd):
     return _pwl("Vref", "ref", "0", points)
 
 
+def fb_source(shift):
+    """The source from ph5 to the detector's input fb: 0 V, or ((time_s, volts), ...) piecewise
+    linear. A positive level lowers fb, which delays ph5's rising edge into the detector."""
+    if shift is None:
+        return "Vfb ph5 fb 0"
+    try:
+        points = [(float(moment), float(value)) for moment, value in shift]
+    except (TypeError, ValueError):
+        raise BenchError(f"fb shift {shift!r} must be ((time_s, volts), ...)") from None
+    if not points or any(not (_finite(t) and _finite(v)) for t, v in points):
+        raise BenchError("every fb shift point must be a finite time and level")
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+        raise BenchError("fb shift times must rise")
+    if points[0][0] > 0:
+        points.insert(0, (0.0, points[0][1]))
+    return _pwl("Vfb", "ph5", "fb", points)
+
+
 def speed_source(speed):
     if isinstance(speed, (int, float)) and not isinstance(speed, bool):
         if not (_finite(speed) and speed > 0):
@@ -522,17 +578,17 @@ def cosim_lines(library, name):
 
 
 def deck_text(fit, name, reference, stop_s, control_netlist, speed, vctl_start, max_step_s, stop_when_locked,
-              recorded, crossing_step=model_deck.CROSSING_STEP):
+              recorded, crossing_step=model_deck.CROSSING_STEP, fb_shift=None):
     vdd = model_deck.checked(fit)["vdd"]
     start = 0.0 if vctl_start is None else vctl_start
     if not _finite(start):
         raise BenchError(f"vctl_start {vctl_start!r} is not a number")
-    ports = "ref speed c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 vctl clk_logic lo hi " \
+    ports = "ref speed c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 fb vctl clk_logic lo hi " \
             "q1 q2 q3 q4 q5 vdd 0"
     control = ["set num_threads=1", "set filetype=binary"]
     if stop_when_locked:
         control.append("stop when v(locked_level) > 0.5")
-    control += ["run", f"write {name}.raw {' '.join(f'v({tap})' for tap in TAPS)} v(vctl)"]
+    control += ["run", f"write {name}.raw {' '.join(f'v({tap})' for tap in TAPS)} v(fb) v(vctl)"]
     if recorded:
         control.append(f"eprvcd {' '.join(recorded)} > {name}.vcd")
     return "\n".join([
@@ -544,6 +600,7 @@ def deck_text(fit, name, reference, stop_s, control_netlist, speed, vctl_start, 
         f"Vsupply vdd 0 {vdd:.10g}",
         reference_source(reference, stop_s, vdd),
         speed_source(speed),
+        fb_source(fb_shift),
         "",
         "* LOOP",
         f"Xloop {ports} dll_model",
@@ -692,8 +749,9 @@ def word_steps(changes, bits):
 # SIMULATION
 
 def simulate(fit, folder, name, reference, stop_s, control, speed=1.0, vctl_start=None, stop_when_locked=False,
-             build=None, max_step_s=None, timeout_s=None, crossing_step_s=None):
+             build=None, max_step_s=None, timeout_s=None, crossing_step_s=None, fb_shift=None):
     """speed: a number, or ((time_s, value), ...) piecewise linear, scaling every cell's current.
+    fb_shift: None, or ((time_s, volts), ...) piecewise linear, lowering ph5 into the detector (fb_source).
     vctl_start: initial vctl in volts (None: 0 V). Runs the model deck in folder and returns Result.
     build: the compiled model and cosim library (Build); by default one is made for the process.
     max_step_s defaults to T/200 but at most 1.25 ps, and crossing_step_s, the step at the ph0 and
@@ -723,11 +781,11 @@ def simulate(fit, folder, name, reference, stop_s, control, speed=1.0, vctl_star
         netlist, recorded = control_lines(control, folder, name), ()
     step = max_step_s or min(period / STEPS_PER_PERIOD, MAX_STEP_S)
     deck = deck_text(fit, name, reference, stop_s, netlist, speed, vctl_start, step, stop_when_locked, recorded,
-                     crossing_step_s or model_deck.CROSSING_STEP)
+                     crossing_step_s or model_deck.CROSSING_STEP, fb_shift)
     timeout = timeout_s or TIMEOUT_BASE_S + TIMEOUT_PER_NS_S * stop_s * 1e9
     _, cpu = run_deck(deck, folder, name, timeout, stop_allowed=stop_when_locked)
 
-    waves = read_raw(folder / f"{name}.raw", (*(f"v({tap})" for tap in TAPS), "v(vctl)"))
+    waves = read_raw(folder / f"{name}.raw", (*(f"v({tap})" for tap in TAPS), "v(fb)", "v(vctl)"))
     time_s = waves["time"]
     vdd = model_deck.checked(fit)["vdd"]
     if is_bus:
@@ -754,8 +812,23 @@ def simulate(fit, folder, name, reference, stop_s, control, speed=1.0, vctl_star
     # Reads due after a stop at lock never happened.
     captured = tuple(read for read in captured if read[0] <= ended)
     taps = tuple(crossings(time_s, waves[f"v({tap})"], vdd / 2, "rise") for tap in TAPS)
+    ph5 = waves["v(ph5)"]
     return Result(ph0_rise_s=taps[0], ph5_rise_s=taps[5], time_s=time_s, vctl=waves["v(vctl)"], reads=captured,
-                  cpu_s=cpu, simulated_s=ended, period_s=period, signals=signals, tap_rise_s=taps, **steps)
+                  cpu_s=cpu, simulated_s=ended, period_s=period, signals=signals, tap_rise_s=taps,
+                  fb_rise_s=crossings(time_s, waves["v(fb)"], vdd / 2, "rise"),
+                  ph5_fall_s=crossings(time_s, ph5, vdd / 2, "fall"), ph5_slope=edge_slope(time_s, ph5, taps[5]),
+                  **steps)
+
+
+def edge_slope(time_s, wave, edges, span_s=STEP_DELAY_S):
+    """Median slope of wave over span_s either side of each edge, nan without an edge inside the
+    record."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges - span_s > time_s[0]) & (edges + span_s < time_s[-1])]
+    if not edges.size:
+        return math.nan
+    rise = np.interp(edges + span_s, time_s, wave) - np.interp(edges - span_s, time_s, wave)
+    return float(np.median(rise / (2 * span_s)))
 
 
 # BANDWIDTH BENCH
@@ -887,37 +960,54 @@ def retargeted(run, delay, references_hz=REFERENCES_HZ):
     return dataclasses.replace(run, frequency_hz=frequency)
 
 
-def phase_step(fit, folder, run, build):
-    """Lock from a small release error with the line short, then step every cell's delay by
-    STEP_DELAY_S towards the inside of the window. The release starts where short open runs put
-    the line RELEASE_ERROR_S short, and it is retried from a corrected vctl while its first
-    compared error lies outside RELEASE_TOLERANCE_S.
+@dataclasses.dataclass
+class Steps:
+    """The detector's errors of one band's run from pfd_en on, split at the changes of the fb level."""
 
-    Returns the errors from the delay step on, those from the release, and the results of every
-    probe and try, the last try last.
+    release: np.ndarray
+    late: np.ndarray  # ph5 delayed into the detector
+    early: np.ndarray  # and back to its own timing
+    level: float  # V on fb
+    results: list  # every probe and try, the last try last
+
+    @property
+    def late_step_s(self):
+        return float(self.late[0] - np.mean(self.release[-5:]))
+
+    @property
+    def early_step_s(self):
+        return float(self.early[0] - np.mean(self.late[-5:]))
+
+
+def phase_step(fit, folder, run, build):
+    """Lock from a small release error with the line short, then delay ph5 into the detector by
+    about STEP_DELAY_S for one record and return it to its own timing for another. The release
+    starts where short open runs put the line RELEASE_ERROR_S short, and it is retried from a
+    corrected vctl while its first compared error lies outside RELEASE_TOLERANCE_S. Returns Steps.
     """
     period = 1 / run.frequency_hz
     gain_per_volt = model_deck.delay_gain(fit, run.code, run.vctl)
     if gain_per_volt <= 0:
         raise BenchError(f"code {run.code} has no delay gain at {run.vctl:.3f} V")
     cycles = decay_cycles(model_deck.loop_gain(fit, run.code, run.icp, run.vctl))
-    delay = model_deck.delay_d5(fit, run.code, run.vctl)
     reference = Reference(run.frequency_hz)
-
-    # The step lands on a ph0 edge, which the input dummy delays by about a fifth of the line.
     enable = (PRESTEP_CYCLES + 0.2) * period
-    step_at = (PRESTEP_CYCLES + 2 + cycles + 0.5) * period + reference.edge_s / 2 + delay / 5
-    faster = 1 if run.edge == "high" else -1
-    speed = ((0.0, 1.0), (step_at, 1.0), (step_at + SPEED_RAMP_S, 1 + faster * STEP_DELAY_S / delay))
 
     start, probes = probe_start(fit, folder, run, build, run.vctl - RELEASE_ERROR_S / gain_per_volt, gain_per_volt)
+    offset = ph0_offset(probes[-1], reference)
+    changes, stop = step_times(reference, offset, cycles)
+    level = fb_level(probes[-1].ph5_slope)
+    expected = ph0_edges(reference, offset, *changes)
+    shift = level_steps(changes, level, detector_points(expected))
+
     results = []
     for attempt in range(RELEASE_TRIES):
-        result = simulate(fit, folder, f"{run.label}_{attempt}", reference, step_at + (cycles + 2) * period,
-                          Fixed(run.code, run.icp, enable), speed=speed, vctl_start=start, build=build,
-                          max_step_s=FINE_STEP_S, crossing_step_s=FINE_CROSSING_S)
+        result = simulate(fit, folder, f"{run.label}_{attempt}", reference, stop, Fixed(run.code, run.icp, enable),
+                          vctl_start=start, build=build, max_step_s=FINE_STEP_S, crossing_step_s=FINE_CROSSING_S,
+                          fb_shift=shift)
         results.append(result)
-        release, stepped = split_errors(result, step_at - period / 10)
+        ph0, fb = result.detector_pairs(enable)
+        release, late, early = split_records(fb, fb - ph0 - period, changes)
         if RELEASE_TOLERANCE_S[0] <= release[0] <= RELEASE_TOLERANCE_S[1]:
             break
         start += (release[0] - RELEASE_ERROR_S) / gain_per_volt
@@ -926,18 +1016,126 @@ def phase_step(fit, folder, run, build):
                          f"{RELEASE_TRIES} tries, outside {RELEASE_TOLERANCE_S[0] * 1e12:g} to "
                          f"{RELEASE_TOLERANCE_S[1] * 1e12:g} ps")
 
+    check_clear(changes, result.ph5_rise_s, result.ph5_fall_s, period)
+    check_detector_window(split_records(fb, fb, changes)[1], expected)
     if abs(np.mean(release[-5:])) > abs(release[0]) / 2:
         raise BenchError(f"{run.label}: the loop did not pull in the release error, which went from "
                          f"{release[0] * 1e12:.2f} ps to {np.mean(release[-5:]) * 1e12:.2f} ps")
-    for what, errors in (("release", release), ("delay step", stepped)):
+    for what, errors in (("release", release), ("late record", late), ("early record", early)):
         check_settled(errors, f"{run.label} {what}")
-    return stepped, release, [*probes, *results]
+    steps = Steps(release, late, early, level, [*probes, *results])
+    for what, step, sign in (("late", steps.late_step_s, 1), ("early", steps.early_step_s, -1)):
+        if not STEP_RANGE_S[0] <= sign * step <= STEP_RANGE_S[1]:
+            raise BenchError(f"{run.label}: the {what} step of ph5 into the detector measured {step * 1e12:+.3f} ps "
+                             f"at {level * 1e3:.3f} mV on fb, outside {sign * STEP_RANGE_S[0] * 1e12:+g} to "
+                             f"{sign * STEP_RANGE_S[1] * 1e12:+g} ps")
+    return steps
+
+
+def ph0_offset(result, reference):
+    """ph0's rising edge after the reference's mid swing in lock, from a run with the PFD off: the
+    input dummy's delay in its last cycles, scaled by the period over the line's own delay."""
+    period, edge = _reference_timing(reference)
+    ph0, ph5 = result.pairs()
+    if len(ph0) < 3:
+        raise BenchError(f"{len(ph0)} traced cycles can't give the input dummy's delay")
+    middles = reference_starts(reference, result.simulated_s) + edge / 2
+    before = np.searchsorted(middles, ph0[-3:]) - 1
+    if np.any(before < 0):
+        raise BenchError("a ph0 edge comes before the reference's first edge")
+    dummy = float(np.median(ph0[-3:] - middles[before]))
+    line = float(np.median(ph5[-3:] - ph0[-3:]))
+    offset = dummy * period / line
+    if not 0 < offset < period:
+        raise BenchError(f"the input dummy's delay of {dummy * 1e12:.1f} ps against {line * 1e12:.1f} ps of line "
+                         f"puts ph0 {offset * 1e12:.1f} ps after the reference, outside one period")
+    return offset
+
+
+def step_times(reference, offset, cycles):
+    """The two changes of the fb level and the run's end. Each record runs cycles + 2 cycles, and
+    each change comes a quarter period before a ph0 edge, which in lock is also a ph5 edge, so
+    halfway through ph5's low half. offset is ph0's edge after the reference's mid swing."""
+    period, edge = _reference_timing(reference)
+    if not (_finite(offset) and 0 < offset < period):
+        raise BenchError(f"ph0 offset {offset!r} s must lie within one period")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise BenchError(f"record of {cycles!r} cycles must be a positive whole number")
+    record = cycles + 2
+    on = (PRESTEP_CYCLES + record + 0.25) * period + edge / 2 + offset
+    off = on + record * period
+    return (on, off), off + record * period
+
+
+def ph0_edges(reference, offset, start_s, end_s):
+    """ph0's rising edges from start_s to end_s in lock, offset after the reference's mid swing."""
+    _, edge = _reference_timing(reference)
+    edges = reference_starts(reference, end_s) + edge / 2 + offset
+    return edges[(edges > start_s) & (edges < end_s)]
+
+
+def detector_points(centres, window=DETECTOR_WINDOW_S, spacing=DETECTOR_SPACING_S):
+    """Time points spacing apart over window around every centre."""
+    grid = np.arange(window[0], window[1] + spacing / 2, spacing)
+    return (np.asarray(centres, dtype=float)[:, None] + grid[None, :]).ravel()
+
+
+def check_detector_window(edges, centres, window=DETECTOR_WINDOW_S):
+    """Every detector edge must fall in the fine window around its nearest expected ph0 edge."""
+    edges, centres = np.asarray(edges, dtype=float), np.asarray(centres, dtype=float)
+    if not centres.size:
+        raise BenchError("no ph0 edge is expected in the late record")
+    nearest = np.abs(edges[:, None] - centres[None, :]).argmin(axis=1)
+    distance = edges - centres[nearest]
+    outside = (distance < window[0]) | (distance > window[1])
+    if np.any(outside):
+        worst = distance[outside][np.abs(distance[outside]).argmax()]
+        raise BenchError(f"a detector edge of the late record came {worst * 1e12:+.2f} ps from ph0's expected edge, "
+                         f"outside the fine time points from {window[0] * 1e12:+g} to {window[1] * 1e12:+g} ps")
+
+
+def fb_level(slope, delay=STEP_DELAY_S):
+    """The fb level that delays ph5's rising edge into the detector by delay, from ph5's slope at
+    mid supply (V/s)."""
+    if not (_finite(slope) and slope > 0):
+        raise BenchError(f"ph5's slope at mid supply is {slope!r} V/s, so no fb level can be sized")
+    return slope * delay
+
+
+def level_steps(changes, level, held=(), ramp_s=LEVEL_RAMP_S):
+    """The fb shift for fb_source: level from the first change to the second, each change a ramp.
+    held adds time points at the level while it holds."""
+    on, off = changes
+    if not off > on + ramp_s:
+        raise BenchError(f"the fb level's changes at {on:g} s and {off:g} s overlap their ramps")
+    held = np.unique(np.asarray(held, dtype=float))
+    held = held[(held > on + ramp_s) & (held < off)]
+    return ((on, 0.0), (on + ramp_s, level), *((float(moment), level) for moment in held), (off, level),
+            (off + ramp_s, 0.0))
+
+
+def check_clear(changes, rises, falls, period, ramp_s=LEVEL_RAMP_S, clearance=EDGE_CLEARANCE):
+    """Every change of the fb level, ramp included, must come while ph5 is low and at least
+    clearance periods from any ph5 edge."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    edges = np.concatenate([rises, falls])
+    for change in changes:
+        before, after = edges[edges < change], edges[edges > change]
+        if not before.size or not after.size:
+            raise BenchError(f"the fb level's change at {change * 1e9:.4f} ns has no ph5 edge on both sides")
+        last = before.max()
+        if last not in falls:
+            raise BenchError(f"the fb level's change at {change * 1e9:.4f} ns came while ph5 was high")
+        gap = min(change - last, after.min() - change - ramp_s)
+        if gap < clearance * period:
+            raise BenchError(f"the fb level's change at {change * 1e9:.4f} ns came {gap * 1e12:.1f} ps from a ph5 "
+                             f"edge, closer than {clearance:g} of a period")
 
 
 def measured_step(fit, folder, run, build):
     """phase_step at the run's reference, or once more at the reference where the model's own line
     puts the band's lock point at the run's vctl, where the fit's delay put it below the window.
-    Returns the run as measured and phase_step's results."""
+    Returns the run as measured and phase_step's Steps."""
     try:
         return run, phase_step(fit, folder / run.label, run, build)
     except OutsideWindow as error:
@@ -951,16 +1149,20 @@ def measured_step(fit, folder, run, build):
         return moved, phase_step(fit, folder / f"{run.label}_moved", moved, build)
 
 
-def split_errors(result, moment):
-    """Errors of the cycles before moment from pfd_en on, and of the cycles whose ph0 edge comes
-    at or after it."""
-    errors = result.phase_errors()
-    ph0, ph5 = result.pairs()
-    ph0 = ph0[ph5 > first_rise(result.pfd_en)]
-    before, after = errors[ph0 < moment], errors[ph0 >= moment]
-    if len(before) < 10 or len(after) < 10:
-        raise BenchError(f"{len(before)} cycles before {moment:g} s and {len(after)} after it; both need 10")
-    return before, after
+def split_records(edges, errors, changes):
+    """Errors split into the records between the changes, by the time of each cycle's detector
+    edge. Every record needs 10 cycles."""
+    edges, errors = np.asarray(edges, dtype=float), np.asarray(errors, dtype=float)
+    if edges.shape != errors.shape:
+        raise BenchError(f"{edges.size} edges for {errors.size} errors")
+    bounds = [-math.inf, *changes, math.inf]
+    if any(later <= earlier for earlier, later in zip(bounds, bounds[1:])):
+        raise BenchError("the changes must rise")
+    records = [errors[(edges > earlier) & (edges <= later)] for earlier, later in zip(bounds, bounds[1:])]
+    counts = [len(record) for record in records]
+    if min(counts) < 10:
+        raise BenchError(f"the records hold {', '.join(map(str, counts))} cycles, and each needs 10")
+    return records
 
 
 def check_settled(errors, what, limit=SETTLED_S):
@@ -991,6 +1193,13 @@ def bandwidth_bench(conditions, workers=None):
     print(f"* fit: whole line {state}{again}; the model line's lock delay was {100 * calibration['errors'][0]:+.2f}% "
           f"off the formula's before delay_scale moved by {100 * (calibration['scale'] - 1):+.2f}%; "
           f"{fitted['cpu_s']:.0f} s of CPU")
+    pump = fitted["measured"]["pump"]
+    nominal = NOMINAL_UNIT_A * (model_deck.PUMP_BASE_UNITS + int(pump["icp"]))
+    print(f"* fit: the transistor detector and pump at icp {pump['icp']} give a charge slope over the nominal Icp of "
+          f"{pump['near']['up'] / nominal:.3f} (up) and {pump['near']['dn'] / nominal:.3f} (dn) within "
+          f"{pump['near']['error'] * 1e12:g} ps of lock, and " +
+          " and ".join(f"{slope / nominal:.3f} at {error * 1e12:g} ps" for error, slope in zip(pump["errors"],
+                                                                                            pump["slopes"])))
     for name, value in fitting.model_checks(fitted, folder / "fit").items():
         print_figure(name, value)
 
@@ -1018,38 +1227,46 @@ def bandwidth_runs(fitted, folder, workers=WORKERS):
     if not measured:
         print_figure("unmeasured_bands", unmeasured)
         raise BenchError("no band could be measured")
-    runs, steps = [item[0] for item in measured], [item[1] for item in measured]
+    runs, records = [item[0] for item in measured], [item[1] for item in measured]
 
     vdd = model_deck.checked(fitted)["vdd"]
     worst, cpu, simulated = None, 0.0, 0.0
-    for run, (stepped, release, results) in zip(runs, steps):
-        cpu += sum(result.cpu_s for result in results)
-        simulated += sum(result.simulated_s for result in results)
+    for run, steps in zip(runs, records):
+        cpu += sum(result.cpu_s for result in steps.results)
+        simulated += sum(result.simulated_s for result in steps.results)
         try:
-            ratio = step_reference_over_bandwidth(stepped)
-            peaking = peaking_db(stepped)
-            released = step_reference_over_bandwidth(release)
+            ratios = [step_reference_over_bandwidth(record) for record in (steps.late, steps.early)]
+            peakings = [peaking_db(record) for record in (steps.late, steps.early)]
         except LoopGainError as error:
             unmeasured += 1
             print(f"* {run.label} not measured: {error}", flush=True)
             continue
+        try:
+            released = f"{step_reference_over_bandwidth(steps.release):.2f}"
+        except LoopGainError as error:
+            released = f"no figure ({error})"
         share = MEASURED_WINDOW[0 if run.edge == "low" else 1]
         where = f"{100 * share:g}% point" if run.window_edge else "reference range end"
-        start = float(results[-1].vctl[0])
+        start = float(steps.results[-1].vctl[0])
         print(f"* band {run.code} {run.edge} edge ({where}): {run.frequency_hz / 1e9:.4f} GHz, icp {run.icp}, "
-              f"lock point {run.vctl:.4f} V ({100 * run.vctl / vdd:.1f}%), delay step "
-              f"{(stepped[0] - np.mean(stepped[-5:])) * 1e12:+.3f} ps; the release from {release[0] * 1e12:.2f} ps "
-              f"at {start:.4f} V ({100 * start / vdd:.1f}%, {len(results)} runs) alone gives {released:.2f}")
-        print_figure("fref_over_bw", ratio)
-        if worst is None or peaking > worst[0]:
-            worst = (peaking, run)
+              f"lock point {run.vctl:.4f} V ({100 * run.vctl / vdd:.1f}%); ph5 into the detector "
+              f"{steps.late_step_s * 1e12:+.3f} ps late gives {ratios[0]:.2f} and {peakings[0]:.2f} dB, "
+              f"{steps.early_step_s * 1e12:+.3f} ps early gives {ratios[1]:.2f} and {peakings[1]:.2f} dB "
+              f"({steps.level * 1e3:.3f} mV on fb); the release from {steps.release[0] * 1e12:.2f} ps at "
+              f"{start:.4f} V ({100 * start / vdd:.1f}%, {len(steps.results)} runs) alone gives {released}")
+        for ratio in ratios:
+            print_figure("fref_over_bw", ratio)
+        for sign, peaking in zip(("late", "early"), peakings):
+            if worst is None or peaking > worst[0]:
+                worst = (peaking, run, sign)
     print_figure("unmeasured_bands", unmeasured)
     if worst is None:
         raise BenchError("no band's step response gave a bandwidth")
-    peaking, run = worst
-    print(f"* worst peaking: band {run.code} {run.edge} edge, {run.frequency_hz / 1e9:.4f} GHz")
+    peaking, run, sign = worst
+    print(f"* worst peaking: band {run.code} {run.edge} edge, {run.frequency_hz / 1e9:.4f} GHz, {sign} step")
     print_figure("peaking_db", peaking)
-    print(f"* model: {cpu:.1f} s of CPU for {simulated * 1e9:.1f} ns simulated in {sum(len(step[2]) for step in steps)} runs")
+    print(f"* model: {cpu:.1f} s of CPU for {simulated * 1e9:.1f} ns simulated in "
+          f"{sum(len(steps.results) for steps in records)} runs")
     print_figure("model_s_per_ns", cpu / (simulated * 1e9))
 
 

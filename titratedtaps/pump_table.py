@@ -13,9 +13,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from titratedtaps import model_deck  # noqa: E402
 
-# f_ref/BW of 57 on the sampled first-order loop. The model bench's step response reads 0.6 to
-# 0.95 of that formula's f_ref/BW, so the bands land near 45. At 0.114 band 7 at ss gave f_ref/18.7.
-TARGET_GAIN = 0.105
+# f_ref/BW of 47 on the sampled first-order loop. At 0.105 the model bench put ff's slowest band
+# at f_ref/72.5, and the transistor loop's small steps read up to a quarter slower than the model's
+# (agree bench, ss and tt), so the target moved up to centre the corners.
+TARGET_GAIN = 0.125
 REFERENCES_HZ = (2.0e9, 4.0e9)
 WINDOW = (0.25, 0.75)
 POINTS = 21
@@ -45,16 +46,17 @@ def band_setting(gains_per_unit, target=TARGET_GAIN):
 
 
 def slope_per_unit(fit):
-    """Pump charge per second of phase error per unit near zero error, as measured on the
-    transistor pump and detector, which runs 1.4 to 1.7 times the DC unit current."""
+    """Pump charge per second of phase error per unit in lock, the mean of the near-lock slopes of
+    the two signs measured on the transistor pump and detector, which runs about 1.5 times the DC
+    unit current."""
     try:
         pump = fit["measured"]["pump"]
-        slope, units = float(pump["slopes"][0]), BASE_UNITS + int(pump["icp"])
+        slopes, units = (float(pump["near"]["up"]), float(pump["near"]["dn"])), BASE_UNITS + int(pump["icp"])
     except (KeyError, IndexError, TypeError, ValueError):
-        raise ValueError("the fit has no measured pump slope near zero error") from None
-    if not (math.isfinite(slope) and slope > 0):
-        raise ValueError(f"the measured pump slope {slope!r} is not positive")
-    return slope / units
+        raise ValueError("the fit has no measured near-lock pump slopes") from None
+    if not all(math.isfinite(slope) and slope > 0 for slope in slopes):
+        raise ValueError(f"the measured near-lock pump slopes {slopes!r} are not positive")
+    return sum(slopes) / 2 / units
 
 
 def table(fit):

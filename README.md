@@ -48,11 +48,11 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
 | adjacent spacing without mismatch (`spacing_nominal`, own row) | at most 1.0 ps | 0.56 ps (tt), 0.95 ps (ss), **1.14 ps** (ff, the wrap-around of the high run) | `loop`, every corner, transistors |
 | duty of `ph0` to `ph5` without mismatch (`duty_nominal`, own row) | 48 to 52% | 48.76 to 50.26% (tt), 48.88 to 49.57% (ss), 48.49 to 50.78% (ff) | `loop`, every corner, transistors |
-| control at lock, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 41.9 to 58.1% | `line`, every corner, transistors |
+| control on the code nearest mid-window, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 41.9 to 58.1% | `line`, every corner, transistors |
 | same, wire ×2 (`range_wire2x`) | 25 to 75% | 42.1 to 57.2% | `line`, every corner, transistors |
 | overlap of adjacent codes (`overlap`) | at least 10% | 23.8% (ss) | `line`, every corner, transistors |
 | same, wire ×2 (`overlap_wire2x`) | at least 10% | 29.1% (ss) | `line`, every corner, transistors |
-| adjacent spacing over 20 mismatch seeds (`spacing`) | at most 6 ps | **not measured**: 15 of 20 seeds place at both T + 1.6 ps and T - 1.6 ps, with a worst spacing error of 6.11 ps (seed 9, `ph4` to `ph5`) and a worst duty of 36.32% (seed 20, `ph5`); seeds 2, 3, 8, 11 and 17 lose their edges or run out of levels at every code tried | `mismatch`, tt, transistors |
+| adjacent spacing over 20 mismatch seeds (`spacing`) | at most 6 ps | **6.11 ps** (seed 9, `ph4` to `ph5`), failing, over the 15 seeds that place at both T + 1.6 ps and T - 1.6 ps. Five of the 20 seeds (2, 3, 8, 11 and 17) could not be placed at 4 GHz, because the line loses its edges or runs out of levels at every code tried. The worst duty is 36.32% (seed 20, `ph5`) | `mismatch`, tt, transistors |
 | loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/47.5 at tt (24 band edges), f_ref/20.5 to f_ref/36.0 at ss (23), f_ref/41.5 to f_ref/71.1 at ff (16), every band edge measured | `model`, every corner, model |
 | lock from reset (`lock_time`) | at most 1000 cycles | 301 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), every reference from 2.0 to 4.0 GHz in 0.2 GHz steps locked | `search`, every corner, model with `dll_control` |
 | model against transistors (`model_agreement`) | at most 20% | 12.8% (tt), 14.7% (ss), 12.6% (ff) on the decay's time constant, with the transistor pump and line bias started at their operating point | `agree`, every corner, model and transistors |
@@ -140,7 +140,7 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 ## Logic and model
 
-`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1653 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
+`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. The search stops on the first band that holds the period, so the loop can lock anywhere from just above 25% of the supply, and a drift step can follow a small change of temperature. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1653 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
 
 The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, three points of the whole line at 4 GHz that scale every code's delay and set a hump between the outer two, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. A whole-line point that has not settled runs once more with a longer settle, which at ff gives the fit its whole-line scale. Two to four short runs of the model line itself then set its delay scale, because the Verilog-A line ran 0.6% faster than the fit's formula. The fit took 132 to 176 s of CPU a corner in the CI run of c601af5, the most at ff, where one whole-line point runs again, against the plan's 75 s.
 

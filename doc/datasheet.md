@@ -9,7 +9,7 @@ The IP has two top blocks. `dll_analog` is the transistor loop (SPICE) and `dll_
 - Five phases `ph1` to `ph5` at T/5 spacing around the whole period, with `ph0` as the reference phase.
 - Hybrid line: sixteen bands from the code, trimmed by `vctl` inside a 25 to 75% window.
 - Pump current set for each band from a register table, to hold the loop bandwidth between f_ref/80 and f_ref/20.
-- Start from the shortest delay, so the loop never locks to two periods, then a linear code search, drift tracking, and lock and loss-of-lock detection.
+- Start from the shortest delay, so the loop never locks to two periods, then a linear code search, drift tracking, and lock and loss-of-lock detection. The search stops on the first band that holds the period, so the loop can lock anywhere from just above 25% of the supply, and a drift step can follow a small change of temperature.
 - Registers and a reference watchdog on the host's bus clock, so status can be read while the reference is stopped.
 - Every phase drives a 10 fF sampling-switch load, with one PFD-sized and one sampler-sized input on each.
 
@@ -89,11 +89,11 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 | parameter | limit | measured | run |
 |---|---|---|---|
 | lock from a preset phase error | locked | locked in both runs at every corner (tt at 36.8% on code 4 and 70.5% on code 9) | `loop`, every corner, transistors |
-| control at lock, every reference 2.0 to 4.0 GHz | 25 to 75% | 41.9 to 58.1%, and 42.1 to 57.2% with wire ×2 | `line`, every corner, transistors |
+| control on the code nearest mid-window, every reference 2.0 to 4.0 GHz | 25 to 75% | 41.9 to 58.1%, and 42.1 to 57.2% with wire ×2 | `line`, every corner, transistors |
 | delay overlap of adjacent codes | at least 10% | 23.8% (ss), and 29.1% (ss) with wire ×2 | `line`, every corner, transistors |
 | delay-gain evenness in the window, rising edges (own row) | at most 1.5 | 1.34 (tt), 1.50 (ss, 1.497), 1.40 (ff) | `line`, every corner, transistors |
 | static phase error, reference to last tap | at most 4 ps | 0.05 to 0.73 ps | `loop`, every corner, transistors |
-| adjacent spacing error, worst of 20 mismatch seeds | at most 6 ps | **not measured**: 15 of 20 seeds place at both T ± 1.6 ps, worst 6.11 ps over those, open | `mismatch`, tt, transistors |
+| adjacent spacing error, worst of 20 mismatch seeds | at most 6 ps | **6.11 ps** over the 15 seeds that place at both T ± 1.6 ps, failing. Five of the 20 seeds (2, 3, 8, 11 and 17) could not be placed at 4 GHz, open | `mismatch`, tt, transistors |
 | adjacent spacing error without mismatch (own row) | at most 1.0 ps | 0.56 ps (tt), 0.95 ps (ss), **1.14 ps** (ff), open | `loop`, every corner, transistors |
 | duty of `ph1` to `ph5` | 47 to 53% | 48.49 to 50.78% | `loop`, every corner, transistors |
 | duty of `ph0` to `ph5` without mismatch (own row) | 48 to 52% | 48.49 to 50.78% | `loop`, every corner, transistors |

@@ -120,7 +120,7 @@ Every register is 16 bits wide on `clk_bus`. A read has no side effect, and unus
 | 13 | watchdog count | [7:0] bus cycles without a reply before the reference is lost (16), 0 turns the watchdog off |
 | 14 | reference range | [7:0] least and [15:8] largest count of `clk_logic` cycles in 256 `clk_bus` cycles, divided by 16 (0, 0), 0 turns that side off |
 
-The pump table resets to the values in `PUMP_RESET`, one `icp` a band. They come from the typical fit by `titratedtaps/pump_table.py`, which picks for each band the `icp` that centres its loop gain per cycle on 0.105 over the references it serves. The pump gives 4 + `icp` units, so the long bands, whose delay gain is about five times band 0's, sit at 1 to 3 and the short bands at 13 to 15. The table is used only while locked (see Pump setting).
+The pump table resets to the values in `PUMP_RESET`, one `icp` a band. They come from the typical fit by `titratedtaps/pump_table.py`, which picks for each band the `icp` that centres its loop gain per cycle on 0.125 over the references it serves. The pump gives 4 + `icp` units, so the long bands, whose delay gain is about five times band 0's, sit at 1 to 4 and bands 0 to 5 at 15. The table is used only while locked (see Pump setting).
 
 Status, code and the last `q` are snapshots taken on `clk_logic`, so a read can lag the sequencer by up to two handshake round trips. A restart write is kept pending until the next request carries it, so two restart writes within one round trip give one restart (or two) and never cancel. The sticky bit is cleared by reset and set only by a loss of lock after a lock. A reference that starts after the bus at power-up therefore sets reference lost but not the sticky bit.
 

@@ -30,6 +30,23 @@ where dD5/dT is the mirror line's period sensitivity at its lock period (`model_
 
 The pump's up and down sources follow tables against `vctl` scaled by 4 + `icp` units. Each switch follows its detector pulse through a first-order lag and a tanh turn-on, so a pulse near the reset overlap carries more charge per picosecond of error than a long one, as the transistor detector and pump do. The up source's gain is a third state that follows a target set by `vctl`: near the supply the replica can't balance and the target rises, and once `vctl` has come down the gain returns with a fitted time constant. The DC up table is stored over that target, so the DC current near the supply is the measured one.
 
+The loop in lock sees errors under 1 ps, where the transistor pump's charge per picosecond is higher than at 3 ps and can differ between up (`ph5` late) and dn (`ph5` early). The two switches therefore have their own lags and their own turn-on levels. A lag sets a switch's near-lock slope, and its level moves the switch's charge at zero error with little effect on the slope. The fit first takes both switches alike at level 0.5, with the lag at which their mean near-lock slope over the 20 ps slope is the measured one, and keeps the charge that this lag passes at zero error. Each switch then takes the lag of its own near-lock slope, with the level (0.3 to 0.7) that passes that same charge, and one current per unit meets the slope at 20 ps. Both switches thus pass equal charge at zero error, so the model has no offset, and the transistor pump's own offset is not modelled.
+
+A lag raises the near-lock slope and the slope at 20 ps together, so the switch with the larger near-lock slope also has the larger slope at 20 ps. At ff, where dn's near-lock slope is 16% above up's, the model's slopes at 20 ps are 1.28 and 1.39 of Icp against 1.34 for both signs on transistors. The 3 ps slope is not fitted, and the model's comes within 2.5% of the transistor's.
+
+| charge slope over Icp | tt | ss | ff |
+|---|---|---|---|
+| near lock, up / dn, transistors | 1.419 / 1.462 | 1.347 / 1.337 | 1.604 / 1.863 |
+| near lock, up / dn, model | 1.417 / 1.462 | 1.345 / 1.336 | 1.601 / 1.863 |
+| 3 ps, transistors / model | 1.368 / 1.362 | 1.293 / 1.261 | 1.624 / 1.632 |
+| 20 ps, transistors / model | 1.111 / 1.111 | 1.018 / 1.018 | 1.339 / 1.339 |
+| switch lag, up / dn | 11.2 / 11.8 ps | 12.7 / 12.5 ps | 7.4 / 9.7 ps |
+| turn-on level, up / dn | 0.504 / 0.491 | 0.497 / 0.500 | 0.532 / 0.466 |
+
+Icp is 13 units of 3 µA (`icp` 9), and the figures come from scratch fits of each corner and the model runs of `fit.check_pump`. The model's charge at zero error was under 0.001 ps of Icp.
+
+The detector-and-pump run steps through 0, 0, +1, +1, −1, −1, +1, +1, 0, 0 ps of error after its four warm cycles, one cycle an error, and then through the ±3 and ±20 ps cycles. Only a cycle that follows one at its own error is measured, because a cycle carries about 1% of the previous cycle's error into its charge, and the measured cycles of each error are centred on the same cycle, so a linear drift of the pump's offset cancels. The near-lock slopes are up = (Q(+1 ps) − Q(0)) / 1 ps and dn = (Q(0) − Q(−1 ps)) / 1 ps (`measured.pump.near`). We take them at 1 ps, because readings at 0.5 and 0.7 ps scattered by up to 6% (tt) and the offset's drift weighs less on the larger charge. The offset is still settling from the start-up during the block, and against holds of four cycles at each error the schedule's dn slope reads 0.4% (ff), 1.4% (tt) and 2.7% (ss) high, and its up slope within 0.2%. The ten cycles add 12 to 20 s of CPU to the run (tt, ss and ff, on a loaded machine).
+
 ## Fitted parameters
 
 | parameter | fit key | transistor deck |
@@ -41,10 +58,10 @@ The pump's up and down sources follow tables against `vctl` scaled by 4 + `icp` 
 | delay scale | `swing.delay_scale` | the cell mirror's lock delay, then runs of the model line at the whole-line code and mid supply |
 | edge-loss length | `swing.edge_loss` | the cell mirror of six stages at 4 GHz with the fitted swing, the shortest length from which it loses edges at five lengths in a row, 0.02 T apart |
 | bias lag against `vctl` | `bias.tau` | a 1.5 ns ramp of `vctl` into `line_bias` loaded by seven cells, against the DC sweep |
-| pump tables | `pump.up`, `pump.dn` | DC sweep of two pumps, `icp` 6 |
-| switch lag and pump unit | `pump.switch_tau`, `pump.unit` | one detector and pump at mid window, 4 GHz, errors of ±3 and ±20 ps in mirrored order |
+| pump tables | `pump.up`, `pump.dn` | DC sweep of two pumps, `icp` 9 |
+| switch lags and levels, pump unit | `pump.up_switch_tau`, `pump.dn_switch_tau`, `pump.up_switch_level`, `pump.dn_switch_level`, `pump.unit` | one detector and pump at mid window, 4 GHz, `icp` 9, errors of 0, ±1, ±3 and ±20 ps in mirrored order |
 | recovery target and times | `pump.recovery` | the pump on the loop capacitor from the preset, `dn` pulses driving `vctl` down and `up` pulses between them |
-| reset overlap | `pfd.reset_overlap`, `pfd.measured_overlap` | the same detector run, pulse width at zero error after four warm cycles; the model's overlap is narrowed in 5% steps where the switch mirror can't reach the measured slope ratio at the measured width (ss: 12.9 ps against 14.3 ps) |
+| reset overlap | `pfd.reset_overlap`, `pfd.measured_overlap` | the same detector run, pulse width at zero error after four warm cycles; the model's overlap is narrowed in 5% steps where the switch mirror can't reach the measured slope ratio at the measured width (ss: 11.7 ps against 14.3 ps) |
 | sampler setup, hold, clock to q | `sampler` | the kit's Liberty tables through the stock flow's platform folder |
 
 The transistor points behind the window gain, the pump slopes and the 4 GHz point are kept under `measured`, with the fit's CPU time in `cpu_s`.
@@ -56,7 +73,7 @@ The window run takes the codes in the order 0, 1, 3, 7, 15 and every point of a 
 `fit.model_checks` runs the model alone and returns three figures in percent, each the worst case:
 
 - `slope_error_pct`: the model line's gain over 25 to 30% and 70 to 75% of vdd against the transistor points times k, for codes 0, 3 and 7, each point at its own lock period and read over three cycles with a 0.25 ps step;
-- `pump_charge_error_pct`: the model detector and pump's charge slopes at ±3 and ±20 ps against the transistor ones;
+- `pump_charge_error_pct`: the model detector and pump's near-lock slope of each sign and its slopes at ±3 and ±20 ps against the transistor ones, from the same schedule. A model whose charge at zero error exceeds a tenth of that of 1 ps of error fails the check;
 - `edge_loss_error_pct`: the length at which the model line loses its edges at 4 GHz against `swing.edge_loss`. A coarse run steps the line from 1 T in steps of 0.05 T, moving code and `vctl` so that each length is reached with `vctl` nearest mid supply, and a fine run from one coarse step below its loss to one above places the loss within 0.01 T. Both run with a 0.5 ps step.
 
 A code step in the edge-loss runs is made at the length before it, in two holds of four cycles. Whichever of `vctl` and the code makes the line shorter moves first, so that the line never runs longer than that length. A code step taken at once, with `vctl` following through the bias lag, ran the line past its loss for a few cycles (tt, code 11 to 12 at 1.9 T), and it kept losing edges for five more.
@@ -68,7 +85,7 @@ A code step in the edge-loss runs is made at the length before it, in two holds 
 - Near its loss the mirror drops edges only now and then, and from a cold start at ss it dropped edges at 1.72 T and kept them again from 1.74 to 1.84 T. The model line, lengthened step by step, keeps them there.
 - In the `agree` bench the model loop's decay is 12.8% (tt), 14.7% (ss) and 12.6% (ff) faster than the transistor loop's. Along the decay the model line's delay gain still falls more steeply with `vctl` than the transistor line's near the preset (ss: 1.65 ps/% from 57.0 to 54.3% of vdd, against 1.55 ps/%), and the model loop locks 0.6 to 1.2% of vdd above the transistor loop (ss: 45.5% against 44.3%), because the whole-line deck, read between its points, runs about 0.6 ps slower there than the loop's line. Without the bump the figures were 9.3% (tt), 21.9% (ss) and 10.4% (ff). At tt the bump is +0.15% of a, and it steepens the gain between the middle and upper points (1.80 ps/% from 52.9 to 52.0%, against 1.32 ps/% on transistors), so the tt figure rose.
 - The recovery deck shows the up source's gain building up over about 2 ns as `vctl` comes down from the supply and then returning. The fitted target and times follow it within the figure recorded under `measured.pump.recovery_error_pct`, leaving out pulses with `vctl` above 85% of vdd. That figure is 9.3% at tt, 28.7% at ss and 17.2% at ff, so the recovery is only roughly right away from tt.
-- `loop_gain` counts the pump's DC unit current. Near zero error the detector and pump deliver more charge per ps than that (1.5, 1.7 and 1.4 times at tt, ss and ff with `icp` 6), and the model does too, so the model loop settles faster than `loop_gain` alone predicts.
+- `loop_gain` counts the pump's DC unit current. Near zero error the detector and pump deliver more charge per ps than that (1.50, 1.66 and 1.45 times at tt, ss and ff with `icp` 9), and the model does too, so the model loop settles faster than `loop_gain` alone predicts.
 
 ## Saved fit and pump table
 
@@ -78,4 +95,4 @@ A code step in the edge-loss runs is made at the length before it, in two holds 
 python3 -c 'import json, sys; from titratedtaps.bench import Conditions; from titratedtaps import fit; found = fit.fit_corner(Conditions.from_environment(), sys.argv[1], 1); open("tests/cases/model_fit_tt.json", "w").write(json.dumps(found, indent=1) + "\n")' RUN_FOLDER
 ```
 
-`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.105 on a log scale, with the pump's measured charge per picosecond near zero error rather than its DC unit current. That gain gives f_ref/BW of 57 by the first-order relation. The model's own step response reads 0.6 to 0.95 of it, because the pump's slope rises again below a few picoseconds of error and a cell's swing carries part of a delay step into the next edge, so the bands land between f_ref/30 and f_ref/60 (`model` bench, tt and ss).
+`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.105 on a log scale, with the mean of the transistor pump's near-lock slopes of the two signs (`measured.pump.near`) rather than its DC unit current. That gain gives f_ref/BW of 57 by the first-order relation. While the table took the slope at 3 ps, the model's own step response read 0.6 to 0.95 of it, because the pump's slope rises again below a few picoseconds of error and a cell's swing carries part of a delay step into the next edge, so the bands landed between f_ref/30 and f_ref/60 (`model` bench, tt and ss).
