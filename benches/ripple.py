@@ -47,6 +47,11 @@ SAMPLES = loop.SAMPLES
 # Released at 1.5 ns, the loop was pushed to 71.5% of vdd and the judged cycles still held 6.4 ps of
 # the ring at tt. pfd_en rises while vctl is held, because the first cycle after pfd_en moved vctl
 # down by 0.7% of vdd at tt and 1.3% at ss, which the loop then took about 10 cycles to take back.
+# The operating point of the pump and the line bias is fragile: at ff with icp 4 it failed at
+# 0.659 and 0.660 of vdd (singular at the bias's low tap, then every gmin and source stepping) and
+# solved at 0.6585 and 0.6595. A failed start moves the preset by these fractions of vdd in turn,
+# as the agree bench's step runs do, under 0.3 ps of the line.
+START_NUDGES = (0.0, 5e-4, -5e-4, 1e-3, -1e-3)
 LOCK_POINTS = {
     "tt": {"code": 9, "fraction": 0.704},
     "ss": {"code": 3, "fraction": 0.592},
@@ -199,6 +204,24 @@ def measure(conditions, case, folder):
     }
 
 
+def settled_state(conditions, run, nudges=START_NUDGES):
+    """The pump and line bias's operating point at the preset, or at the first nudged preset that
+    solves; returns it with the run at that preset."""
+    failed = []
+    for nudge in nudges:
+        candidate = dict(run, vctl=run["vctl"] + nudge)
+        try:
+            state = loop.start_state(conditions, candidate, conditions.folder, f"{run['name']}_start")
+        except BenchError as error:
+            failed.append(f"{candidate['vctl']:.4f} vdd: {error}")
+            continue
+        if nudge:
+            print(f"* the operating point failed at {run['vctl']:.4f} vdd and solved at {candidate['vctl']:.4f} vdd, "
+                  f"where vctl is held", flush=True)
+        return state, candidate
+    raise BenchError("no operating point for the start, " + "; ".join(failed))
+
+
 def main():
     try:
         conditions = Conditions.from_environment()
@@ -212,7 +235,7 @@ def main():
           f"from {run['ripple_start_s'] * 1e9:g} ns for {RIPPLE_CYCLES} cycles", flush=True)
     started, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        state = loop.start_state(conditions, run, conditions.folder, f"{run['name']}_start")
+        state, run = settled_state(conditions, run)
         text = loop.settled_start(deck(conditions, run), state, conditions, run)
         run_ngspice(text, conditions.folder, run["name"], timeout_s=TIMEOUT_S)
         spent = resource.getrusage(resource.RUSAGE_CHILDREN)

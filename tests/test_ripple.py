@@ -274,3 +274,28 @@ def test_bench_refuses_to_run_outside_sign_off(tmp_path):
     assert done.returncode != 0
     assert "SIGNOFF_" in done.stderr
     assert "=" not in done.stdout
+
+
+def test_a_failed_start_moves_the_preset_to_the_next_nudge(monkeypatch):
+    seen = []
+
+    def start_state(conditions, run, folder, name):
+        seen.append(run["vctl"])
+        if len(seen) < 3:
+            raise BenchError("timestep too small")
+        return {"vctl": run["vctl"]}
+
+    monkeypatch.setattr(ripple.loop, "start_state", start_state)
+    conditions = types.SimpleNamespace(folder=pathlib.Path("."))
+    state, run = ripple.settled_state(conditions, {"name": "ripple", "vctl": 0.659})
+    assert seen == pytest.approx([0.659, 0.6595, 0.6585])
+    assert run["vctl"] == pytest.approx(0.6585) and state == {"vctl": run["vctl"]}
+
+
+def test_no_start_at_any_nudge_fails_with_every_reason(monkeypatch):
+    def start_state(conditions, run, folder, name):
+        raise BenchError(f"singular at {run['vctl']:.4f}")
+
+    monkeypatch.setattr(ripple.loop, "start_state", start_state)
+    with pytest.raises(BenchError, match="singular at 0.6590.*singular at 0.6580"):
+        ripple.settled_state(types.SimpleNamespace(folder=pathlib.Path(".")), {"name": "ripple", "vctl": 0.659})
