@@ -170,7 +170,7 @@ Findings of the review of the first loop and of the revised plan
      - The bandwidth spread had no term for the pump's own small-signal gain.
      - blocks bandwidth
      - A ±12% term of its own, and the model's pump fitted from the transistor pump.
-     - The model's pump is fitted from the transistor pump and PFD at the bench's corner (charge per picosecond at ±3 and ±20 ps), and the ``model`` bench prints ``pump_charge_error_pct`` and f_ref/BW for every band at every corner.
+     - The model's pump is fitted from the transistor pump and PFD at the bench's corner (charge per picosecond within 1 ps of lock for each sign and at ±3 and ±20 ps), and the ``model`` bench prints ``pump_charge_error_pct`` and f_ref/BW for every band at every corner.
    * - DR23
      - Released with the line 15 to 24 ps long, ``ph5`` sets ``dn`` first and the loop heads for 2T.
      - blocks lock in the low run
@@ -244,7 +244,7 @@ The logic and model findings are built into ``dll_control`` and the model, each 
    * - DR34
      - The model's pump had one gain at every phase error.
      - blocks agreement
-     - Both slopes fitted (±3 and ±20 ps) and the widening modelled as a continuous state.
+     - Slopes fitted within 1 ps of lock for each sign and at ±3 and ±20 ps, and the widening modelled as a continuous state.
      - The ``model`` bench's ``pump_charge_error_pct`` at every corner, and the ``agree`` bench.
    * - DR35
      - The model's delay gain inside the window was never fitted, only its end points.
@@ -286,6 +286,11 @@ The logic and model findings are built into ``dll_control`` and the model, each 
      - blocks lock time
      - ``lock_time`` reads ``search.lock_cycles``.
      - Sign-off's own check that the project's copy of the locked limits matches the lock.
+   * - SB1
+     - Reported f_ref/5.7 for a late ``ph5`` at ss, band 7; runs read f_ref/37.
+     - degrades bandwidth
+     - Model steps ``ph5`` into its detector; pump fitted within 1 ps each sign; table retaken.
+     - ``agree`` rows ``step_bandwidth``, ``step_model_agreement``.
 
 Each logic case for DR28 to DR32, DR39 to DR41 was also run once, outside CI, against a copy of the RTL with only its own fix taken out, and failed there. Taking out only the rule that ignores ``hi`` after a preset still passes ``slow_cells``, because ``vctl`` is below 75% one logic cycle after each release at that speed, which is why ``slow_descent`` exists. The old ``range_relock`` stop of 48 bus cycles passed with the DR30 bug in place, so the stop now lasts two meter windows.
 

@@ -17,7 +17,7 @@ ref ─► ref_buffer ─► dummy ─► cell1 ─► … ─► cell5 ─► d
                                              └─► code[3:0], icp[3:0], preset, pfd_en
 ```
 
-`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, the spacing without mismatch at ff, and the whole run's CPU time.
+`dll_control` is written in SystemVerilog (`logic/dll_control/`, described in `doc/dll_control.md`). The behavioural model (`model/`, described in `doc/model.md`) is fitted at each corner from short transistor runs and runs `dll_control` through `d_cosim`. It locks from reset at every reference from 2.0 to 4.0 GHz at every corner and holds the loop bandwidth within f_ref/20 to f_ref/80 at every corner. `dll_control` goes through the kit's stock OpenROAD flow with no routing violation and positive slack at the slow and fast corners (`flow/`). The open list, `signoff/pending`, holds every row that is not met: the spacing over the mismatch seeds, the random-jitter estimate, the model's agreement with the transistors on small phase steps, and the whole run's CPU time.
 
 ## Line
 
@@ -41,21 +41,23 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 
 | row | limit | measured | run |
 |---|---|---|---|
-| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 36.8% (code 4) and 70.5% (code 9) | `loop`, tt, transistors |
-| lock at every corner (`lock`) | locked | locked in both runs at every corner: ss 43.5% on code 2 and 59.3% on code 3, ff 42.2% on code 9 and 66.1% on code 11 | `loop`, every corner, transistors |
-| static phase error | at most 4 ps | 0.05 to 0.73 ps | `loop`, every corner, transistors |
-| duty of `ph1` to `ph5` | 47 to 53% | 48.49 to 50.78% | `loop`, every corner, transistors |
+| lock at typical (`lock_typical`) | locked | locked in both runs, `vctl` at 36.8% (code 4) and 70.4% (code 9) | `loop`, tt, transistors |
+| lock at every corner (`lock`) | locked | locked in both runs at every corner: ss 43.5% on code 2 and 59.3% on code 3, ff 42.1% on code 9 and 65.9% on code 11 | `loop`, every corner, transistors |
+| static phase error | at most 4 ps | 0.08 to 0.67 ps | `loop`, every corner, transistors |
+| duty of `ph1` to `ph5` | 47 to 53% | 48.48 to 50.78% | `loop`, every corner, transistors |
 | power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
-| adjacent spacing without mismatch (`spacing_nominal`, own row) | at most 1.0 ps | 0.56 ps (tt), 0.95 ps (ss), **1.14 ps** (ff, the wrap-around of the high run) | `loop`, every corner, transistors |
-| duty of `ph0` to `ph5` without mismatch (`duty_nominal`, own row) | 48 to 52% | 48.76 to 50.26% (tt), 48.88 to 49.57% (ss), 48.49 to 50.78% (ff) | `loop`, every corner, transistors |
+| adjacent spacing without mismatch (`spacing_nominal`, own row) | at most 1.0 ps | 0.56 ps (tt), 0.95 ps (ss), 0.89 ps (ff) | `loop`, every corner, transistors |
+| duty of `ph0` to `ph5` without mismatch (`duty_nominal`, own row) | 48 to 52% | 48.75 to 50.26% (tt), 48.88 to 49.56% (ss), 48.48 to 50.78% (ff) | `loop`, every corner, transistors |
 | control on the code nearest mid-window, 2.0 to 4.0 GHz (`range`) | 25 to 75% | 41.9 to 58.1% | `line`, every corner, transistors |
 | same, wire ×2 (`range_wire2x`) | 25 to 75% | 42.1 to 57.2% | `line`, every corner, transistors |
 | overlap of adjacent codes (`overlap`) | at least 10% | 23.8% (ss) | `line`, every corner, transistors |
 | same, wire ×2 (`overlap_wire2x`) | at least 10% | 29.1% (ss) | `line`, every corner, transistors |
 | adjacent spacing over 20 mismatch seeds (`spacing`) | at most 6 ps | **6.11 ps** (seed 9, `ph4` to `ph5`), failing, over the 15 seeds that place at both T + 1.6 ps and T - 1.6 ps. Five of the 20 seeds (2, 3, 8, 11 and 17) could not be placed at 4 GHz, because the line loses its edges or runs out of levels at every code tried. The worst duty is 36.32% (seed 20, `ph5`) | `mismatch`, tt, transistors |
-| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/47.5 at tt (24 band edges), f_ref/20.5 to f_ref/36.0 at ss (23), f_ref/41.5 to f_ref/71.1 at ff (16), every band edge measured | `model`, every corner, model |
-| lock from reset (`lock_time`) | at most 1000 cycles | 301 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), every reference from 2.0 to 4.0 GHz in 0.2 GHz steps locked | `search`, every corner, model with `dll_control` |
-| model against transistors (`model_agreement`) | at most 20% | 12.8% (tt), 14.7% (ss), 12.6% (ff) on the decay's time constant, with the transistor pump and line bias started at their operating point | `agree`, every corner, model and transistors |
+| loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/32.4 to f_ref/52.1 at tt (24 band edges), f_ref/28.1 to f_ref/52.1 at ss (23), f_ref/33.7 to f_ref/60.4 at ff (16), every band edge measured with a late and an early step | `model`, every corner, model |
+| small-step bandwidth of the transistor loop (`step_bandwidth`, own row) | f_ref/80 to f_ref/20 | f_ref/43.0 to f_ref/44.6 at tt, f_ref/33.1 to f_ref/58.9 at ss, f_ref/42.4 to f_ref/49.1 at ff, both signs on the band where the transistors' search stops near 2.0 GHz and at 4.0 GHz | `agree`, every corner, transistors |
+| model against transistors on the same small steps (`step_model_agreement`, own row) | at most 20% | **14.4% (tt), 27.0% (ss), 34.1% (ff)**, the model faster in every case, open | `agree`, every corner, model and transistors |
+| lock from reset (`lock_time`) | at most 1000 cycles | 293 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), every reference from 2.0 to 4.0 GHz in 0.2 GHz steps locked | `search`, every corner, model with `dll_control` |
+| model against transistors (`model_agreement`) | at most 20% | 12.6% (tt), 18.7% (ss), 16.3% (ff) on the decay's time constant, with the transistor pump and line bias started at their operating point | `agree`, every corner, model and transistors |
 | random jitter of the last tap (`jitter`) | at most 2 ps rms at ss | **2.67 ps** (line thermal 2.33, pump and bias 1.21, buffers 0.46, line flicker 0.04), an estimate | `noise`, ss, `.noise` and charge kicks on transistors |
 | peak-to-peak jitter under supply ripple (`ripple_jitter`, stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff), 20 mV peak at f_ref/8 | `ripple`, every corner, transistors |
 | jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
@@ -140,25 +142,31 @@ The loop draws 0.55 to 0.58 mW at 4 GHz in lock (`loop`, tt). Each block's share
 
 ## Logic and model
 
-`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0. Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. The search stops on the first band that holds the period, so the loop can lock anywhere from just above 25% of the supply, and a drift step can follow a small change of temperature. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1653 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
+`dll_control` presets the line to its shortest delay and releases the PFD, then searches the band code upwards from code 0 (lock control 25 to 45% of the supply over 2.0 to 4.0 GHz at the three corners, `search`, model). Every step up presets `vctl` until the window comparator reads `hi` and releases again, so the line always approaches one period from below. The search stops on the first band that holds the period, so the loop can lock anywhere from just above 25% of the supply, and a drift step can follow a small change of temperature. A step down needs no preset. Decisions come exactly 32 reference cycles after a release, and the comparator passes one flip-flop on the falling edge of `clk_logic`. Lock is judged on `q1 q2 q4` = `00x1` with `vctl` in the window, and drift is tracked by the same rule after lock. The registers and the reference watchdog run on the bus clock, and the watchdog is a request and acknowledge handshake through `clk_logic`. Verilator lints it clean with `-Wall`, and Yosys (`read_slang`, `synth`) finds no latch in its 1653 cells. Register 14, a reference range check against the bus clock, goes beyond the plan's register table, because the IP has no time base of its own to refuse a reference above the range. The pump table's reset values come from the typical fit (`titratedtaps/pump_table.py`).
 
-The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, three points of the whole line at 4 GHz that scale every code's delay and set a hump between the outer two, one detector-and-pump run at ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. A whole-line point that has not settled runs once more with a longer settle, which at ff gives the fit its whole-line scale. Two to four short runs of the model line itself then set its delay scale, because the Verilog-A line ran 0.6% faster than the fit's formula. The fit took 132 to 176 s of CPU a corner in the CI run of c601af5, the most at ff, where one whole-line point runs again, against the plan's 75 s.
+The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor and bias lag, with an XSPICE detector, comparators, sampler and divider, and `dll_control` through `d_cosim` and Verilator (`doc/model.md`). Each model bench fits it afresh at its corner from short transistor runs: the bias's DC currents, one window run of the one-cell deck for codes 0, 1, 3, 7 and 15 and a point at 4 GHz, three points of the whole line at 4 GHz that scale every code's delay and set a hump between the outer two, one detector-and-pump run at 0, ±1, ±3 and ±20 ps of error, the pump's DC currents and its recovery from the preset, a `vctl` ramp for the bias lag, and the kit's Liberty tables for the sampler. A whole-line point that has not settled runs once more with a longer settle, which at ff gives the fit its whole-line scale. Two to four short runs of the model line itself then set its delay scale, because the Verilog-A line ran 0.6% faster than the fit's formula. The fit took 132 to 176 s of CPU a corner in the CI run of c601af5, the most at ff, where one whole-line point runs again, against the plan's 75 s.
 
 | model figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| f_ref/BW, band edges outside 20 to 80 | 29.4 to 47.5, 0 of 24 | 20.5 to 36.0, 0 of 23 | 41.5 to 71.1, 0 of 16 | `model` |
+| f_ref/BW, band edges outside 20 to 80, both signs | 32.4 to 52.1, 0 of 24 | 28.1 to 52.1, 0 of 23 | 33.7 to 60.4, 0 of 16 | `model` |
 | jitter peaking | 0 dB | 0 dB | 0 dB | `model` |
 | window-edge delay gain against the fit's transistor staircase | 2.18% | 1.25% | 0.35% | `model` |
-| pump charge at ±3 and ±20 ps against the transistor pump | 0.20% | 1.26% | 0.11% | `model` |
+| transistor detector and pump at `icp` 9, charge slope over the nominal Icp within 1 ps of lock, up / dn | 1.419 / 1.462 | 1.347 / 1.337 | 1.604 / 1.863 | `model`'s fit |
+| same, at 3 and 20 ps | 1.368 and 1.111 | 1.293 and 1.018 | 1.624 and 1.339 | `model`'s fit |
+| pump charge within 1 ps of lock for each sign and at ±3 and ±20 ps against the transistor pump | 0.49% | 2.44% | 0.44% | `model` |
 | edge-loss length against its fitted point (own row, at most 5%) | 2.02% | 2.63% | 0.57% | `model` |
-| lock from reset, 11 references 0.2 GHz apart | 301 to 480 cycles | 221 to 392 cycles | 428 to 616 cycles | `search` |
-| decay time constant, model / transistors | 7.92 / 9.08 cycles | 9.61 / 11.27 cycles | 10.15 / 11.62 cycles | `agree` |
-| model against transistors | 12.8% | 14.7% | 12.6% | `agree` |
-| model speed over the transistor loop, per simulated ns | 394 | 336 | 392 | `agree` |
+| lock from reset, 11 references 0.2 GHz apart | 293 to 480 cycles | 221 to 392 cycles | 428 to 616 cycles | `search` |
+| decay time constant, model / transistors | 6.66 / 7.62 cycles | 9.16 / 11.27 cycles | 8.97 / 10.72 cycles | `agree` |
+| model against transistors | 12.6% | 18.7% | 16.3% | `agree` |
+| small steps near 2.0 GHz, transistors up / dn against model up / dn, f_ref/BW | 43.0 / 43.5 against 37.7 / 41.4 (code 11) | 33.1 / 33.2 against 24.9 / 28.6 (code 7) | 45.2 / 42.4 against 42.6 / 42.0 (code 14, 2.08 GHz) | `agree` |
+| small steps at 4.0 GHz, the same | 44.6 / 43.3 against 38.1 / 44.4 (code 4) | 58.5 / 58.9 against 42.7 / 49.6 (code 2) | 49.1 / 44.4 against 32.3 / 33.9 (code 8) | `agree` |
+| model speed over the transistor loop, per simulated ns | 127 | 131 | 116 | `agree` |
 
 The model figures are from the CI run recorded under Run time. The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run starts the pump and the line bias at their own operating point at the preset, since from `uic` alone the pump's replica, trim and dummy buffer took several nanoseconds to settle (released at 1.75 ns, the unsettled pump gave 26% more charge a picosecond at ff). It holds `vctl` for 2 ns, past the line's own ring after `uic`, and the bench fails if the replica is more than 1.5% of the supply from `vctl` at the release. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
 
-The bandwidth is read from the model's own response to a 0.5 ps step of every cell's delay, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.105 from the tt fit. Every band edge is measured at every corner and the row is met: f_ref/29.4 to f_ref/47.5 at tt (24 band edges), f_ref/20.5 to f_ref/36.0 at ss (23) and f_ref/41.5 to f_ref/71.1 at ff (16) (`model`, CI run). The ss fit now places the model's lock points where the transistors lock, lower in the window than before, so band 7's low edge at 2.0 GHz (33% of the supply) reads f_ref/20.5, just inside the limit, and band 13's high edge at ff reads f_ref/71.1.
+The step runs of the `agree` bench (own rows `step_bandwidth` and `step_model_agreement`) take the band where the transistors' search stops near 2.0 GHz (code 11 at tt, 7 at ss, and 14 at 2.08 GHz at ff, where the fit gives band 14 no lock point at 2.0 GHz) and at 4.0 GHz (codes 4, 2 and 8), each with its `icp` from the pump table. Each run is preset 3 ps short by the fit, settles for 52 cycles (48 at 4 GHz), and then a testbench switch puts a capacitor onto `ph5` (0.7, 0.5 and 1.0 fF at tt, ss and ff, about 0.7 ps) for 32 cycles (48 at 4 GHz) and takes it off for as many. f_ref/BW is the first -3 dB point of H = 1 - (1 - 1/z) S(z), where S is the normalised error step response (`titratedtaps/loopgain.py`), for each sign. The model runs the same steps by moving `ph5`'s threshold into its detector, matched to the transistors' first error jumps. The transistor steps were 0.71 to 0.78 ps at every corner, and every band's f_ref/BW lies inside 20 to 80 for both signs. The model reads the same steps 14 to 34% faster, so `step_model_agreement` stays open (`doc/failures.md`, Small-step bandwidth). The model's decay run takes the step runs' 0.2 ps time step, at which its speed over the transistor loop falls to 116 to 131.
+
+The `model` bench reads the bandwidth from the model's own response to a 0.7 ps step of `ph5` into the detector, later and then earlier, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.125 from the tt fit, with the pump's charge slope within 1 ps of lock. Every band edge is measured at every corner and the row is met: f_ref/32.4 to f_ref/52.1 at tt (24 band edges), f_ref/28.1 to f_ref/52.1 at ss (23) and f_ref/33.7 to f_ref/60.4 at ff (16) (`model`, CI run). The transistor loop reads 14 to 34% slower than the model on its own small steps, so ff's slowest model band (f_ref/60.4) scaled by 34% would stand at f_ref/81. That is an estimate, and no transistor run measures that band.
 
 The search runs the pump at `icp` 15 until lock and switches to the band's table entry on the edge that raises `locked`, so the descent after each preset is about three times faster than on the long bands' own settings, while the locked bandwidth is the table's (`doc/dll_control.md`, Pump setting).
 
@@ -208,21 +216,19 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of d0c8b1c with an empty `HOME`, on 8 cores, took 3352 s of wall time and 18582 s of user plus system time, **310 core-minutes, against the 200 that a 2-core machine allows**. It ended with exit 0, SIGNOFF OPEN on `titratedtaps` and SIGNOFF PASS on `blocks`. The same benches on c601af5 took 269 core-minutes. Every bench printed the same figures as there, apart from the logic and the flow, but each took about 10% more CPU, and the three faults' reruns, which run side by side, took 20 to 47% more. Another job shared the cores for the first ten minutes of the run, so CPU time here moves with the load of the machine, and a 2-core machine may read lower.
+The whole `.ci/run` on a clean clone of 774ecbf with an empty `HOME`, on 8 cores, took 4399 s of wall time and 28640 s of user plus system time (27911 s and 729 s), **477 core-minutes, against the 200 that a 2-core machine allows**. It ended with exit 0, SIGNOFF OPEN on `titratedtaps` and SIGNOFF PASS on `blocks`. In that run the ripple bench found no operating point for its start at ff; 023d35d moves the start by a small nudge, and the ripple bench alone at ff then gave 18.36 ps (`ripple`, ff). The agree bench's small-step runs took most of the rise from 310 core-minutes on d0c8b1c.
 
 | bench | core-minutes | plan |
 |---|---|---|
-| `mismatch`, 20 seeds at tt | 48.7 | 15 |
-| `line`, six runs | 44.4 | 36 |
-| `loop`, six runs | 43.0 | 36 |
-| `model`, three corners, fits included | 25.6 | 6 |
-| `ripple`, three runs | 20.2 | 15 |
-| `agree`, three corners, fits included | 19.7 | 12 |
-| `search`, three corners, fits included | 13.7 | 15 |
-| `flow` | 9.7 | 8 |
-| `noise`, ss | 7.7 | 5 |
-| `logic`, fit, Verilator build, 23 cases and the reset test | about 7.5 | 5 |
-| the three faults of `titratedtaps` (the `model` bench at three corners, `logic`, `flow`) | about 44.5 | not planned |
-| block benches, their fault, the tests and the installs, by difference | about 25 | 40 |
+| `agree`, three corners, fits and small steps included | 149.2 | 12 |
+| `mismatch`, 20 seeds at tt | 55.7 | 15 |
+| `line`, six runs | 49.5 | 36 |
+| `loop`, six runs | 46.8 | 36 |
+| `model`, three corners, fits included | 36.5 | 6 |
+| `ripple`, tt and ss (ff stopped at its start) | 15.8 | 15 |
+| `search`, three corners, fits included | 15.0 | 15 |
+| `flow` | 12.1 | 8 |
+| `noise`, ss | 9.5 | 5 |
+| the rest: `logic`, the three faults' reruns, the block benches, the tests and the installs, by difference | about 87 | not planned |
 
-The bench figures are the benches' own CPU counts in their logs. The whole run must come down by about 110 core-minutes. The mismatch bench spends about 17 of its minutes on the five seeds that can't be placed, and a placement that placed one more of them cost 14 more (`doc/failures.md`, Noise, ripple and mismatch). Each model bench fits the model afresh at its corner, 13 fits in a run at 118 to 182 s each, and the fits' transistor runs have no settle to spare. The bandwidth runs need their 0.2 ps step, the line bench's decks run at the kit's 1 ps step with no settle to spare, and the flow's router takes the same CPU at any density or thread count tried (`doc/failures.md`, Run time). The block benches now take about 2 core-minutes less than before.
+The bench figures are the benches' own CPU counts in their logs (the line bench's as the sum of its runs). The whole run must come down by about 280 core-minutes. The agree bench's six transistor step runs take 15 to 25 core-minutes each, of which about half settles the loop before the first step, because the fit's preset misses the transistors' lock point by up to 20 ps at 2 GHz. The mismatch bench spends about 17 of its minutes on the five seeds that can't be placed. Each model bench fits the model afresh at its corner, and the fits' transistor runs have no settle to spare. The bandwidth runs need their 0.2 ps step, the line bench's decks run at the kit's 1 ps step with no settle to spare, and the flow's router takes the same CPU at any density or thread count tried (`doc/failures.md`, Run time).

@@ -88,22 +88,25 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 
 | parameter | limit | measured | run |
 |---|---|---|---|
-| lock from a preset phase error | locked | locked in both runs at every corner (tt at 36.8% on code 4 and 70.5% on code 9) | `loop`, every corner, transistors |
+| lock from a preset phase error | locked | locked in both runs at every corner (tt at 36.8% on code 4 and 70.4% on code 9) | `loop`, every corner, transistors |
 | control on the code nearest mid-window, every reference 2.0 to 4.0 GHz | 25 to 75% | 41.9 to 58.1%, and 42.1 to 57.2% with wire ×2 | `line`, every corner, transistors |
 | delay overlap of adjacent codes | at least 10% | 23.8% (ss), and 29.1% (ss) with wire ×2 | `line`, every corner, transistors |
 | delay-gain evenness in the window, rising edges (own row) | at most 1.5 | 1.34 (tt), 1.50 (ss, 1.497), 1.40 (ff) | `line`, every corner, transistors |
-| static phase error, reference to last tap | at most 4 ps | 0.05 to 0.73 ps | `loop`, every corner, transistors |
+| static phase error, reference to last tap | at most 4 ps | 0.08 to 0.67 ps | `loop`, every corner, transistors |
 | adjacent spacing error, worst of 20 mismatch seeds | at most 6 ps | **6.11 ps** over the 15 seeds that place at both T ± 1.6 ps, failing. Five of the 20 seeds (2, 3, 8, 11 and 17) could not be placed at 4 GHz, open | `mismatch`, tt, transistors |
-| adjacent spacing error without mismatch (own row) | at most 1.0 ps | 0.56 ps (tt), 0.95 ps (ss), **1.14 ps** (ff), open | `loop`, every corner, transistors |
-| duty of `ph1` to `ph5` | 47 to 53% | 48.49 to 50.78% | `loop`, every corner, transistors |
-| duty of `ph0` to `ph5` without mismatch (own row) | 48 to 52% | 48.49 to 50.78% | `loop`, every corner, transistors |
-| loop bandwidth, every band at both window edges | f_ref/80 to f_ref/20 | f_ref/29.4 to f_ref/47.5 (tt), f_ref/20.5 to f_ref/36.0 (ss), f_ref/41.5 to f_ref/71.1 (ff) | `model`, every corner, model |
+| adjacent spacing error without mismatch (own row) | at most 1.0 ps | 0.56 ps (tt), 0.95 ps (ss), 0.89 ps (ff) | `loop`, every corner, transistors |
+| duty of `ph1` to `ph5` | 47 to 53% | 48.48 to 50.78% | `loop`, every corner, transistors |
+| duty of `ph0` to `ph5` without mismatch (own row) | 48 to 52% | 48.48 to 50.78% | `loop`, every corner, transistors |
+| loop bandwidth, every band at both window edges, late and early steps | f_ref/80 to f_ref/20 | f_ref/32.4 to f_ref/52.1 (tt), f_ref/28.1 to f_ref/52.1 (ss), f_ref/33.7 to f_ref/60.4 (ff) | `model`, every corner, model |
+| PFD and pump charge slope within 1 ps of lock, up / dn, over the nominal Icp at `icp` 9 | | 1.42 / 1.46 (tt), 1.35 / 1.34 (ss), 1.60 / 1.86 (ff) | `model`'s fit, transistors |
+| loop bandwidth on transistors, 0.7 ps steps of `ph5` both ways, where the search stops near 2.0 GHz and at 4.0 GHz (own row) | f_ref/80 to f_ref/20 | f_ref/43.0 to f_ref/44.6 (tt), f_ref/33.1 to f_ref/58.9 (ss), f_ref/42.4 to f_ref/49.1 (ff) | `agree`, every corner, transistors |
 | jitter peaking (stretch) | at most 0.5 dB | 0 dB | `model`, every corner, model |
-| lock from reset, code search included | at most 1000 cycles | 301 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), 11 references 0.2 GHz apart | `search`, every corner, model with `dll_control` |
+| lock from reset, code search included | at most 1000 cycles | 293 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), 11 references 0.2 GHz apart | `search`, every corner, model with `dll_control` |
 | added random jitter of the last tap, 1 MHz to f_ref/2 | at most 2 ps rms | **2.67 ps** at ss, an estimate, open | `noise`, ss, `.noise` and charge kicks |
 | power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
 | peak-to-peak jitter under 20 mV peak of ripple at f_ref/8 (stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff) | `ripple`, every corner, transistors |
-| model against transistors, phase-step decay | at most 20% | 12.8% (tt), 14.7% (ss), 12.6% (ff) | `agree`, every corner, model and transistors |
+| model against transistors, phase-step decay | at most 20% | 12.6% (tt), 18.7% (ss), 16.3% (ff) | `agree`, every corner, model and transistors |
+| model against transistors, f_ref/BW on the same small steps (own row) | at most 20% | 14.4% (tt), **27.0%** (ss), **34.1%** (ff), the model faster, open | `agree`, every corner, model and transistors |
 | logic bench failures | 0 | 0 of 23 cases | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | `dll_control` routing violations | 0 | 0 | `flow`, stock ORFS flow |

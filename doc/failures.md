@@ -159,6 +159,17 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
   - Devices ×2.5 to 2.7 (legs 8 + 13 fins, c3 switches 26, inverter 20:15, gates 13/13 and 5/5, 3-fin coupling stacks), band capacitors and switches ×3, end load 20:15 and the ladder divided by 8 gave **1.82 ps** (line thermal 1.62, bias 0.71, buffers 0.41). The line rows held at every corner (`line`, scratch runs: range 40.0 to 59.3%, overlap 13.9% at ss, evenness 1.27 to 1.41), line power rose to 0.418 mW against 0.45 at tt, and the open line's worst spacing deviation halved. It is not in the product yet: the larger gate load moves the bias pole to 0.63 GHz at ss, about 9.7 times code 2's loop bandwidth against the plan's 10, and without the slower bias's filtering the estimate is 2.08 to 2.17 ps. Code 8 becomes faster than code 7 at every corner, and the loop presets, the pump table, the lock points of the ripple bench and the model's fit must all be taken again on it.
   - Two ideas were dropped on DC sweeps alone. Fewer diode fins in the bias (7 to 4) cost about 60 mV of `vbp` headroom and cut the window's current ratio from 1.47 to 1.39 (ss). slvt legs on the lvt diode move the leg-to-diode current ratio from 0.82 at ss to 1.25 at ff, which works against the range at both ends.
 
+## Small-step bandwidth
+
+- **A reported f_ref/5.7 on band 7 at ss did not come back.** A case reported the transistor loop at ss (band 7, `icp` 10, 2.08 GHz, lock at 37%) reading f_ref/5.7 for a 0.7 ps late `ph5` and f_ref/24.1 for an early one, from twice the charge per picosecond on `up` as on `dn` near lock. The same loop with 0.5 fF switched onto `ph5` (a 0.76 ps step) read f_ref/37.4 (up) and 38.1 (dn), with the same errors whether it started near lock, from the supply at `icp` 10, or from the supply at `icp` 15 switched to 10 at cycle 60. The PFD and pump alone at 37% of the supply and `icp` 10 gave charge slopes of 1.28 to 1.30 of the nominal Icp on `up` and 1.25 to 1.26 on `dn` at 0.25 to 1 ps of error, 1.28 and 1.18 at 3 ps and 0.98 and 0.94 at 20 ps, and at tt (33%, `icp` 3) 1.34 to 1.46 and 1.54 to 1.63 (scratch decks). No charge asymmetry of two to one was found, so the PFD and pump were not changed.
+- **The model bench's step excited the model line's memory.** The `model` bench stepped every cell's speed by 0.5 ps of line delay. On band 7 at ss and 2.0 GHz the first error after the step was 0.508 ps and the next 0.169 ps, and it read f_ref/20.5 where the loop gain's first-order relation gives about f_ref/59. A cell's delay depends on the edge before it: an early reference edge of 0.5 ps moved the next transistor error by -0.71 ps, and a late one moved the model's by +1.26 ps, about twice as much (scratch runs). The bench now steps `ph5`'s threshold into the detector by 0.7 ps each way (the model's new port `fb`), as the transistor bench's capacitor steps `ph5`.
+- **The fitted pump carried no near-lock charge of its own sign.** The fit took the pump's charge at ±3 and ±20 ps only. It now also runs 0 and ±1 ps, and each switch takes its own lag and turn-on level, so the model meets the transistor slopes within 1 ps of lock for each sign (`pump_charge_error_pct`, 0.44 to 2.44% over the corners, scratch fits).
+- **The pump table put ff's slowest band near f_ref/80.** With the detector step, the table's target of 0.105 put band 13's high edge at ff at f_ref/72.5 (`model`, ff, scratch run), and the transistor loop's steps read 20 to 30% slower than the model's. The table now takes the mean near-lock slope of the two signs and a target of 0.125. With it the loop bench's ff high run (code 11, `icp` 4 in place of 3) gives 0.89 ps of spacing against 1.14 (`loop`, ff, scratch run).
+- **The fit's landing band failed on transistors.** At tt and 2.0 GHz the fit puts code 10's lock point at 27.6%, but the transistor loop on code 10 drove `vctl` to 12.9% with a -14.7 ps error, so the transistors' search would go on to code 11 (33%). At ff the fit gives band 14 no lock point at 2.0 GHz, where the transistors lock at 26%. The step runs therefore take their band and reference from the transistors' own search, at each corner.
+- **Steps near the window's low edge ring.** At ff on band 8 at 4.0 GHz (27%) and band 14 at 2.0 GHz (26%) the transistor loop's large-signal settling rings below 25%, and the small-signal decay is slow there. The step bench settles 48 to 52 cycles before its first step.
+- **The model's decay took numerical kicks at ss.** At the default step of T/200 (1.25 ps) the `agree` bench's model decay at ss took kicks of up to 1.3 ps and read a time constant of 8.88 cycles (21.2% from the transistors' 11.27). At 0.3, 0.2 and 0.1 ps it read 9.14, 9.16 and 9.17 cycles, so the decay run now takes the step runs' 0.2 ps (scratch replays of the ss fit), and reads 18.7% in the CI run of 774ecbf. The model runs about four times slower at that step, and its speed over the transistor loop falls from 336 to 394 (CI run of d0c8b1c) to 116 to 131.
+- **Open: the model is faster than the transistors on small steps.** On the same steps the model's f_ref/BW is 14.4% (tt), 27.0% (ss) and 34.1% (ff) lower than the transistor loop's (`agree`, CI run of 774ecbf; 19.1% at tt with 0.5 ps steps and 29.2% at ff with 0.35 ps steps in scratch runs). Its pump slopes meet the transistors' within 2.5%. Along the ss decay its line's delay gain is 15% steeper near the preset (1.78 against 1.55 ps/%) and 5% steeper near lock (1.25 against 1.19), and it shows 0.103 of loop gain a cycle against 0.085. The steeper line explains part of the gap near lock at most, and the rest is not found.
+
 ## Run time
 
 - **The loop's operating point still fails as a whole.** To start the `agree` and `ripple` runs settled, a transient from the whole deck's operating point was tried (reference at 0 V): gmin stepping, source stepping and the transient operating point all failed on singular matrices in the line, window comparator, pump amplifier and sampler. Pinning every node of the blocks that do solve together (line, buffers, PFD, bias and pump) with `.ic` still failed on the comparator, PFD and sampler after 363 s of CPU (`ripple` deck, tt). The pump and the line bias alone solve in about a second, so only they start at their operating point.

@@ -28,6 +28,8 @@ where dD5/dT is the mirror line's period sensitivity at its lock period (`model_
 
 ## Pump and detector
 
+The detector compares `ref` with `fb`, which is `ph5` as the detector sees it. The fit's own model runs tie the two together, the model runner joins them through a source, and the `model` and `agree` benches step that source's level to move `ph5`'s threshold crossing by 0.7 ps either way, the model's counterpart of the capacitor that the transistor bench switches onto `ph5`. A step of every cell's speed, which the `model` bench used before, also moves the edges that follow through the cells' memory of the edge before, which the model line carries about twice as strongly as the transistor line (`doc/failures.md`, Small-step bandwidth).
+
 The pump's up and down sources follow tables against `vctl` scaled by 4 + `icp` units. Each switch follows its detector pulse through a first-order lag and a tanh turn-on, so a pulse near the reset overlap carries more charge per picosecond of error than a long one, as the transistor detector and pump do. The up source's gain is a third state that follows a target set by `vctl`: near the supply the replica can't balance and the target rises, and once `vctl` has come down the gain returns with a fitted time constant. The DC up table is stored over that target, so the DC current near the supply is the measured one.
 
 The loop in lock sees errors under 1 ps, where the transistor pump's charge per picosecond is higher than at 3 ps and can differ between up (`ph5` late) and dn (`ph5` early). The two switches therefore have their own lags and their own turn-on levels. A lag sets a switch's near-lock slope, and its level moves the switch's charge at zero error with little effect on the slope. The fit first takes both switches alike at level 0.5, with the lag at which their mean near-lock slope over the 20 ps slope is the measured one, and keeps the charge that this lag passes at zero error. Each switch then takes the lag of its own near-lock slope, with the level (0.3 to 0.7) that passes that same charge, and one current per unit meets the slope at 20 ps. Both switches thus pass equal charge at zero error, so the model has no offset, and the transistor pump's own offset is not modelled.
@@ -83,7 +85,7 @@ A code step in the edge-loss runs is made at the length before it, in two holds 
 - The whole-line scale comes from one code at 4 GHz. Other codes and frequencies keep the one-cell shape, with their gain times k. k is 1.07 at tt (code 5), 1.22 at ss (code 2) and 0.82 at ff (code 9, after its first point was run again).
 - The cell mirror, with the swing width fixed at 0.6, follows the one-cell deck's delay against period from six to four cell delays a period within 1.2% at tt. Its duty gain rises more slowly than the transistor line's, so the fitted edge-loss length (1.98 T at tt, 1.90 T at ss and 1.76 T at ff) comes out well above the 1.2 to 1.3 T at which the transistor line loses its edges. The model line loses its edges within 2.0% (tt), 2.6% (ss) and 2.3% (ff) of the fitted length (`model` bench).
 - Near its loss the mirror drops edges only now and then, and from a cold start at ss it dropped edges at 1.72 T and kept them again from 1.74 to 1.84 T. The model line, lengthened step by step, keeps them there.
-- In the `agree` bench the model loop's decay is 12.8% (tt), 14.7% (ss) and 12.6% (ff) faster than the transistor loop's. Along the decay the model line's delay gain still falls more steeply with `vctl` than the transistor line's near the preset (ss: 1.65 ps/% from 57.0 to 54.3% of vdd, against 1.55 ps/%), and the model loop locks 0.6 to 1.2% of vdd above the transistor loop (ss: 45.5% against 44.3%), because the whole-line deck, read between its points, runs about 0.6 ps slower there than the loop's line. Without the bump the figures were 9.3% (tt), 21.9% (ss) and 10.4% (ff). At tt the bump is +0.15% of a, and it steepens the gain between the middle and upper points (1.80 ps/% from 52.9 to 52.0%, against 1.32 ps/% on transistors), so the tt figure rose.
+- In the `agree` bench the model loop's decay is 12.6% (tt), 18.7% (ss) and 16.3% (ff) faster than the transistor loop's, and on small phase steps 14 to 34% faster (CI run of 774ecbf). Along the decay the model line's delay gain still falls more steeply with `vctl` than the transistor line's near the preset (ss: 1.78 ps/% from 57.0 to 54.3% of vdd, against 1.55 ps/%, and 1.25 against 1.19 ps/% near lock), and the model loop locks 0.6 to 1.2% of vdd above the transistor loop (ss: 45.2% against 44.3%), because the whole-line deck, read between its points, runs about 0.6 ps slower there than the loop's line. Without the bump the figures were 9.3% (tt), 21.9% (ss) and 10.4% (ff). At tt the bump is +0.15% of a, and it steepens the gain between the middle and upper points (1.80 ps/% from 52.9 to 52.0%, against 1.32 ps/% on transistors), so the tt figure rose.
 - The recovery deck shows the up source's gain building up over about 2 ns as `vctl` comes down from the supply and then returning. The fitted target and times follow it within the figure recorded under `measured.pump.recovery_error_pct`, leaving out pulses with `vctl` above 85% of vdd. That figure is 9.3% at tt, 28.7% at ss and 17.2% at ff, so the recovery is only roughly right away from tt.
 - `loop_gain` counts the pump's DC unit current. Near zero error the detector and pump deliver more charge per ps than that (1.50, 1.66 and 1.45 times at tt, ss and ff with `icp` 9), and the model does too, so the model loop settles faster than `loop_gain` alone predicts.
 
@@ -95,4 +97,4 @@ A code step in the edge-loss runs is made at the length before it, in two holds 
 python3 -c 'import json, sys; from titratedtaps.bench import Conditions; from titratedtaps import fit; found = fit.fit_corner(Conditions.from_environment(), sys.argv[1], 1); open("tests/cases/model_fit_tt.json", "w").write(json.dumps(found, indent=1) + "\n")' RUN_FOLDER
 ```
 
-`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.105 on a log scale, with the mean of the transistor pump's near-lock slopes of the two signs (`measured.pump.near`) rather than its DC unit current. That gain gives f_ref/BW of 57 by the first-order relation. While the table took the slope at 3 ps, the model's own step response read 0.6 to 0.95 of it, because the pump's slope rises again below a few picoseconds of error and a cell's swing carries part of a delay step into the next edge, so the bands landed between f_ref/30 and f_ref/60 (`model` bench, tt and ss).
+`python3 titratedtaps/pump_table.py tests/cases/model_fit_tt.json` prints the `PUMP_RESET` line of `dll_control_pkg`. For each band it takes the control points inside the window whose lock period lies between 2.0 and 4.0 GHz (the whole window for a band that serves none), and picks the `icp` whose worst loop gain per cycle over them is nearest 0.125 on a log scale, with the mean of the transistor pump's near-lock slopes of the two signs (`measured.pump.near`) rather than its DC unit current. That gain gives f_ref/BW of 47 by the first-order relation. At 0.105 the `model` bench put ff's slowest band at f_ref/72.5, and the transistor loop's small steps read 20 to 30% slower than the model's (`agree`), so the target centres the corners.
