@@ -216,7 +216,7 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of 774ecbf with an empty `HOME`, on 8 cores, took 4399 s of wall time and 28640 s of user plus system time (27911 s and 729 s), **477 core-minutes, against the 200 that a 2-core machine allows**. It ended with exit 0, SIGNOFF OPEN on `titratedtaps` and SIGNOFF PASS on `blocks`. In that run the ripple bench found no operating point for its start at ff; 023d35d moves the start by a small nudge, and the ripple bench alone at ff then gave 18.36 ps (`ripple`, ff). The agree bench's small-step runs took most of the rise from 310 core-minutes on d0c8b1c.
+The whole `.ci/run` on a clean clone of 774ecbf with an empty `HOME`, on 8 cores, took 4399 s of wall time and 28640 s of user plus system time (27911 s and 729 s), **477 core-minutes, against the 200 that a 2-core machine allows**. It ended with exit 0, SIGNOFF OPEN on `titratedtaps` and SIGNOFF PASS on `blocks`. In that run the ripple bench found no operating point for its start at ff; 023d35d moves the start by a small nudge, and the ripple bench alone at ff then gave 18.36 ps (`ripple`, ff). A second clean-clone run, of 023d35d, printed the same figures with `ripple_jitter` measured at every corner (17.17 to 20.18 ps) and ended the same way in 3469 s of wall time and 23139 s of user plus system time, **386 core-minutes**, with the agree bench at 117.6 core-minutes; the first run shared the cores with scratch runs for its first hour, so its CPU counts below read high. The agree bench's small-step runs took most of the rise from 310 core-minutes on d0c8b1c.
 
 | bench | core-minutes | plan |
 |---|---|---|
