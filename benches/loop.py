@@ -203,6 +203,20 @@ def start_deck(conditions, case, name):
     ])
 
 
+def nudged_start(conditions, case, folder, name, nudges):
+    """start_state at the case's preset, or at the first preset moved by one of nudges (fractions
+    of vdd) that solves, since the pump and bias's operating point fails at some presets; returns
+    the state and the case at the preset that solved."""
+    failed = []
+    for nudge in nudges:
+        candidate = dict(case, vctl=case["vctl"] + nudge)
+        try:
+            return start_state(conditions, candidate, folder, name), candidate
+        except BenchError as error:
+            failed.append(f"{candidate['vctl']:.4f} vdd: {error}")
+    raise BenchError("loop: no start at any preset, " + "; ".join(failed))
+
+
 def start_state(conditions, case, folder, name):
     """Node voltages of the pump and the line bias at the preset, named as in the loop deck."""
     from titratedtaps.mismatch import MismatchError, final_state

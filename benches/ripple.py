@@ -207,19 +207,11 @@ def measure(conditions, case, folder):
 def settled_state(conditions, run, nudges=START_NUDGES):
     """The pump and line bias's operating point at the preset, or at the first nudged preset that
     solves; returns it with the run at that preset."""
-    failed = []
-    for nudge in nudges:
-        candidate = dict(run, vctl=run["vctl"] + nudge)
-        try:
-            state = loop.start_state(conditions, candidate, conditions.folder, f"{run['name']}_start")
-        except BenchError as error:
-            failed.append(f"{candidate['vctl']:.4f} vdd: {error}")
-            continue
-        if nudge:
-            print(f"* the operating point failed at {run['vctl']:.4f} vdd and solved at {candidate['vctl']:.4f} vdd, "
-                  f"where vctl is held", flush=True)
-        return state, candidate
-    raise BenchError("no operating point for the start, " + "; ".join(failed))
+    state, solved = loop.nudged_start(conditions, run, conditions.folder, f"{run['name']}_start", nudges)
+    if solved["vctl"] != run["vctl"]:
+        print(f"* the operating point failed at {run['vctl']:.4f} vdd and solved at {solved['vctl']:.4f} vdd, "
+              f"where vctl is held", flush=True)
+    return state, solved
 
 
 def main():

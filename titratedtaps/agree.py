@@ -689,16 +689,8 @@ def run_step_transistors(conditions, point, timing, label):
     folder = conditions.folder / "step" / label
     folder.mkdir(parents=True, exist_ok=True)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    failed = []
-    for nudge in START_NUDGES:
-        case = step_case(dataclasses.replace(point, preset=point.preset + nudge), timing, label)
-        try:
-            state = loop.start_state(conditions, case, folder, f"{label}_start")
-            break
-        except BenchError as error:
-            failed.append(f"{100 * case['vctl']:.3f}%: {error}")
-    else:
-        raise BenchError("agree: no start for the step run, " + "; ".join(failed))
+    state, case = loop.nudged_start(conditions, step_case(point, timing, label), folder, f"{label}_start",
+                                    START_NUDGES)
     deck = with_step_switch(with_pfd_outputs(loop.deck(conditions, case, ())), timing, step_farads(conditions.corner))
     run_ngspice(loop.settled_start(deck, state, conditions, case), folder, label, TIMEOUT_S)
     spent = resource.getrusage(resource.RUSAGE_CHILDREN)
