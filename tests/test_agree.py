@@ -796,3 +796,35 @@ def test_step_run_moves_its_preset_where_the_start_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "start_state", lambda *arguments: (_ for _ in ()).throw(BenchError("singular")))
     with pytest.raises(BenchError, match="no start"):
         agree.run_step_transistors(conditions, OperatingPoint(8, 8, 0.286, 0.3012), timing, "step_40")
+
+
+# MODEL SPEED
+
+def _fake_runs(monkeypatch, cpus, rises):
+    import titratedtaps.model_run as model_run
+    calls = iter(zip(cpus, rises))
+
+    def simulate(*args, **kwargs):
+        cpu, rise = next(calls)
+        return types.SimpleNamespace(ph0_rise_s=np.array([1e-9]), ph5_rise_s=np.array(rise), time_s=np.zeros(4),
+                                     vctl=np.zeros(4), cpu_s=cpu, simulated_s=4e-9)
+    monkeypatch.setattr(model_run, "simulate", simulate)
+
+
+def test_model_speed_takes_the_median_of_its_runs(monkeypatch, tmp_path):
+    from titratedtaps.agree import run_model
+    _fake_runs(monkeypatch, (2.0, 9.0, 2.2, 3.1, 2.5), [(1.2e-9,)] * 5)
+    conditions = types.SimpleNamespace(folder=tmp_path, vdd=VDD)
+    point = OperatingPoint(5, 15, 0.5, 0.6)
+    run = run_model(conditions, {}, point, 4e-9, 4e9, repeats=5)
+    assert run["cpu_s"] == pytest.approx(2.5)
+    assert run["cpu_runs_s"] == [2.0, 9.0, 2.2, 3.1, 2.5]
+
+
+def test_model_runs_that_differ_fail(monkeypatch, tmp_path):
+    from titratedtaps.agree import run_model
+    _fake_runs(monkeypatch, (2.0, 2.1, 2.2), [(1.2e-9,), (1.2e-9,), (1.3e-9,)])
+    conditions = types.SimpleNamespace(folder=tmp_path, vdd=VDD)
+    from titratedtaps.bench import BenchError
+    with pytest.raises(BenchError, match="differ"):
+        run_model(conditions, {}, OperatingPoint(5, 15, 0.5, 0.6), 4e-9, 4e9, repeats=3)

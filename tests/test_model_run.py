@@ -483,3 +483,13 @@ def test_retargeted_run_takes_the_model_lines_own_period():
     for delay in (0.0, -1e-12, float("nan")):
         with pytest.raises(BenchError):
             model_run.retargeted(run, delay)
+
+
+def test_reltol_goes_into_the_deck_and_is_checked():
+    fit = tt_fit()
+    arguments = (fit, "run", Reference(4e9), 2e-9, [], 1.0, 0.3, 0.5e-12, False, ())
+    assert ".option method=trap\n" in model_run.deck_text(*arguments)
+    assert ".option method=trap reltol=0.0001\n" in model_run.deck_text(*arguments, reltol=1e-4)
+    for bad in (0.0, 1.5, float("nan")):
+        with pytest.raises(BenchError, match="reltol"):
+            model_run.deck_text(*arguments, reltol=bad)

@@ -90,10 +90,18 @@ STEP_JUMP_S = (0.3e-12, 1.2e-12)  # first error jump of each step, magnitude
 STEP_SETTLED_S = 0.05e-12  # between the last two five-cycle means of a record
 SETTLED_CYCLES = 5
 # At a time step of 0.3 ps or more the model's error takes numerical kicks of 0.1 to 0.7 ps, which
-# swamp a 0.7 ps step. The decay run takes the same step: at its default of T/200 (1.25 ps) the ss
-# decay took kicks of up to 1.3 ps and read a time constant of 8.88 cycles, against 9.16 and 9.17 at
-# 0.2 and 0.1 ps.
+# swamp a 0.7 ps step, so the step runs take 0.2 ps.
 MODEL_STEP_S = 0.2e-12
+# The decay starts some 20 ps out, where such kicks matter less than the run time. At the default
+# T/200 (1.25 ps) the ss decay took kicks of up to 1.3 ps and read a time constant of 8.88 cycles
+# against 9.16 at 0.1 ps. At 0.5 ps with reltol 1e-4 and no crossing bound it reads within 1.5% of
+# the 0.1 ps run at each corner, in about half the CPU time of 0.2 ps.
+DECAY_STEP_S = 0.5e-12
+DECAY_RELTOL = 1e-4
+# On this machine one model deck of about two seconds, run six times, took 2.2 to 3.3 s of CPU,
+# and one CI run read the model's speed at 80 where the others read 114 to 131. The decay deck
+# therefore runs SPEED_REPEATS times and the speed takes its median CPU time.
+SPEED_REPEATS = 5
 MODEL_CROSSING_S = 0.01e-12
 MODEL_JUMP_SHARE = 0.2  # model's first error jump against the transistors'
 # The model's PFD arms on the first fb edge after pfd_en, and a ph0 edge within about 3.5 ps of it
@@ -650,15 +658,23 @@ def run_transistors(conditions, point, cycles):
             "simulated_s": float(waves["time"][-1]), "open_s": RELEASE_S + loop.EDGE_S}
 
 
-def run_model(conditions, fit, point, stop_s, frequency_hz):
+def run_model(conditions, fit, point, stop_s, frequency_hz, repeats=SPEED_REPEATS):
+    """The model's decay run, repeated; returns the first run's edges and vctl with the median CPU."""
     from titratedtaps.model_run import Fixed, Reference, simulate
     folder = conditions.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    result = simulate(fit, folder, "agree", Reference(frequency_hz), stop_s,
-                      Fixed(code=point.code, icp=point.icp, pfd_en_s=RELEASE_S),
-                      vctl_start=point.preset * conditions.vdd, max_step_s=MODEL_STEP_S)
+    results = [simulate(fit, folder, "agree", Reference(frequency_hz), stop_s,
+                        Fixed(code=point.code, icp=point.icp, pfd_en_s=RELEASE_S),
+                        vctl_start=point.preset * conditions.vdd, max_step_s=DECAY_STEP_S,
+                        crossing_step_s=DECAY_STEP_S, reltol=DECAY_RELTOL)
+               for _ in range(repeats)]
+    result = results[0]
+    for other in results[1:]:
+        if other.time_s.size != result.time_s.size or not np.array_equal(other.ph5_rise_s, result.ph5_rise_s):
+            raise BenchError("agree: the model's repeated decay runs differ, so their CPU times do not time one deck")
+    spent = [float(other.cpu_s) for other in results]
     return {"ph0": result.ph0_rise_s, "ph5": result.ph5_rise_s, "time": result.time_s, "vctl": result.vctl,
-            "cpu_s": float(result.cpu_s), "simulated_s": float(result.simulated_s)}
+            "cpu_s": float(np.median(spent)), "cpu_runs_s": spent, "simulated_s": float(result.simulated_s)}
 
 
 def step_case(point, timing, label):
@@ -1083,7 +1099,9 @@ def compare(conditions, fit, point, model, transistors):
     rates = {}
     for name, run in (("model", model), ("transistors", transistors)):
         rates[name] = run["cpu_s"] / (run["simulated_s"] * 1e9)
-        print(f"* {name}: {run['cpu_s']:.1f} s of CPU for {run['simulated_s'] * 1e9:.2f} ns")
+        runs = run.get("cpu_runs_s", ())
+        each = f" (median of {len(runs)} runs of one deck: {' '.join(f'{x:.2f}' for x in runs)} s)" if runs else ""
+        print(f"* {name}: {run['cpu_s']:.1f} s of CPU for {run['simulated_s'] * 1e9:.2f} ns{each}")
     print_figure("transistor_s_per_ns", rates["transistors"])
     print_figure("model_s_per_ns", rates["model"])
     print_figure("model_speedup", rates["transistors"] / rates["model"])

@@ -578,9 +578,11 @@ def cosim_lines(library, name):
 
 
 def deck_text(fit, name, reference, stop_s, control_netlist, speed, vctl_start, max_step_s, stop_when_locked,
-              recorded, crossing_step=model_deck.CROSSING_STEP, fb_shift=None):
+              recorded, crossing_step=model_deck.CROSSING_STEP, fb_shift=None, reltol=None):
     vdd = model_deck.checked(fit)["vdd"]
     start = 0.0 if vctl_start is None else vctl_start
+    if reltol is not None and not (_finite(reltol) and 0 < reltol < 1):
+        raise BenchError(f"reltol {reltol!r} must lie between 0 and 1")
     if not _finite(start):
         raise BenchError(f"vctl_start {vctl_start!r} is not a number")
     ports = "ref speed c0 c1 c2 c3 icp0 icp1 icp2 icp3 preset pfd_en ph0 ph1 ph2 ph3 ph4 ph5 fb vctl clk_logic lo hi " \
@@ -594,7 +596,7 @@ def deck_text(fit, name, reference, stop_s, control_netlist, speed, vctl_start, 
     return "\n".join([
         f"titratedtaps model loop {name}",
         model_deck.includes(fit, crossing_step).rstrip(),
-        ".option method=trap",
+        ".option method=trap" + ("" if reltol is None else f" reltol={reltol:.6g}"),
         "",
         "* SUPPLY, REFERENCE AND SPEED",
         f"Vsupply vdd 0 {vdd:.10g}",
@@ -749,13 +751,14 @@ def word_steps(changes, bits):
 # SIMULATION
 
 def simulate(fit, folder, name, reference, stop_s, control, speed=1.0, vctl_start=None, stop_when_locked=False,
-             build=None, max_step_s=None, timeout_s=None, crossing_step_s=None, fb_shift=None):
+             build=None, max_step_s=None, timeout_s=None, crossing_step_s=None, fb_shift=None, reltol=None):
     """speed: a number, or ((time_s, value), ...) piecewise linear, scaling every cell's current.
     fb_shift: None, or ((time_s, volts), ...) piecewise linear, lowering ph5 into the detector (fb_source).
     vctl_start: initial vctl in volts (None: 0 V). Runs the model deck in folder and returns Result.
     build: the compiled model and cosim library (Build); by default one is made for the process.
     max_step_s defaults to T/200 but at most 1.25 ps, and crossing_step_s, the step at the ph0 and
-    ph5 crossings, to the model's own 0.2 ps. Runs sharing a folder must not run at once."""
+    ph5 crossings, to the model's own 0.2 ps. reltol, when given, replaces ngspice's 1e-3. Runs
+    sharing a folder must not run at once."""
     # The deck names the cosim library by path, and a relative one fails to load.
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -781,7 +784,7 @@ def simulate(fit, folder, name, reference, stop_s, control, speed=1.0, vctl_star
         netlist, recorded = control_lines(control, folder, name), ()
     step = max_step_s or min(period / STEPS_PER_PERIOD, MAX_STEP_S)
     deck = deck_text(fit, name, reference, stop_s, netlist, speed, vctl_start, step, stop_when_locked, recorded,
-                     crossing_step_s or model_deck.CROSSING_STEP, fb_shift)
+                     crossing_step_s or model_deck.CROSSING_STEP, fb_shift, reltol)
     timeout = timeout_s or TIMEOUT_BASE_S + TIMEOUT_PER_NS_S * stop_s * 1e9
     _, cpu = run_deck(deck, folder, name, timeout, stop_allowed=stop_when_locked)
 

@@ -167,8 +167,9 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The pump table put ff's slowest band near f_ref/80.** With the detector step, the table's target of 0.105 put band 13's high edge at ff at f_ref/72.5 (`model`, ff, scratch run), and the transistor loop's steps read 20 to 30% slower than the model's. The table now takes the mean near-lock slope of the two signs and a target of 0.125. With it the loop bench's ff high run (code 11, `icp` 4 in place of 3) gives 0.89 ps of spacing against 1.14 (`loop`, ff, scratch run).
 - **The fit's landing band failed on transistors.** At tt and 2.0 GHz the fit puts code 10's lock point at 27.6%, but the transistor loop on code 10 drove `vctl` to 12.9% with a -14.7 ps error, so the transistors' search would go on to code 11 (33%). At ff the fit gives band 14 no lock point at 2.0 GHz, where the transistors lock at 26%. The step runs therefore take their band and reference from the transistors' own search, at each corner.
 - **Steps near the window's low edge ring.** At ff on band 8 at 4.0 GHz (27%) and band 14 at 2.0 GHz (26%) the transistor loop's large-signal settling rings below 25%, and the small-signal decay is slow there. The step bench settles 48 to 52 cycles before its first step.
-- **The model's decay took numerical kicks at ss.** At the default step of T/200 (1.25 ps) the `agree` bench's model decay at ss took kicks of up to 1.3 ps and read a time constant of 8.88 cycles (21.2% from the transistors' 11.27). At 0.3, 0.2 and 0.1 ps it read 9.14, 9.16 and 9.17 cycles, so the decay run now takes the step runs' 0.2 ps (scratch replays of the ss fit), and reads 18.7% in the CI run of 774ecbf. The model runs about four times slower at that step, and its speed over the transistor loop falls from 336 to 394 (CI run of d0c8b1c) to 116 to 131.
+- **The model's decay took numerical kicks at ss.** At the default step of T/200 (1.25 ps) the `agree` bench's model decay at ss took kicks of up to 1.3 ps and read a time constant of 8.88 cycles (21.2% from the transistors' 11.27), against 9.16 and 9.17 at 0.2 and 0.1 ps (scratch replays of the ss fit). The decay run took 0.2 ps in the CI runs of 774ecbf and 023d35d, where the model's speed over the transistor loop fell from 336 to 394 (CI run of d0c8b1c) to 114 to 131, and a later CI run read 80.4 at ff and failed the row. The decay now runs at 0.5 ps with `reltol` 1e-4 and no crossing bound. Its time constant then reads 6.65, 9.30 and 9.01 cycles at tt, ss and ff against 6.67, 9.16 and 8.99 at 0.1 ps, where 0.5 ps with the default `reltol` read 9.83 at ss (scratch runs of fresh fits).
 - **Open: the model is faster than the transistors on small steps.** On the same steps the model's f_ref/BW is 14.4% (tt), 27.0% (ss) and 34.1% (ff) lower than the transistor loop's (`agree`, CI run of 774ecbf; 19.1% at tt with 0.5 ps steps and 29.2% at ff with 0.35 ps steps in scratch runs). Its pump slopes meet the transistors' within 2.5%. Along the ss decay its line's delay gain is 15% steeper near the preset (1.78 against 1.55 ps/%) and 5% steeper near lock (1.25 against 1.19), and it shows 0.103 of loop gain a cycle against 0.085. The steeper line explains part of the gap near lock at most, and the rest is not found.
+  We then split each step's loop gain into its pump and line parts from the transistor and model records of the CI run of 023d35d (each cycle's `vctl` move against its error for the pump, and the settled delay change over the settled `vctl` change for the line), with eight model-only runs to check them. The model's loop gain over the transistors' matches the ratio of f_ref/BW within about 5% at every point and sign, and most of the gap is in the line. The model line gives 5 to 24% more delay per mV than the transistor line at five of the six points (5% less at tt and 4 GHz), because the fitted delay gain wiggles near the window's low edge, where the transistors lock (code 7 at ss reads 0.399, 0.439 and 0.398 ps/mV at 31, 33 and 35%). On the `up` steps the model's pump also reads 12 to 24% strong. Part of that is the bench, because the shifted `fb` crossing lies outside the timed cell's step bound and is detected at the next 0.2 ps point, but a 0.05 ps step moved ss's 2 GHz figures only from 24.9 / 28.6 to 25.1 / 28.6. The repair this points to is a fit that also matches the line's small-signal gain at the lock point, and it is not built.
 
 ## Run time
 
@@ -193,4 +194,5 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
   The runs stay at a 0.2 ps step.
 - **The bandwidth figure has little numerical margin.** Settings as fine as the bench's own moved single bands by up to 11%. Band 7's low edge at ss, the row's worst at 20.5, read 11% higher at 0.2 ps with the rejection-free crossing bound and `reltol` 1e-4, and band 6's high edge at tt read 31.5 against 29.4 with `reltol` 1e-5.
 - **Shorter releases read the high edges narrow.** With the release and the step both cut from six to four of `loop_gain`'s time constants, the model runs' CPU fell from 313 to 205 s (tt) and from 309 to 201 s (ss), but the high edges of bands 9 to 11 at tt read f_ref/BW 14 to 40% higher (band 9 from 41.0 to 57.6). Near the window's top the release leaves a slow tail that the step response rides on. The step alone cut to four constants read its bands within 6.8% (tt), 1.8% (ss) and 0.2% (ff) of the full window on the same runs and saved 17 to 21% of the model runs' CPU (`model`, scratch runs), about 5 core-minutes of a CI run with the pump fault's rerun. It is not kept, since it moves the figure for a small part of the run time over its limit, and both stay at six.
+- **One CI run read the model's speed at 80.** The speed is the transistor decay run's CPU per simulated nanosecond over the model's, and the model's decay deck takes about two seconds. One such deck run six times in a row on an idle machine took 2.2 to 3.3 s of user plus system time, and five repeats beside the other corners' `agree` benches took 1.93 to 2.80 s (tt, scratch run), while the transistor run's minutes average such swings out. The bench now runs the model's decay deck five times, takes the median CPU time, and fails if the repeats' edges differ.
 - **System time from OpenMP.** About 12% of the `model` bench's CPU is system time (55 of 463 s at tt). `strace` shows about 16 `futex` calls a time point from libgomp's parallel regions in ngspice's OSDI load, with one thread. The `OMP_*` and `GOMP_SPINCOUNT` settings we tried left it unchanged.
