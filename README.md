@@ -57,7 +57,7 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | small-step bandwidth of the transistor loop (`step_bandwidth`, own row) | f_ref/80 to f_ref/20 | f_ref/43.0 to f_ref/44.6 at tt, f_ref/33.1 to f_ref/58.9 at ss, f_ref/42.4 to f_ref/49.1 at ff, both signs on the band where the transistors' search stops near 2.0 GHz and at 4.0 GHz | `agree`, every corner, transistors |
 | model against transistors on the same small steps (`step_model_agreement`, own row) | at most 20% | **14.4% (tt), 27.0% (ss), 34.1% (ff)**, the model faster in every case, open | `agree`, every corner, model and transistors |
 | lock from reset (`lock_time`) | at most 1000 cycles | 293 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), every reference from 2.0 to 4.0 GHz in 0.2 GHz steps locked | `search`, every corner, model with `dll_control` |
-| model against transistors (`model_agreement`) | at most 20% | 12.6% (tt), 18.7% (ss), 16.3% (ff) on the decay's time constant, with the transistor pump and line bias started at their operating point | `agree`, every corner, model and transistors |
+| model against transistors (`model_agreement`) | at most 20% | 12.7% (tt), 17.5% (ss), 16.0% (ff) on the decay's time constant, with the transistor pump and line bias started at their operating point | `agree`, every corner, model and transistors |
 | random jitter of the last tap (`jitter`) | at most 2 ps rms at ss | **2.67 ps** (line thermal 2.33, pump and bias 1.21, buffers 0.46, line flicker 0.04), an estimate | `noise`, ss, `.noise` and charge kicks on transistors |
 | peak-to-peak jitter under supply ripple (`ripple_jitter`, stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff), 20 mV peak at f_ref/8 | `ripple`, every corner, transistors |
 | jitter peaking (`peaking`, stretch) | at most 0.5 dB | 0 dB at every corner | `model`, model |
@@ -156,15 +156,15 @@ The model is an ngspice loop of continuous Verilog-A cells, pump, loop capacitor
 | pump charge within 1 ps of lock for each sign and at ±3 and ±20 ps against the transistor pump | 0.49% | 2.44% | 0.44% | `model` |
 | edge-loss length against its fitted point (own row, at most 5%) | 2.02% | 2.63% | 0.57% | `model` |
 | lock from reset, 11 references 0.2 GHz apart | 293 to 480 cycles | 221 to 392 cycles | 428 to 616 cycles | `search` |
-| decay time constant, model / transistors | 6.66 / 7.62 cycles | 9.16 / 11.27 cycles | 8.97 / 10.72 cycles | `agree` |
-| model against transistors | 12.6% | 18.7% | 16.3% | `agree` |
+| decay time constant, model / transistors | 6.65 / 7.62 cycles | 9.30 / 11.27 cycles | 9.01 / 10.72 cycles | `agree` |
+| model against transistors | 12.7% | 17.5% | 16.0% | `agree` |
 | small steps near 2.0 GHz, transistors up / dn against model up / dn, f_ref/BW | 43.0 / 43.5 against 37.7 / 41.4 (code 11) | 33.1 / 33.2 against 24.9 / 28.6 (code 7) | 45.2 / 42.4 against 42.6 / 42.0 (code 14, 2.08 GHz) | `agree` |
 | small steps at 4.0 GHz, the same | 44.6 / 43.3 against 38.1 / 44.4 (code 4) | 58.5 / 58.9 against 42.7 / 49.6 (code 2) | 49.1 / 44.4 against 32.3 / 33.9 (code 8) | `agree` |
-| model speed over the transistor loop, per simulated ns | 127 | 131 | 116 | `agree` |
+| model speed over the transistor loop, per simulated ns, median of five model runs | 252 | 246 | 257 | `agree` |
 
 The model figures are from the CI run recorded under Run time. The agreement runs start from a preset `vctl` about 25 ps short of one period at 4 GHz on the code whose lock point sits nearest mid window. The transistor run starts the pump and the line bias at their own operating point at the preset, since from `uic` alone the pump's replica, trim and dummy buffer took several nanoseconds to settle (released at 1.75 ns, the unsettled pump gave 26% more charge a picosecond at ff). It holds `vctl` for 2 ns, past the line's own ring after `uic`, and the bench fails if the replica is more than 1.5% of the supply from `vctl` at the release. The transistor run raises `pfd_en` while the bench switch still holds `vctl` and releases `vctl` once the detector pairs the right edges, as it did before the PFD's start-up hold was reworked for a line that close to one period (DR38). The model's detector catches the first edge, and its PFD is raised at the release.
 
-The step runs of the `agree` bench (own rows `step_bandwidth` and `step_model_agreement`) take the band where the transistors' search stops near 2.0 GHz (code 11 at tt, 7 at ss, and 14 at 2.08 GHz at ff, where the fit gives band 14 no lock point at 2.0 GHz) and at 4.0 GHz (codes 4, 2 and 8), each with its `icp` from the pump table. Each run is preset 3 ps short by the fit, settles for 52 cycles (48 at 4 GHz), and then a testbench switch puts a capacitor onto `ph5` (0.7, 0.5 and 1.0 fF at tt, ss and ff, about 0.7 ps) for 32 cycles (48 at 4 GHz) and takes it off for as many. f_ref/BW is the first -3 dB point of H = 1 - (1 - 1/z) S(z), where S is the normalised error step response (`titratedtaps/loopgain.py`), for each sign. The model runs the same steps by moving `ph5`'s threshold into its detector, matched to the transistors' first error jumps. The transistor steps were 0.71 to 0.78 ps at every corner, and every band's f_ref/BW lies inside 20 to 80 for both signs. The model reads the same steps 14 to 34% faster, so `step_model_agreement` stays open (`doc/failures.md`, Small-step bandwidth). The model's decay run takes the step runs' 0.2 ps time step, at which its speed over the transistor loop falls to 116 to 131.
+The step runs of the `agree` bench (own rows `step_bandwidth` and `step_model_agreement`) take the band where the transistors' search stops near 2.0 GHz (code 11 at tt, 7 at ss, and 14 at 2.08 GHz at ff, where the fit gives band 14 no lock point at 2.0 GHz) and at 4.0 GHz (codes 4, 2 and 8), each with its `icp` from the pump table. Each run is preset 3 ps short by the fit, settles for 52 cycles (48 at 4 GHz), and then a testbench switch puts a capacitor onto `ph5` (0.7, 0.5 and 1.0 fF at tt, ss and ff, about 0.7 ps) for 32 cycles (48 at 4 GHz) and takes it off for as many. f_ref/BW is the first -3 dB point of H = 1 - (1 - 1/z) S(z), where S is the normalised error step response (`titratedtaps/loopgain.py`), for each sign. The model runs the same steps by moving `ph5`'s threshold into its detector, matched to the transistors' first error jumps. The transistor steps were 0.71 to 0.78 ps at every corner, and every band's f_ref/BW lies inside 20 to 80 for both signs. The model reads the same steps 14 to 34% faster, so `step_model_agreement` stays open (`doc/failures.md`, Small-step bandwidth). The model's decay run starts about 20 ps out and takes a 0.5 ps time step with `reltol` 1e-4, where its time constant reads within 1.5% of a 0.1 ps run (`doc/failures.md`, Small-step bandwidth), and the step runs take 0.2 ps. The model's speed is the median of five runs of its decay deck, because the CPU time of so short a run varies by up to half on this machine.
 
 The `model` bench reads the bandwidth from the model's own response to a 0.7 ps step of `ph5` into the detector, later and then earlier, after a lock from a 5 ps release, for every band at both ends of the references it serves, measured at 27% and 73% of the supply. The pump gives 4 + `icp` units of 3 µA into 120 fF, and the table centres each band's loop gain per cycle on 0.125 from the tt fit, with the pump's charge slope within 1 ps of lock. Every band edge is measured at every corner and the row is met: f_ref/32.4 to f_ref/52.1 at tt (24 band edges), f_ref/28.1 to f_ref/52.1 at ss (23) and f_ref/33.7 to f_ref/60.4 at ff (16) (`model`, CI run). The transistor loop reads 14 to 34% slower than the model on its own small steps, so ff's slowest model band (f_ref/60.4) scaled by 34% would stand at f_ref/81. That is an estimate, and no transistor run measures that band.
 
@@ -216,19 +216,19 @@ Every make target installs the Python packages of `requirements.txt` first. `mak
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of 774ecbf with an empty `HOME`, on 8 cores, took 4399 s of wall time and 28640 s of user plus system time (27911 s and 729 s), **477 core-minutes, against the 200 that a 2-core machine allows**. It ended with exit 0, SIGNOFF OPEN on `titratedtaps` and SIGNOFF PASS on `blocks`. In that run the ripple bench found no operating point for its start at ff; 023d35d moves the start by a small nudge, and the ripple bench alone at ff then gave 18.36 ps (`ripple`, ff). A second clean-clone run, of 023d35d, printed the same figures with `ripple_jitter` measured at every corner (17.17 to 20.18 ps) and ended the same way in 3469 s of wall time and 23139 s of user plus system time, **386 core-minutes**, with the agree bench at 117.6 core-minutes; the first run shared the cores with scratch runs for its first hour, so its CPU counts below read high. The agree bench's small-step runs took most of the rise from 310 core-minutes on d0c8b1c.
+The whole `.ci/run` on a clean clone of 121dcce with an empty `HOME`, on 8 cores, took 4612 s of wall time and 30216 s of user plus system time (29464 s and 752 s), **504 core-minutes, against the 200 that a 2-core machine allows**. It ended with exit 0, SIGNOFF OPEN on `titratedtaps` (open only on the rows in `signoff/pending`) and SIGNOFF PASS on `blocks`. The clean-clone runs of 023d35d and 774ecbf took 386 and 477 core-minutes, and the agree bench alone took 117.6, 149.2 and 150.7 core-minutes in the three runs on the same transistor decks, so one run's CPU count on this machine is good to about a quarter. The agree bench's small-step runs took most of the rise from 310 core-minutes on d0c8b1c.
 
 | bench | core-minutes | plan |
 |---|---|---|
-| `agree`, three corners, fits and small steps included | 149.2 | 12 |
-| `mismatch`, 20 seeds at tt | 55.7 | 15 |
-| `line`, six runs | 49.5 | 36 |
-| `loop`, six runs | 46.8 | 36 |
-| `model`, three corners, fits included | 36.5 | 6 |
-| `ripple`, tt and ss (ff stopped at its start) | 15.8 | 15 |
-| `search`, three corners, fits included | 15.0 | 15 |
-| `flow` | 12.1 | 8 |
-| `noise`, ss | 9.5 | 5 |
-| the rest: `logic`, the three faults' reruns, the block benches, the tests and the installs, by difference | about 87 | not planned |
+| `agree`, three corners, fits and small steps included | 150.7 | 12 |
+| `mismatch`, 20 seeds at tt | 57.6 | 15 |
+| `line`, six runs | 53.0 | 36 |
+| `loop`, six runs | 48.4 | 36 |
+| `model`, three corners, fits included | 38.9 | 6 |
+| `ripple`, every corner | 25.4 | 15 |
+| `search`, three corners, fits included | 16.3 | 15 |
+| `flow` | 12.3 | 8 |
+| `noise`, ss | 10.2 | 5 |
+| the rest: `logic`, the three faults' reruns, the block benches, the tests and the installs, by difference | about 91 | not planned |
 
-The bench figures are the benches' own CPU counts in their logs (the line bench's as the sum of its runs). The whole run must come down by about 280 core-minutes. The agree bench's six transistor step runs take 15 to 25 core-minutes each, of which about half settles the loop before the first step, because the fit's preset misses the transistors' lock point by up to 20 ps at 2 GHz. The mismatch bench spends about 17 of its minutes on the five seeds that can't be placed. Each model bench fits the model afresh at its corner, and the fits' transistor runs have no settle to spare. The bandwidth runs need their 0.2 ps step, the line bench's decks run at the kit's 1 ps step with no settle to spare, and the flow's router takes the same CPU at any density or thread count tried (`doc/failures.md`, Run time).
+The bench figures are the benches' own CPU counts in their logs (the line bench's as the sum of its runs). The whole run must come down by about 300 core-minutes. The agree bench's six transistor step runs take 15 to 25 core-minutes each, of which about half settles the loop before the first step, because the fit's preset misses the transistors' lock point by up to 20 ps at 2 GHz. The mismatch bench spends about 17 of its minutes on the five seeds that can't be placed. Each model bench fits the model afresh at its corner, and the fits' transistor runs have no settle to spare. The bandwidth runs need their 0.2 ps step, the line bench's decks run at the kit's 1 ps step with no settle to spare, and the flow's router takes the same CPU at any density or thread count tried (`doc/failures.md`, Run time).

@@ -85,7 +85,7 @@ A code step in the edge-loss runs is made at the length before it, in two holds 
 - The whole-line scale comes from one code at 4 GHz. Other codes and frequencies keep the one-cell shape, with their gain times k. k is 1.07 at tt (code 5), 1.22 at ss (code 2) and 0.82 at ff (code 9, after its first point was run again).
 - The cell mirror, with the swing width fixed at 0.6, follows the one-cell deck's delay against period from six to four cell delays a period within 1.2% at tt. Its duty gain rises more slowly than the transistor line's, so the fitted edge-loss length (1.98 T at tt, 1.90 T at ss and 1.76 T at ff) comes out well above the 1.2 to 1.3 T at which the transistor line loses its edges. The model line loses its edges within 2.0% (tt), 2.6% (ss) and 2.3% (ff) of the fitted length (`model` bench).
 - Near its loss the mirror drops edges only now and then, and from a cold start at ss it dropped edges at 1.72 T and kept them again from 1.74 to 1.84 T. The model line, lengthened step by step, keeps them there.
-- In the `agree` bench the model loop's decay is 12.6% (tt), 18.7% (ss) and 16.3% (ff) faster than the transistor loop's, and on small phase steps 14 to 34% faster (CI run of 774ecbf). Along the decay the model line's delay gain still falls more steeply with `vctl` than the transistor line's near the preset (ss: 1.78 ps/% from 57.0 to 54.3% of vdd, against 1.55 ps/%, and 1.25 against 1.19 ps/% near lock), and the model loop locks 0.6 to 1.2% of vdd above the transistor loop (ss: 45.2% against 44.3%), because the whole-line deck, read between its points, runs about 0.6 ps slower there than the loop's line. Without the bump the figures were 9.3% (tt), 21.9% (ss) and 10.4% (ff). At tt the bump is +0.15% of a, and it steepens the gain between the middle and upper points (1.80 ps/% from 52.9 to 52.0%, against 1.32 ps/% on transistors), so the tt figure rose.
+- In the `agree` bench the model loop's decay is 12.7% (tt), 17.5% (ss) and 16.0% (ff) faster than the transistor loop's, and on small phase steps 14 to 34% faster (CI run of 121dcce). On the small steps most of the gap is the line, whose fitted delay gain near the window's low edge is 5 to 24% steeper than the transistor line's where the transistors lock (`doc/failures.md`, Small-step bandwidth). Along the decay the model line's delay gain still falls more steeply with `vctl` than the transistor line's near the preset (ss: 1.78 ps/% from 57.0 to 54.3% of vdd, against 1.55 ps/%, and 1.25 against 1.19 ps/% near lock), and the model loop locks 0.6 to 1.2% of vdd above the transistor loop (ss: 45.2% against 44.3%), because the whole-line deck, read between its points, runs about 0.6 ps slower there than the loop's line. Without the bump the figures were 9.3% (tt), 21.9% (ss) and 10.4% (ff). At tt the bump is +0.15% of a, and it steepens the gain between the middle and upper points (1.80 ps/% from 52.9 to 52.0%, against 1.32 ps/% on transistors), so the tt figure rose.
 - The recovery deck shows the up source's gain building up over about 2 ns as `vctl` comes down from the supply and then returning. The fitted target and times follow it within the figure recorded under `measured.pump.recovery_error_pct`, leaving out pulses with `vctl` above 85% of vdd. That figure is 9.3% at tt, 28.7% at ss and 17.2% at ff, so the recovery is only roughly right away from tt.
 - `loop_gain` counts the pump's DC unit current. Near zero error the detector and pump deliver more charge per ps than that (1.50, 1.66 and 1.45 times at tt, ss and ff with `icp` 9), and the model does too, so the model loop settles faster than `loop_gain` alone predicts.
 
