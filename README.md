@@ -55,7 +55,7 @@ Figures come from the schematic transistors (no layout is extracted on ASAP7) th
 | adjacent spacing over 20 mismatch seeds (`spacing`) | at most 6 ps | **6.11 ps** (seed 9, `ph4` to `ph5`), failing, over the 15 seeds that place at both T + 1.6 ps and T - 1.6 ps. Five of the 20 seeds (2, 3, 8, 11 and 17) could not be placed at 4 GHz, because the line loses its edges or runs out of levels at every code tried. The worst duty is 36.32% (seed 20, `ph5`) | `mismatch`, tt, transistors |
 | loop bandwidth (`bandwidth`) | f_ref/80 to f_ref/20 | f_ref/32.4 to f_ref/52.1 at tt (24 band edges), f_ref/28.1 to f_ref/52.1 at ss (23), f_ref/33.7 to f_ref/60.4 at ff (16), every band edge measured with a late and an early step | `model`, every corner, model |
 | small-step bandwidth of the transistor loop (`step_bandwidth`, own row) | f_ref/80 to f_ref/20 | f_ref/43.0 to f_ref/44.6 at tt, f_ref/33.1 to f_ref/58.9 at ss, f_ref/42.4 to f_ref/49.1 at ff, both signs on the band where the transistors' search stops near 2.0 GHz and at 4.0 GHz | `agree`, every corner, transistors |
-| model against transistors on the same small steps (`step_model_agreement`, own row) | at most 20% | **14.4% (tt), 27.0% (ss), 34.1% (ff)**, the model faster in every case, open | `agree`, every corner, model and transistors |
+| model against transistors on the same small steps (`step_model_agreement`, own row) | at most 20% | **14.4% (tt), 27.0% (ss), 34.1% (ff)**, the model faster in every case, open after three recorded attempts | `agree`, every corner, model and transistors |
 | lock from reset (`lock_time`) | at most 1000 cycles | 293 to 480 (tt), 221 to 392 (ss), 428 to 616 (ff), every reference from 2.0 to 4.0 GHz in 0.2 GHz steps locked | `search`, every corner, model with `dll_control` |
 | model against transistors (`model_agreement`) | at most 20% | 12.7% (tt), 17.5% (ss), 16.0% (ff) on the decay's time constant, with the transistor pump and line bias started at their operating point | `agree`, every corner, model and transistors |
 | random jitter of the last tap (`jitter`) | at most 2 ps rms at ss | **2.67 ps** (line thermal 2.33, pump and bias 1.21, buffers 0.46, line flicker 0.04), an estimate | `noise`, ss, `.noise` and charge kicks on transistors |

@@ -106,7 +106,7 @@ The figures are at a 4.0 GHz reference unless the row says otherwise, and come f
 | power in lock | at most 1.5 mW | 0.50 and 0.57 mW | `loop`, tt, transistors |
 | peak-to-peak jitter under 20 mV peak of ripple at f_ref/8 (stretch) | at most 10 ps | **17.0 ps** (tt), **20.2 ps** (ss), **18.2 ps** (ff) | `ripple`, every corner, transistors |
 | model against transistors, phase-step decay | at most 20% | 12.7% (tt), 17.5% (ss), 16.0% (ff) | `agree`, every corner, model and transistors |
-| model against transistors, f_ref/BW on the same small steps (own row) | at most 20% | 14.4% (tt), **27.0%** (ss), **34.1%** (ff), the model faster, open | `agree`, every corner, model and transistors |
+| model against transistors, f_ref/BW on the same small steps (own row) | at most 20% | 14.4% (tt), **27.0%** (ss), **34.1%** (ff), the model faster, open after three recorded attempts | `agree`, every corner, model and transistors |
 | logic bench failures | 0 | 0 of 23 cases | `logic`, tt, model with `dll_control` |
 | unknown outputs after reset | 0 | 0 | `logic`, Icarus reset test of the RTL |
 | `dll_control` routing violations | 0 | 0 | `flow`, stock ORFS flow |

@@ -170,6 +170,7 @@ The loop was first closed with every block as a behavioural stand-in (`model/sta
 - **The model's decay took numerical kicks at ss.** At the default step of T/200 (1.25 ps) the `agree` bench's model decay at ss took kicks of up to 1.3 ps and read a time constant of 8.88 cycles (21.2% from the transistors' 11.27), against 9.16 and 9.17 at 0.2 and 0.1 ps (scratch replays of the ss fit). The decay run took 0.2 ps in the CI runs of 774ecbf and 023d35d, where the model's speed over the transistor loop fell from 336 to 394 (CI run of d0c8b1c) to 114 to 131, and a later CI run read 80.4 at ff and failed the row. The decay now runs at 0.5 ps with `reltol` 1e-4 and no crossing bound. Its time constant then reads 6.65, 9.30 and 9.01 cycles at tt, ss and ff against 6.67, 9.16 and 8.99 at 0.1 ps, where 0.5 ps with the default `reltol` read 9.83 at ss (scratch runs of fresh fits).
 - **Open: the model is faster than the transistors on small steps.** On the same steps the model's f_ref/BW is 14.4% (tt), 27.0% (ss) and 34.1% (ff) lower than the transistor loop's (`agree`, CI run of 774ecbf; 19.1% at tt with 0.5 ps steps and 29.2% at ff with 0.35 ps steps in scratch runs). Its pump slopes meet the transistors' within 2.5%. Along the ss decay its line's delay gain is 15% steeper near the preset (1.78 against 1.55 ps/%) and 5% steeper near lock (1.25 against 1.19), and it shows 0.103 of loop gain a cycle against 0.085. The steeper line explains part of the gap near lock at most, and the rest is not found.
   We then split each step's loop gain into its pump and line parts from the transistor and model records of the CI run of 023d35d (each cycle's `vctl` move against its error for the pump, and the settled delay change over the settled `vctl` change for the line), with eight model-only runs to check them. The model's loop gain over the transistors' matches the ratio of f_ref/BW within about 5% at every point and sign, and most of the gap is in the line. The model line gives 5 to 24% more delay per mV than the transistor line at five of the six points (5% less at tt and 4 GHz), because the fitted delay gain wiggles near the window's low edge, where the transistors lock (code 7 at ss reads 0.399, 0.439 and 0.398 ps/mV at 31, 33 and 35%). On the `up` steps the model's pump also reads 12 to 24% strong. Part of that is the bench, because the shifted `fb` crossing lies outside the timed cell's step bound and is detected at the next 0.2 ps point, but a 0.05 ps step moved ss's 2 GHz figures only from 24.9 / 28.6 to 25.1 / 28.6. The repair this points to is a fit that also matches the line's small-signal gain at the lock point, and it is not built.
+  A third attempt, at ss in a scratch copy, held each code's correction flat beyond its outer window knots and linear between the 30% and 70% knots, in place of letting each residual fall back to zero within two knots. Code 7's fitted gain at its transistor lock point fell from 0.436 to 0.409 ps/mV (transistor line 0.370), and the model's 2 GHz steps read f_ref/27.5 / 30.4 in place of 25.0 / 28.5 (transistors 33.1 / 33.2). The 4 GHz point on code 2 lies outside the corrections' reach and stayed at 42.9 / 49.6 against 58.5 / 58.9, so ss stayed 27% off. Its decay's time constant moved from 9.30 to 9.26 cycles (model-only runs on a fresh ss fit, with the CI run's transistor step jumps; tt and ff and the fit's own checks not run). It is not integrated. The 4 GHz excess sits in the whole-line scale and hump, which the gain fit at the lock point would also have to carry.
 
 ## Run time
 
